@@ -1,0 +1,29 @@
+# VGA channel: benches, tests and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: ac build test sim-% clean
+
+# main job: the ac bench at typical
+ac: build
+	$(SIGNOFF) sim signoff/vga.toml ac --corner tt
+
+# generated sources are rebuilt and must equal the committed ones
+build:
+	$(PYTHON) tools/dac_taps.py tools/dac_share_tt.txt --span 0.248 --check ip/dac.spice
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# one bench at one corner, e.g. make sim-tran CORNER=ss_cold
+CORNER ?= tt
+sim-%: build
+	$(SIGNOFF) sim signoff/vga.toml $* --corner $(CORNER)
+
+clean:
+	rm -rf build spec

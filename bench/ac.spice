@@ -1,0 +1,54 @@
+VGA channel, small-signal gain and phase over the 32 settings
+.include ../ip/vga.spice
+.include fixture.spice
+
+* balanced source, 1 V differential
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac 0.5 180
+
+* pin levels, set by the loop below
+Vrange range_hi_drive 0 dc 0
+Vcode0 code0_drive 0 dc 0
+Vcode1 code1_drive 0 dc 0
+Vcode2 code2_drive 0 dc 0
+Vcode3 code3_drive 0 dc 0
+
+.control
+set wr_vecnames=0
+
+* every setting
+foreach range 0 1
+  set tag = lo
+  if $range = 1
+    set tag = hi
+  end
+  let level = @vsupply[dc] * $range
+  alter vrange dc = $&level
+  foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+    let c = $code
+    let level0 = @vsupply[dc] * (c % 2)
+    let level1 = @vsupply[dc] * (floor(c / 2) % 2)
+    let level2 = @vsupply[dc] * (floor(c / 4) % 2)
+    let level3 = @vsupply[dc] * (floor(c / 8) % 2)
+    alter vcode0 dc = $&level0
+    alter vcode1 dc = $&level1
+    alter vcode2 dc = $&level2
+    alter vcode3 dc = $&level3
+    ac lin 9 2.40g 2.48g
+    let vout = v(outp) - v(outn)
+    let vin = v(inp) - v(inn)
+    wrdata ac_{$tag}_{$code}.dat vout vin
+    destroy
+  end
+end
+
+* resonance and headroom at maximum gain
+op
+let headroom_v = v(vdd) - v(xvga.xdac.high)
+print headroom_v
+ac lin 101 1.5g 4g
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+wrdata ac_wide.dat vout vin
+.endc
+.end

@@ -1,0 +1,27 @@
+* Channel fixture: supplies, reference, pin resistors and mixer load
+.include mixer_load.spice
+
+* supplies
+Vsupply vdd 0 {vdd}
+Vmixer vddmix 0 {vdd}
+
+* reference current, drawn from vdd
+Iref vdd iref 50u
+
+* channel
+Xvga inp inn outp outn vdd 0 iref code0 code1 code2 code3 range_hi vga
+
+* 100 ohm differential source
+* The source resistors are noiseless so that .noise counts the channel alone.
+Rsp sp inp 50 noisy=0
+Rsn sn inn 50 noisy=0
+
+* range and code pins through 1 kohm
+Rrange range_hi_drive range_hi 1k
+Rcode0 code0_drive code0 1k
+Rcode1 code1_drive code1 1k
+Rcode2 code2_drive code2 1k
+Rcode3 code3_drive code3 1k
+
+* next stage
+Xmixer outp outn vddmix 0 mixer_load

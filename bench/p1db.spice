@@ -1,0 +1,52 @@
+VGA channel, input 1 dB compression at maximum gain and 2.44 GHz
+.include ../ip/vga.spice
+.include fixture.spice
+
+* balanced tone, amplitude set by the loop below
+Vsp sp 0 dc 0 sin(0 1m 2.44g)
+Vsn sn 0 dc 0 sin(0 -1m 2.44g)
+
+* high range, code 15
+Vrange range_hi_drive 0 dc {vdd}
+Vcode0 code0_drive 0 dc {vdd}
+Vcode1 code1_drive 0 dc {vdd}
+Vcode2 code2_drive 0 dc {vdd}
+Vcode3 code3_drive 0 dc {vdd}
+
+.save v(sp) v(sn) v(outp) v(outn) v(vdd) v(xvga.xcore.xap) v(xvga.xcore.xan) v(xvga.xcore.xbp) v(xvga.xcore.xbn)
++ v(xvga.xcore.xdp) v(xvga.xcore.xdn) v(xvga.a_load) v(xvga.a_dump) v(xvga.b_load) v(xvga.b_dump)
++ v(xvga.d_load) v(xvga.d_dump)
+
+.control
+set wr_vecnames=0
+
+* available power stepped, in dBm
+set index = 0
+foreach power -30 -21 -19 -17 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 2 4
+  let amplitude = sqrt(0.8 * 10^($power / 10)) / 2
+  let minus = -amplitude
+  alter @vsp[sin] = [ 0 $&amplitude 2.44g ]
+  alter @vsn[sin] = [ 0 $&minus 2.44g ]
+  tran 2p 6n 0 4p
+  let vemf = v(sp) - v(sn)
+  let vout = v(outp) - v(outn)
+  if $index < 10
+    wrdata p1db_0{$index}.dat vemf vout
+  else
+    wrdata p1db_{$index}.dat vemf vout
+  end
+  let next = $index + 1
+  set index = $&next
+  destroy
+end
+
+* quad device voltages at -15 dBm
+let amplitude = sqrt(0.8 * 10^(-1.5)) / 2
+let minus = -amplitude
+alter @vsp[sin] = [ 0 $&amplitude 2.44g ]
+alter @vsn[sin] = [ 0 $&minus 2.44g ]
+tran 2p 6n 0 4p
+wrdata quad_nodes.dat v(vdd) v(outp) v(outn) v(xvga.xcore.xap) v(xvga.xcore.xan) v(xvga.xcore.xbp) v(xvga.xcore.xbn)
++ v(xvga.xcore.xdp) v(xvga.xcore.xdn) v(xvga.a_load) v(xvga.a_dump) v(xvga.b_load) v(xvga.b_dump) v(xvga.d_load) v(xvga.d_dump)
+.endc
+.end

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Figures of one VGA bench run, printed as `name = value`."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import figures as fig  # noqa: E402
+
+
+def ac(folder):
+    h, frequency = fig.read_ac_folder(folder)
+    hi = h[fig.setting_index(1, 0):fig.setting_index(1, fig.CODES)]
+    lo = h[fig.setting_index(0, 0):fig.setting_index(0, fig.CODES)]
+    centre = fig.frequency_index(frequency)
+    wide_frequency, wide_h = fig.read_ac_response(folder / "ac_wide.dat")
+
+    return [
+        ("max_gain_db", fig.max_gain_db(hi, frequency)),
+        ("gain_range_db", fig.gain_range_db(hi[:, centre])),
+        ("range_step_db", fig.range_step_db(hi[-1, centre], lo[-1, centre])),
+        ("step_error_db", fig.worst_step_error_db(fig.gain_db(hi[:, centre]), fig.gain_db(lo[:, centre]))),
+        ("phase_var_deg", fig.phase_var_deg(h, frequency)),
+        ("resonance_ghz", fig.resonance_frequency(wide_frequency, wide_h) / 1e9),
+    ]
+
+
+def p1db(folder):
+    power_dbm, gains_db = [], []
+    for path in fig.level_files(folder, "p1db"):
+        time, (emf, out) = fig.read_vectors(path, 2)
+        fig.check_time(time, path)
+        emf_amplitude = fig.tone_amplitude(time, emf, fig.CENTRE_HZ, fig.P1DB_CYCLES)
+        out_amplitude = fig.tone_amplitude(time, out, fig.CENTRE_HZ, fig.P1DB_CYCLES)
+        if emf_amplitude == 0:
+            raise fig.FigureError(f"{path}: no source tone")
+        power_dbm.append(fig.available_power_dbm(emf_amplitude))
+        gains_db.append(fig.gain_db(out_amplitude / emf_amplitude))
+
+    path = folder / "quad_nodes.dat"
+    time, nodes = fig.read_vectors(path, len(fig.QUAD_NODES))
+    fig.check_time(time, path)
+
+    return [
+        ("ip1db_dbm", fig.compression_point_dbm(power_dbm, gains_db)),
+        ("quad_vmax_v", fig.quad_vmax_v(dict(zip(fig.QUAD_NODES, nodes)))),
+    ]
+
+
+def noise(folder):
+    frequency, (onoise,) = fig.read_vectors(folder / "noise.dat", 1)
+    gain_frequency, (vout, vemf) = fig.read_vectors(folder / "noise_gain.dat", 2, complex_values=True)
+    centre = fig.frequency_index(gain_frequency)
+    if vemf[centre] == 0:
+        raise fig.FigureError("noise_gain.dat: vemf is zero at 2.44 GHz")
+    gain = vout[centre] / vemf[centre]
+    return [("nf_db", fig.noise_figure_db(onoise[fig.frequency_index(frequency)], gain))]
+
+
+def tran(folder):
+    path = folder / "tran.dat"
+    time, (vout, isupply, vdd, *code_pins, range_pin) = fig.read_vectors(path, 8)
+    fig.check_time(time, path)
+    settings = fig.decode_settings(vdd, code_pins, range_pin)
+    windows = fig.tran_windows(time, vout, isupply, vdd, settings)
+    return [
+        ("gain_range_db", fig.tran_gain_range_db(windows)),
+        ("power_mw", fig.tran_power_w(windows) * 1e3),
+    ]
+
+
+BENCHES = {"ac": ac, "p1db": p1db, "noise": noise, "tran": tran}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+
+    try:
+        if not folder:
+            raise fig.FigureError("no folder given and SIGNOFF_DIR is not set")
+        with np.errstate(all="ignore"):
+            figures = BENCHES[bench](Path(folder))
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise fig.FigureError(f"{name} is not finite")
+    except fig.FigureError as error:
+        print(f"post.py {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

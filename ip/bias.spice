@@ -1,0 +1,55 @@
+* Bias generator, mirrors from the reference current
+.subckt bias vdd vss iref vtail vcm_in vx_rep voff vfeed
+
+* Junction geometry: fingers of width wf = w/nf, sources outside, outer strips
+* 0.29 um and inner strips 0.58 um wide. This gives ad = as = 0.29*w for nf = 1
+* or even nf, pd = ps = 2*(w+0.29) for nf = 1, and pd = nf*(wf+0.58), ps = pd+2*wf
+* for even nf.
+
+* reference
+XMNR iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos reference, wide-swing cascode
+XMNP vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR np0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
+XMPRC vbp vbpc np0 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
+
+* pmos cascode bias
+XMNPB vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input common mode
+* The pair replica runs at the pairs' current density on a resistor, so the
+* pairs' sources sit near 0.2 V whatever the threshold.
+XMPCM np2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
+XMPCMC vcm_hi vbpc np2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
+XRCMT vcm_hi vcm_in vss sky130_fd_pr__res_high_po w=1.41 l=10
+XMNCM vcm_in vcm_in ncm vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
+XRCM ncm vss vss sky130_fd_pr__res_high_po w=1.41 l=17.9
+
+* tail reference
+* The cascode is a pair replica at vcm_in, which holds the tail replica at the
+* tails' own drain voltage.
+XMPT np3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
+XMPTC vtail vbpc np3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
+XMNTC vtail vcm_in nt vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
+* 1/24 of a tail, widened from 4 um so the tails land on 1.2 mA
+XMNT nt vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+
+* quad node replica
+* The follower gate sits a resistor drop above vcm_in, which puts vx_rep about
+* 0.3 V above the pairs' sources. The sink is sized above the largest DAC
+* replica current, so the node can take that current in.
+XMNXF vdd vcm_hi vx_rep vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
+XMNXS vx_rep vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+
+* hard-off level
+XMPO np5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
+XMPOC voff vbpc np5 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
+XROFF voff vss vss sky130_fd_pr__res_high_po w=0.35 l=31.6
+
+* feed reference
+* wide, so the sink stays saturated
+XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMNF vfeed iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+.ends

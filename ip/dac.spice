@@ -1,0 +1,245 @@
+* Gain DAC
+.subckt dac vdd vss code0 code1 code2 code3 range_hi vx_rep voff vfeed a_load a_dump b_load b_dump d_load d_dump
+* MOSFET junctions: ad=floor((nf+1)/2)*w/nf*0.29 as=floor((nf+2)/2)*w/nf*0.29
+* pd=2*floor((nf+1)/2)*(w/nf+0.29) ps=2*floor((nf+2)/2)*(w/nf+0.29), so ad=as=w*0.29 and pd=ps=2*(w+0.29) for one finger
+
+* code and range buffers
+XIB0 code0 bit0_b vdd vss dac_inv
+XIT0 bit0_b bit0 vdd vss dac_inv
+XIB1 code1 bit1_b vdd vss dac_inv
+XIT1 bit1_b bit1 vdd vss dac_inv
+XIB2 code2 bit2_b vdd vss dac_inv
+XIT2 bit2_b bit2 vdd vss dac_inv
+XIB3 code3 bit3_b vdd vss dac_inv
+XIT3 bit3_b bit3 vdd vss dac_inv
+XRL range_hi range_low vdd vss dac_inv
+XRH range_low range_high vdd vss dac_inv
+
+* predecode, active low
+XPL0 bit0_b bit1_b lower0_b vdd vss dac_nand2
+XPL1 bit0 bit1_b lower1_b vdd vss dac_nand2
+XPL2 bit0_b bit1 lower2_b vdd vss dac_nand2
+XPL3 bit0 bit1 lower3_b vdd vss dac_nand2
+XPU0 bit2_b bit3_b upper0_b vdd vss dac_nand2
+XPU1 bit2 bit3_b upper1_b vdd vss dac_nand2
+XPU2 bit2_b bit3 upper2_b vdd vss dac_nand2
+XPU3 bit2 bit3 upper3_b vdd vss dac_nand2
+
+* one-hot selects and complements
+XS0 lower0_b upper0_b select0 vdd vss dac_nor2
+XSB0 select0 select0_b vdd vss dac_inv
+XS1 lower1_b upper0_b select1 vdd vss dac_nor2
+XSB1 select1 select1_b vdd vss dac_inv
+XS2 lower2_b upper0_b select2 vdd vss dac_nor2
+XSB2 select2 select2_b vdd vss dac_inv
+XS3 lower3_b upper0_b select3 vdd vss dac_nor2
+XSB3 select3 select3_b vdd vss dac_inv
+XS4 lower0_b upper1_b select4 vdd vss dac_nor2
+XSB4 select4 select4_b vdd vss dac_inv
+XS5 lower1_b upper1_b select5 vdd vss dac_nor2
+XSB5 select5 select5_b vdd vss dac_inv
+XS6 lower2_b upper1_b select6 vdd vss dac_nor2
+XSB6 select6 select6_b vdd vss dac_inv
+XS7 lower3_b upper1_b select7 vdd vss dac_nor2
+XSB7 select7 select7_b vdd vss dac_inv
+XS8 lower0_b upper2_b select8 vdd vss dac_nor2
+XSB8 select8 select8_b vdd vss dac_inv
+XS9 lower1_b upper2_b select9 vdd vss dac_nor2
+XSB9 select9 select9_b vdd vss dac_inv
+XS10 lower2_b upper2_b select10 vdd vss dac_nor2
+XSB10 select10 select10_b vdd vss dac_inv
+XS11 lower3_b upper2_b select11 vdd vss dac_nor2
+XSB11 select11 select11_b vdd vss dac_inv
+XS12 lower0_b upper3_b select12 vdd vss dac_nor2
+XSB12 select12 select12_b vdd vss dac_inv
+XS13 lower1_b upper3_b select13 vdd vss dac_nor2
+XSB13 select13 select13_b vdd vss dac_inv
+XS14 lower2_b upper3_b select14 vdd vss dac_nor2
+XSB14 select14 select14_b vdd vss dac_inv
+XS15 lower3_b upper3_b select15 vdd vss dac_nor2
+XSB15 select15 select15_b vdd vss dac_inv
+
+* feed reference
+* Copy vfeed into a wide local diode before feeding the replicas, because at vfeed's own
+* density the feed needs 0.4 V and the high replica leaves it 0.2 V at ss, 1.7 V, -40 C.
+* half the bias diode, 10 uA
+XMR1 sink vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMR2 sink sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3 feed sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low density, Vdsat 0.14 V at ss
+XMR4 feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* replica feeds
+* 60 uA, 20 uA of it the string
+XMF1 high feed vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3
+XMF2 low feed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+
+* replicas
+* 40 uA, the density of 0.6 mA in one 32 um quad device
+XMH high high vx_rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 40 uA, 1/50 of the high replica's density
+XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
+
+* string, written by tools/dac_taps.py
+* span 0.2480 V at typical, 12.40 kohm
+XRS0 low dump15 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=2.85 l=6.94
+XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=2.85 l=5.34
+XRS3 dump13 dump12 vss sky130_fd_pr__res_high_po w=2.85 l=4.27
+XRS4 dump12 load0 vss sky130_fd_pr__res_high_po w=2.85 l=1.03
+XRS5 load0 load1 vss sky130_fd_pr__res_high_po w=2.85 l=1.05
+XRS6a load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS6b load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS6c load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS6d load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS6e load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS7 dump11 load2 vss sky130_fd_pr__res_high_po w=2.85 l=0.88
+XRS8 load2 dump10 vss sky130_fd_pr__res_high_po w=2.85 l=1.2
+XRS9a dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS9b dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS9c dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS9d dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS9e dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS9f dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS9g dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS9h dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS9i dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS10 load3 load4 vss sky130_fd_pr__res_high_po w=2.85 l=1.64
+XRS11a load4 dump9 vss sky130_fd_pr__res_high_po w=2.85 l=1.17
+XRS11b load4 dump9 vss sky130_fd_pr__res_high_po w=2.85 l=1.17
+XRS12 dump9 load5 vss sky130_fd_pr__res_high_po w=2.85 l=0.65
+XRS13 load5 dump8 vss sky130_fd_pr__res_high_po w=2.85 l=0.92
+XRS14a dump8 load6 vss sky130_fd_pr__res_high_po w=2.85 l=1.11
+XRS14b dump8 load6 vss sky130_fd_pr__res_high_po w=2.85 l=1.11
+XRS15 load6 dump7 vss sky130_fd_pr__res_high_po w=2.85 l=1.41
+XRS16a dump7 load7 vss sky130_fd_pr__res_high_po w=2.85 l=0.62
+XRS16b dump7 load7 vss sky130_fd_pr__res_high_po w=2.85 l=0.62
+XRS17 load7 dump6 vss sky130_fd_pr__res_high_po w=2.85 l=1.41
+XRS18a dump6 load8 vss sky130_fd_pr__res_high_po w=2.85 l=1.11
+XRS18b dump6 load8 vss sky130_fd_pr__res_high_po w=2.85 l=1.11
+XRS19 load8 dump5 vss sky130_fd_pr__res_high_po w=2.85 l=0.92
+XRS20 dump5 load9 vss sky130_fd_pr__res_high_po w=2.85 l=0.65
+XRS21a load9 dump4 vss sky130_fd_pr__res_high_po w=2.85 l=1.17
+XRS21b load9 dump4 vss sky130_fd_pr__res_high_po w=2.85 l=1.17
+XRS22 dump4 dump3 vss sky130_fd_pr__res_high_po w=2.85 l=1.64
+XRS23a dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS23b dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS23c dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS23d dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS23e dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS23f dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS23g dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS23h dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS23i dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
+XRS24 load10 dump2 vss sky130_fd_pr__res_high_po w=2.85 l=1.2
+XRS25 dump2 load11 vss sky130_fd_pr__res_high_po w=2.85 l=0.88
+XRS26a load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS26b load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS26c load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS26d load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS26e load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRS27 dump1 dump0 vss sky130_fd_pr__res_high_po w=2.85 l=1.05
+XRS28 dump0 load12 vss sky130_fd_pr__res_high_po w=2.85 l=1.03
+XRS29 load12 load13 vss sky130_fd_pr__res_high_po w=2.85 l=4.27
+XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=2.85 l=5.34
+XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=2.85 l=6.94
+XRS32 load15 high vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+
+* load bank
+XBL0 load0 load select0 select0_b vdd vss dac_switch
+XBL1 load1 load select1 select1_b vdd vss dac_switch
+XBL2 load2 load select2 select2_b vdd vss dac_switch
+XBL3 load3 load select3 select3_b vdd vss dac_switch
+XBL4 load4 load select4 select4_b vdd vss dac_switch
+XBL5 load5 load select5 select5_b vdd vss dac_switch
+XBL6 load6 load select6 select6_b vdd vss dac_switch
+XBL7 load7 load select7 select7_b vdd vss dac_switch
+XBL8 load8 load select8 select8_b vdd vss dac_switch
+XBL9 load9 load select9 select9_b vdd vss dac_switch
+XBL10 load10 load select10 select10_b vdd vss dac_switch
+XBL11 load11 load select11 select11_b vdd vss dac_switch
+XBL12 load12 load select12 select12_b vdd vss dac_switch
+XBL13 load13 load select13 select13_b vdd vss dac_switch
+XBL14 load14 load select14 select14_b vdd vss dac_switch
+XBL15 load15 load select15 select15_b vdd vss dac_switch
+
+* dump bank
+XBD0 dump0 dump select0 select0_b vdd vss dac_switch
+XBD1 dump1 dump select1 select1_b vdd vss dac_switch
+XBD2 dump2 dump select2 select2_b vdd vss dac_switch
+XBD3 dump3 dump select3 select3_b vdd vss dac_switch
+XBD4 dump4 dump select4 select4_b vdd vss dac_switch
+XBD5 dump5 dump select5 select5_b vdd vss dac_switch
+XBD6 dump6 dump select6 select6_b vdd vss dac_switch
+XBD7 dump7 dump select7 select7_b vdd vss dac_switch
+XBD8 dump8 dump select8 select8_b vdd vss dac_switch
+XBD9 dump9 dump select9 select9_b vdd vss dac_switch
+XBD10 dump10 dump select10 select10_b vdd vss dac_switch
+XBD11 dump11 dump select11 select11_b vdd vss dac_switch
+XBD12 dump12 dump select12 select12_b vdd vss dac_switch
+XBD13 dump13 dump select13 select13_b vdd vss dac_switch
+XBD14 dump14 dump select14 select14_b vdd vss dac_switch
+XBD15 dump15 dump select15 select15_b vdd vss dac_switch
+
+* quad A, always on
+* These switches are never opened. They give quad A the same series resistance as B and D,
+* so the three quads settle together.
+XWA1 load a_load_switched vdd vss vdd vss dac_switch
+XWA2 dump a_dump_switched vdd vss vdd vss dac_switch
+
+* quad B range mux
+XWB1 load b_load_switched range_high range_low vdd vss dac_switch
+XWB2 voff b_load_switched range_low range_high vdd vss dac_switch
+XWB3 dump b_dump_switched range_high range_low vdd vss dac_switch
+XWB4 high b_dump_switched range_low range_high vdd vss dac_switch
+
+* quad D range mux
+XWD1 load d_load_switched range_low range_high vdd vss dac_switch
+XWD2 voff d_load_switched range_high range_low vdd vss dac_switch
+XWD3 dump d_dump_switched range_low range_high vdd vss dac_switch
+XWD4 high d_dump_switched range_high range_low vdd vss dac_switch
+
+* gate filters
+* 1.9 kohm and 2 pF give about 20 ns together with the string and switch resistance.
+XRFAL a_load_switched a_load vss sky130_fd_pr__res_high_po w=1.41 l=7
+XRFAD a_dump_switched a_dump vss sky130_fd_pr__res_high_po w=1.41 l=7
+XRFBL b_load_switched b_load vss sky130_fd_pr__res_high_po w=1.41 l=7
+XRFBD b_dump_switched b_dump vss sky130_fd_pr__res_high_po w=1.41 l=7
+XRFDL d_load_switched d_load vss sky130_fd_pr__res_high_po w=1.41 l=7
+XRFDD d_dump_switched d_dump vss sky130_fd_pr__res_high_po w=1.41 l=7
+XCFAL a_load vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31
+XCFAD a_dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31
+XCFBL b_load vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31
+XCFBD b_dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31
+XCFDL d_load vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31
+XCFDD d_dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31
+.ends dac
+
+* inverter
+.subckt dac_inv in out vdd vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dac_inv
+
+* two-input NAND
+.subckt dac_nand2 a b out vdd vss
+XMN1 out a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dac_nand2
+
+* two-input NOR
+.subckt dac_nor2 a b out vdd vss
+XMN1 out a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2 out b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP1 out a mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 mid b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends dac_nor2
+
+* transmission gate
+.subckt dac_switch a b on off vdd vss
+XMN a on b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* taps sit 1.2 to 1.5 V, where the nfet is nearly off
+XMP a off b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends dac_switch

@@ -1,0 +1,328 @@
+"""Figure arithmetic of the VGA channel, shared by the bench post script and the model."""
+
+import re
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+CENTRE_HZ = 2.44e9
+BAND_HZ = (2.40e9, 2.48e9)
+CODES = 16
+STEP_DB = 0.75
+SOURCE_OHM = 100.0
+BOLTZMANN = 1.380649e-23
+T0_K = 290.0
+
+POINTS_PER_CYCLE = 64
+P1DB_CYCLES = 8
+TRAN_WINDOW_S = 40e-9
+TRAN_SETTLE_S = 100e-9
+
+QUAD_NODES = ("vdd", "outp", "outn", "xap", "xan", "xbp", "xbn", "xdp", "xdn",
+              "a_load", "a_dump", "b_load", "b_dump", "d_load", "d_dump")
+
+# Drain, gate and source of each quad device
+QUAD_DEVICES = {
+    f"{quad}_{role}_{side}": (f"out{side}" if role == "load" else "vdd", f"{quad}_{role}", f"x{quad}{side}")
+    for quad in "abd"
+    for side in "pn"
+    for role in ("load", "dump")
+}
+
+
+class FigureError(ValueError):
+    pass
+
+
+def setting_index(range_hi, code):
+    return CODES * range_hi + code
+
+
+# wrdata readers
+
+def read_table(path, columns):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise FigureError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise FigureError(f"{path}: unreadable ({error})") from None
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        # A line starting with # is skipped, so that a generated file can name its source.
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != columns:
+            raise FigureError(f"{path}: line {number} has {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise FigureError(f"{path}: line {number} holds an unparsable number") from None
+
+    if not rows:
+        raise FigureError(f"{path}: empty")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise FigureError(f"{path}: NaN or infinite value")
+    return table
+
+
+def read_vectors(path, count, complex_values=False):
+    """Scale and vectors of a wrdata file holding `count` vectors side by side."""
+    width = 3 if complex_values else 2
+    table = read_table(path, count * width)
+    scale = table[:, 0]
+    tolerance = 1e-6 * np.max(np.abs(scale))
+
+    vectors = []
+    for i in range(count):
+        block = table[:, i * width:(i + 1) * width]
+        if np.any(np.abs(block[:, 0] - scale) > tolerance):
+            raise FigureError(f"{path}: scale column of vector {i + 1} differs from the first")
+        vectors.append(block[:, 1] + 1j * block[:, 2] if complex_values else block[:, 1])
+    return scale, vectors
+
+
+def check_time(time, path):
+    if len(time) < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise FigureError(f"{path}: time column is not ascending")
+
+
+def level_files(folder, prefix):
+    """Files PREFIX_00.dat, PREFIX_01.dat ... in order, which must be numbered without a gap."""
+    pattern = re.compile(rf"{re.escape(prefix)}_(\d+)\.dat")
+    numbered = {}
+    for path in Path(folder).glob(f"{prefix}_*.dat"):
+        match = pattern.fullmatch(path.name)
+        if match:
+            numbered[int(match.group(1))] = path
+    if not numbered:
+        raise FigureError(f"{folder}: no {prefix}_NN.dat files")
+    if sorted(numbered) != list(range(len(numbered))):
+        raise FigureError(f"{folder}: {prefix}_NN.dat files are not numbered 00 to {len(numbered) - 1:02d}")
+    return [numbered[i] for i in range(len(numbered))]
+
+
+# Frequency points
+
+def read_ac_response(path):
+    """Frequencies and vout/vin of one ac file."""
+    frequency, (vout, vin) = read_vectors(path, 2, complex_values=True)
+    if np.any(vin == 0):
+        raise FigureError(f"{path}: vin is zero")
+    return frequency, vout / vin
+
+
+def read_ac_folder(folder):
+    """Responses of the 32 settings, indexed by setting_index, on one frequency grid."""
+    folder = Path(folder)
+    frequency, h = None, []
+    for range_hi, name in ((0, "lo"), (1, "hi")):
+        for code in range(CODES):
+            path = folder / f"ac_{name}_{code:02d}.dat"
+            scale, response = read_ac_response(path)
+            if frequency is None:
+                frequency = scale
+            elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
+                raise FigureError(f"{path}: frequencies differ from ac_lo_00.dat")
+            h.append(response)
+    return np.array(h), frequency
+
+
+def frequency_index(frequency, target=CENTRE_HZ):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1e-6 * target:
+        raise FigureError(f"no point at {target / 1e9:g} GHz")
+    return index
+
+
+def band_mask(frequency, band=BAND_HZ):
+    mask = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
+    if not np.any(mask):
+        raise FigureError("no point in the band")
+    return mask
+
+
+# Small-signal gain and phase
+
+def gain_db(h):
+    return 20 * np.log10(np.abs(h))
+
+
+def max_gain_db(h_codes, frequency):
+    """h_codes: one range, shape (codes, frequencies). Best code at each frequency, least over the band."""
+    mask = band_mask(frequency)
+    return float(np.min(np.max(gain_db(h_codes[:, mask]), axis=0)))
+
+
+def gain_range_db(h_codes):
+    return float(gain_db(h_codes[CODES - 1]) - gain_db(h_codes[0]))
+
+
+def range_step_db(h_hi, h_lo):
+    return float(gain_db(h_hi) - gain_db(h_lo))
+
+
+def step_error_db(gains_db):
+    """RMS error of codes 0..14 against ideal steps counted down from code 15."""
+    gains_db = np.asarray(gains_db, dtype=float)
+    codes = np.arange(CODES - 1)
+    error = gains_db[codes] - gains_db[CODES - 1] + STEP_DB * (CODES - 1 - codes)
+    return float(np.sqrt(np.mean(error ** 2)))
+
+
+def worst_step_error_db(gains_hi_db, gains_lo_db):
+    return max(step_error_db(gains_hi_db), step_error_db(gains_lo_db))
+
+
+def phase_spread_deg(h_settings, reference):
+    """RMS phase deviation over the settings at each frequency; h_settings has shape (settings, frequencies)."""
+    # Phases are taken against one setting before the mean, because the raw phase of an
+    # inverting channel sits near +-180 deg and would wrap between settings.
+    relative = np.degrees(np.angle(h_settings / h_settings[reference]))
+    deviation = relative - np.mean(relative, axis=0)
+    return np.sqrt(np.mean(deviation ** 2, axis=0))
+
+
+def phase_var_deg(h_settings, frequency, reference=setting_index(1, CODES - 1)):
+    mask = band_mask(frequency)
+    return float(np.max(phase_spread_deg(h_settings[:, mask], reference)))
+
+
+def resonance_frequency(frequency, h):
+    """Peak of |h|, refined by a parabola in dB through the three points around it."""
+    magnitude = gain_db(h)
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(frequency) - 1:
+        raise FigureError("resonance peak at the end of the sweep")
+
+    x = frequency[peak - 1:peak + 2] - frequency[peak]
+    a, b, _ = np.polyfit(x / x[2], magnitude[peak - 1:peak + 2], 2)
+    return float(frequency[peak] - b / (2 * a) * x[2])
+
+
+# Tones in a transient
+
+def resample(time, values, start, stop, points):
+    """Uniform grid over [start, stop), endpoint left out."""
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, values)
+
+
+def cycle_window(time, frequency, cycles, stop=None):
+    stop = time[-1] if stop is None else stop
+    start = stop - cycles / frequency
+    if cycles < 1 or start < time[0] - 1e-6 / frequency:
+        raise FigureError(f"record shorter than {cycles} cycles")
+    return start, stop
+
+
+def tone_amplitude(time, values, frequency, cycles, stop=None):
+    """Peak amplitude at `frequency` by a single DFT bin over the whole cycles ending at `stop`."""
+    start, stop = cycle_window(time, frequency, cycles, stop)
+    points = cycles * POINTS_PER_CYCLE
+    grid, samples = resample(time, values, start, stop, points)
+    phasor = np.sum(samples * np.exp(-2j * np.pi * frequency * (grid - start)))
+    return float(2 * np.abs(phasor) / points)
+
+
+# Compression and device voltages
+
+def available_power_dbm(emf_amplitude):
+    return float(10 * np.log10(emf_amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3))
+
+
+def compression_point_dbm(power_dbm, gains_db, drop_db=1.0):
+    """Input power where the gain first falls drop_db below that of the lowest level."""
+    power_dbm = np.asarray(power_dbm, dtype=float)
+    gains_db = np.asarray(gains_db, dtype=float)
+    if len(power_dbm) < 3:
+        raise FigureError(f"{len(power_dbm)} input levels, at least 3 are needed")
+    if np.any(np.diff(power_dbm) <= 0):
+        raise FigureError("input levels are not in ascending power")
+
+    target = gains_db[0] - drop_db
+    below = np.nonzero(gains_db <= target)[0]
+    if len(below) == 0:
+        raise FigureError(f"gain never falls {drop_db:g} dB within the levels given")
+    i = below[0]
+    fraction = (target - gains_db[i - 1]) / (gains_db[i] - gains_db[i - 1])
+    return float(power_dbm[i - 1] + fraction * (power_dbm[i] - power_dbm[i - 1]))
+
+
+def quad_device_vmax(nodes):
+    """Worst |Vgs|, |Vgd| or |Vds| of each quad device; nodes maps node names to waveforms."""
+    worst = {}
+    for device, terminals in QUAD_DEVICES.items():
+        drain, gate, source = (np.asarray(nodes[name]) for name in terminals)
+        worst[device] = float(max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)),
+                                  np.max(np.abs(drain - source))))
+    return worst
+
+
+def quad_vmax_v(nodes):
+    return max(quad_device_vmax(nodes).values())
+
+
+# Noise
+
+def noise_figure_db(onoise, gain):
+    """onoise in V/sqrt(Hz) at the output, gain as vout/vemf from the open-circuit source voltage."""
+    source = 4 * BOLTZMANN * T0_K * SOURCE_OHM * np.abs(gain) ** 2
+    return float(10 * np.log10(1 + onoise ** 2 / source))
+
+
+# Settings in a transient
+
+Window = namedtuple("Window", "setting amplitude power_w")
+
+
+def decode_settings(vdd, code_pins, range_pin):
+    """Setting index of every sample; code_pins runs from code0 (LSB) to code3."""
+    threshold = np.asarray(vdd) / 2
+    code = sum((np.asarray(pin) > threshold).astype(int) << bit for bit, pin in enumerate(code_pins))
+    return setting_index((np.asarray(range_pin) > threshold).astype(int), code)
+
+
+def segments(settings):
+    """First and last sample of every run of one setting."""
+    edges = np.nonzero(np.diff(settings))[0]
+    firsts = np.concatenate(([0], edges + 1))
+    lasts = np.concatenate((edges, [len(settings) - 1]))
+    return list(zip(firsts, lasts))
+
+
+def tran_windows(time, vout, isupply, vdd, settings, frequency=CENTRE_HZ):
+    """Output amplitude and supply power in the last 40 ns of every settled segment."""
+    windows = []
+    for first, last in segments(settings):
+        stop = time[last]
+        if stop - TRAN_WINDOW_S < time[first] + TRAN_SETTLE_S:
+            continue
+
+        cycles = int(np.floor(TRAN_WINDOW_S * frequency + 1e-6))
+        amplitude = tone_amplitude(time, vout, frequency, cycles, stop)
+        start, _ = cycle_window(time, frequency, cycles, stop)
+        _, power = resample(time, isupply * vdd, start, stop, cycles * POINTS_PER_CYCLE)
+        windows.append(Window(int(settings[last]), amplitude, float(np.mean(power))))
+    return windows
+
+
+def tran_gain_range_db(windows):
+    """Gain range of the high range; a setting met more than once counts its last window."""
+    amplitude = {window.setting: window.amplitude for window in windows}
+    high, low = setting_index(1, CODES - 1), setting_index(1, 0)
+    for setting, name in ((high, "high range code 15"), (low, "high range code 0")):
+        if setting not in amplitude:
+            raise FigureError(f"no settled window at {name}")
+    return float(20 * np.log10(amplitude[high] / amplitude[low]))
+
+
+def tran_power_w(windows):
+    if not windows:
+        raise FigureError("no settled window")
+    return max(window.power_w for window in windows)

@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Device census of the netlists that a bench simulates: which models stand inside the channel."""
+
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+CHANNEL = {"vga", "bias", "core", "gm", "commutator", "tank_cap", "inductor", "dac"}
+ALLOWED = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
+
+
+def cards(text):
+    """Lines with continuations joined, comments and control blocks dropped."""
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
+    joined = []
+    for line in text.split("\n"):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuits(text):
+    """{name: [element lines]} of every .subckt in the text."""
+    found, name = {}, None
+    for line in cards(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            found[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None and not words[0].startswith("."):
+            found[name].append(words)
+    return found
+
+
+def element_kind(words, names):
+    """A subcircuit instance's model or cell, or the element's letter."""
+    if words[0][0].lower() != "x":
+        return words[0][0].upper()
+    nodes = [word for word in words[1:] if "=" not in word]
+    return nodes[-1].lower() if nodes[-1].lower() in names else nodes[-1]
+
+
+def census(texts):
+    """Counts of each model or element kind in each channel subcircuit, and the lines that break the device rule."""
+    circuits = {}
+    for text in texts:
+        circuits.update(subcircuits(text))
+    missing = sorted(CHANNEL - set(circuits))
+    if missing:
+        raise ValueError(f"no .subckt for {', '.join(missing)}")
+    counts, faults = {}, []
+    for name in sorted(CHANNEL):
+        counts[name] = Counter()
+        for words in circuits[name]:
+            kind = element_kind(words, circuits)
+            counts[name][kind] += 1
+            if kind in circuits:
+                continue
+            if kind in ALLOWED:
+                continue
+            if name == "inductor" and kind in ("L", "R"):
+                continue
+            if kind == "C" and words[0].lower().startswith("cwire"):
+                continue
+            faults.append(f"{name}: {' '.join(words[:4])}")
+    return counts, faults
+
+
+def main(paths):
+    if not paths:
+        sys.exit("usage: census.py NETLIST...")
+    try:
+        counts, faults = census([Path(path).read_text() for path in paths])
+    except (OSError, ValueError) as error:
+        sys.exit(f"census: {error}")
+    for name, kinds in counts.items():
+        print(f"{name:11s} " + ", ".join(f"{kind} {count}" for kind, count in sorted(kinds.items())))
+    for fault in faults:
+        print(f"not allowed inside the channel: {fault}")
+    total = Counter()
+    for name, kinds in counts.items():
+        total.update({kind: count for kind, count in kinds.items() if kind in ALLOWED})
+    print("devices = " + ", ".join(f"{kind.removeprefix('sky130_fd_pr__')} {count}" for kind, count in sorted(total.items())))
+    sys.exit(1 if faults else 0)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
