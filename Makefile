@@ -3,11 +3,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build test sim-% clean
+.PHONY: ac build test census sim-% clean
 
 # main job: the ac bench at typical
 ac: build
-	$(SIGNOFF) sim signoff/vga.toml ac --corner tt
+	$(SIGNOFF) sim signoff/vga.toml ac --corner tt --samples 0
 
 # generated sources are rebuilt and must equal the committed ones
 build:
@@ -18,6 +18,14 @@ test: build
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
+	done
+	$(MAKE) --no-print-directory census
+
+# device census of the netlists that the sign-off run simulated at tt
+census:
+	@for bench in ac p1db noise tran; do \
+		echo "== census of the $$bench bench"; \
+		$(PYTHON) tools/census.py build/signoff/vga/spec/$$bench/tt/run.sp build/signoff/vga/spec/$$bench/tt/cells.spice || exit 1; \
 	done
 
 # one bench at one corner, e.g. make sim-tran CORNER=ss_cold

@@ -23,7 +23,7 @@ def test_clean_channel_counts():
     assert counts["vga"]["inductor"] == 2
     result = run("clean.spice")
     assert result.returncode == 0
-    assert "devices = cap_mim_m3_1 1, nfet_01v8 5, pfet_01v8 1, res_high_po 2" in result.stdout
+    assert "devices in one channel: C 1, L 2, R 2, cap_mim_m3_1 1, nfet_01v8 5, pfet_01v8 1, res_high_po 2" in result.stdout
 
 
 def test_ideal_source_fails():
@@ -47,3 +47,9 @@ def test_missing_block_fails():
 def test_missing_file_fails():
     result = run("absent.spice")
     assert result.returncode != 0
+
+
+def test_nested_foreign_device_fails():
+    result = run("nested_hvt.spice")
+    assert result.returncode == 1
+    assert "dac_inv: XMP" in result.stdout

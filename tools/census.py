@@ -16,6 +16,7 @@ def cards(text):
     joined = []
     for line in text.split("\n"):
         line = line.strip()
+        line = re.sub(r"\s\$.*", "", line).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and joined:
@@ -48,6 +49,18 @@ def element_kind(words, names):
     return nodes[-1].lower() if nodes[-1].lower() in names else nodes[-1]
 
 
+def reached(circuits, top="vga"):
+    """The subcircuits under the top one, itself included."""
+    found, todo = [], [top]
+    while todo:
+        name = todo.pop(0)
+        if name in found:
+            continue
+        found.append(name)
+        todo += [kind for words in circuits[name] if (kind := element_kind(words, circuits)) in circuits]
+    return found
+
+
 def census(texts):
     """Counts of each model or element kind in each channel subcircuit, and the lines that break the device rule."""
     circuits = {}
@@ -57,7 +70,7 @@ def census(texts):
     if missing:
         raise ValueError(f"no .subckt for {', '.join(missing)}")
     counts, faults = {}, []
-    for name in sorted(CHANNEL):
+    for name in reached(circuits):
         counts[name] = Counter()
         for words in circuits[name]:
             kind = element_kind(words, circuits)
@@ -74,6 +87,17 @@ def census(texts):
     return counts, faults
 
 
+def flattened(counts, top="vga"):
+    """Element counts of the whole channel, each subcircuit counted once for every instance of it."""
+    total = Counter()
+    for kind, count in counts[top].items():
+        if kind in counts:
+            total.update({inner: count * number for inner, number in flattened(counts, kind).items()})
+        else:
+            total[kind] += count
+    return total
+
+
 def main(paths):
     if not paths:
         sys.exit("usage: census.py NETLIST...")
@@ -85,10 +109,8 @@ def main(paths):
         print(f"{name:11s} " + ", ".join(f"{kind} {count}" for kind, count in sorted(kinds.items())))
     for fault in faults:
         print(f"not allowed inside the channel: {fault}")
-    total = Counter()
-    for name, kinds in counts.items():
-        total.update({kind: count for kind, count in kinds.items() if kind in ALLOWED})
-    print("devices = " + ", ".join(f"{kind.removeprefix('sky130_fd_pr__')} {count}" for kind, count in sorted(total.items())))
+    total = flattened(counts)
+    print("devices in one channel: " + ", ".join(f"{kind.removeprefix('sky130_fd_pr__')} {count}" for kind, count in sorted(total.items())))
     sys.exit(1 if faults else 0)
 
 

@@ -1,0 +1,57 @@
+# Design notes
+
+Each design failure met while building the channel, with its cause and fix. Figures come from
+schematic simulations with ngspice and the kit's combined models, unless a note says otherwise.
+
+## Bias
+
+**The feed reference pfet could not carry its current.** The first vfeed reference was a
+diode-connected pfet_01v8 of 4 um by 2 um at 20 uA. The kit's pfet threshold grows with length
+(about 0.65 V at 0.15 um, 0.90 V at 0.25 um and 1.03 V at 2 um, tt), so that device needed about
+1.56 V of source-gate voltage, vfeed fell to 0.28 V and the nfet sink under it left saturation.
+It carried 17 uA at tt and about 14 uA at ss, -40 C. We widened the diode to 16 um at the same
+length, which brings vfeed up and keeps the sink saturated.
+
+**Long PMOS mirrors ran out of headroom.** A first cut with 1 um PMOS mirrors put their gate line
+at 0.53 V, and a PMOS follower for vx_rep sat at 1.2 V instead of near node X. The mirrors now use
+0.25 um devices with wide-swing cascodes, and vx_rep comes from an nfet follower with its own sink.
+
+**The tails came out 7 to 10 % above 1.2 mA.** The tail replica was one 4 um finger while the
+tails had 12 um fingers, so the narrow-width effect differed. The tails are now 24 fingers of
+4 um, and the replica was widened to 4.3 um, which gives 1.205 mA at tt. At ss, -40 C the tail is
+about 6 % low (1.13 mA), which is left for the corner work.
+
+## DAC
+
+**The replica feeds had no headroom at vfeed's density.** A feed copying vfeed directly needs
+about 0.41 to 0.47 V, while the high replica gate sits at about 1.51 V at ss, -40 C, 1.7 V. The
+feed would lose about 30 % of its current there and the span with it. The DAC now copies 10 uA
+from vfeed into a wide, low-density diode (20 um by 2 um) and the two feeds mirror that diode.
+The high feed loses about 2.5 % between 1.9 V and 1.7 V, which moves the span by 1.7 %.
+
+**The poly head resistance is larger than the short tap segments.** A res_high_po of 2.85 um width
+has about 115 ohm of contact head at each end, more than several of the 33 segments need.
+tools/dac_taps.py sizes each segment with the model's head and width and length offsets, and makes
+a short segment from parallel copies.
+
+**The span came out wider than estimated.** The 2 um high replica gave 0.248 V at tt instead of
+the 0.209 V estimated, and the string current moves with the span. The tap placement was repeated
+on the measured span until the string current settled at 20 uA.
+
+**Taps placed on the short-circuit share missed the channel's steps.** The first taps were placed
+on the share of a lone quad half with both drains at an AC ground. In the channel the top steps
+came out at 0.9 to 1.0 dB and the bottom ones at 0.72 dB, so the step error was 0.63 dB at tt
+(ac bench, signoff sim at tt). The load devices' output conductance changes with code, and the
+tank is not a short, so the gain follows the share only in part. We now measure each code's gain
+in the channel's own ac bench and place the taps on that curve (tools/dac_share.py writes
+tools/dac_share_tt.txt, and tools/dac_taps.py turns it into the string). The step error at tt
+fell to 0.008 dB.
+
+## Open at the corners
+
+**Step error at ff_cold is 0.83 dB (limit 0.5 dB).** With the taps placed at tt, the ac bench at
+ff_cold gives steps of about 0.98 dB at the bottom of the code range and 0.6 dB at the top, and
+a gain range of 13.0 dB against 11.25 dB (ac bench, signoff sim at ff_cold). The other corners
+stay within the limit (0.16 dB at ss_cold, 0.32 dB at ss_hot, 0.22 dB at ff_hot). The span
+tracks the steering curve from -5 % to +4 % at those corners, but not at fast and cold. This is
+the first recorded attempt, and the row stays in signoff/pending until the corners are closed.
