@@ -5,7 +5,7 @@ The plan of the channel was reviewed before design work by working concrete case
 and a second set of cases was raised later against the plan and the specification. Each finding
 is listed with its failing case, severity, the fix and the run that covers it. Unless a row says
 otherwise, the measured figures come from the whole ``signoff run signoff/vga.toml`` that
-``.ci/run`` made on a clean clone of commit 9c5946e on 2026-12-20, on the schematic with
+``.ci/run`` made on a clean clone of commit 4a836d2 on 2026-12-20, on the schematic with
 estimated wire loads.
 
 .. list-table::
@@ -76,7 +76,7 @@ estimated wire loads.
      - minor
      - Faults go on short rows. The wall time of CI is recorded.
      - CI wall time
-     - 11 minutes 41 seconds on 8 cores, 65 CPU-minutes, with no faults and no layout yet.
+     - 13 minutes 15 seconds on 8 cores, 72 CPU-minutes, with no faults and no layout yet.
    * - R9
      - The channel inverts, so a mean of raw phases near the wrap reads about 180 deg.
      - minor

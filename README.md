@@ -42,8 +42,8 @@ channel's own ac bench measures at typical (tools/dac_share.py and tools/dac_tap
 ## Results
 
 All figures come from the schematic with estimated wire loads (no layout is drawn yet), from the
-whole `signoff run signoff/vga.toml` that `.ci/run` made on a clean clone of commit 9c5946e on
-2026-12-20 (its spec/table.md and spec/values.csv). The locked rows that the specification asks
+whole `signoff run signoff/vga.toml` that `.ci/run` made on a clean clone of commit 4a836d2 on
+2026-12-20 (its build/signoff/vga/spec/table.md and values.csv). The locked rows that the specification asks
 for on an extracted layout are judged on the schematic for now.
 
 | Row | Limit | Typical | Worst corner | Worst value | View | Status |
@@ -116,5 +116,6 @@ The tests, then `signoff run` on each configuration in signoff/ and the device c
 
 One bench at one corner while designing, for example `make sim-tran CORNER=ss_cold`.
 
-A whole `.ci/run` on a clean clone took 11 minutes 41 seconds of wall time on 8 cores
-(65 CPU-minutes), almost all of it in the sign-off run.
+A whole `.ci/run` on a clean clone with an empty HOME took 13 minutes 15 seconds of wall time on
+8 cores (72 CPU-minutes), almost all of it in the sign-off run, and ended in `SIGNOFF OPEN`:
+every miss is on the list in signoff/pending.
