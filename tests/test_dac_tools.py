@@ -24,7 +24,7 @@ def test_tap_positions_equal_segments():
 
 
 def test_tap_positions_parallel_copies_halve():
-    ohms = dac_share.segment_ohms(2.85, 5)
+    ohms = dac_taps.segment_ohms(2.85, 5)
     length = dac_taps.length_for(2.85, 2 * ohms)
     text = "\n".join([segment("XRS0", "low", "dump0", 5), segment("XRS1a", "dump0", "high", length),
                       segment("XRS1b", "dump0", "high", length)])

@@ -11,15 +11,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dac_taps import CODES, HEAD, HEAD_WIDTH_OFFSET, LENGTH_OFFSET, SHEET, WIDTH_OFFSET  # noqa: E402
+from dac_taps import CODES, segment_ohms  # noqa: E402
 from model import figures  # noqa: E402
 
 SEGMENT = re.compile(r"^XRS\d+[a-z]?\s+(\w+)\s+(\w+)\s+\w+\s+sky130_fd_pr__res_high_po\s+w=(\S+)\s+l=(\S+)\s*$", re.M)
-
-
-def segment_ohms(width, length):
-    effective = width + WIDTH_OFFSET
-    return HEAD / (effective + HEAD_WIDTH_OFFSET) + SHEET * (length + LENGTH_OFFSET) / effective
 
 
 def tap_positions(text):

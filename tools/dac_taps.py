@@ -42,6 +42,11 @@ def gate_differences(difference, share, top_share, step_db):
     return targets, np.interp(targets, share, difference)
 
 
+def segment_ohms(width, length):
+    effective = width + WIDTH_OFFSET
+    return HEAD / (effective + HEAD_WIDTH_OFFSET) + SHEET * (length + LENGTH_OFFSET) / effective
+
+
 def length_for(width, ohms):
     effective = width + WIDTH_OFFSET
     return (ohms - HEAD / (effective + HEAD_WIDTH_OFFSET)) * effective / SHEET - LENGTH_OFFSET
@@ -120,15 +125,17 @@ def main():
     targets, differences = gate_differences(difference, share, args.top_share, args.step_db)
     lines, total = string_lines(differences, args.span, args.current, args.width, args.min_length)
 
+    if args.check:
+        if current_lines(args.check) != lines:
+            sys.exit(f"dac_taps: the string in {args.check} differs from the one the table gives")
+        print(f"{args.check} holds the string that {args.table} gives")
+        return
+
     print(f"# string {total:.0f} ohm, span {args.span:.4f} V")
     print("# code share share_db gate_difference_v")
     for code in range(CODES):
         print(f"{code:2d} {targets[code]:.4f} {20 * np.log10(targets[code]):+.2f} {differences[code]:+.5f}")
-    if args.check:
-        if current_lines(args.check) != lines:
-            sys.exit(f"dac_taps: the string in {args.check} differs from the one the table gives")
-        print(f"# {args.check} holds this string")
-    elif args.netlist:
+    if args.netlist:
         rewrite(args.netlist, lines)
     else:
         print("\n".join(lines))
