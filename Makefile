@@ -3,15 +3,25 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build test census sim-% clean
+.PHONY: ac build layout layout-png test census sim-% clean
 
 # main job: the ac bench at typical
 ac: build
 	$(SIGNOFF) sim signoff/vga.toml ac --corner tt --samples 0
 
 # generated sources are rebuilt and must equal the committed ones
-build:
+build: layout
 	$(PYTHON) tools/dac_taps.py tools/dac_share_tt.txt --span 0.248 --check ip/dac.spice
+
+# drawn core, build/layout/core.gds from the Magic script
+# The folder is emptied first because Magic would load and add to an old core.mag.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s build/layout/core.gds || { echo "layout: no core.gds written"; exit 1; }
 
 test: build
 	$(PYTHON) -m pytest -q tests

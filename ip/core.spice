@@ -10,15 +10,4 @@ xd xdp xdn outp outn vdd vss d_load d_dump commutator
 
 xtank outp outn vss tank_cap
 
-* wire load estimate, removed once drawn
-Cwire_inp inp vss 10f
-Cwire_inn inn vss 10f
-Cwire_xap xap vss 5f
-Cwire_xan xan vss 5f
-Cwire_xbp xbp vss 5f
-Cwire_xbn xbn vss 5f
-Cwire_xdp xdp vss 5f
-Cwire_xdn xdn vss 5f
-Cwire_outp outp vss 20f
-Cwire_outn outn vss 20f
 .ends

@@ -1,0 +1,459 @@
+# VGA core layout: gm pairs, commutator quads and tank capacitors, drawn from the kit's generators.
+# The three slices are stacked on one vertical axis (x = 0). Every row is symmetric about it, so
+# outp and outn, each pair's halves and each quad's halves are mirror images. Rows are built from
+# two-finger units that share their source strips, and all wiring is straight metal drawn here.
+# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/.../sky130A.magicrc core.tcl
+
+# device sizes
+set pair_finger_w 4
+set pair_l 0.15
+set pair_units 2
+set quad_finger_w 4
+set quad_l 0.15
+set quad_units 4
+set tail_finger_w 4
+set tail_l 0.25
+set tail_units 12
+set input_cap_w 20
+set input_cap_l 20
+set gate_res_w 0.35
+set gate_res_l 19
+set tank_cap_w 9.4
+set tank_cap_l 9.4
+set deq_res_w 1.41
+set deq_res_l 10
+
+# floorplan
+set slice_pitch 24.4
+set tail_y 4.1
+set pair_y 11.6
+set quad_y 20.0
+set tap_y 0.3
+set quad_gap 1.0
+set outp_x 9.2
+set vdd_x 10.2
+set vss_x 11.2
+set load_join_x 12.2
+set dump_join_x 13.2
+set vtail_x 12.2
+set drain_link_x 2.0
+set gap_x 7.0
+set vcm_x 6.0
+set gbp_x 5.0
+set input_cap_edge 8.0
+set tank_res_x 1.5
+set tank_cap_edge 3.0
+set tank_y 74.0
+set strap_half 0.2
+set trunk_half 0.2
+
+# drawing primitives, in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc hstrap {layer y x1 x2} {
+    global strap_half
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect $layer $x1 [expr {$y - $strap_half}] $x2 [expr {$y + $strap_half}]
+}
+
+proc vtrunk {layer x y1 y2} {
+    global trunk_half
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - $trunk_half}] $y1 [expr {$x + $trunk_half}] $y2
+}
+
+# m1 runs vertically and m2 horizontally at a via1, so each takes its wider enclosure along its run
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    rect m4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+}
+
+proc port_label {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# generator cells
+# Each generator is called once at the origin to make its cell, and every device is a copy of it.
+proc generate {key generator args} {
+    global cell_def cell_w cell_h
+    box values 0 0 0 0
+    magic::gencell sky130::$generator probe_$key {*}$args
+    set cell_def($key) [instance list celldef probe_$key]
+    select cell probe_$key
+    lassign [select bbox] x1 y1 x2 y2
+    set cell_w($key) [magic::i2u [expr {$x2 - $x1}]]
+    set cell_h($key) [magic::i2u [expr {$y2 - $y1}]]
+    delete
+}
+
+proc place {key name cx cy {flip 0}} {
+    global cell_def cell_w cell_h
+    set x [expr {$cx - $cell_w($key) / 2.0}]
+    set y [expr {$cy - $cell_h($key) / 2.0}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell_def($key)
+    identify $name
+    if {$flip} {sideways}
+}
+
+load core
+snap internal
+
+generate pair sky130_fd_pr__nfet_01v8 w $pair_finger_w l $pair_l nf 2 guard 0
+generate quad sky130_fd_pr__nfet_01v8 w $quad_finger_w l $quad_l nf 2 guard 0
+generate tail sky130_fd_pr__nfet_01v8 w $tail_finger_w l $tail_l nf 2 guard 0
+generate input_cap sky130_fd_pr__cap_mim_m3_1 w $input_cap_w l $input_cap_l
+generate tank_cap sky130_fd_pr__cap_mim_m3_1 w $tank_cap_w l $tank_cap_l
+generate gate_res sky130_fd_pr__res_high_po_0p35 w $gate_res_w l $gate_res_l guard 0
+generate deq_res sky130_fd_pr__res_high_po_1p41 w $deq_res_w l $deq_res_l guard 0
+
+# unit geometry
+# A unit is two fingers, source, drain, source. Contacts sit 0.145 um inside the diffusion's
+# outer edge, so the strip pitch follows from the cell width. The generator contacts the left
+# gate at the bottom and the right gate at the top, because at these lengths a poly contact on
+# every finger at one end would break the poly spacing.
+proc unit_geometry {key} {
+    global cell_w cell_h strip_pitch unit_pitch pad_y
+    set strip_pitch($key) [expr {$cell_w($key) / 2.0 - 0.145}]
+    set unit_pitch($key) [expr {2 * $strip_pitch($key)}]
+    set pad_y($key) [expr {$cell_h($key) / 2.0 - 0.165}]
+}
+foreach key {pair quad tail} {unit_geometry $key}
+
+# A row of units centred on x0. Returns the unit centres.
+proc unit_row {key prefix count x0 y0} {
+    global unit_pitch
+    set centres {}
+    for {set k 0} {$k < $count} {incr k} {
+        set cx [expr {$x0 + ($k - ($count - 1) / 2.0) * $unit_pitch($key)}]
+        place $key ${prefix}_$k $cx $y0
+        lappend centres $cx
+    }
+    return $centres
+}
+
+# sources of every unit in a row to one strap
+proc source_vias {key centres strap_y} {
+    global strip_pitch
+    foreach cx $centres {
+        via1 [expr {$cx - $strip_pitch($key)}] $strap_y
+        via1 [expr {$cx + $strip_pitch($key)}] $strap_y
+    }
+}
+
+# drain of one unit to a strap
+proc drain_via {cx strap_y} {
+    via1 $cx $strap_y
+}
+
+# both gate contacts of one unit, each by an m1 stub to its strap above or below the row
+proc gate_stubs {key cx y0 top_y bottom_y} {
+    global strip_pitch pad_y
+    set half [expr {$strip_pitch($key) / 2.0}]
+    set x [expr {$cx + $half}]
+    rect m1 [expr {$x - 0.13}] [expr {$y0 + $pad_y($key) - 0.115}] [expr {$x + 0.13}] $top_y
+    via1 $x $top_y
+    set x [expr {$cx - $half}]
+    rect m1 [expr {$x - 0.13}] $bottom_y [expr {$x + 0.13}] [expr {$y0 - $pad_y($key) + 0.115}]
+    via1 $x $bottom_y
+}
+
+# a row's extent, outer diffusion edge to edge
+proc row_extent {key centres} {
+    global cell_w
+    set half [expr {$cell_w($key) / 2.0}]
+    return [list [expr {[lindex $centres 0] - $half}] [expr {[lindex $centres end] + $half}]]
+}
+
+# substrate tap strip
+proc tap_strip {y x1 x2} {
+    global vss_x
+    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {-$vss_x - 0.2}] [expr {$y - 0.145}] [expr {$vss_x + 0.2}] [expr {$y + 0.145}]
+    foreach x [list [expr {-$vss_x}] $vss_x] {
+        via1 $x $y
+        via2 $x $y
+    }
+}
+
+# one slice: tail, pair and quad rows with their local wiring
+# The pair's p gates join on the left at p_join_x, its n gates on the right at n_join_x, or also
+# on the left when n_join_x is negative.
+proc slice {name base p_join_x n_join_x} {
+    global tail_y pair_y quad_y tap_y tail_units pair_units quad_units quad_gap unit_pitch cell_w
+    global strip_pitch pad_y outp_x vdd_x vss_x load_join_x dump_join_x vtail_x drain_link_x
+
+    set yt [expr {$base + $tail_y}]
+    set yp [expr {$base + $pair_y}]
+    set yq [expr {$base + $quad_y}]
+
+    # substrate taps, below the tail and between pair and quad
+    set tap_half [expr {$vss_x - 0.6}]
+    tap_strip [expr {$base + $tap_y}] [expr {-$tap_half}] $tap_half
+    tap_strip [expr {$base + ($pair_y + $quad_y) / 2.0}] [expr {-$tap_half}] $tap_half
+
+    # tail, one row of units
+    set centres [unit_row tail ${name}_tail $tail_units 0 $yt]
+    lassign [row_extent tail $centres] left right
+    set vss_strap [expr {$yt - 1.0}]
+    set tail_strap [expr {$yt + 1.0}]
+    set gate_top [expr {$yt + $pad_y(tail) + 0.665}]
+    set gate_bottom [expr {$yt - $pad_y(tail) - 0.665}]
+    hstrap m2 $vss_strap [expr {-$vss_x}] $vss_x
+    hstrap m2 $tail_strap $left $right
+    hstrap m2 $gate_top $left $vtail_x
+    hstrap m2 $gate_bottom $left $vtail_x
+    source_vias tail $centres $vss_strap
+    foreach cx $centres {
+        drain_via $cx $tail_strap
+        gate_stubs tail $cx $yt $gate_top $gate_bottom
+    }
+    foreach x [list [expr {-$vss_x}] $vss_x] {via2 $x $vss_strap}
+    via2 $vtail_x $gate_top
+    via2 $vtail_x $gate_bottom
+
+    # pair, common centroid: dummy, p, n, n, p, dummy
+    set roles {dummy p n n p dummy}
+    set centres [unit_row pair ${name}_pair [llength $roles] 0 $yp]
+    lassign [row_extent pair $centres] left right
+    set source_strap [expr {$yp - 1.2}]
+    set p_strap $yp
+    set n_strap [expr {$yp + 1.2}]
+    set p_top [expr {$yp + $pad_y(pair) + 0.5}]
+    set n_top [expr {$yp + $pad_y(pair) + 1.3}]
+    set p_bottom [expr {$yp - $pad_y(pair) - 0.5}]
+    set n_bottom [expr {$yp - $pad_y(pair) - 1.3}]
+    hstrap m2 $source_strap $left $right
+    hstrap m2 $p_strap $left $right
+    hstrap m2 $n_strap $left $right
+    set reach [expr {$strip_pitch(pair) / 2.0 + 0.2}]
+    set p_end [expr {[lindex $centres end-1] + $reach}]
+    hstrap m2 $p_top $p_join_x $p_end
+    hstrap m2 $p_bottom $p_join_x $p_end
+    if {$n_join_x < 0} {
+        set n_span [list $n_join_x [expr {[lindex $centres end-2] + $reach}]]
+    } else {
+        set n_span [list [expr {[lindex $centres 2] - $reach}] $n_join_x]
+    }
+    hstrap m2 $n_top {*}$n_span
+    hstrap m2 $n_bottom {*}$n_span
+    source_vias pair [lrange $centres 1 end-1] $source_strap
+    foreach cx $centres role $roles {
+        switch $role {
+            p {
+                drain_via $cx $p_strap
+                gate_stubs pair $cx $yp $p_top $p_bottom
+            }
+            n {
+                drain_via $cx $n_strap
+                gate_stubs pair $cx $yp $n_top $n_bottom
+            }
+            dummy {
+                # Gate, drain and outer source are tied to the pair's source, so the dummy is off
+                # and every terminal sits on one net. The block stops short of the next unit's gate.
+                set inner [expr {$cx < 0 ? 1 : -1}]
+                set reach [expr {$pad_y(pair) + 0.115}]
+                set x1 [expr {$cx - $inner * ($strip_pitch(pair) + 0.115)}]
+                set x2 [expr {$cx + $inner * ($strip_pitch(pair) / 2.0 + 0.16)}]
+                if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+                rect m1 $x1 [expr {$yp - $reach}] $x2 [expr {$yp + $reach}]
+                via1 [expr {$cx - $inner * $strip_pitch(pair)}] $source_strap
+                via1 $cx $source_strap
+            }
+        }
+    }
+    via2 $p_join_x $p_top
+    via2 $p_join_x $p_bottom
+    vtrunk m3 $p_join_x $p_bottom $p_top
+    via2 $n_join_x $n_top
+    via2 $n_join_x $n_bottom
+    vtrunk m3 $n_join_x $n_bottom $n_top
+
+    # tail to the pair's sources, on the axis
+    via2 0 $tail_strap
+    via2 0 $source_strap
+    vtrunk m3 0 $tail_strap $source_strap
+
+    # quad, each half load, dump, dump, load, load, dump, dump, load
+    set roles {}
+    for {set k 0} {$k < $quad_units / 2} {incr k} {lappend roles load dump dump load}
+    set half_width [expr {(2 * $quad_units - 1) * $unit_pitch(quad) / 2.0 + $cell_w(quad) / 2.0}]
+    set half_x [expr {$quad_gap / 2.0 + $half_width}]
+    set source_strap [expr {$yq - 1.2}]
+    set load_strap $yq
+    set vdd_strap [expr {$yq + 1.2}]
+    set load_top [expr {$yq + $pad_y(quad) + 0.5}]
+    set dump_top [expr {$yq + $pad_y(quad) + 1.3}]
+    set load_bottom [expr {$yq - $pad_y(quad) - 0.5}]
+    set dump_bottom [expr {$yq - $pad_y(quad) - 1.3}]
+    set right_end [expr {$half_x + $half_width}]
+    hstrap m2 $vdd_strap [expr {-$vdd_x}] $vdd_x
+    hstrap m2 $load_top [expr {-$load_join_x}] $right_end
+    hstrap m2 $load_bottom [expr {-$load_join_x}] $right_end
+    hstrap m2 $dump_top [expr {-$dump_join_x}] $right_end
+    hstrap m2 $dump_bottom [expr {-$dump_join_x}] $right_end
+    foreach side {-1 1} half {p n} {
+        set centres [unit_row quad ${name}_quad_$half [llength $roles] [expr {$side * $half_x}] $yq]
+        lassign [row_extent quad $centres] left right
+        hstrap m2 $source_strap $left $right
+        if {$side < 0} {
+            hstrap m2 $load_strap [expr {-$outp_x}] $right
+        } else {
+            hstrap m2 $load_strap $left $outp_x
+        }
+        via2 [expr {$side * $outp_x}] $load_strap
+        via2 [expr {$side * $vdd_x}] $vdd_strap
+        source_vias quad $centres $source_strap
+        foreach cx $centres role $roles {
+            if {$role eq "load"} {
+                drain_via $cx $load_strap
+                gate_stubs quad $cx $yq $load_top $load_bottom
+            } else {
+                drain_via $cx $vdd_strap
+                gate_stubs quad $cx $yq $dump_top $dump_bottom
+            }
+        }
+
+        # pair drains beside the quad's sources
+        set x [expr {$side * $drain_link_x}]
+        set pair_drain [expr {$side < 0 ? $yp : $yp + 1.2}]
+        via2 $x $pair_drain
+        via2 $x $source_strap
+        vtrunk m3 $x $pair_drain $source_strap
+    }
+    foreach x [list $load_join_x $dump_join_x] top [list $load_top $dump_top] bottom [list $load_bottom $dump_bottom] {
+        via2 [expr {-$x}] $top
+        via2 [expr {-$x}] $bottom
+        vtrunk m3 [expr {-$x}] $bottom $top
+    }
+    port_label ${name}_load metal3 [expr {-$load_join_x}] $yq
+    port_label ${name}_dump metal3 [expr {-$dump_join_x}] $yq
+}
+
+# slices, from the input side up
+set slice_a 0
+set slice_b $slice_pitch
+set slice_d [expr {2 * $slice_pitch}]
+slice a $slice_a [expr {-$gap_x}] $gap_x
+slice b $slice_b [expr {-$gbp_x}] $gbp_x
+slice d $slice_d [expr {-$vcm_x}] [expr {-$vcm_x}]
+
+# trunks through the slices
+set first_quad [expr {$slice_a + $quad_y}]
+set last_quad [expr {$slice_d + $quad_y}]
+foreach side {-1 1} {
+    vtrunk m3 [expr {$side * $outp_x}] [expr {$first_quad - 0.2}] [expr {$tank_y + 0.4}]
+    vtrunk m3 [expr {$side * $vdd_x}] [expr {$first_quad + 1.0}] [expr {$last_quad + 1.4}]
+    vtrunk m3 [expr {$side * $vss_x}] [expr {$slice_a + $tap_y - 0.2}] [expr {$tank_y + 3.2}]
+}
+set tail_gate_first [expr {$slice_a + $tail_y - $pad_y(tail) - 0.665}]
+set tail_gate_last [expr {$slice_d + $tail_y + $pad_y(tail) + 0.665}]
+vtrunk m3 $vtail_x $tail_gate_first $tail_gate_last
+port_label vtail metal3 $vtail_x [expr {$slice_b + $tail_y}]
+port_label vdd metal3 [expr {-$vdd_x}] [expr {$slice_b + $quad_y}]
+port_label vss metal3 [expr {-$vss_x}] [expr {$slice_b + $tail_y}]
+
+# tank: capacitors mirrored about the axis, de-Q halves beside it, midpoint on the axis
+set cap_x [expr {$tank_cap_edge + $cell_w(tank_cap) / 2.0}]
+set cap_y [expr {$tank_y + 2.2 + $cell_h(tank_cap) / 2.0}]
+place tank_cap tank_cap_p [expr {-$cap_x}] $cap_y
+place tank_cap tank_cap_n $cap_x $cap_y 1
+set res_bottom $tank_y
+set res_top [expr {$tank_y + $cell_h(deq_res)}]
+set res_y [expr {$tank_y + $cell_h(deq_res) / 2.0}]
+place deq_res deq_p [expr {-$tank_res_x}] $res_y
+place deq_res deq_n $tank_res_x $res_y
+set link_y [expr {$res_bottom + 0.2}]
+set mid_y [expr {$res_top - 0.2}]
+foreach side {-1 1} {
+    set x [expr {$side * $outp_x}]
+    via1 [expr {$side * $tank_res_x}] $link_y
+    hstrap m2 $link_y [expr {$side * $tank_res_x}] $x
+    via2 $x $link_y
+    via3 $x $link_y
+    rect m4 [expr {$x - 0.3}] [expr {$link_y - 0.21}] [expr {$x + 0.3}] [expr {$cap_y}]
+    via1 [expr {$side * $tank_res_x}] $mid_y
+}
+hstrap m2 $mid_y [expr {-$tank_res_x}] $tank_res_x
+port_label outp metal3 [expr {-$outp_x}] [expr {$slice_d + $pair_y}]
+port_label outn metal3 $outp_x [expr {$slice_d + $pair_y}]
+
+# input coupling capacitors, two a side, and the gate bias resistors between them
+set cap_x [expr {$input_cap_edge + $cell_w(input_cap) / 2.0}]
+set cap_a_y [expr {-2.0 - $cell_h(input_cap) / 2.0}]
+set cap_b_y [expr {$cap_a_y - $cell_h(input_cap) - 1.5}]
+place input_cap input_cap_ap [expr {-$cap_x}] $cap_a_y
+place input_cap input_cap_an $cap_x $cap_a_y 1
+place input_cap input_cap_bp [expr {-$cap_x}] $cap_b_y
+place input_cap input_cap_bn $cap_x $cap_b_y 1
+set res_top -3.7
+set res_y [expr {$res_top - $cell_h(gate_res) / 2.0}]
+set res_bottom [expr {$res_top - $cell_h(gate_res)}]
+place gate_res gate_res_ap -3.0 $res_y
+place gate_res gate_res_bp -2.0 $res_y
+place gate_res gate_res_bn 2.0 $res_y
+place gate_res gate_res_an 3.0 $res_y
+foreach side {-1 1} {
+    # bottom plates to the gate lines
+    set a_x [expr {$side * $gap_x}]
+    set b_x [expr {$side * $gbp_x}]
+    set edge [expr {$side * $input_cap_edge}]
+    hstrap m3 $cap_a_y $edge [expr {$a_x + $side * $trunk_half}]
+    hstrap m3 $cap_b_y $edge [expr {$b_x + $side * $trunk_half}]
+    vtrunk m3 $a_x [expr {$cap_a_y - $strap_half}] [expr {$slice_a + $pair_y + 2.0}]
+    vtrunk m3 $b_x [expr {$cap_b_y - $strap_half}] [expr {$slice_b + $pair_y + 2.0}]
+
+    # gate bias resistors, outer one to the a line, inner one to the b line
+    set outer [expr {$side * 3.0}]
+    set inner [expr {$side * 2.0}]
+    via1 $outer [expr {$res_top - 0.2}]
+    rect m2 [expr {$outer - 0.2}] [expr {$res_top - 0.33}] [expr {$outer + 0.2}] [expr {$res_top + 0.7}]
+    hstrap m2 [expr {$res_top + 0.5}] $outer $a_x
+    via2 $a_x [expr {$res_top + 0.5}]
+    via1 $inner [expr {$res_top - 0.2}]
+    rect m2 [expr {$inner - 0.2}] [expr {$res_top - 0.33}] [expr {$inner + 0.2}] [expr {$res_top + 1.5}]
+    hstrap m2 [expr {$res_top + 1.3}] $inner $b_x
+    via2 $b_x [expr {$res_top + 1.3}]
+    via1 $outer [expr {$res_bottom + 0.2}]
+    via1 $inner [expr {$res_bottom + 0.2}]
+
+    # top plates joined on m4
+    set x [expr {$side * $cap_x}]
+    rect m4 [expr {$x - 0.5}] $cap_b_y [expr {$x + 0.5}] $cap_a_y
+}
+port_label inp metal4 [expr {-$cap_x}] [expr {($cap_a_y + $cap_b_y) / 2.0}]
+port_label inn metal4 $cap_x [expr {($cap_a_y + $cap_b_y) / 2.0}]
+
+# vcm_in: resistor feet to the pair d gates
+set foot_y [expr {$res_bottom + 0.2}]
+hstrap m2 $foot_y -3.0 3.0
+hstrap m2 $foot_y -3.0 [expr {-$vcm_x}]
+via2 [expr {-$vcm_x}] $foot_y
+vtrunk m3 [expr {-$vcm_x}] $foot_y [expr {$slice_d + $pair_y + 2.0}]
+port_label vcm_in metal3 [expr {-$vcm_x}] [expr {$slice_a + $tail_y}]
+
+# write out
+save core
+gds write core.gds
+quit -noprompt
