@@ -23,6 +23,10 @@ layout:
 		|| { tail -20 magic.log; exit 1; }
 	@test -s build/layout/core.gds || { echo "layout: no core.gds written"; exit 1; }
 
+# picture of the drawn core for the docs, with KLayout's Python module
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png 600
+
 test: build
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
