@@ -55,3 +55,24 @@ a gain range of 13.0 dB against 11.25 dB (ac bench, signoff sim at ff_cold). The
 stay within the limit (0.16 dB at ss_cold, 0.32 dB at ss_hot, 0.22 dB at ff_hot). The span
 tracks the steering curve from -5 % to +4 % at those corners, but not at fast and cold. This is
 the first recorded attempt, and the row stays in signoff/pending until the corners are closed.
+
+## Core layout
+
+**A rebuild drew the core twice.** Magic's `load core` reads a core.mag left by the previous
+run, so the script drew every device a second time on top of it. LVS then reported each tank
+capacitor at 94.94 um² against 88.36 um², because two copies offset by 0.7 um overlapped. The
+layout target now empties build/layout before Magic starts.
+
+**Metal 3 came too close to the tank capacitors.** The outp and outn trunks ended 1.09 um below
+the tank MIM's bottom plate, while the kit asks 1.2 um from a bottom plate to other metal 3
+(capm.2b_a) and 1.34 um from the MIM (capm.11). The tank capacitors now sit 2.2 um above the
+tank links instead of 1.5 um.
+
+**The top quad rows were too far from a substrate tap.** With one tap strip under each tail, the
+quad of each slice was 19.7 um from it, past the 15 um of LU.2 (Magic DRC). Every slice now has
+a second tap strip between its pair and quad rows.
+
+**An L-shaped metal 3 joint was too narrow at its inside corner.** The links from the input
+capacitors' bottom plates stopped at the centre of the gate line trunk, and the trunk started at
+the centre of the link, so the corner left 0.28 um across the diagonal (m3.1). Each link now
+runs to the trunk's far edge and the trunk starts at the link's lower edge.
