@@ -1,8 +1,4 @@
-# VGA core layout: gm pairs, commutator quads and tank capacitors, drawn from the kit's generators.
-# The three slices are stacked on one vertical axis (x = 0). Every row is symmetric about it, so
-# outp and outn, each pair's halves and each quad's halves are mirror images. Rows are built from
-# two-finger units that share their source strips, and all wiring is straight metal drawn here.
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/.../sky130A.magicrc core.tcl
+# VGA core layout from the kit's device generators, run by make layout in build/layout
 
 # device sizes
 set pair_finger_w 4
@@ -24,6 +20,8 @@ set deq_res_w 1.41
 set deq_res_l 10
 
 # floorplan
+# The slices are stacked on the axis x = 0 and every row is symmetric about it, so outp and outn,
+# the pair halves and the quad halves are mirror images.
 set slice_pitch 24.4
 set tail_y 4.1
 set pair_y 11.6
@@ -233,8 +231,10 @@ proc slice {name base p_join_x n_join_x} {
     via2 $vtail_x $gate_top
     via2 $vtail_x $gate_bottom
 
-    # pair, common centroid: dummy, p, n, n, p, dummy
-    set roles {dummy p n n p dummy}
+    # pair, common centroid between dummies: p, n, n, p for every two units
+    set roles {dummy}
+    for {set k 0} {$k < $pair_units / 2} {incr k} {lappend roles p n n p}
+    lappend roles dummy
     set centres [unit_row pair ${name}_pair [llength $roles] 0 $yp]
     lassign [row_extent pair $centres] left right
     set source_strap [expr {$yp - 1.2}]
