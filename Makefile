@@ -1,17 +1,33 @@
 # VGA channel: benches, tests and sign-off
 PYTHON ?= python3
+, := ,
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build test census sim-% clean
+.PHONY: ac build taps test census sim-% clean
 
 # main job: the ac bench at typical
 ac: build
 	$(SIGNOFF) sim signoff/vga.toml ac --corner tt --samples 0
 
+# DAC string: replica span at typical and the share table it was placed on
+SPAN ?= 0.194
+SHARE := tools/dac_share_mean.txt
+TAP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
 # generated sources are rebuilt and must equal the committed ones
 build:
-	$(PYTHON) tools/dac_taps.py tools/dac_share_tt.txt --span 0.248 --check ip/dac.spice
+	$(PYTHON) tools/dac_taps.py $(SHARE) --span $(SPAN) --check ip/dac.spice
+
+# place the taps again on the mean gain of the ac runs in RUNS, or of fresh runs at every corner
+# The runs must have been made with the string that ip/dac.spice holds now.
+taps:
+	@if [ -z "$(RUNS)" ]; then \
+		$(SIGNOFF) sim signoff/vga.toml ac --corner $(TAP_CORNERS) --samples 0 --out build/taps || exit 1; \
+	fi
+	$(PYTHON) tools/dac_share.py $(or $(RUNS),$(addprefix build/taps/spec/ac/,$(subst $(,), ,$(TAP_CORNERS)))) --span $(SPAN) > $(SHARE).new || { rm -f $(SHARE).new; exit 1; }
+	mv $(SHARE).new $(SHARE)
+	$(PYTHON) tools/dac_taps.py $(SHARE) --span $(SPAN) --netlist ip/dac.spice
 
 test: build
 	$(PYTHON) -m pytest -q tests

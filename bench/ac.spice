@@ -42,10 +42,31 @@ foreach range 0 1
   end
 end
 
-* resonance and headroom at maximum gain
+* operating point at maximum gain
 op
 let headroom_v = v(vdd) - v(xvga.xdac.high)
-print headroom_v
+let span_v = v(xvga.xdac.high) - v(xvga.xdac.low)
+print headroom_v span_v
+
+* least saturation margin of the three tails and of the two replica feeds
+* ngspice gives a pfet's vds and vdsat as magnitudes.
+let margin_a = @m.xvga.xcore.xgm.xmat.msky130_fd_pr__nfet_01v8[vds] - @m.xvga.xcore.xgm.xmat.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_b = @m.xvga.xcore.xgm.xmbt.msky130_fd_pr__nfet_01v8[vds] - @m.xvga.xcore.xgm.xmbt.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_d = @m.xvga.xcore.xgm.xmdt.msky130_fd_pr__nfet_01v8[vds] - @m.xvga.xcore.xgm.xmdt.msky130_fd_pr__nfet_01v8[vdsat]
+let margins = unitvec(3)
+let margins[0] = margin_a
+let margins[1] = margin_b
+let margins[2] = margin_d
+let tail_margin_v = vecmin(margins)
+let margin_high = @m.xvga.xdac.xmf1.msky130_fd_pr__pfet_01v8[vds] - @m.xvga.xdac.xmf1.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_low = @m.xvga.xdac.xmf2.msky130_fd_pr__pfet_01v8[vds] - @m.xvga.xdac.xmf2.msky130_fd_pr__pfet_01v8[vdsat]
+let margins = unitvec(2)
+let margins[0] = margin_high
+let margins[1] = margin_low
+let feed_margin_v = vecmin(margins)
+print tail_margin_v feed_margin_v
+
+* resonance
 ac lin 101 1.5g 4g
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

@@ -23,9 +23,9 @@ XMPB vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=1
 * pairs' sources sit near 0.2 V whatever the threshold.
 XMPCM np2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
 XMPCMC vcm_hi vbpc np2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
-XRCMT vcm_hi vcm_in vss sky130_fd_pr__res_high_po w=1.41 l=10
+XRCMT vcm_hi vcm_in vss sky130_fd_pr__res_high_po w=1.41 l=1.3
 XMNCM vcm_in vcm_in ncm vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
-XRCM ncm vss vss sky130_fd_pr__res_high_po w=1.41 l=17.9
+XRCM ncm vss vss sky130_fd_pr__res_high_po w=1.41 l=22.2
 
 * tail reference
 * The cascode is a pair replica at vcm_in, which holds the tail replica at the
@@ -37,19 +37,23 @@ XMNTC vtail vcm_in nt vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 
 XMNT nt vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 
 * quad node replica
-* The follower gate sits a resistor drop above vcm_in, which puts vx_rep about
-* 0.3 V above the pairs' sources. The sink is sized above the largest DAC
-* replica current, so the node can take that current in.
+* The follower gate sits a small resistor drop above vcm_in, which puts vx_rep
+* about 0.25 V above the pairs' sources. The DAC replicas push 0.45 mA into
+* this node, so the sink takes that and the follower's own 0.15 mA.
 XMNXF vdd vcm_hi vx_rep vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-XMNXS vx_rep vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMNXS vx_rep vtail vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96
 
 * hard-off level
-XMPO np5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-XMPOC voff vbpc np5 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-XROFF voff vss vss sky130_fd_pr__res_high_po w=0.35 l=31.6
+* 120 uA into 5.7 kohm, so a range change settles with the filters as a code change does
+XMPO np5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=4 ad=27.84 as=27.84 pd=98.32 ps=146.3
+XMPOC voff vbpc np5 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=4 ad=27.84 as=27.84 pd=98.32 ps=146.3
+XROFF voff vss vss sky130_fd_pr__res_high_po w=1.41 l=23.8
 
-* feed reference
-* wide, so the sink stays saturated
-XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XMNF vfeed iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* DAC feed reference
+* A 100 uA copy of the tail reference, so the DAC replica densities follow the
+* tails over the corners. The pfet diode is wide and long to keep the feeds'
+* Vdsat low under the top of the string.
+XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=211.6 ps=231.6
+XMNFC vfeed vcm_in nfeed vss sky130_fd_pr__nfet_01v8 w=2.667 l=0.15 nf=1 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+XMNF nfeed vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 .ends

@@ -59,91 +59,94 @@ XSB14 select14 select14_b vdd vss dac_inv
 XS15 lower3_b upper3_b select15 vdd vss dac_nor2
 XSB15 select15 select15_b vdd vss dac_inv
 
-* feed reference
-* Copy vfeed into a wide local diode before feeding the replicas, because at vfeed's own
-* density the feed needs 0.4 V and the high replica leaves it 0.2 V at ss, 1.7 V, -40 C.
-* half the bias diode, 10 uA
-XMR1 sink vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMR2 sink sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR3 feed sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* low density, Vdsat 0.14 V at ss
-XMR4 feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-
 * replica feeds
-* 60 uA, 20 uA of it the string
-XMF1 high feed vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3
-XMF2 low feed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* Each replica has its own long pfet on the bias block's tail-referenced vfeed.
+* There is no room for a cascode under the top of the string at ss, 1.7 V.
+XMF1 high vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+XMF2 low vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+
+* string feed
+* The string current comes in at the top and leaves at the bottom through its
+* own pair of sources, so that only its excess over 20 uA (it follows the poly
+* sheet) reaches the replicas.
+XMFS high vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMSP sink vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMSD sink sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSS low sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replicas
-* 40 uA, the density of 0.6 mA in one 32 um quad device
-XMH high high vx_rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 40 uA, 1/50 of the high replica's density
-XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
+* 300 uA in two 4 um fingers, twice the density of 0.6 mA in a quad device
+XMH high high vx_rep vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 150 uA in twenty 4 um fingers, 1/20 of the high replica's density
+XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 * string, written by tools/dac_taps.py
-* span 0.2480 V at typical, 12.40 kohm
-XRS0 low dump15 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
-XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=2.85 l=6.94
-XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=2.85 l=5.34
-XRS3 dump13 dump12 vss sky130_fd_pr__res_high_po w=2.85 l=4.27
-XRS4 dump12 load0 vss sky130_fd_pr__res_high_po w=2.85 l=1.03
-XRS5 load0 load1 vss sky130_fd_pr__res_high_po w=2.85 l=1.05
-XRS6a load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS6b load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS6c load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS6d load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS6e load1 dump11 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS7 dump11 load2 vss sky130_fd_pr__res_high_po w=2.85 l=0.88
-XRS8 load2 dump10 vss sky130_fd_pr__res_high_po w=2.85 l=1.2
-XRS9a dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS9b dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS9c dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS9d dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS9e dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS9f dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS9g dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS9h dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS9i dump10 load3 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS10 load3 load4 vss sky130_fd_pr__res_high_po w=2.85 l=1.64
-XRS11a load4 dump9 vss sky130_fd_pr__res_high_po w=2.85 l=1.17
-XRS11b load4 dump9 vss sky130_fd_pr__res_high_po w=2.85 l=1.17
-XRS12 dump9 load5 vss sky130_fd_pr__res_high_po w=2.85 l=0.65
-XRS13 load5 dump8 vss sky130_fd_pr__res_high_po w=2.85 l=0.92
-XRS14a dump8 load6 vss sky130_fd_pr__res_high_po w=2.85 l=1.11
-XRS14b dump8 load6 vss sky130_fd_pr__res_high_po w=2.85 l=1.11
-XRS15 load6 dump7 vss sky130_fd_pr__res_high_po w=2.85 l=1.41
-XRS16a dump7 load7 vss sky130_fd_pr__res_high_po w=2.85 l=0.62
-XRS16b dump7 load7 vss sky130_fd_pr__res_high_po w=2.85 l=0.62
-XRS17 load7 dump6 vss sky130_fd_pr__res_high_po w=2.85 l=1.41
-XRS18a dump6 load8 vss sky130_fd_pr__res_high_po w=2.85 l=1.11
-XRS18b dump6 load8 vss sky130_fd_pr__res_high_po w=2.85 l=1.11
-XRS19 load8 dump5 vss sky130_fd_pr__res_high_po w=2.85 l=0.92
-XRS20 dump5 load9 vss sky130_fd_pr__res_high_po w=2.85 l=0.65
-XRS21a load9 dump4 vss sky130_fd_pr__res_high_po w=2.85 l=1.17
-XRS21b load9 dump4 vss sky130_fd_pr__res_high_po w=2.85 l=1.17
-XRS22 dump4 dump3 vss sky130_fd_pr__res_high_po w=2.85 l=1.64
-XRS23a dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS23b dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS23c dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS23d dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS23e dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS23f dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS23g dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS23h dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS23i dump3 load10 vss sky130_fd_pr__res_high_po w=2.85 l=0.72
-XRS24 load10 dump2 vss sky130_fd_pr__res_high_po w=2.85 l=1.2
-XRS25 dump2 load11 vss sky130_fd_pr__res_high_po w=2.85 l=0.88
-XRS26a load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS26b load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS26c load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS26d load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS26e load11 dump1 vss sky130_fd_pr__res_high_po w=2.85 l=0.51
-XRS27 dump1 dump0 vss sky130_fd_pr__res_high_po w=2.85 l=1.05
-XRS28 dump0 load12 vss sky130_fd_pr__res_high_po w=2.85 l=1.03
-XRS29 load12 load13 vss sky130_fd_pr__res_high_po w=2.85 l=4.27
-XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=2.85 l=5.34
-XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=2.85 l=6.94
-XRS32 load15 high vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+* span 0.1940 V at typical, 9.70 kohm
+XRS0 low dump15 vss sky130_fd_pr__res_high_po w=5.7 l=17.11
+XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=5.7 l=10.79
+XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=5.7 l=8.79
+XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=5.96
+XRS4a load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.26
+XRS4b load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.26
+XRS5 dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.02
+XRS6 load1 load2 vss sky130_fd_pr__res_high_po w=5.7 l=3.05
+XRS7a load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.11
+XRS7b load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.11
+XRS8 dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.68
+XRS9 load3 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.6
+XRS10a dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10b dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10c dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10d dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10e dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10f dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10g dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10h dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10i dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10j dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10k dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10l dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10m dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS10n dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS11 load4 load5 vss sky130_fd_pr__res_high_po w=5.7 l=4.11
+XRS12a load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=2.51
+XRS12b load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=2.51
+XRS13 dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=2.62
+XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=1.84
+XRS15 dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
+XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=2.25
+XRS17 dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
+XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=1.84
+XRS19 dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=2.62
+XRS20a load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=2.51
+XRS20b load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=2.51
+XRS21 dump5 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=4.11
+XRS22a dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22b dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22c dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22d dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22e dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22f dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22g dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22h dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22i dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22j dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22k dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22l dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22m dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS22n dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
+XRS23 load10 dump3 vss sky130_fd_pr__res_high_po w=5.7 l=3.6
+XRS24 dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.68
+XRS25a load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.11
+XRS25b load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.11
+XRS26 dump2 dump1 vss sky130_fd_pr__res_high_po w=5.7 l=3.05
+XRS27 dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.02
+XRS28a load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.26
+XRS28b load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.26
+XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=5.96
+XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=5.7 l=8.79
+XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=5.7 l=10.79
+XRS32 load15 high vss sky130_fd_pr__res_high_po w=5.7 l=17.11
 
 * load bank
 XBL0 load0 load select0 select0_b vdd vss dac_switch

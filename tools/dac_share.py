@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Share table of the gain DAC from a channel ac run: each code's gate difference and its measured share."""
+"""Share table of the gain DAC from channel ac runs: each code's gate difference and its mean measured share."""
 
 import argparse
 import re
@@ -37,9 +37,30 @@ def tap_positions(text):
     return {name: place / total for name, place in places.items()}
 
 
+def relative_gains_db(folder):
+    """Gain of every code less that of code 15 at 2.44 GHz, one row for each range."""
+    responses, frequencies = figures.read_ac_folder(folder)
+    centre = figures.frequency_index(frequencies)
+    rows = []
+    for range_hi in (1, 0):
+        gains = figures.gain_db(responses[figures.setting_index(range_hi, 0):figures.setting_index(range_hi, CODES), centre])
+        rows.append(gains - gains[-1])
+    return np.array(rows)
+
+
+def mean_shares(folders, top_share):
+    """Share of every code from the relative gain averaged in dB over every run and range."""
+    if not folders:
+        raise ValueError("no ac run folder given")
+    relative = np.concatenate([relative_gains_db(Path(folder)) for folder in folders])
+    if not np.all(np.isfinite(relative)):
+        raise ValueError("a gain is not finite")
+    return top_share * 10.0 ** (relative.mean(axis=0) / 20.0)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split(":")[0])
-    parser.add_argument("folder", help="run folder of the ac bench")
+    parser.add_argument("folders", nargs="+", help="run folders of the ac bench, one for each corner")
     parser.add_argument("--netlist", default="ip/dac.spice")
     parser.add_argument("--span", type=float, required=True, help="replica gate difference at typical (V)")
     parser.add_argument("--top-share", type=float, default=0.92, help="share given to code 15")
@@ -47,18 +68,15 @@ def main():
 
     try:
         places = tap_positions(Path(args.netlist).read_text())
-        responses, frequencies = figures.read_ac_folder(args.folder)
-    except (OSError, ValueError) as error:
+        shares = mean_shares(args.folders, args.top_share)
+    except (OSError, ValueError, figures.FigureError) as error:
         sys.exit(f"dac_share: {error}")
-    centre = figures.frequency_index(frequencies)
-    gains = figures.gain_db(responses[figures.setting_index(1, 0):figures.setting_index(1, CODES), centre])
 
-    print(f"# made by tools/dac_share.py from the high range of {args.folder}")
+    print(f"# made by tools/dac_share.py, mean of both ranges of {len(args.folders)} ac runs")
     print("# gate_difference_v share")
     for code in range(CODES):
         difference = args.span * (places[f"load{code}"] - places[f"dump{code}"])
-        share = args.top_share * 10.0 ** ((gains[code] - gains[-1]) / 20.0)
-        print(f"{difference:+.6f} {share:.6f}")
+        print(f"{difference:+.6f} {shares[code]:.6f}")
 
 
 if __name__ == "__main__":

@@ -31,15 +31,32 @@ def read_table(path):
     return difference[order], share[order]
 
 
-def gate_differences(difference, share, top_share, step_db):
-    """Gate difference of every code, code 15 at top_share, step_db lower per code."""
+def gate_differences(difference, share, top_share, step_db, reach=0.25):
+    """Gate difference of every code, code 15 at top_share, step_db lower per code.
+
+    The share is interpolated as a logistic, log(share / (1 - share)), and runs straight on past
+    either end of the table by at most reach times the table's width, so a code range that grew
+    can be placed and measured again.
+    """
     targets = top_share * 10.0 ** (-step_db * (CODES - 1 - np.arange(CODES)) / 20.0)
     if np.any(np.diff(share) <= 0):
         sys.exit("dac_taps: share does not rise monotonically with gate difference")
-    if targets.min() < share.min() or targets.max() > share.max():
-        sys.exit(f"dac_taps: shares {targets.min():.4f} to {targets.max():.4f} "
-                 f"are outside the table ({share.min():.4f} to {share.max():.4f})")
-    return targets, np.interp(targets, share, difference)
+    if share.min() <= 0 or share.max() >= 1 or top_share >= 1:
+        sys.exit("dac_taps: every share must lie between 0 and 1")
+    logit, wanted = np.log(share / (1 - share)), np.log(targets / (1 - targets))
+    found = np.interp(wanted, logit, difference)
+
+    # straight on past the ends
+    below, above = wanted < logit[0], wanted > logit[-1]
+    slope_low = (difference[1] - difference[0]) / (logit[1] - logit[0])
+    slope_high = (difference[-1] - difference[-2]) / (logit[-1] - logit[-2])
+    found[below] = difference[0] + slope_low * (wanted[below] - logit[0])
+    found[above] = difference[-1] + slope_high * (wanted[above] - logit[-1])
+    width = difference[-1] - difference[0]
+    if found.min() < difference[0] - reach * width or found.max() > difference[-1] + reach * width:
+        sys.exit(f"dac_taps: shares {targets.min():.4f} to {targets.max():.4f} reach too far past "
+                 f"the table ({share.min():.4f} to {share.max():.4f})")
+    return targets, found
 
 
 def segment_ohms(width, length):
@@ -113,8 +130,8 @@ def main():
     parser.add_argument("--current", type=float, default=20e-6, help="string current at typical (A)")
     parser.add_argument("--top-share", type=float, default=0.92, help="share at code 15")
     parser.add_argument("--step-db", type=float, default=0.75)
-    parser.add_argument("--width", type=float, default=2.85, help="res_high_po width (um)")
-    parser.add_argument("--min-length", type=float, default=0.5, help="shortest segment (um)")
+    parser.add_argument("--width", type=float, default=5.7, help="res_high_po width (um)")
+    parser.add_argument("--min-length", type=float, default=1.0, help="shortest segment (um)")
     parser.add_argument("--netlist", help="DAC netlist whose string lines are replaced")
     parser.add_argument("--check", metavar="NETLIST", help="fail unless NETLIST already holds these string lines")
     args = parser.parse_args()
