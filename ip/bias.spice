@@ -38,7 +38,7 @@ XMNT nt vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.24
 
 * quad node replica
 * The follower gate sits a small resistor drop above vcm_in, which puts vx_rep
-* about 0.25 V above the pairs' sources. The DAC replicas push 0.45 mA into
+* about 0.2 V above the pairs' sources. The DAC replicas push 0.45 mA into
 * this node, so the sink takes that and the follower's own 0.15 mA.
 XMNXF vdd vcm_hi vx_rep vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
 XMNXS vx_rep vtail vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96

@@ -67,3 +67,61 @@ def test_string_lines_symmetric_about_centre():
 def test_missing_table_fails(tmp_path):
     with pytest.raises(SystemExit):
         dac_taps.read_table(tmp_path / "absent.txt")
+
+
+# mean share over runs
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_mean_shares_one_run():
+    # high range 0.75 dB a code, low range 0.55 dB a code, so 0.65 dB on average
+    shares = dac_share.mean_shares([CASES / "ac"], 0.92)
+    assert shares[15] == pytest.approx(0.92)
+    assert shares == pytest.approx(0.92 * 10 ** (-0.65 * (15 - np.arange(16)) / 20), rel=1e-6)
+
+
+def test_mean_shares_two_runs_in_either_order():
+    # steps of 0.75, 0.55, 0.95 and 0.55 dB average to 0.70 dB
+    expected = 0.92 * 10 ** (-0.70 * (15 - np.arange(16)) / 20)
+    forward = dac_share.mean_shares([CASES / "ac", CASES / "dac" / "steep"], 0.92)
+    backward = dac_share.mean_shares([CASES / "dac" / "steep", CASES / "ac"], 0.92)
+    assert forward == pytest.approx(expected, rel=1e-6)
+    assert backward == pytest.approx(expected, rel=1e-6)
+
+
+def test_mean_shares_missing_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        dac_share.mean_shares([CASES / "ac", tmp_path / "absent"], 0.92)
+
+
+def test_mean_shares_no_run_fails():
+    with pytest.raises(ValueError):
+        dac_share.mean_shares([], 0.92)
+
+
+def test_mean_shares_garbled_run_fails(tmp_path):
+    for path in (CASES / "ac").glob("ac_*.dat"):
+        (tmp_path / path.name).write_text(path.read_text())
+    (tmp_path / "ac_hi_07.dat").write_text("2.44e9 not a number\n")
+    with pytest.raises(ValueError):
+        dac_share.mean_shares([tmp_path], 0.92)
+
+
+# logistic past the table's ends
+
+def test_gate_differences_reach_past_table():
+    scale = 0.03
+    difference = np.linspace(-0.02, 0.2, 221)
+    share = 1 / (1 + np.exp(-difference / scale))
+    targets, found = dac_taps.gate_differences(difference, share, 0.92, 0.75)
+    assert found[0] < difference[0]
+    assert found == pytest.approx(scale * np.log(targets / (1 - targets)), abs=2e-4)
+
+
+def test_gate_differences_too_far_past_table_fails():
+    scale = 0.03
+    difference = np.linspace(0.0, 0.1, 101)
+    share = 1 / (1 + np.exp(-difference / scale))
+    with pytest.raises(SystemExit):
+        dac_taps.gate_differences(difference, share, 0.92, 0.75)

@@ -55,3 +55,63 @@ a gain range of 13.0 dB against 11.25 dB (ac bench, signoff sim at ff_cold). The
 stay within the limit (0.16 dB at ss_cold, 0.32 dB at ss_hot, 0.22 dB at ff_hot). The span
 tracks the steering curve from -5 % to +4 % at those corners, but not at fast and cold. This is
 the first recorded attempt, and the row stays in signoff/pending until the corners are closed.
+
+## DAC and bias, second pass
+
+**Step error, attempt 2: the span now follows the codes' part of the steering curve.** The
+first cut missed at ff_cold for four reasons. The low replica sat at 1/50 of the high density,
+deep enough in weak inversion that the span hardly shrank at fast and cold. The 2 um high replica
+fell in another model bin than the quad's 4 um fingers. The replica feeds came from iref while the
+tails moved, and the 20 uA string current was drawn from the high replica's 40 uA feed, so the
+density ratio moved with the poly sheet. We swept a lone 4 um finger replica at all five corners
+and compared the span with the gate difference that each corner's measured gain asks for. A high
+replica at twice the quad's full density and N = 20 stays within 3 % of the need at every corner,
+while N = 8 at full density tracks as well but gives only 0.14 V of span, less than code 15 needs.
+
+The replicas are now XMH (8 um, two 4 um fingers, 300 uA) and XML (80 um, twenty fingers,
+150 uA), both fed by long pfets from a vfeed that the bias block makes from a cascoded copy of the
+tail reference. The string has its own 20 uA pfet at the top and an nfet sink at the bottom, so
+only its excess current (it follows the poly sheet) reaches the replicas. The taps were placed
+twice on the gain averaged over both ranges of all five corners (`make taps`), each time from ac
+runs made with the string then committed. The figures below come from the ac bench, signoff sim at
+each corner, schematic.
+
+| Corner | Span (V) | Gain range (dB) | Step error (dB) |
+|---|---|---|---|
+| tt | 0.194 | 11.09 | 0.080 |
+| ss_cold | 0.176 | 10.74 | 0.248 |
+| ss_hot | 0.219 | 11.16 | 0.101 |
+| ff_cold | 0.156 | 11.85 | 0.263 |
+| ff_hot | 0.208 | 11.39 | 0.179 |
+
+Code 15 keeps the gate difference it had (0.152 V at tt, 78 % of the span), so the maximum gain
+fell by about 1.2 dB to 12.62 dB at tt and 10.26 dB at ss_hot, where the lower node X (below) also
+costs some pair gain.
+
+**Mismatch moved every tap through the high replica.** In the 30 mismatch samples at tt the first
+cut's step error reached 0.43 dB. The high replica now has four times the old area, and the string
+is drawn 5.7 um wide with no segment shorter than 1 um (short segments are parallel copies). The
+ac bench with its 30 samples at tt (signoff sim, schematic) gives 0.043 to 0.376 dB (sample 16),
+and the step_error_mismatch row holds it at 0.5 dB. The span spreads by 2.8 % (one sigma) and
+explains only part of the spread in gain range (correlation 0.44), so the quads themselves are the
+other contributor. A run with mismatch in one block at a time has not been made.
+
+**A feed pfet of 1 um length had a Vdsat of 0.27 V.** At 2.5 uA/um the first feeds were in strong
+inversion and sat at the edge of triode at ss_hot. They are now 0.5 um long at 1 uA/um in 10 um
+fingers, with a Vdsat of 0.08 to 0.11 V. vdd less the top of the string is at least 0.260 V
+(ss_hot), which leaves the high feed 0.156 V above its Vdsat, and 0.213 V at ss_cold (ac bench,
+feed_margin_v).
+
+**The tail at ff_hot had 27 mV above its Vdsat.** The pairs' sources come from the vcm replica's
+poly drop, which is smallest at res low, while the tail's Vdsat is largest when hot. XRCM is
+now 24 % longer, which puts the least tail margin at 72 mV (ff_hot). To keep the top of the string
+under vdd we moved node X down instead, by shortening XRCMT, so vx_rep sits about 0.44 V at tt.
+The pairs then keep 47 mV above their Vdsat at ss_hot and code 15, the tightest point.
+
+**The hard-off level settled in about 58 ns.** voff was 23 uA into 29 kohm. It is now 120 uA into
+5.7 kohm at the same 0.68 V, so with the 2 pF gate filter it settles as fast as a code change.
+
+**Scratch decks run without signoff's start-up file give other figures.** signoff runs ngspice
+with `ngbehavior=hsa`. Without it the same netlist gave 8 % more tail current at tt (1.20 mA
+against 1.10 mA) and a 16 mV wider span. Every figure here comes from signoff sim, and scratch
+decks must load the same start-up file.
