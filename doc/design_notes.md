@@ -115,3 +115,8 @@ The pairs then keep 47 mV above their Vdsat at ss_hot and code 15, the tightest 
 with `ngbehavior=hsa`. Without it the same netlist gave 8 % more tail current at tt (1.20 mA
 against 1.10 mA) and a 16 mV wider span. Every figure here comes from signoff sim, and scratch
 decks must load the same start-up file.
+
+**The bias and DAC changes cost 1.2 mW.** The replicas, the feed reference, the larger vx_rep sink
+and the stiffer voff raise the supply power at tt from 6.71 mW to 7.87 mW (tran bench, signoff sim
+at tt, schematic), within the 9 mW limit. The same run gives a transient gain range of 11.08 dB
+against 11.09 dB in the ac bench, so the codes are read settled.
