@@ -13,12 +13,12 @@ xtank outp outn vss tank_cap
 * wire load estimate, removed once drawn
 Cwire_inp inp vss 10f
 Cwire_inn inn vss 10f
-Cwire_xap xap vss 5f
-Cwire_xan xan vss 5f
-Cwire_xbp xbp vss 5f
-Cwire_xbn xbn vss 5f
-Cwire_xdp xdp vss 5f
-Cwire_xdn xdn vss 5f
-Cwire_outp outp vss 20f
-Cwire_outn outn vss 20f
+Cwire_xap xap vss 12f
+Cwire_xan xan vss 12f
+Cwire_xbp xbp vss 12f
+Cwire_xbn xbn vss 12f
+Cwire_xdp xdp vss 12f
+Cwire_xdn xdn vss 12f
+Cwire_outp outp vss 25f
+Cwire_outn outn vss 25f
 .ends
