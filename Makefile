@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build test census sim-% clean
+.PHONY: ac build test census sim-% crossed cold-mismatch clean
 
 # main job: the ac bench at typical
 ac: build
@@ -32,6 +32,18 @@ census:
 CORNER ?= tt
 sim-%: build
 	$(SIGNOFF) sim signoff/vga.toml $* --corner $(CORNER)
+
+# sweeps outside CI, recorded in sweeps/README.md
+JOBS ?= 2
+CROSSED := sf,fs,ss_fast_rc,ff_slow_rc,ff_hot_1v7,ss_cold_1v9
+
+# each leaves its figures in build/sweeps/NAME/spec/values.csv
+crossed: build
+	$(SIGNOFF) sim sweeps/crossed.toml ac --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/sweeps/crossed-ac
+	$(SIGNOFF) sim sweeps/crossed.toml tran --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/sweeps/crossed-tran
+
+cold-mismatch: build
+	$(SIGNOFF) sim sweeps/cold_mismatch.toml ac --corner ss_cold,ff_cold -j $(JOBS) --out build/sweeps/cold-mismatch
 
 clean:
 	rm -rf build spec

@@ -17,6 +17,8 @@ Vcode3 code3_drive 0 dc {vdd}
 set wr_vecnames=0
 
 * output noise of the channel and its mixer load
+* The mixer load's 10 kohm gate bias resistors are counted in onoise as well, so nf_db reads a
+* little high against the channel alone.
 noise v(outp,outn) vsp lin 3 2.43g 2.45g
 setplot noise1
 wrdata noise.dat onoise_spectrum

@@ -21,6 +21,8 @@ Vcode3 code3_drive 0 dc {vdd}
 set wr_vecnames=0
 
 * available power stepped, in dBm
+* The quad nodes are kept at every level, so that post.py reads the device voltages up to the
+* level at or just past the measured compression point.
 set index = 0
 foreach power -30 -21 -19 -17 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 2 4
   let amplitude = sqrt(0.8 * 10^($power / 10)) / 2
@@ -31,22 +33,16 @@ foreach power -30 -21 -19 -17 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 2 4
   let vemf = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
   if $index < 10
-    wrdata p1db_0{$index}.dat vemf vout
+    set tag = 0{$index}
   else
-    wrdata p1db_{$index}.dat vemf vout
+    set tag = {$index}
   end
+  wrdata p1db_{$tag}.dat vemf vout
+  wrdata quad_{$tag}.dat v(vdd) v(outp) v(outn) v(xvga.xcore.xap) v(xvga.xcore.xan) v(xvga.xcore.xbp) v(xvga.xcore.xbn)
+  + v(xvga.xcore.xdp) v(xvga.xcore.xdn) v(xvga.a_load) v(xvga.a_dump) v(xvga.b_load) v(xvga.b_dump) v(xvga.d_load) v(xvga.d_dump)
   let next = $index + 1
   set index = $&next
   destroy
 end
-
-* quad device voltages at -15 dBm
-let amplitude = sqrt(0.8 * 10^(-1.5)) / 2
-let minus = -amplitude
-alter @vsp[sin] = [ 0 $&amplitude 2.44g ]
-alter @vsn[sin] = [ 0 $&minus 2.44g ]
-tran 2p 6n 0 4p
-wrdata quad_nodes.dat v(vdd) v(outp) v(outn) v(xvga.xcore.xap) v(xvga.xcore.xan) v(xvga.xcore.xbp) v(xvga.xcore.xbn)
-+ v(xvga.xcore.xdp) v(xvga.xcore.xdn) v(xvga.a_load) v(xvga.a_dump) v(xvga.b_load) v(xvga.b_dump) v(xvga.d_load) v(xvga.d_dump)
 .endc
 .end

@@ -40,14 +40,19 @@ def p1db(folder):
             raise fig.FigureError(f"{path}: no source tone")
         power_dbm.append(fig.available_power_dbm(emf_amplitude))
         gains_db.append(fig.gain_db(out_amplitude / emf_amplitude))
+    ip1db = fig.compression_point_dbm(power_dbm, gains_db)
 
-    path = folder / "quad_nodes.dat"
-    time, nodes = fig.read_vectors(path, len(fig.QUAD_NODES))
-    fig.check_time(time, path)
+    level_nodes = []
+    for path in fig.level_files(folder, "quad"):
+        time, nodes = fig.read_vectors(path, len(fig.QUAD_NODES))
+        fig.check_time(time, path)
+        level_nodes.append(dict(zip(fig.QUAD_NODES, nodes)))
+    quad_vmax, quad_level = fig.quad_vmax_to_compression(power_dbm, ip1db, level_nodes)
 
     return [
-        ("ip1db_dbm", fig.compression_point_dbm(power_dbm, gains_db)),
-        ("quad_vmax_v", fig.quad_vmax_v(dict(zip(fig.QUAD_NODES, nodes)))),
+        ("ip1db_dbm", ip1db),
+        ("quad_vmax_v", quad_vmax),
+        ("quad_level_dbm", quad_level),
     ]
 
 
@@ -67,8 +72,11 @@ def tran(folder):
     fig.check_time(time, path)
     settings = fig.decode_settings(vdd, code_pins, range_pin)
     windows = fig.tran_windows(time, vout, isupply, vdd, settings)
+    low_top = fig.setting_index(0, fig.CODES - 1)
     return [
         ("gain_range_db", fig.tran_gain_range_db(windows)),
+        ("range_step_db", fig.tran_range_step_db(windows)),
+        ("range_settle_db", fig.tran_settling_db(time, vout, settings, low_top)),
         ("power_mw", fig.tran_power_w(windows) * 1e3),
     ]
 

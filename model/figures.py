@@ -18,6 +18,7 @@ POINTS_PER_CYCLE = 64
 P1DB_CYCLES = 8
 TRAN_WINDOW_S = 40e-9
 TRAN_SETTLE_S = 100e-9
+TRAN_PART_S = 20e-9
 
 QUAD_NODES = ("vdd", "outp", "outn", "xap", "xan", "xbp", "xbn", "xdp", "xdn",
               "a_load", "a_dump", "b_load", "b_dump", "d_load", "d_dump")
@@ -268,6 +269,28 @@ def quad_vmax_v(nodes):
     return max(quad_device_vmax(nodes).values())
 
 
+def compression_level(power_dbm, ip1db_dbm):
+    """Index of the first input level at or above the compression point."""
+    power_dbm = np.asarray(power_dbm, dtype=float)
+    above = np.nonzero(power_dbm >= ip1db_dbm - 1e-9)[0]
+    if len(above) == 0:
+        raise FigureError(f"no input level at or above the compression point of {ip1db_dbm:.2f} dBm")
+    return int(above[0])
+
+
+def quad_vmax_to_compression(power_dbm, ip1db_dbm, level_nodes):
+    """Worst quad device voltage over the levels up to the first one at or past compression.
+
+    level_nodes holds one node map per input level, in the order of power_dbm. Returns the
+    voltage and the power of the last level counted.
+    """
+    if len(level_nodes) != len(power_dbm):
+        raise FigureError(f"{len(level_nodes)} sets of quad nodes for {len(power_dbm)} input levels")
+    last = compression_level(power_dbm, ip1db_dbm)
+    vmax = max(quad_vmax_v(nodes) for nodes in level_nodes[:last + 1])
+    return vmax, float(power_dbm[last])
+
+
 # Noise
 
 def noise_figure_db(onoise, gain):
@@ -320,6 +343,38 @@ def tran_gain_range_db(windows):
         if setting not in amplitude:
             raise FigureError(f"no settled window at {name}")
     return float(20 * np.log10(amplitude[high] / amplitude[low]))
+
+
+def tran_range_step_db(windows):
+    """High range code 15 against low range code 15; a setting met more than once counts its last window."""
+    amplitude = {window.setting: window.amplitude for window in windows}
+    high, low = setting_index(1, CODES - 1), setting_index(0, CODES - 1)
+    for setting, name in ((high, "high range code 15"), (low, "low range code 15")):
+        if setting not in amplitude:
+            raise FigureError(f"no settled window at {name}")
+    return float(20 * np.log10(amplitude[high] / amplitude[low]))
+
+
+def tran_settling_db(time, vout, settings, setting, frequency=CENTRE_HZ):
+    """Gain over the first 20 ns of a setting's settled window against its last 20 ns.
+
+    The window opens 100 ns after the setting's last run begins, as in tran_windows, so a
+    positive figure means the output was still falling when the window opened.
+    """
+    runs = [(first, last) for first, last in segments(settings) if settings[last] == setting]
+    if not runs:
+        raise FigureError(f"setting {setting} never appears")
+    first, last = runs[-1]
+    start, stop = time[first] + TRAN_SETTLE_S, time[last]
+    if stop - start < 2 * TRAN_PART_S:
+        raise FigureError(f"setting {setting} lasts too short for an early and a late part after settling")
+
+    cycles = int(np.floor(TRAN_PART_S * frequency + 1e-6))
+    early = tone_amplitude(time, vout, frequency, cycles, start + cycles / frequency)
+    late = tone_amplitude(time, vout, frequency, cycles, stop)
+    if late == 0:
+        raise FigureError(f"no output tone at the end of setting {setting}")
+    return float(20 * np.log10(early / late))
 
 
 def tran_power_w(windows):

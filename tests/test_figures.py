@@ -219,6 +219,42 @@ def test_quad_vmax_worst_device_first_or_last(node, value, expected):
     assert fig.quad_vmax_v(nodes) == pytest.approx(expected)
 
 
+def level_nodes(vmax_per_level):
+    return [make_cases.quad_nodes(vmax)[1] for vmax in vmax_per_level]
+
+
+def test_compression_level_is_first_at_or_above():
+    power = [-30.0, -20.0, -15.0, -13.0, -11.0]
+    assert fig.compression_level(power, -13.4) == 3
+    assert fig.compression_level(power, -13.0) == 3
+    assert fig.compression_level(power, -12.9) == 4
+
+
+def test_compression_level_beyond_last_fails():
+    with pytest.raises(fig.FigureError):
+        fig.compression_level([-30.0, -20.0, -15.0], -14.0)
+
+
+def test_quad_vmax_stops_at_compression_level():
+    power = make_cases.P1DB_POWER_DBM
+    vmax, level = fig.quad_vmax_to_compression(power, -12.75, level_nodes(make_cases.P1DB_QUAD_VMAX_V))
+    assert vmax == pytest.approx(1.80)
+    assert level == pytest.approx(-12.0)
+
+
+@pytest.mark.parametrize("worst", [0, 4])
+def test_quad_vmax_takes_worst_level_counted(worst):
+    vmax_per_level = [1.75, 1.75, 1.75, 1.75, 1.75, 1.99]
+    vmax_per_level[worst] = 1.90
+    vmax, _ = fig.quad_vmax_to_compression(make_cases.P1DB_POWER_DBM, -12.75, level_nodes(vmax_per_level))
+    assert vmax == pytest.approx(1.90)
+
+
+def test_quad_vmax_needs_nodes_for_every_level():
+    with pytest.raises(fig.FigureError):
+        fig.quad_vmax_to_compression(make_cases.P1DB_POWER_DBM, -12.75, level_nodes([1.8] * 5))
+
+
 def test_noise_figure():
     source = 4 * fig.BOLTZMANN * fig.T0_K * fig.SOURCE_OHM
     assert fig.noise_figure_db(np.sqrt(source) * 2.0, -2.0j) == pytest.approx(3.0103, abs=1e-4)
@@ -254,6 +290,53 @@ def test_tran_power_takes_largest_window(order):
     assert power == pytest.approx(8.1, abs=0.01)
 
 
+def tran_vectors(plan):
+    time, (vout, isupply, vdd, *code_pins, range_pin) = make_cases.tran_case(plan)
+    settings = fig.decode_settings(vdd, code_pins, range_pin)
+    return time, vout, settings, fig.tran_windows(time, vout, isupply, vdd, settings)
+
+
+@pytest.mark.parametrize("low, expected", [(0.25, 6.0206), (1.0, -6.0206)])
+def test_tran_range_step_sign(low, expected):
+    plan = [(1, 15, 145e-9, 0.5, 3.0e-3), (0, 15, 145e-9, low, 3.0e-3)]
+    *_, windows = tran_vectors(plan)
+    assert fig.tran_range_step_db(windows) == pytest.approx(expected, abs=0.01)
+
+
+def test_tran_range_step_needs_low_window():
+    plan = [(1, 15, 145e-9, 0.5, 3.0e-3), (0, 15, 135e-9, 0.25, 3.0e-3)]
+    *_, windows = tran_vectors(plan)
+    with pytest.raises(fig.FigureError):
+        fig.tran_range_step_db(windows)
+
+
+def tail_mean(tau, start, stop):
+    return 1 + 2 * tau * (np.exp(-start / tau) - np.exp(-stop / tau)) / (stop - start)
+
+
+@pytest.mark.parametrize("tau", [25e-9, 40e-9])
+def test_tran_settling_early_against_late(tau):
+    plan = [(1, 15, 160e-9, 0.5, 3.0e-3), (0, 15, 200e-9, 0.25, 3.0e-3, tau)]
+    time, vout, settings, _ = tran_vectors(plan)
+    expected = 20 * np.log10(tail_mean(tau, 100e-9, 120e-9) / tail_mean(tau, 180e-9, 200e-9))
+    assert expected > 0.1
+    assert fig.tran_settling_db(time, vout, settings, fig.setting_index(0, 15)) == pytest.approx(expected, abs=0.01)
+
+
+def test_tran_settling_needs_room_after_settling():
+    plan = [(1, 15, 160e-9, 0.5, 3.0e-3), (0, 15, 135e-9, 0.25, 3.0e-3, 40e-9)]
+    time, vout, settings, _ = tran_vectors(plan)
+    with pytest.raises(fig.FigureError):
+        fig.tran_settling_db(time, vout, settings, fig.setting_index(0, 15))
+
+
+def test_tran_settling_needs_setting():
+    plan = [(1, 15, 160e-9, 0.5, 3.0e-3), (1, 0, 200e-9, 0.25, 3.0e-3)]
+    time, vout, settings, _ = tran_vectors(plan)
+    with pytest.raises(fig.FigureError):
+        fig.tran_settling_db(time, vout, settings, fig.setting_index(0, 15))
+
+
 def test_tran_skips_unsettled_segment():
     plan = [(1, 15, 145e-9, 0.5, 3.0e-3), (1, 0, 135e-9, 0.05, 3.0e-3)]
     with pytest.raises(fig.FigureError):
@@ -270,7 +353,7 @@ def test_post_ac():
 
 def test_post_p1db():
     assert figures_of(post("p1db", CASES / "p1db")) == pytest.approx(
-        {"ip1db_dbm": -12.75, "quad_vmax_v": 1.8}, abs=0.03)
+        {"ip1db_dbm": -12.75, "quad_vmax_v": 1.8, "quad_level_dbm": -12.0}, abs=0.03)
 
 
 def test_post_noise_from_signoff_dir():
@@ -280,7 +363,7 @@ def test_post_noise_from_signoff_dir():
 
 def test_post_tran(tran_folder):
     assert figures_of(post("tran", tran_folder)) == pytest.approx(
-        {"gain_range_db": 11.25, "power_mw": 7.56}, abs=0.01)
+        {"gain_range_db": 11.25, "range_step_db": 5.8218, "range_settle_db": 0.9053, "power_mw": 7.56}, abs=0.01)
 
 
 def garble(path, how):
@@ -298,7 +381,7 @@ def garble(path, how):
 
 
 @pytest.mark.parametrize("bench, name", [
-    ("ac", "ac_lo_07.dat"), ("ac", "ac_wide.dat"), ("p1db", "p1db_03.dat"), ("p1db", "quad_nodes.dat"),
+    ("ac", "ac_lo_07.dat"), ("ac", "ac_wide.dat"), ("p1db", "p1db_03.dat"), ("p1db", "quad_03.dat"),
     ("noise", "noise.dat"), ("noise", "noise_gain.dat"), ("tran", "tran.dat"),
 ])
 @pytest.mark.parametrize("how", ["missing", "empty", "number", "columns", "nan"])
@@ -319,6 +402,13 @@ def test_post_fails_on_gap_in_levels(tmp_path):
     folder = shutil.copytree(CASES / "p1db", tmp_path / "p1db")
     (folder / "p1db_05.dat").rename(folder / "p1db_06.dat")
     assert post("p1db", folder).returncode != 0
+
+
+def test_post_fails_on_missing_quad_level(tmp_path):
+    folder = shutil.copytree(CASES / "p1db", tmp_path / "p1db")
+    (folder / "quad_05.dat").unlink()
+    result = post("p1db", folder)
+    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_post_fails_without_compression(tmp_path):

@@ -58,10 +58,13 @@ def write_ac(folder):
     write_vectors(folder / "ac_wide.dat", wide, [phasor(gain, 180.0 - 30.0 * (wide / 1e9 - 2.63)) * vin, vin])
 
 
-# p1db: ip1db_dbm -12.75, quad_vmax_v 1.8
+# p1db: ip1db_dbm -12.75, quad_vmax_v 1.8 read up to the -12 dBm level, quad_level_dbm -12
 
 P1DB_POWER_DBM = np.array([-30.0, -25.0, -20.0, -15.0, -12.0, -9.0])
 P1DB_GAIN_DB = np.array([10.0, 10.0, 9.9, 9.6, 8.8, 7.5])
+# Worst quad device voltage of each level; the last level lies past the first one at or above
+# the compression point, so its 1.95 V must not be counted.
+P1DB_QUAD_VMAX_V = np.array([1.72, 1.74, 1.76, 1.78, 1.80, 1.95])
 
 
 def uneven_time(stop, step, seed):
@@ -89,7 +92,7 @@ def p1db_level(power_dbm, gain_db, seed, cycles=16):
     return time, emf, out
 
 
-def quad_nodes():
+def quad_nodes(vmax=1.8):
     time = np.linspace(0, 1e-9, 101)
     swing = 0.4 * np.sin(2 * np.pi * 1e9 * time)
     nodes = {
@@ -105,8 +108,9 @@ def quad_nodes():
     }
     for name in ("xap", "xan", "xbp", "xbn", "xdp", "xdn"):
         nodes[name] = np.full_like(time, 0.5)
-    # Dip on xdn where outn sits at vdd: both d devices on the n side see 1.8 V drain to source.
-    nodes["xdn"][50] = 0.0
+    # Dip on xdn where outn sits at vdd: both d devices on the n side see vmax drain to source.
+    # Every other voltage stays at 1.7 V or below.
+    nodes["xdn"][50] = 1.8 - vmax
     return time, nodes
 
 
@@ -119,8 +123,8 @@ def write_p1db(folder):
     for level, (power, gain) in enumerate(zip(P1DB_POWER_DBM, P1DB_GAIN_DB)):
         time, emf, out = p1db_level(power, gain, seed=level)
         write_vectors(folder / f"p1db_{level:02d}.dat", time, [emf, out])
-    time, nodes = quad_nodes()
-    write_vectors(folder / "quad_nodes.dat", time, [nodes[name] for name in QUAD_ORDER])
+        time, nodes = quad_nodes(P1DB_QUAD_VMAX_V[level])
+        write_vectors(folder / f"quad_{level:02d}.dat", time, [nodes[name] for name in QUAD_ORDER])
 
 
 # noise: nf_db 6
@@ -140,15 +144,18 @@ def write_noise(folder):
     write_vectors(folder / "noise_gain.dat", BAND, [vout, vemf])
 
 
-# tran: gain_range_db 11.25 and power_mw 7.56 with the default plan
+# tran: gain_range_db 11.25, range_step_db 5.8218, range_settle_db 0.9053 and power_mw 7.56
+# with the default plan. The low range output settles with a 40 ns tail of twice its amplitude,
+# whose mean over a part from t1 to t2 after the edge is 1 + 2 tau (exp(-t1/tau) - exp(-t2/tau)) / (t2 - t1).
 
 TRAN_PLAN = (
-    # range_hi, code, duration, output amplitude, supply current
+    # range_hi, code, duration, output amplitude, supply current, optional output tail
     (1, 15, 160e-9, 0.5, 3.8e-3),
     (1, 0, 160e-9, 0.5 * 10 ** (-11.25 / 20), 3.6e-3),
-    (0, 7, 160e-9, 0.2, 4.2e-3),
+    (0, 15, 200e-9, 0.25, 4.2e-3, 40e-9),
     (1, 15, 60e-9, 0.9, 5.0e-3),
 )
+FAST_TAIL_S = 15e-9
 
 
 def tran_case(plan=TRAN_PLAN, vdd=1.8, points_per_cycle=20, seed=7):
@@ -160,15 +167,16 @@ def tran_case(plan=TRAN_PLAN, vdd=1.8, points_per_cycle=20, seed=7):
     vout = np.zeros_like(time)
     isupply = np.zeros_like(time)
     pins = np.zeros((5, len(time)))
-    for start, stop, (range_hi, code, _, amplitude, current) in zip(starts, starts[1:], plan):
+    for start, stop, (range_hi, code, _, amplitude, current, *tail) in zip(starts, starts[1:], plan):
         # The channel answers only after its pins have crossed, 0.3 ns into each step
         begin = start + 0.3e-9 if start > 0 else 0.0
         end = stop + 0.3e-9 if stop < starts[-1] else np.inf
         inside = (time >= begin) & (time < end)
         age = time[inside] - begin
         # Settling tail on both, so a window that starts too early reads wrong
-        settling = 1 + 2 * np.exp(-age / 15e-9)
-        vout[inside] = amplitude * settling * np.sin(omega * time[inside] + 1.0)
+        settling = 1 + 2 * np.exp(-age / FAST_TAIL_S)
+        output_settling = 1 + 2 * np.exp(-age / tail[0]) if tail else settling
+        vout[inside] = amplitude * output_settling * np.sin(omega * time[inside] + 1.0)
         isupply[inside] = current * settling + 0.5e-3 * np.sin(2 * omega * time[inside])
 
     # Pins ramp over 100 ps, each code bit a little later than the one before, to leave short glitches

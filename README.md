@@ -72,10 +72,18 @@ The same run printed these figures of the plan's budgets. The worst quad device 
 | Worst quad device voltage at -15 dBm (V) | 1.57 | 1.59 | 1.38 | 1.80 | 1.58 |
 | Step error (dB) | 0.008 | 0.16 | 0.32 | 0.83 | 0.22 |
 
-The corners are those of signoff/vga.limits.toml: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, res
-and cap high), ss_hot (1.7 V, 85 C, res and cap low), ff_cold (1.9 V, -40 C, res low, cap high)
-and ff_hot (1.9 V, 85 C, res and cap low). What is still open, with its figure and reason, is in
-signoff/pending, which CI prints. The step error at ff_cold is the one binding row missed so far.
+The corners are those of signoff/vga.limits.toml:
+
+| Corner | Transistors | vdd | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical | typical |
+| ss_cold | ss | 1.7 V | -40 C | high | high |
+| ss_hot | ss | 1.7 V | 85 C | high | low |
+| ff_cold | ff | 1.9 V | -40 C | low | high |
+| ff_hot | ff | 1.9 V | 85 C | low | low |
+
+What is still open, with its figure and reason, is in signoff/pending, which CI prints. The step
+error at ff_cold is the one binding row missed so far.
 
 ## Ports
 
