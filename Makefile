@@ -37,10 +37,13 @@ sim-%: build
 JOBS ?= 2
 CROSSED := sf,fs,ss_fast_rc,ff_slow_rc,ff_hot_1v7,ss_cold_1v9
 
-# each leaves its figures in build/sweeps/NAME/spec/values.csv
+# Each leaves its figures in build/sweeps/NAME/spec/values.csv. A missed row makes signoff sim
+# exit non-zero, so the tran bench still runs after a miss in ac and the target fails at the end.
 crossed: build
-	$(SIGNOFF) sim sweeps/crossed.toml ac --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/sweeps/crossed-ac
-	$(SIGNOFF) sim sweeps/crossed.toml tran --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/sweeps/crossed-tran
+	status=0; \
+	$(SIGNOFF) sim sweeps/crossed.toml ac --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/sweeps/crossed-ac || status=1; \
+	$(SIGNOFF) sim sweeps/crossed.toml tran --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/sweeps/crossed-tran || status=1; \
+	exit $$status
 
 cold-mismatch: build
 	$(SIGNOFF) sim sweeps/cold_mismatch.toml ac --corner ss_cold,ff_cold -j $(JOBS) --out build/sweeps/cold-mismatch

@@ -137,3 +137,69 @@ estimated wire loads.
      - tests/test_figures.py, test_step_error_counts_from_code_15; ac bench, step_error
      - Uniform 0.55 dB steps give 1.818 dB in the test. In the channel the figure is the one
        given for R1.
+   * - F2
+     - Layout capacitance moves the resonance into the band. With 30 fF more on each output the
+       resonance falls to 2.436 GHz at ss_cold, and the schematic already missed the 2.58 GHz
+       budget there (2.546 GHz).
+     - serious
+     - The wire loads of outp, outn and the six X nodes were estimated from a floorplan of the
+       core (25 fF and 12 fF, doc/design_notes.md), and the tank MIMs were trimmed from 9.4 um
+       to 9.05 um a side, so the resonance sits at 2.705 GHz at tt. Each MIM can give up about
+       160 fF when the extracted core is retuned.
+     - ac bench, resonance_ghz, phase_var_deg and max_gain_db at the five corners; the extracted
+       core is not drawn yet
+     - ``signoff sim signoff/vga.toml ac --samples 0`` at the five corners on the schematic:
+       2.583 GHz and 0.83 deg at ss_cold, 11.61 dB maximum gain at ss_hot. The cap-low end is
+       2.842 GHz at ff_hot against the plan's 2.82 GHz, with 11.34 dB of maximum gain, and is
+       listed in signoff/pending.
+   * - F5
+     - The quad device voltages were read at -15 dBm, below the compression point of -13.4 dBm
+       at ff_cold.
+     - minor
+     - The p1db bench keeps the quad nodes at every input level and reads the worst device
+       voltage over the levels up to the first one at or past the measured compression point.
+       It prints that level as quad_level_dbm.
+     - p1db bench, quad_vmax_v and the goal on spec.quad_voltage; tests/test_figures.py,
+       test_quad_vmax_stops_at_compression_level
+     - ``signoff sim signoff/vga.toml p1db --samples 0`` on the schematic: 1.881 V read up to
+       -13 dBm at ff_cold (ip1db -13.45 dBm) and 1.736 V up to -11 dBm at ff_hot (ip1db
+       -11.43 dBm), both under the 1.95 V goal.
+   * - F8
+     - The noise figure counts the mixer load's 10 kohm gate bias resistors, so it reads a little
+       high.
+     - minor
+     - Written beside the figure in bench/noise.spice and in the README. The load stays as it
+       is, because it is the next stage that the specification asks the bench to present.
+     - the noise bench's notes
+     - The resistors make 0.7 % of the output noise at 2.44 GHz at tt, about 0.03 dB of nf_db
+       (noise bench at tt on the schematic, 7.85 dB, split by device in a copy of its deck).
+   * - F4
+     - The range change settles slowly, and the tran bench measured no low-range window.
+     - minor
+     - The bench part: the low range now lasts 200 ns, and the tran bench prints the range step
+       in transient (range_step_db) and the settling of the low-range window (range_settle_db,
+       the gain over its first 20 ns against its last 20 ns, with the window opening 100 ns
+       after the range edge). The stiff voff line is part of the bias rework.
+     - tran bench; tests/test_figures.py, test_tran_range_step_sign and
+       test_tran_settling_early_against_late
+     - ``signoff sim signoff/vga.toml tran --samples 0`` at tt on the schematic: range step
+       6.023 dB and settling -0.074 dB, so the low range gain still rises by 0.07 dB after
+       100 ns. The crossed corners give -0.04 to -0.15 dB (sweeps/README.md).
+   * - C1
+     - The locked corners leave out sf and fs, transistors against passives of the other
+       extreme, and supply crossed with process and temperature.
+     - minor
+     - sweeps/crossed.toml adds six corners, and ``make crossed`` runs the ac and the tran bench
+       at each of them, outside CI.
+     - ``make crossed``
+     - On the schematic at commit 47ba25b the channel works at all six, and every row holds but
+       the step error at ff_slow_rc (1.06 dB), which waits for the DAC rework. The table is in
+       sweeps/README.md.
+   * - C2
+     - Mismatch is sampled at tt only, while the cold corners hold the lowest resonance and the
+       largest step error.
+     - minor
+     - sweeps/cold_mismatch.toml holds phase variation and step error in the ac bench's 30
+       fixed-seed samples at ss_cold and ff_cold, run by ``make cold-mismatch`` outside CI.
+     - ``make cold-mismatch``
+     - Not run yet.

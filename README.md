@@ -62,6 +62,10 @@ for on an extracted layout are judged on the schematic for now.
 | phase_variation_typical (stretch) | at most 1 deg | 0.52 deg | tt only | 0.52 deg | schematic | met |
 | noise_figure (stretch) | at most 10 dB | 7.83 dB | ss_hot | 9.23 dB | schematic | met |
 
+The noise figure also counts the 10 kohm gate bias resistors of the mixer load, so it reads a
+little high. They make 0.7 % of the output noise at 2.44 GHz, about 0.03 dB of the figure (noise
+bench at tt, schematic, with the output noise split by device in a copy of its deck).
+
 The same run printed these figures of the plan's budgets. The worst quad device voltage at
 -15 dBm input is bounded at 1.95 V by a goal of signoff/vga.toml.
 

@@ -93,7 +93,7 @@ give up about 160 fF before it reaches 2 um a side, which leaves room to retune 
 | ff_hot | 2.842 | 0.35 | 11.34 |
 
 These come from the ac bench on the schematic at each corner (`signoff sim signoff/vga.toml ac
---samples 0`, runs ac_r2). The 2.58 GHz budget at cap high is met at ss_cold and ff_cold, and the
+--samples 0` at commit 2b7d0c5). The 2.58 GHz budget at cap high is met at ss_cold and ff_cold, and the
 phase variation at ss_cold fell from 0.89 deg to 0.83 deg.
 
 **The cap-low resonance overshoots the plan's 2.82 GHz at ff_hot.** The resonance spreads by
@@ -113,3 +113,9 @@ a gain range of 13.0 dB against 11.25 dB (ac bench, signoff sim at ff_cold). The
 stay within the limit (0.16 dB at ss_cold, 0.32 dB at ss_hot, 0.22 dB at ff_hot). The span
 tracks the steering curve from -5 % to +4 % at those corners, but not at fast and cold. This is
 the first recorded attempt, and the row stays in signoff/pending until the corners are closed.
+
+**Step error at the crossed corner ff_slow_rc is 1.06 dB.** The crossed-corner sweep (`make
+crossed`, ac bench on the schematic, sweeps/README.md) puts fast, cold transistors at 1.9 V
+against high resistors and capacitors, and the steps spread further than at ff_cold. The cause
+is the same span tracking as above, so it waits for the DAC rework. Every other crossed corner
+holds every row, with ss_fast_rc closest at 0.49 dB.
