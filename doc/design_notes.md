@@ -93,8 +93,8 @@ give up about 160 fF before it reaches 2 um a side, which leaves room to retune 
 | ff_hot | 2.842 | 0.35 | 11.34 |
 
 These come from the ac bench on the schematic at each corner (`signoff sim signoff/vga.toml ac
---samples 0` at commit 2b7d0c5). The 2.58 GHz budget at cap high is met at ss_cold and ff_cold, and the
-phase variation at ss_cold fell from 0.89 deg to 0.83 deg.
+--samples 0` at commit 2b7d0c5). The 2.58 GHz budget at cap high is met at ss_cold and ff_cold,
+and the phase variation at ss_cold fell from 0.89 deg to 0.83 deg.
 
 **The cap-low resonance overshoots the plan's 2.82 GHz at ff_hot.** The resonance spreads by
 259 MHz from ss_cold to ff_hot, while the plan's window from 2.58 GHz to 2.82 GHz is 240 MHz
