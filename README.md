@@ -62,6 +62,10 @@ for on an extracted layout are judged on the schematic for now.
 | phase_variation_typical (stretch) | at most 1 deg | 0.52 deg | tt only | 0.52 deg | schematic | met |
 | noise_figure (stretch) | at most 10 dB | 7.83 dB | ss_hot | 9.23 dB | schematic | met |
 
+The noise figure also counts the 10 kohm gate bias resistors of the mixer load, so it reads a
+little high. They make 0.7 % of the output noise at 2.44 GHz, about 0.03 dB of the figure (noise
+bench at tt, schematic, with the output noise split by device in a copy of its deck).
+
 The same run printed these figures of the plan's budgets. The worst quad device voltage at
 -15 dBm input is bounded at 1.95 V by a goal of signoff/vga.toml.
 
@@ -72,10 +76,18 @@ The same run printed these figures of the plan's budgets. The worst quad device 
 | Worst quad device voltage at -15 dBm (V) | 1.57 | 1.59 | 1.38 | 1.80 | 1.58 |
 | Step error (dB) | 0.008 | 0.16 | 0.32 | 0.83 | 0.22 |
 
-The corners are those of signoff/vga.limits.toml: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, res
-and cap high), ss_hot (1.7 V, 85 C, res and cap low), ff_cold (1.9 V, -40 C, res low, cap high)
-and ff_hot (1.9 V, 85 C, res and cap low). What is still open, with its figure and reason, is in
-signoff/pending, which CI prints. The step error at ff_cold is the one binding row missed so far.
+The corners are those of signoff/vga.limits.toml:
+
+| Corner | Transistors | vdd | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical | typical |
+| ss_cold | ss | 1.7 V | -40 C | high | high |
+| ss_hot | ss | 1.7 V | 85 C | high | low |
+| ff_cold | ff | 1.9 V | -40 C | low | high |
+| ff_hot | ff | 1.9 V | 85 C | low | low |
+
+What is still open, with its figure and reason, is in signoff/pending, which CI prints. The step
+error at ff_cold is the one binding row missed so far.
 
 ## Ports
 
