@@ -82,71 +82,67 @@ XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.7
 
 * string, written by tools/dac_taps.py
 * span 0.1940 V at typical, 9.70 kohm
-XRS0 low dump15 vss sky130_fd_pr__res_high_po w=5.7 l=17.11
-XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=5.7 l=10.79
-XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=5.7 l=8.79
-XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=5.96
-XRS4a load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.26
-XRS4b load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.26
-XRS5 dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.02
-XRS6 load1 load2 vss sky130_fd_pr__res_high_po w=5.7 l=3.05
-XRS7a load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.11
-XRS7b load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.11
-XRS8 dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.68
-XRS9 load3 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.6
-XRS10a dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10b dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10c dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10d dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10e dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10f dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10g dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10h dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10i dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10j dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10k dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10l dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10m dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS10n dump10 load4 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS11 load4 load5 vss sky130_fd_pr__res_high_po w=5.7 l=4.11
-XRS12a load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=2.51
-XRS12b load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=2.51
-XRS13 dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=2.62
-XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=1.84
-XRS15 dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
-XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=2.25
-XRS17 dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
-XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=1.84
-XRS19 dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=2.62
-XRS20a load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=2.51
-XRS20b load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=2.51
-XRS21 dump5 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=4.11
-XRS22a dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22b dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22c dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22d dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22e dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22f dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22g dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22h dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22i dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22j dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22k dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22l dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22m dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS22n dump4 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.1
-XRS23 load10 dump3 vss sky130_fd_pr__res_high_po w=5.7 l=3.6
-XRS24 dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.68
-XRS25a load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.11
-XRS25b load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.11
-XRS26 dump2 dump1 vss sky130_fd_pr__res_high_po w=5.7 l=3.05
-XRS27 dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.02
-XRS28a load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.26
-XRS28b load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.26
-XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=5.96
-XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=5.7 l=8.79
-XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=5.7 l=10.79
-XRS32 load15 high vss sky130_fd_pr__res_high_po w=5.7 l=17.11
+XRS0 low dump15 vss sky130_fd_pr__res_high_po w=5.7 l=17.1
+XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=5.7 l=11.07
+XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=5.7 l=9.02
+XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=4.19
+XRS4 load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.43
+XRS5a dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS5b dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS5c dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS5d dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS5e dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS5f dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS5g dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS5h dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS6 load1 load2 vss sky130_fd_pr__res_high_po w=5.7 l=3.04
+XRS7 load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.58
+XRS8a dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
+XRS8b dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
+XRS8c dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
+XRS9 load3 load4 vss sky130_fd_pr__res_high_po w=5.7 l=3.73
+XRS10a load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.09
+XRS10b load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.09
+XRS11 dump10 load5 vss sky130_fd_pr__res_high_po w=5.7 l=1.94
+XRS12 load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=3.04
+XRS13a dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.72
+XRS13b dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.72
+XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=4.35
+XRS15a dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
+XRS15b dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
+XRS15c dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
+XRS15d dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
+XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=4.78
+XRS17a dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
+XRS17b dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
+XRS17c dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
+XRS17d dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
+XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=4.35
+XRS19a dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.72
+XRS19b dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.72
+XRS20 load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=3.04
+XRS21 dump5 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.94
+XRS22a load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=3.09
+XRS22b load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=3.09
+XRS23 dump4 dump3 vss sky130_fd_pr__res_high_po w=5.7 l=3.73
+XRS24a dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
+XRS24b dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
+XRS24c dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
+XRS25 load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.58
+XRS26 dump2 dump1 vss sky130_fd_pr__res_high_po w=5.7 l=3.04
+XRS27a dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS27b dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS27c dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS27d dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS27e dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS27f dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS27g dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS27h dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
+XRS28 load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.43
+XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=4.19
+XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=5.7 l=9.02
+XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=5.7 l=11.07
+XRS32 load15 high vss sky130_fd_pr__res_high_po w=5.7 l=17.1
 
 * load bank
 XBL0 load0 load select0 select0_b vdd vss dac_switch

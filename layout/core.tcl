@@ -14,8 +14,8 @@ set input_cap_w 20
 set input_cap_l 20
 set gate_res_w 0.35
 set gate_res_l 19
-set tank_cap_w 9.4
-set tank_cap_l 9.4
+set tank_cap_w 9.2
+set tank_cap_l 9.2
 set deq_res_w 1.41
 set deq_res_l 10
 

@@ -11,7 +11,7 @@ We get the phase behaviour by Gm and load optimisation, as in *Reduction of Phas
 Control Dependencies Within a 20 GHz Beamforming Receiver IC* (Sections III.B to III.D). The
 signal current of each input pair is steered between the output tank and vdd by a cascode
 commutator quad. Steering adds a small phase lead at low gain, and the tank resonates just above
-the band (2.67 GHz at typical), so the phase change of its output impedance cancels that lead.
+the band (2.70 GHz at typical), so the phase change of its output impedance cancels that lead.
 There is no compensation circuit.
 
 ```
@@ -33,11 +33,51 @@ vdd. In the low range quad B dumps and quad D follows the code in its place. Eit
 follow the code and one is hard off, so the impedances at the input, at every quad node and at
 the output stay the same while the signal current halves (6.02 dB).
 
-The DAC hangs a resistor string between two diode-connected replicas of the quad device, one at
-the quad's full current density and one at 1/50 of it, so the span tracks the steering curve
-over process and temperature and the poly sheet cancels. Each code has its own pair of taps,
-placed symmetrically about the centre of the string. The taps were placed on the gain that the
-channel's own ac bench measures at typical (tools/dac_share.py and tools/dac_taps.py).
+The DAC hangs a resistor string between two diode-connected replicas of the quad device, drawn
+with the quad's own 4 um fingers. The high replica runs at twice the quad's full current density
+and the low one at 1/20 of that, so the span covers the moderate-inversion part of the steering
+curve that the codes use, and it stretches and shrinks with it over process and temperature. The
+replica feeds are copies of the tail reference, so their densities follow the tails, and the
+string has a 20 uA feed of its own, so its current (which follows the poly sheet) does not move
+the density ratio. Each code has its own pair of taps, placed symmetrically about the centre of
+the string. The taps are placed on the gain that the channel's own ac bench measures, averaged
+over both ranges and all five corners (`make taps`, with tools/dac_share.py and
+tools/dac_taps.py), never per corner, because the step error is specified before trim.
+
+## Layout
+
+![Drawn core](doc/core_layout.png)
+
+The core (the three pairs with their tails, the input coupling capacitors and gate bias
+resistors, the three quads and the tank capacitors with the de-Q resistor) is drawn by
+layout/core.tcl, a Magic script that places the kit's own device generators and wires them with
+straight metal. `make layout` writes build/layout/core.gds, and nothing drawn is committed. The
+picture is made from that GDS by `make layout-png`.
+
+The three slices A, B and D are stacked on one vertical axis. Each slice is a tail row, a pair row
+and a quad row, and the slices differ only in where their gate lines join. Every row is
+symmetric about the axis, so the outp and outn routes are mirror images. Each pair is
+common-centroid (p, n, n, p) between two dummies tied to the pair's source. Each half of a quad
+interleaves its load and dump devices as load, dump, dump, load, load, dump, dump, load. Each pair
+row sits directly under its own quad, so the pair drains reach the quad sources through 2 um
+links. The tank capacitors sit above the slices on either side of the axis, with the two de-Q
+halves between them and their midpoint on the axis. The four input capacitors and their gate
+bias resistors take the lower third of the cell. The quad rows have no end dummies.
+
+Devices are built from two-finger units of 4 um fingers that share their source strips.
+
+| Device | Units | Length | Total width |
+|---|---|---|---|
+| Pair device | 2 | 0.15 um | 16 um |
+| Quad device | 4 | 0.15 um | 32 um |
+| Tail | 12 | 0.25 um | 96 um |
+
+The core measures 59.7 um by 132.7 um (7,922 um2). signoff/core.toml signs it off on its own:
+zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and the gain of the
+extracted core in a bench of its own (bench/core.spice, with the inductors, the mixer load and
+the gate lines driven at the code 15 levels through the filter resistance). In signoff/vga.toml
+the core is taken from the same GDS, so every row of the channel runs on the extracted core
+(capacitance only) and the estimated wire loads of the core are gone.
 
 ## Results
 
