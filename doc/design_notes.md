@@ -205,3 +205,37 @@ crossed`, ac bench on the schematic, sweeps/README.md) puts fast, cold transisto
 against high resistors and capacitors, and the steps spread further than at ff_cold. The cause
 is the same span tracking as above, so it waits for the DAC rework. Every other crossed corner
 holds every row, with ss_fast_rc closest at 0.49 dB.
+
+## Extracted core
+
+**The drawn core moved the resonance and the steps.** With the core taken from its GDS (Magic
+extraction, capacitance only) and the tank MIMs still at 9.4 um, the ac bench gave 2.665 GHz at
+tt and 2.545 GHz at ss_cold, under the 2.58 GHz floor. Each output carries about 42 fF of wiring
+in the drawn core against the 25 fF estimate, while the drawn junctions are smaller than the
+schematic's ad and pd. At 9.05 um the resonance rose to 2.728 GHz at tt and 2.608 GHz at
+ss_cold, but to 2.859 GHz at ff_hot with only 9.47 dB of maximum gain at ss_hot. We chose 9.2 um,
+in layout/core.tcl and ip/tank_cap.spice together, which puts the cap-high floor just above
+2.58 GHz. The extraction also moved the steps (0.22 dB at tt with the schematic's taps), so the
+taps were placed again twice with `make taps` on the extracted channel.
+
+| Corner | Resonance (GHz) | Max gain (dB) | Gain range (dB) | Step error (dB) | Phase variation (deg) | Tail margin (V) | Feed margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.701 | 12.25 | 11.07 | 0.097 | 0.80 | 0.120 | 0.351 |
+| ss_cold | 2.582 | 13.94 | 10.94 | 0.194 | 0.79 | 0.168 | 0.213 |
+| ss_hot | 2.796 | 9.76 | 11.15 | 0.074 | 0.87 | 0.145 | 0.156 |
+| ff_cold | 2.615 | 14.55 | 11.84 | 0.261 | 0.70 | 0.103 | 0.573 |
+| ff_hot | 2.831 | 10.51 | 11.27 | 0.196 | 0.85 | 0.072 | 0.502 |
+
+These come from `signoff sim signoff/vga.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at
+commit c541f28, on the extracted core. The resonance still spreads by 249 MHz against the plan's
+240 MHz window, so ff_hot stays above 2.82 GHz, and the maximum gain at ss_hot is 1.2 dB short of
+the plan's 11 dB budget (the limit is 8 dB). Both stay in signoff/pending as budgets.
+
+**Mismatch hurts the step error most at ff_cold.** The same run drew the 30 fixed-seed samples at
+every corner. The step error stays within 0.36 dB at tt, ss_hot and ff_hot and 0.45 dB at
+ss_cold, but reaches 0.78 dB at ff_cold (four samples above 0.5 dB, worst sample 18). There the
+span is smallest (0.156 V), so the same threshold mismatch of the replicas and quads is a larger
+share of each step. The step_error_mismatch row holds the samples at tt only, and the
+specification asks for step error at the corners before trim, so no row fails, but a part at
+fast and cold can miss 0.5 dB. Phase variation stays within 0.97 deg in every sample of every
+corner.

@@ -4,10 +4,10 @@ These configurations include signoff/vga.toml and run its benches where the lock
 not reach. CI never runs them. They are make targets, and their results are recorded here,
 misses too.
 
-| Target | Configuration | What it runs | Wall time at JOBS=2 |
+| Target | Configuration | What it runs | Wall time |
 |---|---|---|---|
-| `make crossed` | sweeps/crossed.toml | the ac bench, then the tran bench, once at each crossed corner | 51 min (3 for ac, 48 for tran) on a shared machine |
-| `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | about 25 min, estimated from the ac runs |
+| `make crossed` | sweeps/crossed.toml | the ac bench, then the tran bench, once at each crossed corner | 21 min at JOBS=8 on the extracted core (2 for ac, 19 for tran) |
+| `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | about 10 min at JOBS=8, estimated from 62 ac runs of 75 s on the extracted core |
 
 Both take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
 build/sweeps/NAME/spec/values.csv. A missed row makes the target fail at the end, after every
@@ -30,38 +30,55 @@ corners fill in the rest of the specification's ranges.
 We take ss_fast_rc hot, where the maximum gain is least, and ff_slow_rc cold, where the step
 error is worst.
 
-The first run was made on commit 47ba25b, on the schematic with the estimated wire loads
-(build/sweeps/crossed-ac and build/sweeps/crossed-tran). The first version of the target stopped
-after the miss in ac, so the tran half was run on its own with the same command line. The DAC taps were still those placed at
-tt on the first cut, so the step error is a baseline for the DAC rework.
+The latest run was made on commit c541f28, with the reworked DAC and bias and with the core taken
+from its extracted layout (`make crossed JOBS=8`, build/sweeps/crossed-ac and
+build/sweeps/crossed-tran, 21 minutes of wall time on an otherwise idle machine). Every row holds
+at every crossed corner.
 
-| Corner | Resonance (GHz) | Phase variation (deg) | Maximum gain (dB) | Gain range (dB) | Range step (dB) | Step error (dB) |
-|---|---|---|---|---|---|---|
-| sf | 2.744 | 0.32 | 12.87 | 11.03 | 6.017 | 0.156 |
-| fs | 2.671 | 0.75 | 13.96 | 11.44 | 6.017 | 0.110 |
-| ss_fast_rc | 2.796 | 0.18 | 10.96 | 10.39 | 6.019 | 0.486 |
-| ff_slow_rc | 2.623 | 0.83 | 16.27 | 13.45 | 6.015 | 1.060, missed |
-| ff_hot_1v7 | 2.832 | 0.45 | 11.19 | 11.37 | 6.017 | 0.132 |
-| ss_cold_1v9 | 2.590 | 0.79 | 15.78 | 11.25 | 6.017 | 0.111 |
+| Corner | Resonance (GHz) | Phase variation (deg) | Maximum gain (dB) | Gain range (dB) | Range step (dB) | Step error (dB) | Tail margin (V) |
+|---|---|---|---|---|---|---|---|
+| sf | 2.727 | 0.80 | 12.00 | 10.85 | 5.981 | 0.226 | 0.110 |
+| fs | 2.677 | 0.80 | 12.46 | 11.27 | 5.980 | 0.051 | 0.130 |
+| ss_fast_rc | 2.800 | 0.89 | 9.22 | 11.07 | 5.980 | 0.084 | 0.065 |
+| ff_slow_rc | 2.610 | 0.74 | 15.29 | 11.75 | 5.980 | 0.239 | 0.177 |
+| ff_hot_1v7 | 2.823 | 0.87 | 10.25 | 11.00 | 5.978 | 0.223 | 0.066 |
+| ss_cold_1v9 | 2.587 | 0.81 | 14.35 | 11.14 | 5.981 | 0.133 | 0.176 |
 
 | Corner | Transient gain range (dB) | Transient range step (dB) | Low range settling (dB) | Power (mW) |
 |---|---|---|---|---|
-| sf | 11.01 | 6.024 | -0.084 | 6.42 |
-| fs | 11.42 | 6.022 | -0.074 | 7.02 |
-| ss_fast_rc | 10.39 | 6.030 | -0.091 | 6.49 |
-| ff_slow_rc | 13.40 | 6.008 | -0.061 | 7.01 |
-| ff_hot_1v7 | 11.37 | 6.021 | -0.039 | 6.30 |
-| ss_cold_1v9 | 11.21 | 6.027 | -0.151 | 7.22 |
+| sf | 10.83 | 5.983 | -0.031 | 7.78 |
+| fs | 11.27 | 5.979 | -0.006 | 7.96 |
+| ss_fast_rc | 11.07 | 5.982 | -0.005 | 7.45 |
+| ff_slow_rc | 11.72 | 5.972 | -0.022 | 8.38 |
+| ff_hot_1v7 | 11.00 | 5.981 | -0.001 | 7.46 |
+| ss_cold_1v9 | 11.11 | 5.979 | -0.049 | 8.31 |
 
-The channel works at every crossed corner, and every row but one holds. The step error misses
-at ff_slow_rc (1.06 dB), where the transistors are fast and cold as at ff_cold and the resistors
-are high. This is the same span-tracking fault as at ff_cold, left for the DAC rework, and
-ss_fast_rc is close behind at 0.49 dB. The low range settling figure is the gain over the first
-20 ns of the low-range window against its last 20 ns, with the window opening 100 ns after the
-range edge. A negative value means the gain was still rising, which is the slow voff line of the
-first cut (0.15 dB at ss_cold_1v9).
+The low range settling figure is the gain over the first 20 ns of the low-range window against
+its last 20 ns, with the window opening 100 ns after the range edge. A negative value means the
+gain was still rising. With the stiff voff line it is at most 0.05 dB (ss_cold_1v9), against
+0.15 dB in the first cut.
+
+The first run was made on commit 47ba25b, on the schematic with the estimated wire loads and the
+first cut's DAC, whose taps were placed at tt. It missed the step error at ff_slow_rc (1.06 dB),
+the same span-tracking fault as at ff_cold, which the DAC rework closed. Its tables are kept in
+the history of this file.
 
 ## Mismatch at the cold corners
 
-Not run yet. The target was started once to check that it runs the nominal point and the 30
-samples at both corners, and was stopped after the first samples because of the CPU time.
+`make cold-mismatch` has not been run to its end. The same simulations were made by
+`signoff sim signoff/vga.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit c541f28
+(extracted core), which draws the 30 fixed-seed samples at every corner it is given. Worst sample
+at each corner:
+
+| Corner | Step error (dB) | Sample | Phase variation (deg) | Sample |
+|---|---|---|---|---|
+| tt | 0.358 | 26 | 0.877 | 23 |
+| ss_cold | 0.455 | 18 | 0.898 | 23 |
+| ss_hot | 0.361 | 18 | 0.965 | 23 |
+| ff_cold | 0.782, missed | 18 | 0.781 | 23 |
+| ff_hot | 0.361 | 26 | 0.929 | 10 |
+
+Four of the 30 samples at ff_cold are above 0.5 dB of step error. The span is smallest there
+(0.156 V), so the same threshold mismatch takes a larger share of each step. CI holds step error
+in the samples at tt only (the step_error_mismatch row), and the specification holds it at the
+corners before trim, so this miss fails no row. It is entered in doc/design_notes.md.
