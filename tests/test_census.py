@@ -53,3 +53,27 @@ def test_nested_foreign_device_fails():
     result = run("nested_hvt.spice")
     assert result.returncode == 1
     assert "dac_inv: XMP" in result.stdout
+
+
+def test_extracted_core_passes():
+    counts, faults = census.census([(CASES / "extracted_core.spice").read_text()])
+    assert faults == []
+    assert counts["core"]["C"] == 2
+    assert counts["core"]["sky130_fd_pr__res_high_po_1p41"] == 1
+    assert "gm" not in counts
+
+
+def test_wiring_capacitor_outside_core_fails():
+    result = run("stray_wire_cap.spice")
+    assert result.returncode == 1
+    assert "dac: Cw7" in result.stdout
+
+
+def test_core_naming_a_missing_block_fails():
+    text = (CASES / "clean.spice").read_text().replace(".subckt gm ", ".subckt gm_renamed ")
+    try:
+        census.census([text])
+    except ValueError as error:
+        assert "no .subckt for gm" in str(error)
+    else:
+        raise AssertionError("a core that names a missing gm passed")

@@ -7,7 +7,9 @@ from collections import Counter
 from pathlib import Path
 
 CHANNEL = {"vga", "bias", "core", "gm", "commutator", "tank_cap", "inductor", "dac"}
+REQUIRED = {"vga", "bias", "core", "inductor", "dac"}
 ALLOWED = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
+# Extraction names res_high_po by its fixed width, for example sky130_fd_pr__res_high_po_0p35.
 
 
 def cards(text):
@@ -57,8 +59,22 @@ def reached(circuits, top="vga"):
         if name in found:
             continue
         found.append(name)
-        todo += [kind for words in circuits[name] if (kind := element_kind(words, circuits)) in circuits]
+        for words in circuits[name]:
+            kind = element_kind(words, circuits)
+            if kind in circuits:
+                todo.append(kind)
+            elif kind.lower() in CHANNEL:
+                raise ValueError(f"no .subckt for {kind.lower()}")
     return found
+
+
+def wire_load(name, words):
+    """A labelled wire-load estimate, or a wiring capacitance of the extracted core."""
+    if words[0][0].lower() != "c":
+        return False
+    if words[0].lower().startswith("cwire"):
+        return True
+    return name == "core" and re.fullmatch(r"cw\d+", words[0].lower()) is not None
 
 
 def census(texts):
@@ -66,7 +82,7 @@ def census(texts):
     circuits = {}
     for text in texts:
         circuits.update(subcircuits(text))
-    missing = sorted(CHANNEL - set(circuits))
+    missing = sorted(REQUIRED - set(circuits))
     if missing:
         raise ValueError(f"no .subckt for {', '.join(missing)}")
     counts, faults = {}, []
@@ -77,11 +93,11 @@ def census(texts):
             counts[name][kind] += 1
             if kind in circuits:
                 continue
-            if kind in ALLOWED:
+            if kind in ALLOWED or re.fullmatch(r"sky130_fd_pr__res_high_po_\d+p\d+", kind):
                 continue
             if name == "inductor" and kind in ("L", "R"):
                 continue
-            if kind == "C" and words[0].lower().startswith("cwire"):
+            if wire_load(name, words):
                 continue
             faults.append(f"{name}: {' '.join(words[:4])}")
     return counts, faults
