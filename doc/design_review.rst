@@ -3,10 +3,12 @@ Design review
 
 The plan of the channel was reviewed before design work by working concrete cases through it,
 and a second set of cases was raised later against the plan and the specification. Each finding
-is listed with its failing case, severity, the fix and the run that covers it. Unless a row says
-otherwise, the measured figures come from the whole ``signoff run signoff/vga.toml`` that
-``.ci/run`` made on a clean clone of commit 4a836d2 on 2026-12-20, on the schematic with
-estimated wire loads.
+is listed with its failing case, severity, the fix and the run that covers it. The first cut was
+then reviewed against a whole sign-off run (rows F1 to F8, C1 and C2). The R rows give the first
+cut's figures, from the whole ``signoff run signoff/vga.toml`` that ``.ci/run`` made on a clean
+clone of commit 4a836d2, on the schematic with estimated wire loads. The other rows name their
+runs. "CI run of 940ad00" is the whole ``.ci/run`` on a clean clone of commit 940ad00, with the
+core taken from its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +28,8 @@ estimated wire loads.
      - The string hangs between two diode-connected quad replicas at full and 1/50 density, and
        the taps are resistor ratios of their gate difference.
      - ac bench, step_error at all five corners
-     - 0.008 dB at tt, 0.16 at ss_cold, 0.32 at ss_hot, 0.22 at ff_hot. ff_cold gives 0.83 dB,
-       which misses the 0.5 dB limit and is listed in signoff/pending.
+     - First cut: 0.008 dB at tt, 0.16 at ss_cold, 0.32 at ss_hot, 0.22 at ff_hot and 0.83 dB
+       at ff_cold, which missed the 0.5 dB limit. Closed by the rework in F1.
    * - R2
      - One tap read as k and as 15-k ties f(15-k) to 1-f(k), so the best step error is 0.98 dB.
      - serious
@@ -76,7 +78,9 @@ estimated wire loads.
      - minor
      - Faults go on short rows. The wall time of CI is recorded.
      - CI wall time
-     - 13 minutes 15 seconds on 8 cores, 72 CPU-minutes, with no faults and no layout yet.
+     - First cut: 13 minutes 15 seconds on 8 cores, 72 CPU-minutes, with no faults and no
+       layout. CI run of 940ad00, with the extracted core, core.toml and both planted faults:
+       27 minutes 52 seconds, 157 CPU-minutes.
    * - R9
      - The channel inverts, so a mean of raw phases near the wrap reads about 180 deg.
      - minor
@@ -88,7 +92,8 @@ estimated wire loads.
      - rejected
      - None needed.
      - the lock check in CI
-     - Not exercised yet, because the core is not drawn and has no configuration of its own.
+     - CI run of 940ad00: signoff/core.toml, of kind analog with limits of its own and no locked
+       file, passes its lock check and ends in SIGNOFF PASS.
    * - R11
      - Taps placed on the DC split give only 5.7 dB of gain range for an 11.25 dB split.
      - minor
@@ -109,9 +114,8 @@ estimated wire loads.
      - serious
      - Each replica feed is one long, low-density PMOS. The ac bench prints vdd less the top tap.
      - ac bench, headroom_v at ss_cold
-     - 0.178 V at ss_cold and 0.152 V at ss_hot, against the budget of 0.15 V plus the feed's
-       Vdsat of about 0.14 V. The feed stays saturated, but the budget is not met and is listed
-       in signoff/pending.
+     - First cut: 0.178 V at ss_cold and 0.152 V at ss_hot, against the budget of 0.15 V plus
+       the feed's Vdsat of about 0.14 V. Closed by the rework in F7.
    * - R14
      - The code settling time left out the string and switch resistance.
      - minor
@@ -137,21 +141,52 @@ estimated wire loads.
      - tests/test_figures.py, test_step_error_counts_from_code_15; ac bench, step_error
      - Uniform 0.55 dB steps give 1.818 dB in the test. In the channel the figure is the one
        given for R1.
+   * - F1
+     - The DAC span cannot follow moderate-inversion steering. At ff_cold the steps fall from
+       0.99 dB to 0.59 dB across the codes, for 0.83 dB of step error, because the N = 50 low
+       replica reaches into weak inversion, the 2 um high replica sits in another model bin, the
+       replica feeds come from iref while the tails move, and the string current moves the
+       density ratio.
+     - serious
+     - The high replica is drawn with the quad's 4 um fingers at twice its full density, the low
+       one at 1/20 of that. Both feeds copy the tail reference, and the string has a 20 uA feed
+       and sink of its own. The taps are placed on the gain averaged over both ranges and all five
+       corners (``make taps``), and were placed again on the extracted channel.
+     - ac bench, step_error at the five corners and at the crossed corners
+     - ``signoff sim signoff/vga.toml ac`` at the five corners on the extracted core, commit
+       c541f28: 0.097 dB at tt, 0.194 at ss_cold, 0.074 at ss_hot, 0.261 at ff_cold and 0.196 at
+       ff_hot. The crossed corners give at most 0.239 dB (ff_slow_rc). Attempts are recorded in
+       doc/design_notes.md.
+   * - F3
+     - Mismatch moves every tap, and nothing held step error in the mismatch samples (0.04 to
+       0.43 dB at tt in the first cut).
+     - serious
+     - The step_error_mismatch row holds each of the 30 fixed-seed samples at tt at 0.5 dB. The
+       high replica has four times its old area, and the string is 5.7 um wide with no segment
+       shorter than 1 um.
+     - ac bench, step_error_mismatch (30 samples at tt)
+     - The same run drew the samples at every corner. Worst sample: 0.358 dB at tt, 0.455 dB at
+       ss_cold, 0.361 dB at ss_hot and ff_hot, and 0.782 dB at ff_cold, where four of 30 samples
+       exceed 0.5 dB. CI holds the samples at tt only, and the specification holds step error at
+       the corners before trim, so the ff_cold figure fails no row. It is written down in
+       doc/design_notes.md and sweeps/README.md. A mismatch run of one block at a time has not
+       been made.
    * - F2
      - Layout capacitance moves the resonance into the band. With 30 fF more on each output the
        resonance falls to 2.436 GHz at ss_cold, and the schematic already missed the 2.58 GHz
        budget there (2.546 GHz).
      - serious
-     - The wire loads of outp, outn and the six X nodes were estimated from a floorplan of the
-       core (25 fF and 12 fF, doc/design_notes.md), and the tank MIMs were trimmed from 9.4 um
-       to 9.05 um a side, so the resonance sits at 2.705 GHz at tt. Each MIM can give up about
-       160 fF when the extracted core is retuned.
-     - ac bench, resonance_ghz, phase_var_deg and max_gain_db at the five corners; the extracted
-       core is not drawn yet
-     - ``signoff sim signoff/vga.toml ac --samples 0`` at the five corners on the schematic:
-       2.583 GHz and 0.83 deg at ss_cold, 11.61 dB maximum gain at ss_hot. The cap-low end is
-       2.842 GHz at ff_hot against the plan's 2.82 GHz, with 11.34 dB of maximum gain, and is
-       listed in signoff/pending.
+     - The wire loads were first estimated from a floorplan (25 fF on each output, 12 fF on each
+       node X). The drawn core carries about 42 fF of wiring on each output and 19 fF on each
+       node X, with smaller junctions than the schematic's. The tank MIMs were retuned on the
+       extracted channel from 9.4 um to 9.2 um a side, in layout/core.tcl and ip/tank_cap.spice
+       together.
+     - ac bench, resonance_ghz, phase_var_deg and max_gain_db at the five corners, on the
+       extracted core
+     - ``signoff sim signoff/vga.toml ac`` at commit c541f28: 2.701 GHz at tt, 2.582 GHz and
+       0.79 deg at ss_cold. The cap-low end is 2.831 GHz at ff_hot against the plan's 2.82 GHz,
+       and the maximum gain at ss_hot is 9.76 dB against the plan's 11 dB budget. Both budgets
+       are listed in signoff/pending.
    * - F5
      - The quad device voltages were read at -15 dBm, below the compression point of -13.4 dBm
        at ff_cold.
@@ -161,9 +196,8 @@ estimated wire loads.
        It prints that level as quad_level_dbm.
      - p1db bench, quad_vmax_v and the goal on spec.quad_voltage; tests/test_figures.py,
        test_quad_vmax_stops_at_compression_level
-     - ``signoff sim signoff/vga.toml p1db --samples 0`` on the schematic: 1.881 V read up to
-       -13 dBm at ff_cold (ip1db -13.45 dBm) and 1.736 V up to -11 dBm at ff_hot (ip1db
-       -11.43 dBm), both under the 1.95 V goal.
+     - CI run of 940ad00: 1.932 V read up to -13 dBm at ff_cold (ip1db -13.21 dBm), the worst
+       corner, and 1.786 V up to -11 dBm at ff_hot, under the 1.95 V goal.
    * - F8
      - The noise figure counts the mixer load's 10 kohm gate bias resistors, so it reads a little
        high.
@@ -172,19 +206,43 @@ estimated wire loads.
        is, because it is the next stage that the specification asks the bench to present.
      - the noise bench's notes
      - The resistors make 0.7 % of the output noise at 2.44 GHz at tt, about 0.03 dB of nf_db
-       (noise bench at tt on the schematic, 7.85 dB, split by device in a copy of its deck).
+       (noise bench at tt on the schematic, 7.85 dB, split by device in a copy of its deck). CI
+       run of 940ad00: 8.56 dB at tt and 10.36 dB at ss_hot, which misses the 10 dB stretch
+       target there.
    * - F4
      - The range change settles slowly, and the tran bench measured no low-range window.
      - minor
      - The bench part: the low range now lasts 200 ns, and the tran bench prints the range step
        in transient (range_step_db) and the settling of the low-range window (range_settle_db,
        the gain over its first 20 ns against its last 20 ns, with the window opening 100 ns
-       after the range edge). The stiff voff line is part of the bias rework.
+       after the range edge). voff is now 120 uA into 5.7 kohm, about 11 ns with its 2 pF
+       filter.
      - tran bench; tests/test_figures.py, test_tran_range_step_sign and
        test_tran_settling_early_against_late
-     - ``signoff sim signoff/vga.toml tran --samples 0`` at tt on the schematic: range step
-       6.023 dB and settling -0.074 dB, so the low range gain still rises by 0.07 dB after
-       100 ns. The crossed corners give -0.04 to -0.15 dB (sweeps/README.md).
+     - Before the stiff voff (tran at tt, schematic): settling -0.074 dB. With voff at 120 uA
+       into 5.7 kohm, CI run of 940ad00: -0.009 dB at tt and -0.057 dB at ss_cold, the worst
+       corner, with the transient range step 5.976 to 5.983 dB. The crossed corners give at most
+       -0.049 dB (ss_cold_1v9).
+   * - F6
+     - The tail is near the edge of saturation at ff_hot (Vds 0.186 V against Vdsat 0.159 V).
+     - minor
+     - The vcm replica's lower resistor is 24 % longer, which lifts the pairs' sources, and node
+       X was moved down to keep the top of the string under vdd. The ac bench prints the least
+       tail margin (tail_margin_v), from the pair source nodes of the extracted core and the
+       Vdsat of the bias block's tail replica.
+     - ac bench, tail_margin_v at every corner
+     - Commit c541f28, extracted core: at least 0.072 V (ff_hot) at the five corners and 0.065 V
+       (ss_fast_rc) at the crossed corners. In the mismatch samples at ff_hot it falls to
+       0.033 V.
+   * - F7
+     - The high replica's feed is at the edge of triode at ss_cold.
+     - minor
+     - The feeds are 0.5 um pfets in 10 um fingers at about 1 uA/um, with a Vdsat of 0.08 to
+       0.11 V. The ac bench prints vdd less the top of the string (headroom_v) and the least feed
+       margin (feed_margin_v).
+     - ac bench, headroom_v and feed_margin_v at every corner
+     - Commit c541f28, extracted core: headroom 0.292 V at ss_cold and 0.260 V at ss_hot, feed
+       margin at least 0.156 V (ss_hot). The plan's 0.15 V plus Vdsat is met at every corner.
    * - C1
      - The locked corners leave out sf and fs, transistors against passives of the other
        extreme, and supply crossed with process and temperature.
@@ -192,14 +250,93 @@ estimated wire loads.
      - sweeps/crossed.toml adds six corners, and ``make crossed`` runs the ac and the tran bench
        at each of them, outside CI.
      - ``make crossed``
-     - On the schematic at commit 47ba25b the channel works at all six, and every row holds but
-       the step error at ff_slow_rc (1.06 dB), which waits for the DAC rework. The table is in
-       sweeps/README.md.
+     - Commit c541f28, extracted core: every row holds at all six. The least gain range is
+       10.85 dB (sf), the least maximum gain 9.22 dB (ss_fast_rc), the worst phase variation
+       0.89 deg (ss_fast_rc), the worst step error 0.239 dB (ff_slow_rc), and the range step is
+       5.97 to 5.98 dB in ac and tran. The first run, on the first cut's DAC, missed the step
+       error at ff_slow_rc (1.06 dB). The table is below and in sweeps/README.md.
    * - C2
      - Mismatch is sampled at tt only, while the cold corners hold the lowest resonance and the
        largest step error.
      - minor
      - sweeps/cold_mismatch.toml holds phase variation and step error in the ac bench's 30
        fixed-seed samples at ss_cold and ff_cold, run by ``make cold-mismatch`` outside CI.
-     - ``make cold-mismatch``
-     - Not run yet.
+     - ``signoff sim signoff/vga.toml ac`` with the 30 samples at every corner (the same
+       simulations as ``make cold-mismatch``, which has not been run to its end)
+     - Commit c541f28: phase variation at most 0.90 deg at ss_cold and 0.78 deg at ff_cold.
+       Step error at most 0.455 dB at ss_cold and 0.782 dB at ff_cold (four samples over
+       0.5 dB), as in F3.
+
+Crossed corners
+---------------
+
+Each crossing below was run once with ``make crossed JOBS=8`` at commit c541f28 (ac bench, then
+tran bench, extracted core). The ac figures are at 2.44 GHz except the maximum gain (least over
+the band) and the phase variation (worst in band). Every row holds at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, vdd, temperature, res, cap
+     - Resonance (GHz)
+     - Phase variation (deg)
+     - Maximum gain (dB)
+     - Gain range (dB)
+     - Step error (dB)
+     - Range step, ac and tran (dB)
+     - Power (mW)
+   * - sf
+     - sf, 1.8 V, 27 C, typical, typical
+     - 2.727
+     - 0.80
+     - 12.00
+     - 10.85
+     - 0.226
+     - 5.981, 5.983
+     - 7.78
+   * - fs
+     - fs, 1.8 V, 27 C, typical, typical
+     - 2.677
+     - 0.80
+     - 12.46
+     - 11.27
+     - 0.051
+     - 5.980, 5.979
+     - 7.96
+   * - ss_fast_rc
+     - ss, 1.7 V, 85 C, low, low
+     - 2.800
+     - 0.89
+     - 9.22
+     - 11.07
+     - 0.084
+     - 5.980, 5.982
+     - 7.45
+   * - ff_slow_rc
+     - ff, 1.9 V, -40 C, high, high
+     - 2.610
+     - 0.74
+     - 15.29
+     - 11.75
+     - 0.239
+     - 5.980, 5.972
+     - 8.38
+   * - ff_hot_1v7
+     - ff, 1.7 V, 85 C, low, low
+     - 2.823
+     - 0.87
+     - 10.25
+     - 11.00
+     - 0.223
+     - 5.978, 5.981
+     - 7.46
+   * - ss_cold_1v9
+     - ss, 1.9 V, -40 C, high, high
+     - 2.587
+     - 0.81
+     - 14.35
+     - 11.14
+     - 0.133
+     - 5.981, 5.979
+     - 8.31

@@ -81,40 +81,78 @@ the core is taken from the same GDS, so every row of the channel runs on the ext
 
 ## Results
 
-All figures come from the schematic with estimated wire loads (no layout is drawn yet), from the
-whole `signoff run signoff/vga.toml` that `.ci/run` made on a clean clone of commit 4a836d2 on
-2026-12-20 (its build/signoff/vga/spec/table.md and values.csv). The locked rows that the specification asks
-for on an extracted layout are judged on the schematic for now.
+The figures below come from the whole `.ci/run` on a clean clone of commit 940ad00 with an empty
+HOME (build/signoff/vga/spec/table.md, values.csv and each run's post.log). The view is the
+extracted core: gm, the three quads and tank_cap are simulated from the netlist that Magic
+extracts from build/layout/core.gds (capacitance only), while bias, dac and the inductor models
+stay schematic. signoff's table calls this "met on the schematic", because not every block of
+the channel is drawn. Margins are against the specification's limits.
 
-| Row | Limit | Typical | Worst corner | Worst value | View | Status |
+| Row | Limit | Typical | Worst corner | Worst value | Margin | Status |
 |---|---|---|---|---|---|---|
-| gain_range, high range at 2.44 GHz | at least 8 dB | 11.25 dB | ss_hot | 10.69 dB | schematic | met |
-| max_gain, high range, least over the band | at least 8 dB | 13.86 dB | ff_hot | 11.66 dB | schematic | met |
-| phase_variation, 32 settings, worst in band | at most 3 deg | 0.52 deg | ss_cold | 0.89 deg | schematic | met |
-| phase_variation_mismatch, 30 samples at tt | at most 3 deg | | tt sample 14 | 0.54 deg | schematic | met |
-| range_step at 2.44 GHz | 5 to 7 dB | 6.02 dB | ss_hot | 6.02 dB | schematic | met |
-| step_error, from each range's code 15 | at most 0.5 dB | 0.008 dB | ff_cold | 0.83 dB | schematic | missed, pending |
-| ip1db, available from 100 ohm | at least -15 dBm | -12.3 dBm | ff_cold | -13.4 dBm | schematic | met |
-| power, excluding the mixer load | at most 9 mW | 6.71 mW | tt only | 6.71 mW | schematic | met |
-| function_typical, transient gain range | at least 8 dB | 11.24 dB | tt only | 11.24 dB | schematic | met |
-| function, transient gain range | at least 8 dB | 11.24 dB | ss_hot | 10.69 dB | schematic | met |
-| model_agreement | at most 1 deg | | | | model | not built, pending |
-| phase_variation_typical (stretch) | at most 1 deg | 0.52 deg | tt only | 0.52 deg | schematic | met |
-| noise_figure (stretch) | at most 10 dB | 7.83 dB | ss_hot | 9.23 dB | schematic | met |
+| gain_range, high range at 2.44 GHz | at least 8 dB | 11.06 dB | ss_cold | 10.94 dB | 2.94 dB | met |
+| max_gain, high range, least over the band | at least 8 dB | 12.25 dB | ss_hot | 9.76 dB | 1.76 dB | met |
+| phase_variation, 32 settings, worst in band | at most 3 deg | 0.80 deg | ss_hot | 0.87 deg | 2.13 deg | met |
+| phase_variation_mismatch, 30 samples at tt | at most 3 deg | | tt sample 23 | 0.88 deg | 2.12 deg | met |
+| range_step at 2.44 GHz | 5 to 7 dB | 5.98 dB | ff_hot | 5.98 dB | 0.98 dB | met |
+| step_error, from each range's code 15 | at most 0.5 dB | 0.097 dB | ff_cold | 0.261 dB | 0.239 dB | met |
+| step_error_mismatch (own row), 30 samples at tt | at most 0.5 dB | | tt sample 26 | 0.358 dB | 0.142 dB | met |
+| ip1db, available from 100 ohm | at least -15 dBm | -12.06 dBm | ff_cold | -13.21 dBm | 1.79 dB | met |
+| power, excluding the mixer load | at most 9 mW | 7.87 mW | tt only | 7.87 mW | 1.13 mW | met |
+| function_typical, transient gain range | at least 8 dB | 11.06 dB | tt only | 11.06 dB | 3.06 dB | met |
+| function, transient gain range | at least 8 dB | 11.06 dB | ss_cold | 10.91 dB | 2.91 dB | met |
+| model_agreement | at most 1 deg | | | | | model not built, pending |
+| phase_variation_typical (stretch) | at most 1 deg | 0.80 deg | tt only | 0.80 deg | 0.20 deg | met |
+| noise_figure (stretch) | at most 10 dB | 8.56 dB | ss_hot | 10.36 dB | -0.36 dB | missed at ss_hot |
 
-The noise figure also counts the 10 kohm gate bias resistors of the mixer load, so it reads a
-little high. They make 0.7 % of the output noise at 2.44 GHz, about 0.03 dB of the figure (noise
-bench at tt, schematic, with the output noise split by device in a copy of its deck).
+The noise figure misses its stretch target at ss_hot, where the maximum gain is least. It also
+counts the 10 kohm gate bias resistors of the mixer load, so it reads a little high. They make
+0.7 % of the output noise at 2.44 GHz, about 0.03 dB of the figure (noise bench at tt, schematic,
+with the output noise split by device in a copy of its deck).
 
-The same run printed these figures of the plan's budgets. The worst quad device voltage at
--15 dBm input is bounded at 1.95 V by a goal of signoff/vga.toml.
+The drawn core passes its own configuration, signoff/core.toml, in the same CI run with
+`SIGNOFF PASS`: zero DRC errors (KLayout deck and Magic), an LVS match of 33 devices and 14 ports,
+552 fF of extracted wiring, and its planted fault caught by LVS. Its own row, the core's gain at
+2.44 GHz with the code 15 gate levels in bench/core.spice, gives 13.14 dB at tt and 10.15 dB at
+ss_hot, the worst corner, against the project's own limit of 9 dB (extracted).
+
+The same run printed these figures of the plan's budgets (ac, p1db and tran benches). The worst
+quad device voltage is read over the input levels up to the first one at or past the measured
+compression point, and a goal of signoff/vga.toml bounds it at 1.95 V.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Output resonance (GHz) | 2.670 | 2.546 | 2.760 | 2.591 | 2.810 |
-| vdd less the top tap (V) | 0.321 | 0.178 | 0.152 | 0.530 | 0.479 |
-| Worst quad device voltage at -15 dBm (V) | 1.57 | 1.59 | 1.38 | 1.80 | 1.58 |
-| Step error (dB) | 0.008 | 0.16 | 0.32 | 0.83 | 0.22 |
+| Output resonance (GHz) | 2.701 | 2.582 | 2.796 | 2.615 | 2.831 |
+| Step error (dB) | 0.097 | 0.194 | 0.074 | 0.261 | 0.196 |
+| DAC span (V) | 0.194 | 0.176 | 0.219 | 0.156 | 0.208 |
+| vdd less the top of the string (V) | 0.444 | 0.292 | 0.260 | 0.652 | 0.605 |
+| Least feed margin, Vds less Vdsat (V) | 0.351 | 0.213 | 0.156 | 0.573 | 0.502 |
+| Least tail margin, Vds less Vdsat (V) | 0.120 | 0.168 | 0.145 | 0.103 | 0.072 |
+| Worst quad device voltage (V) | 1.77 | 1.77 | 1.58 | 1.93 | 1.79 |
+| Input level of that reading (dBm) | -11 | -11 | -10 | -13 | -11 |
+| Transient range step (dB) | 5.98 | 5.98 | 5.98 | 5.98 | 5.98 |
+| Low range settling, 100 ns after the range edge (dB) | -0.009 | -0.057 | -0.008 | -0.036 | -0.001 |
+| Supply power (mW) | 7.87 | 7.28 | 7.39 | 8.39 | 8.48 |
+
+Two budgets of the plan are missed and stay in signoff/pending. The resonance spreads by 249 MHz
+over the corners against the plan's 240 MHz window, so ff_hot sits at 2.831 GHz above the 2.82 GHz
+budget while ss_cold holds the 2.58 GHz floor. The maximum gain at ss_hot is 9.76 dB against the
+plan's 11 dB (the limit is 8 dB).
+
+Outside CI, the ac bench was also run with its 30 fixed-seed samples at every corner
+(`signoff sim signoff/vga.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, commit c541f28,
+the same simulations that `make cold-mismatch` makes at the two cold corners). The worst sample
+at each cold corner:
+
+| Corner | Phase variation (deg) | Step error (dB) |
+|---|---|---|
+| ss_cold | 0.90 (sample 23) | 0.455 (sample 18) |
+| ff_cold | 0.78 (sample 23) | 0.782 (sample 18), four of 30 samples above 0.5 dB |
+
+The step error at ff_cold under mismatch fails no row, because CI holds the samples at tt and the
+specification holds step error at the corners before trim, but a part at fast and cold can miss
+0.5 dB. The six crossed corners (`make crossed`) hold every row; their table is in
+sweeps/README.md and doc/design_review.rst.
 
 The corners are those of signoff/vga.limits.toml:
 
@@ -126,8 +164,9 @@ The corners are those of signoff/vga.limits.toml:
 | ff_cold | ff | 1.9 V | -40 C | low | high |
 | ff_hot | ff | 1.9 V | 85 C | low | low |
 
-What is still open, with its figure and reason, is in signoff/pending, which CI prints. The step
-error at ff_cold is the one binding row missed so far.
+What is still open, with its figure and reason, is in signoff/pending, which CI prints. No
+binding row is missed. The model and its agreement row, the planted fault that moves a model
+figure, and the datasheet are not built yet.
 
 ## Ports
 
@@ -145,18 +184,22 @@ error at ff_cold is the one binding row missed so far.
 | Path | Contents |
 |---|---|
 | ip/ | one block a file: bias, gm, commutator, tank_cap, core, inductor, dac and the top, vga |
-| bench/ | ngspice testbenches ac, p1db, noise and tran, the fixture with the mixer load, and bench/post.py |
+| layout/ | the Magic script that draws the core, and the script that renders its picture |
+| bench/ | ngspice testbenches ac, p1db, noise and tran, the core's own bench, the fixture with the mixer load, and bench/post.py |
 | model/figures.py | the figure arithmetic that the post script uses |
 | tools/ | the DAC tap tools and the device census |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design notes and the design review table |
+| signoff/ | the sign-off configurations of the channel (vga.toml) and of the drawn core (core.toml), the locked limits and the open items |
+| sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners) and their recorded results |
+| tests/ | pytest tests with their cases, and the planted faults |
+| doc/ | design notes, the design review table and the layout picture |
 
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every
 row at every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. It also
-needs ngspice, the SKY130 kit in `$PDK_ROOT` and Python 3 with numpy. `.ci/run` installs scipy,
-matplotlib and pytest from the package registry.
+needs ngspice, Magic, the SKY130 kit in `$PDK_ROOT` and Python 3 with numpy, and KLayout's Python
+module (`$PYTHON_EXE`) for the layout picture. `.ci/run` installs scipy, matplotlib and pytest
+from the package registry.
 
 The main job, the ac bench at typical with its figures:
 
@@ -166,8 +209,28 @@ The tests, then `signoff run` on each configuration in signoff/ and the device c
 
     make test
 
-One bench at one corner while designing, for example `make sim-tran CORNER=ss_cold`.
+One bench at one corner while designing, for example `make sim-tran CORNER=ss_cold`. Other
+targets:
 
-A whole `.ci/run` on a clean clone with an empty HOME took 13 minutes 15 seconds of wall time on
-8 cores (72 CPU-minutes), almost all of it in the sign-off run, and ended in `SIGNOFF OPEN`:
-every miss is on the list in signoff/pending.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into build/layout/core.gds (part of `make build`) |
+| `make layout-png` | renders doc/core_layout.png from that GDS |
+| `make taps` | runs the ac bench at the five corners and places the DAC taps again on their mean gain |
+| `make crossed` | the ac and tran benches at the six crossed corners, outside CI |
+| `make cold-mismatch` | the ac bench's 30 samples at ss_cold and ff_cold, outside CI |
+
+A whole `.ci/run` on a clean clone of commit 940ad00 with an empty HOME took 27 minutes 52 seconds
+of wall time on 8 cores (157 CPU-minutes), almost all of it in the two sign-off runs. It ended in
+`SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for signoff/vga.toml, whose one open row
+(model_agreement) is on the list in signoff/pending.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and the run fails unless the
+patched copy fails its row.
+
+| Fault | Patch | Configuration | Caught by |
+|---|---|---|---|
+| quad B's load and dump gate lines crossed at the core instance | tests/faults/quad_b_gates_crossed.patch | signoff/vga.toml | range_step (-5.7 dB at tt) |
+| each tank link drawn to the far output trunk, shorting outp and outn | tests/faults/tank_outputs_crossed.patch | signoff/core.toml | LVS |

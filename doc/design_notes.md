@@ -112,7 +112,8 @@ ff_cold gives steps of about 0.98 dB at the bottom of the code range and 0.6 dB 
 a gain range of 13.0 dB against 11.25 dB (ac bench, signoff sim at ff_cold). The other corners
 stay within the limit (0.16 dB at ss_cold, 0.32 dB at ss_hot, 0.22 dB at ff_hot). The span
 tracks the steering curve from -5 % to +4 % at those corners, but not at fast and cold. This is
-the first recorded attempt, and the row stays in signoff/pending until the corners are closed.
+the first recorded attempt, and the row stays in signoff/pending until the corners are closed. The
+second attempt (below, under the DAC and bias) closed it.
 
 ## Core layout
 
@@ -203,8 +204,9 @@ against 11.09 dB in the ac bench, so the codes are read settled.
 **Step error at the crossed corner ff_slow_rc is 1.06 dB.** The crossed-corner sweep (`make
 crossed`, ac bench on the schematic, sweeps/README.md) puts fast, cold transistors at 1.9 V
 against high resistors and capacitors, and the steps spread further than at ff_cold. The cause
-is the same span tracking as above, so it waits for the DAC rework. Every other crossed corner
-holds every row, with ss_fast_rc closest at 0.49 dB.
+is the same span tracking as above. Every other crossed corner held every row, with ss_fast_rc
+closest at 0.49 dB. After the DAC rework, on the extracted core, ff_slow_rc gives 0.239 dB and
+every crossed corner holds every row (`make crossed` at commit c541f28).
 
 ## Extracted core
 
