@@ -21,14 +21,8 @@ Rsp sp inp 50
 Rsn sn inn 50
 
 * gate lines at code 15, high range
-* Levels from an operating point of the whole channel (signoff/vga.toml, schematic, tt,
-* commit 6d3888b). Each line is fed through the DAC's own filter resistor and capacitor.
-.param a_load_level = 1.4543
-.param a_dump_level = 1.2782
-.param b_load_level = 1.4543
-.param b_dump_level = 1.2782
-.param d_load_level = 0.68119
-.param d_dump_level = 1.4786
+* The levels are parameters of each corner in signoff/core.toml. Each line is fed
+* through the DAC's own filter resistor and capacitor.
 Val a_load_drive 0 {a_load_level}
 Vad a_dump_drive 0 {a_dump_level}
 Vbl b_load_drive 0 {b_load_level}

@@ -88,22 +88,22 @@ extracts from build/layout/core.gds (capacitance only), while bias, dac and the 
 stay schematic. signoff's table calls this "met on the schematic", because not every block of
 the channel is drawn. Margins are against the specification's limits.
 
-| Row | Limit | Typical | Worst corner | Worst value | Margin | Status |
-|---|---|---|---|---|---|---|
-| gain_range, high range at 2.44 GHz | at least 8 dB | 11.06 dB | ss_cold | 10.94 dB | 2.94 dB | met |
-| max_gain, high range, least over the band | at least 8 dB | 12.25 dB | ss_hot | 9.76 dB | 1.76 dB | met |
-| phase_variation, 32 settings, worst in band | at most 3 deg | 0.80 deg | ss_hot | 0.87 deg | 2.13 deg | met |
-| phase_variation_mismatch, 30 samples at tt | at most 3 deg | | tt sample 23 | 0.88 deg | 2.12 deg | met |
-| range_step at 2.44 GHz | 5 to 7 dB | 5.98 dB | ff_hot | 5.98 dB | 0.98 dB | met |
-| step_error, from each range's code 15 | at most 0.5 dB | 0.097 dB | ff_cold | 0.261 dB | 0.239 dB | met |
-| step_error_mismatch (own row), 30 samples at tt | at most 0.5 dB | | tt sample 26 | 0.358 dB | 0.142 dB | met |
-| ip1db, available from 100 ohm | at least -15 dBm | -12.06 dBm | ff_cold | -13.21 dBm | 1.79 dB | met |
-| power, excluding the mixer load | at most 9 mW | 7.87 mW | tt only | 7.87 mW | 1.13 mW | met |
-| function_typical, transient gain range | at least 8 dB | 11.06 dB | tt only | 11.06 dB | 3.06 dB | met |
-| function, transient gain range | at least 8 dB | 11.06 dB | ss_cold | 10.91 dB | 2.91 dB | met |
-| model_agreement | at most 1 deg | | | | | model not built, pending |
-| phase_variation_typical (stretch) | at most 1 deg | 0.80 deg | tt only | 0.80 deg | 0.20 deg | met |
-| noise_figure (stretch) | at most 10 dB | 8.56 dB | ss_hot | 10.36 dB | -0.36 dB | missed at ss_hot |
+| Row | Limit | Typical | Worst corner | Worst value | Margin | View | Status |
+|---|---|---|---|---|---|---|---|
+| gain_range, high range at 2.44 GHz | at least 8 dB | 11.06 dB | ss_cold | 10.94 dB | 2.94 dB | extracted core | met |
+| max_gain, high range, least over the band | at least 8 dB | 12.25 dB | ss_hot | 9.76 dB | 1.76 dB | extracted core | met |
+| phase_variation, 32 settings, worst in band | at most 3 deg | 0.80 deg | ss_hot | 0.87 deg | 2.13 deg | extracted core | met |
+| phase_variation_mismatch, 30 samples at tt | at most 3 deg | | tt sample 23 | 0.88 deg | 2.12 deg | extracted core | met |
+| range_step at 2.44 GHz | 5 to 7 dB | 5.98 dB | ff_hot | 5.98 dB | 0.98 dB | extracted core | met |
+| step_error, from each range's code 15 | at most 0.5 dB | 0.097 dB | ff_cold | 0.261 dB | 0.239 dB | extracted core | met |
+| step_error_mismatch (own row), 30 samples at tt | at most 0.5 dB | | tt sample 26 | 0.358 dB | 0.142 dB | extracted core | met |
+| ip1db, available from 100 ohm | at least -15 dBm | -12.06 dBm | ff_cold | -13.21 dBm | 1.79 dB | extracted core | met |
+| power, excluding the mixer load | at most 9 mW | 7.87 mW | tt only | 7.87 mW | 1.13 mW | extracted core | met |
+| function_typical, transient gain range | at least 8 dB | 11.06 dB | tt only | 11.06 dB | 3.06 dB | extracted core | met |
+| function, transient gain range | at least 8 dB | 11.06 dB | ss_cold | 10.91 dB | 2.91 dB | extracted core | met |
+| model_agreement | at most 1 deg | | | | | model | model not built, pending |
+| phase_variation_typical (stretch) | at most 1 deg | 0.80 deg | tt only | 0.80 deg | 0.20 deg | extracted core | met |
+| noise_figure (stretch) | at most 10 dB | 8.56 dB | ss_hot | 10.36 dB | -0.36 dB | extracted core | missed at ss_hot |
 
 The noise figure misses its stretch target at ss_hot, where the maximum gain is least. It also
 counts the 10 kohm gate bias resistors of the mixer load, so it reads a little high. They make
@@ -113,8 +113,11 @@ with the output noise split by device in a copy of its deck).
 The drawn core passes its own configuration, signoff/core.toml, in the same CI run with
 `SIGNOFF PASS`: zero DRC errors (KLayout deck and Magic), an LVS match of 33 devices and 14 ports,
 552 fF of extracted wiring, and its planted fault caught by LVS. Its own row, the core's gain at
-2.44 GHz with the code 15 gate levels in bench/core.spice, gives 13.14 dB at tt and 10.15 dB at
-ss_hot, the worst corner, against the project's own limit of 9 dB (extracted).
+2.44 GHz in bench/core.spice, gives 13.14 dB at tt and 10.15 dB at ss_hot, the worst corner,
+against the project's own limit of 9 dB (extracted). That run held the gate lines at the first
+cut's tt levels at every corner. They now take the levels that the DAC gives at each corner
+(parameters of the corners in signoff/core.toml), which gives 12.10 dB at tt and 9.55 dB at
+ss_hot (`signoff run signoff/core.toml` at the commit after 940ad00, extracted, SIGNOFF PASS).
 
 The same run printed these figures of the plan's budgets (ac, p1db and tran benches). The worst
 quad device voltage is read over the input levels up to the first one at or past the measured

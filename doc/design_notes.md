@@ -241,3 +241,28 @@ share of each step. The step_error_mismatch row holds the samples at tt only, an
 specification asks for step error at the corners before trim, so no row fails, but a part at
 fast and cold can miss 0.5 dB. Phase variation stays within 0.97 deg in every sample of every
 corner.
+
+**The core bench held the gate lines at typical levels at every corner.** bench/core.spice first
+drove the six gate lines from levels read at tt on the first cut's DAC. After the DAC rework moved
+node X down by about 0.12 V, the tt levels at ss_hot left the pairs near triode and the core's
+gain fell to 7.19 dB against its 9 dB row. The levels are now parameters of each corner in
+signoff/core.toml, read from an operating point of the whole channel at code 15 in the high range
+with the extracted core, so the core sees the gate levels that the DAC gives at that corner.
+`signoff run signoff/core.toml` then gives 12.10 dB at tt and 9.55 dB at ss_hot.
+
+**The quads and the DAC share the step error under mismatch about equally.** To find the other
+contributor we copied the 30 ff_cold sample decks of the run above and set the kit's
+MC_MM_SWITCH to 0 inside the subcircuits of every block but one, so only that block draws its
+mismatch (scratch decks run with signoff's start-up file; with every block switched off the deck
+gives the nominal 0.261 dB exactly).
+
+| Mismatch in | Worst step error (dB) | Mean (dB) | Samples over 0.5 dB | Gain range sigma (dB) |
+|---|---|---|---|---|
+| every block | 0.782 (sample 18) | 0.296 | 4 | 0.32 |
+| core only (pairs and quads) | 0.523 (sample 18) | 0.284 | 1 | 0.14 |
+| DAC only (replicas, string, switches) | 0.535 (sample 22) | 0.276 | 1 | 0.27 |
+
+In sample 18 the bias block alone moves the step error by less than 0.01 dB. The DAC sets most of
+the gain range spread, while the quads' own threshold mismatch shifts single steps. Both would
+have to shrink to hold 0.5 dB at ff_cold in every sample, for example with wider quad devices at
+the same density, which costs output capacitance, or a larger low replica.
