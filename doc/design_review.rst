@@ -169,8 +169,9 @@ core taken from its extracted layout.
        ss_cold, 0.361 dB at ss_hot and ff_hot, and 0.782 dB at ff_cold, where four of 30 samples
        exceed 0.5 dB. CI holds the samples at tt only, and the specification holds step error at
        the corners before trim, so the ff_cold figure fails no row. It is written down in
-       doc/design_notes.md and sweeps/README.md. A mismatch run of one block at a time has not
-       been made.
+       doc/design_notes.md and sweeps/README.md. With one block's mismatch at a time at ff_cold
+       (copies of those 30 sample decks), the core alone gives at most 0.523 dB and the DAC alone
+       0.535 dB, so the quads are the other contributor, about as large as the DAC.
    * - F2
      - Layout capacitance moves the resonance into the band. With 30 fF more on each output the
        resonance falls to 2.436 GHz at ss_cold, and the schematic already missed the 2.58 GHz

@@ -117,7 +117,7 @@ The drawn core passes its own configuration, signoff/core.toml, in the same CI r
 against the project's own limit of 9 dB (extracted). That run held the gate lines at the first
 cut's tt levels at every corner. They now take the levels that the DAC gives at each corner
 (parameters of the corners in signoff/core.toml), which gives 12.10 dB at tt and 9.55 dB at
-ss_hot (`signoff run signoff/core.toml` at the commit after 940ad00, extracted, SIGNOFF PASS).
+ss_hot (`signoff run signoff/core.toml` at commit fbf8afd, extracted, SIGNOFF PASS).
 
 The same run printed these figures of the plan's budgets (ac, p1db and tran benches). The worst
 quad device voltage is read over the input levels up to the first one at or past the measured
