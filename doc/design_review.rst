@@ -249,8 +249,10 @@ core taken from its extracted layout.
        extreme, and supply crossed with process and temperature.
      - minor
      - sweeps/crossed.toml adds six corners, and ``make crossed`` runs the ac and the tran bench
-       at each of them, outside CI.
-     - ``make crossed``
+       at each of them, outside CI. ff_slow_rc, which missed, and ss_fast_rc, which came within
+       0.02 dB, are kept as the corners of signoff/crossed.toml, which CI runs with the ac rows
+       at the specification's limits.
+     - ``make crossed``; signoff/crossed.toml in CI
      - Commit c541f28, extracted core: every row holds at all six. The least gain range is
        10.85 dB (sf), the least maximum gain 9.22 dB (ss_fast_rc), the worst phase variation
        0.89 deg (ss_fast_rc), the worst step error 0.239 dB (ff_slow_rc), and the range step is

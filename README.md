@@ -155,7 +155,9 @@ at each cold corner:
 The step error at ff_cold under mismatch fails no row, because CI holds the samples at tt and the
 specification holds step error at the corners before trim, but a part at fast and cold can miss
 0.5 dB. The six crossed corners (`make crossed`) hold every row; their table is in
-sweeps/README.md and doc/design_review.rst.
+sweeps/README.md and doc/design_review.rst. The two where a row was once missed or nearly so
+(ff_slow_rc and ss_fast_rc) are kept as the corners of signoff/crossed.toml, which CI runs with
+the ac rows at the specification's limits.
 
 The corners are those of signoff/vga.limits.toml:
 
@@ -191,7 +193,7 @@ figure, and the datasheet are not built yet.
 | bench/ | ngspice testbenches ac, p1db, noise and tran, the core's own bench, the fixture with the mixer load, and bench/post.py |
 | model/figures.py | the figure arithmetic that the post script uses |
 | tools/ | the DAC tap tools and the device census |
-| signoff/ | the sign-off configurations of the channel (vga.toml) and of the drawn core (core.toml), the locked limits and the open items |
+| signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core (core.toml) and of two crossed corners (crossed.toml), the locked limits and the open items |
 | sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners) and their recorded results |
 | tests/ | pytest tests with their cases, and the planted faults |
 | doc/ | design notes, the design review table and the layout picture |

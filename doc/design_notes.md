@@ -43,9 +43,9 @@ on the share of a lone quad half with both drains at an AC ground. In the channe
 came out at 0.9 to 1.0 dB and the bottom ones at 0.72 dB, so the step error was 0.63 dB at tt
 (ac bench, signoff sim at tt). The load devices' output conductance changes with code, and the
 tank is not a short, so the gain follows the share only in part. We now measure each code's gain
-in the channel's own ac bench and place the taps on that curve (tools/dac_share.py writes
-tools/dac_share_tt.txt, and tools/dac_taps.py turns it into the string). The step error at tt
-fell to 0.008 dB.
+in the channel's own ac bench and place the taps on that curve (tools/dac_share.py writes the
+share table, now tools/dac_share_mean.txt, and tools/dac_taps.py turns it into the string). The
+step error at tt fell to 0.008 dB.
 
 ## Tank
 

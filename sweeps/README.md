@@ -58,6 +58,9 @@ its last 20 ns, with the window opening 100 ns after the range edge. A negative 
 gain was still rising. With the stiff voff line it is at most 0.05 dB (ss_cold_1v9), against
 0.15 dB in the first cut.
 
+ff_slow_rc and ss_fast_rc are also the corners of signoff/crossed.toml, which CI runs with the
+ac rows at the specification's limits.
+
 The first run was made on commit 47ba25b, on the schematic with the estimated wire loads and the
 first cut's DAC, whose taps were placed at tt. It missed the step error at ff_slow_rc (1.06 dB),
 the same span-tracking fault as at ff_cold, which the DAC rework closed. Its tables are kept in
