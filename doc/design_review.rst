@@ -7,7 +7,7 @@ is listed with its failing case, severity, the fix and the run that covers it. T
 then reviewed against a whole sign-off run (rows F1 to F8, C1 and C2). The R rows give the first
 cut's figures, from the whole ``signoff run signoff/vga.toml`` that ``.ci/run`` made on a clean
 clone of commit 4a836d2, on the schematic with estimated wire loads. The other rows name their
-runs. "CI run of 940ad00" is the whole ``.ci/run`` on a clean clone of commit 940ad00, with the
+runs. "CI run of 48dcbcd" is the whole ``.ci/run`` on a clean clone of commit 48dcbcd, with the
 core taken from its extracted layout.
 
 .. list-table::
@@ -79,8 +79,8 @@ core taken from its extracted layout.
      - Faults go on short rows. The wall time of CI is recorded.
      - CI wall time
      - First cut: 13 minutes 15 seconds on 8 cores, 72 CPU-minutes, with no faults and no
-       layout. CI run of 940ad00, with the extracted core, core.toml and both planted faults:
-       27 minutes 52 seconds, 157 CPU-minutes.
+       layout. CI run of 48dcbcd, with the extracted core, core.toml, crossed.toml and both
+       planted faults: 25 minutes 14 seconds, 136 CPU-minutes.
    * - R9
      - The channel inverts, so a mean of raw phases near the wrap reads about 180 deg.
      - minor
@@ -92,7 +92,7 @@ core taken from its extracted layout.
      - rejected
      - None needed.
      - the lock check in CI
-     - CI run of 940ad00: signoff/core.toml, of kind analog with limits of its own and no locked
+     - CI run of 48dcbcd: signoff/core.toml, of kind analog with limits of its own and no locked
        file, passes its lock check and ends in SIGNOFF PASS.
    * - R11
      - Taps placed on the DC split give only 5.7 dB of gain range for an 11.25 dB split.
@@ -197,7 +197,7 @@ core taken from its extracted layout.
        It prints that level as quad_level_dbm.
      - p1db bench, quad_vmax_v and the goal on spec.quad_voltage; tests/test_figures.py,
        test_quad_vmax_stops_at_compression_level
-     - CI run of 940ad00: 1.932 V read up to -13 dBm at ff_cold (ip1db -13.21 dBm), the worst
+     - CI run of 48dcbcd: 1.932 V read up to -13 dBm at ff_cold (ip1db -13.21 dBm), the worst
        corner, and 1.786 V up to -11 dBm at ff_hot, under the 1.95 V goal.
    * - F8
      - The noise figure counts the mixer load's 10 kohm gate bias resistors, so it reads a little
@@ -208,7 +208,7 @@ core taken from its extracted layout.
      - the noise bench's notes
      - The resistors make 0.7 % of the output noise at 2.44 GHz at tt, about 0.03 dB of nf_db
        (noise bench at tt on the schematic, 7.85 dB, split by device in a copy of its deck). CI
-       run of 940ad00: 8.56 dB at tt and 10.36 dB at ss_hot, which misses the 10 dB stretch
+       run of 48dcbcd: 8.56 dB at tt and 10.36 dB at ss_hot, which misses the 10 dB stretch
        target there.
    * - F4
      - The range change settles slowly, and the tran bench measured no low-range window.
@@ -221,7 +221,7 @@ core taken from its extracted layout.
      - tran bench; tests/test_figures.py, test_tran_range_step_sign and
        test_tran_settling_early_against_late
      - Before the stiff voff (tran at tt, schematic): settling -0.074 dB. With voff at 120 uA
-       into 5.7 kohm, CI run of 940ad00: -0.009 dB at tt and -0.057 dB at ss_cold, the worst
+       into 5.7 kohm, CI run of 48dcbcd: -0.009 dB at tt and -0.057 dB at ss_cold, the worst
        corner, with the transient range step 5.976 to 5.983 dB. The crossed corners give at most
        -0.049 dB (ss_cold_1v9).
    * - F6

@@ -81,7 +81,7 @@ the core is taken from the same GDS, so every row of the channel runs on the ext
 
 ## Results
 
-The figures below come from the whole `.ci/run` on a clean clone of commit 940ad00 with an empty
+The figures below come from the whole `.ci/run` on a clean clone of commit 48dcbcd with an empty
 HOME (build/signoff/vga/spec/table.md, values.csv and each run's post.log). The view is the
 extracted core: gm, the three quads and tank_cap are simulated from the netlist that Magic
 extracts from build/layout/core.gds (capacitance only), while bias, dac and the inductor models
@@ -113,11 +113,10 @@ with the output noise split by device in a copy of its deck).
 The drawn core passes its own configuration, signoff/core.toml, in the same CI run with
 `SIGNOFF PASS`: zero DRC errors (KLayout deck and Magic), an LVS match of 33 devices and 14 ports,
 552 fF of extracted wiring, and its planted fault caught by LVS. Its own row, the core's gain at
-2.44 GHz in bench/core.spice, gives 13.14 dB at tt and 10.15 dB at ss_hot, the worst corner,
-against the project's own limit of 9 dB (extracted). That run held the gate lines at the first
-cut's tt levels at every corner. They now take the levels that the DAC gives at each corner
-(parameters of the corners in signoff/core.toml), which gives 12.10 dB at tt and 9.55 dB at
-ss_hot (`signoff run signoff/core.toml` at commit fbf8afd, extracted, SIGNOFF PASS).
+2.44 GHz in bench/core.spice with the gate levels that the DAC gives at each corner, is 12.10 dB
+at tt and 9.55 dB at ss_hot, the worst corner, against the project's own limit of 9 dB
+(extracted). signoff/crossed.toml, with the two crossed corners kept in CI, also ends in
+`SIGNOFF PASS`.
 
 The same run printed these figures of the plan's budgets (ac, p1db and tran benches). The worst
 quad device voltage is read over the input levels up to the first one at or past the measured
@@ -225,10 +224,10 @@ targets:
 | `make crossed` | the ac and tran benches at the six crossed corners, outside CI |
 | `make cold-mismatch` | the ac bench's 30 samples at ss_cold and ff_cold, outside CI |
 
-A whole `.ci/run` on a clean clone of commit 940ad00 with an empty HOME took 27 minutes 52 seconds
-of wall time on 8 cores (157 CPU-minutes), almost all of it in the two sign-off runs. It ended in
-`SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for signoff/vga.toml, whose one open row
-(model_agreement) is on the list in signoff/pending.
+A whole `.ci/run` on a clean clone of commit 48dcbcd with an empty HOME took 25 minutes 14 seconds
+of wall time on 8 cores (136 CPU-minutes), almost all of it in the sign-off runs. It ended in
+`SIGNOFF PASS` for signoff/core.toml and signoff/crossed.toml and `SIGNOFF OPEN` for
+signoff/vga.toml, whose one open row (model_agreement) is on the list in signoff/pending.
 
 ## Planted faults
 
