@@ -49,16 +49,14 @@ let span_v = v(xvga.xdac.high) - v(xvga.xdac.low)
 print headroom_v span_v
 
 * least saturation margin of the three tails and of the two replica feeds
-* The drawn core's devices are renumbered in extraction, so a tail's Vds is read
-* at its pair's source node and its Vdsat at the bias block's tail replica, which
-* runs near the tails' current density. The node names are the extracted core's
-* (xgm_sa), so a run with --schematic stops here. ngspice gives a pfet's vds and
-* vdsat as magnitudes.
+* The drawn core's devices are renumbered in extraction, so a tail's Vds is read at
+* its core-level drain node and its Vdsat at the bias block's tail replica, which runs
+* near the tails' current density. ngspice gives a pfet's vds and vdsat as magnitudes.
 let tail_vdsat = @m.xvga.xbias.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
 let margins = unitvec(3)
-let margins[0] = v(xvga.xcore.xgm_sa) - tail_vdsat
-let margins[1] = v(xvga.xcore.xgm_sb) - tail_vdsat
-let margins[2] = v(xvga.xcore.xgm_sd) - tail_vdsat
+let margins[0] = v(xvga.xcore.tail_a) - tail_vdsat
+let margins[1] = v(xvga.xcore.tail_b) - tail_vdsat
+let margins[2] = v(xvga.xcore.tail_d) - tail_vdsat
 let tail_margin_v = vecmin(margins)
 let margin_high = @m.xvga.xdac.xmf1.msky130_fd_pr__pfet_01v8[vds] - @m.xvga.xdac.xmf1.msky130_fd_pr__pfet_01v8[vdsat]
 let margin_low = @m.xvga.xdac.xmf2.msky130_fd_pr__pfet_01v8[vds] - @m.xvga.xdac.xmf2.msky130_fd_pr__pfet_01v8[vdsat]

@@ -1,7 +1,7 @@
 * VGA core, transconductor, quads and tank capacitors
 .subckt core inp inn outp outn vdd vss vtail vcm_in a_load a_dump b_load b_dump d_load d_dump
 
-xgm inp inn xap xan xbp xbn xdp xdn vtail vcm_in vss gm
+xgm inp inn xap xan xbp xbn xdp xdn tail_a tail_b tail_d vtail vcm_in vss gm
 
 * quads
 xa xap xan outp outn vdd vss a_load a_dump commutator

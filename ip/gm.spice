@@ -1,5 +1,5 @@
 * Input transconductor, slices A, B and D
-.subckt gm inp inn xap xan xbp xbn xdp xdn vtail vcm_in vss
+.subckt gm inp inn xap xan xbp xbn xdp xdn tail_a tail_b tail_d vtail vcm_in vss
 
 * Junction geometry: fingers of width wf = w/nf, sources outside, outer strips
 * 0.29 um and inner strips 0.58 um wide. For even nf this gives
@@ -19,18 +19,18 @@ XRBP vcm_in gbp vss sky130_fd_pr__res_high_po w=0.35 l=19
 XRBN vcm_in gbn vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * pair A
-XMAP xap gap sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
-XMAN xan gan sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+XMAP xap gap tail_a vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+XMAN xan gan tail_a vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
 * wide and short so the tail stays saturated at 0.2 V
-XMAT sa vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=24 ad=27.84 as=27.84 pd=109.9 ps=117.9
+XMAT tail_a vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=24 ad=27.84 as=27.84 pd=109.9 ps=117.9
 
 * pair B
-XMBP xbp gbp sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
-XMBN xbn gbn sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
-XMBT sb vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=24 ad=27.84 as=27.84 pd=109.9 ps=117.9
+XMBP xbp gbp tail_b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+XMBN xbn gbn tail_b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+XMBT tail_b vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=24 ad=27.84 as=27.84 pd=109.9 ps=117.9
 
 * pair D, DC only
-XMDP xdp vcm_in sd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
-XMDN xdn vcm_in sd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
-XMDT sd vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=24 ad=27.84 as=27.84 pd=109.9 ps=117.9
+XMDP xdp vcm_in tail_d vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+XMDN xdn vcm_in tail_d vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+XMDT tail_d vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=24 ad=27.84 as=27.84 pd=109.9 ps=117.9
 .ends

@@ -181,6 +181,16 @@ proc row_extent {key centres} {
     return [list [expr {[lindex $centres 0] - $half}] [expr {[lindex $centres end] + $half}]]
 }
 
+# strap levels of a row at y0: source strap, two drain straps, then the inner and the outer
+# gate-line pairs (top and bottom of each)
+proc row_levels {key y0} {
+    global pad_y
+    set inner [expr {$pad_y($key) + 0.5}]
+    set outer [expr {$pad_y($key) + 1.3}]
+    return [list [expr {$y0 - 1.2}] $y0 [expr {$y0 + 1.2}] \
+        [expr {$y0 + $inner}] [expr {$y0 - $inner}] [expr {$y0 + $outer}] [expr {$y0 - $outer}]]
+}
+
 # substrate tap strip
 proc tap_strip {y x1 x2} {
     global vss_x
@@ -237,13 +247,7 @@ proc slice {name base p_join_x n_join_x} {
     lappend roles dummy
     set centres [unit_row pair ${name}_pair [llength $roles] 0 $yp]
     lassign [row_extent pair $centres] left right
-    set source_strap [expr {$yp - 1.2}]
-    set p_strap $yp
-    set n_strap [expr {$yp + 1.2}]
-    set p_top [expr {$yp + $pad_y(pair) + 0.5}]
-    set n_top [expr {$yp + $pad_y(pair) + 1.3}]
-    set p_bottom [expr {$yp - $pad_y(pair) - 0.5}]
-    set n_bottom [expr {$yp - $pad_y(pair) - 1.3}]
+    lassign [row_levels pair $yp] source_strap p_strap n_strap p_top p_bottom n_top n_bottom
     hstrap m2 $source_strap $left $right
     hstrap m2 $p_strap $left $right
     hstrap m2 $n_strap $left $right
@@ -300,13 +304,7 @@ proc slice {name base p_join_x n_join_x} {
     for {set k 0} {$k < $quad_units / 2} {incr k} {lappend roles load dump dump load}
     set half_width [expr {(2 * $quad_units - 1) * $unit_pitch(quad) / 2.0 + $cell_w(quad) / 2.0}]
     set half_x [expr {$quad_gap / 2.0 + $half_width}]
-    set source_strap [expr {$yq - 1.2}]
-    set load_strap $yq
-    set vdd_strap [expr {$yq + 1.2}]
-    set load_top [expr {$yq + $pad_y(quad) + 0.5}]
-    set dump_top [expr {$yq + $pad_y(quad) + 1.3}]
-    set load_bottom [expr {$yq - $pad_y(quad) - 0.5}]
-    set dump_bottom [expr {$yq - $pad_y(quad) - 1.3}]
+    lassign [row_levels quad $yq] source_strap load_strap vdd_strap load_top load_bottom dump_top dump_bottom
     set right_end [expr {$half_x + $half_width}]
     hstrap m2 $vdd_strap [expr {-$vdd_x}] $vdd_x
     hstrap m2 $load_top [expr {-$load_join_x}] $right_end

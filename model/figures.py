@@ -335,24 +335,24 @@ def tran_windows(time, vout, isupply, vdd, settings, frequency=CENTRE_HZ):
     return windows
 
 
-def tran_gain_range_db(windows):
-    """Gain range of the high range; a setting met more than once counts its last window."""
+def tran_ratio_db(windows, upper, lower):
+    """Gain of one setting over another; a setting met more than once counts its last window."""
     amplitude = {window.setting: window.amplitude for window in windows}
-    high, low = setting_index(1, CODES - 1), setting_index(1, 0)
-    for setting, name in ((high, "high range code 15"), (low, "high range code 0")):
+    for setting in (upper, lower):
         if setting not in amplitude:
-            raise FigureError(f"no settled window at {name}")
-    return float(20 * np.log10(amplitude[high] / amplitude[low]))
+            range_name = "high" if setting >= CODES else "low"
+            raise FigureError(f"no settled window at {range_name} range code {setting % CODES}")
+    return float(20 * np.log10(amplitude[upper] / amplitude[lower]))
+
+
+def tran_gain_range_db(windows):
+    """Gain range of the high range."""
+    return tran_ratio_db(windows, setting_index(1, CODES - 1), setting_index(1, 0))
 
 
 def tran_range_step_db(windows):
-    """High range code 15 against low range code 15; a setting met more than once counts its last window."""
-    amplitude = {window.setting: window.amplitude for window in windows}
-    high, low = setting_index(1, CODES - 1), setting_index(0, CODES - 1)
-    for setting, name in ((high, "high range code 15"), (low, "low range code 15")):
-        if setting not in amplitude:
-            raise FigureError(f"no settled window at {name}")
-    return float(20 * np.log10(amplitude[high] / amplitude[low]))
+    """High range code 15 against low range code 15."""
+    return tran_ratio_db(windows, setting_index(1, CODES - 1), setting_index(0, CODES - 1))
 
 
 def tran_settling_db(time, vout, settings, setting, frequency=CENTRE_HZ):
