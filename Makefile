@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build layout layout-png taps test census sim-% crossed cold-mismatch clean
+.PHONY: ac build layout layout-png taps test census sim-% crossed cold-mismatch model-long clean
 
 # main job: the ac bench at typical
 ac: build
@@ -77,6 +77,9 @@ crossed: build
 
 cold-mismatch: build
 	$(SIGNOFF) sim sweeps/cold_mismatch.toml ac --corner ss_cold,ff_cold -j $(JOBS) --out build/sweeps/cold-mismatch
+
+model-long: build
+	$(SIGNOFF) sim sweeps/model.toml model_long --corner $(TAP_CORNERS) --samples 0 -j $(JOBS) --out build/sweeps/model-long
 
 clean:
 	rm -rf build spec

@@ -269,6 +269,48 @@ core taken from its extracted layout.
      - Commit c541f28: phase variation at most 0.90 deg at ss_cold and 0.78 deg at ff_cold.
        Step error at most 0.455 dB at ss_cold and 0.782 dB at ff_cold (four samples over
        0.5 dB), as in F3.
+   * - M1
+     - Magic writes many extracted fingers with drain and source the other way round. ngspice
+       gives a finger's intrinsic capacitances in its own frame (drain is the higher node) but
+       its junctions capbd and capbs by the netlist's order (a scratch run of one nfet written
+       both ways), so a model that took capbd as the drain junction would swap the 1.41 fF and
+       0.94 fF junctions of every reversed quad finger between node X and the output.
+     - minor
+     - The model sums each role's fingers and puts each junction on the node that its terminal
+       joins (model/parameters.py), and a test writes one finger both ways round.
+     - tests/test_model.py; the model bench at every corner
+     - Model bench at the five corners (before the model's commit): phase variation within
+       0.06 deg of the transistors and gain within 0.3 dB at every corner.
+   * - M2
+     - Channel noise of 4kT gm (gamma = 1) reads the noise figure 1.7 dB low at tt.
+     - minor
+     - The model bench simulates one finger of each slice's pair, load and dump device alone at
+       its own operating point with .noise at each corner, and scales it by the number of
+       fingers. The noise figure is a printed model figure and gates nothing.
+     - model bench, nf_db and pair_noise_gamma beside the noise bench's nf_db
+     - Model bench at tt: pair gamma 1.64, 8.34 dB against 8.56 dB from the noise bench.
+   * - B1
+     - The plan holds the output resonance between 2.58 and 2.82 GHz, a 240 MHz window, but the
+       tank MIM and the quads' capacitance spread the resonance by 249 MHz over the corners on
+       the extracted core, so no MIM meets both ends.
+     - minor
+     - The floor is kept, because the phase cancellation needs the resonance above the band at
+       ss_cold. The top is allowed to reach 2.831 GHz at ff_hot, because what the window
+       protected is the phase variation there, which the phase_variation row holds at every
+       corner. The budget is closed on that analysis and left out of signoff/pending.
+     - ac bench, resonance_ghz and phase_variation at every corner
+     - CI run of 48dcbcd: 2.582 GHz at ss_cold, 2.831 GHz at ff_hot, phase variation
+       0.85 deg at ff_hot against 3 deg.
+   * - B2
+     - The plan budgets 11 dB of maximum gain at ss_hot. The DAC rework of F1 lowered node X and
+       the load share at code 15, and the extracted core gives 9.76 dB.
+     - minor
+     - The specification's limit is 8 dB and holds with 1.76 dB to spare. Raising the gain would
+       need more tail current against the 9 mW power row or a larger inductor against the
+       resonance window of B1, so the budget is closed on the specification's limit and left out
+       of signoff/pending.
+     - ac bench, max_gain at every corner
+     - CI run of 48dcbcd: 9.76 dB at ss_hot.
 
 Crossed corners
 ---------------

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Model bench: the channel's model against its own ac sweep at one corner, printed as `name = value`."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import figures as fig  # noqa: E402
+from model import netlist, operating_point  # noqa: E402
+from model.channel import SLICES, differential_response, output_noise  # noqa: E402
+from model.mismatch import Mismatch, String, matching_constants  # noqa: E402
+from model.parameters import Roles, half_circuits  # noqa: E402
+
+FREQUENCY = np.linspace(fig.BAND_HZ[0], fig.BAND_HZ[1], 9)
+SOURCE_OHM_SIDE = fig.SOURCE_OHM / 2
+MISMATCH_SEED = 1
+MAXIMUM_GAIN = (1, fig.CODES - 1)
+SETTINGS = [(range_hi, code) for range_hi in (0, 1) for code in range(fig.CODES)]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise fig.FigureError(f"{name} is not set")
+    return value
+
+
+def model_responses(roles, blocks, frequency):
+    """Model response of every setting, indexed like figures.read_ac_folder."""
+    omega = 2 * np.pi * frequency
+    return np.array([differential_response(half_circuits(roles, blocks, setting), omega)
+                     for setting in SETTINGS])
+
+
+def drain_noise(roles, blocks, header, folder, frequency=fig.CENTRE_HZ):
+    """Drain noise current density of each slice's pair, load and dump device at maximum gain.
+
+    One finger of each is simulated alone at its own bias, and a device's noise is that of its
+    finger times the number of fingers.
+    """
+    block = blocks[MAXIMUM_GAIN]
+    keys, devices = [], []
+    for slice_name in SLICES:
+        for role in ("pair", "load", "dump"):
+            fingers = roles.mosfets[slice_name, "p", role][0]
+            finger = fingers[0]
+            bias = operating_point.physical_bias(block, netlist.mosfet_path(finger))
+            keys.append((slice_name, role, len(fingers)))
+            devices.append((finger.path, finger.model, finger.params, bias))
+
+    deck = Path(folder) / "model_noise.sp"
+    operating_point.write_noise_deck(deck, header, devices, frequency)
+    text = operating_point.run_ngspice(deck, folder, "model_noise.log")
+    densities = operating_point.parse_noise(text, len(devices))
+    return {(slice_name, role): density * count for (slice_name, role, count), density in zip(keys, densities)}
+
+
+def model_noise_figure_db(roles, blocks, temp_k, noise, frequency=fig.CENTRE_HZ):
+    """Noise figure at maximum gain against the 100 ohm source, from the model's noise currents."""
+    omega = 2 * np.pi * frequency
+    sides = half_circuits(roles, blocks, MAXIMUM_GAIN)
+    for side in sides.values():
+        for slice_name, part in side.slices.items():
+            for role in ("pair", "load", "dump"):
+                getattr(part, role)["drain_noise"] = noise[slice_name, role]
+    y_source = 1 / SOURCE_OHM_SIDE
+    onoise = np.sqrt(sum(output_noise(side, omega, temp_k, y_source) for side in sides.values()))
+    gain = differential_response(sides, omega, y_source)
+    return fig.noise_figure_db(onoise, gain)
+
+
+def figures(h, frequency):
+    """Gain range, step error, maximum gain and phase variation of 32 responses."""
+    hi = h[fig.setting_index(1, 0):fig.setting_index(1, fig.CODES)]
+    lo = h[fig.setting_index(0, 0):fig.setting_index(0, fig.CODES)]
+    centre = fig.frequency_index(frequency)
+    return {
+        "gain_range_db": fig.gain_range_db(hi[:, centre]),
+        "step_error_db": fig.worst_step_error_db(fig.gain_db(hi[:, centre]), fig.gain_db(lo[:, centre])),
+        "max_gain_db": fig.max_gain_db(hi, frequency),
+        "phase_var_deg": fig.phase_var_deg(h, frequency),
+    }
+
+
+def comparison(model, transistor):
+    """Model and transistor figures side by side, with the agreement figures."""
+    lines = [("phase_var_error_deg", abs(model["phase_var_deg"] - transistor["phase_var_deg"]))]
+    for name in ("phase_var_deg", "gain_range_db", "step_error_db", "max_gain_db"):
+        lines.append((name, model[name]))
+        stem, unit = name.rsplit("_", 1)
+        lines.append((f"{stem}_transistor_{unit}", transistor[name]))
+    return lines
+
+
+def global_models(header):
+    """The kit's global models file, which holds the matching constants, as the header includes it."""
+    for line in Path(header).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].endswith("models_global.spice"):
+            return fields[1]
+    raise fig.FigureError(f"{header}: no models_global.spice included")
+
+
+def mismatch_figures(roles, blocks, devices, frequency, seeds, header):
+    """Step error and phase variation of each of a number of fixed seeds."""
+    constants = matching_constants(global_models(header))
+    mismatch = Mismatch(roles, blocks, devices, constants)
+    rng = np.random.default_rng(MISMATCH_SEED)
+    omega = 2 * np.pi * frequency
+    step_error, phase_var = [], []
+    for _ in range(seeds):
+        h = mismatch.responses(mismatch.draw(rng), omega)
+        found = figures(h, frequency)
+        step_error.append(found["step_error_db"])
+        phase_var.append(found["phase_var_deg"])
+    return np.array(step_error), np.array(phase_var)
+
+
+def main():
+    arguments = argparse.ArgumentParser(description=__doc__)
+    arguments.add_argument("--seeds", type=int, default=100, help="mismatch seeds of the model")
+    arguments.add_argument("--points", type=int, default=len(FREQUENCY),
+                           help="model frequency points across the band for phase_var_fine_deg")
+    options = arguments.parse_args()
+    if options.seeds < 1 or options.points < 2:
+        raise fig.FigureError("--seeds must be at least 1 and --points at least 2")
+
+    header = environment("SIGNOFF_HEADER")
+    cells = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    temp_k = float(environment("SIGNOFF_TEMP")) + 273.15
+
+    devices, elements = netlist.read_cell("vga", cells, ROOT / "ip" / "vga.spice")
+    mixer, _ = netlist.read_cell("mixer_load", ROOT / "bench" / "mixer_load.spice")
+    roles = Roles(devices, elements, mixer)
+    printed = [device for (devices_of_role, _) in roles.mosfets.values() for device in devices_of_role]
+    passives = [device for device in devices if device.model == netlist.MIM
+                or device.model.startswith("sky130_fd_pr__res_high_po")]
+
+    deck = folder / "model.sp"
+    string = String(devices)
+    operating_point.write_deck(deck, header, cells, ROOT, printed, passives, mixer, string.nodes, FREQUENCY)
+    text = operating_point.run_ngspice(deck, folder, "model_ngspice.log")
+    blocks = operating_point.parse_prints(text)
+
+    h_transistor, frequency = fig.read_ac_folder(folder)
+    h_model = model_responses(roles, blocks, frequency)
+
+    lines = comparison(figures(h_model, frequency), figures(h_transistor, frequency))
+    noise = drain_noise(roles, blocks, header, folder)
+    lines.append(("nf_db", model_noise_figure_db(roles, blocks, temp_k, noise)))
+    pair = half_circuits(roles, blocks, MAXIMUM_GAIN)["p"].slices["a"].pair
+    lines.append(("pair_noise_gamma", noise["a", "pair"] / (4 * fig.BOLTZMANN * temp_k * pair["gm"])))
+
+    if options.points != len(FREQUENCY):
+        fine = np.linspace(fig.BAND_HZ[0], fig.BAND_HZ[1], options.points)
+        lines.append(("phase_var_fine_deg", fig.phase_var_deg(model_responses(roles, blocks, fine), fine)))
+
+    step_error, phase_var = mismatch_figures(roles, blocks, devices, frequency, options.seeds, header)
+    lines += [
+        ("mismatch_step_error_db", float(np.max(step_error))),
+        ("mismatch_step_error_p99_db", float(np.percentile(step_error, 99))),
+        ("mismatch_phase_var_deg", float(np.max(phase_var))),
+        ("mismatch_phase_var_p99_deg", float(np.percentile(phase_var, 99))),
+    ]
+    for name, number in lines:
+        if not np.isfinite(number):
+            raise fig.FigureError(f"{name} is not finite")
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fig.FigureError, netlist.NetlistError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -79,6 +79,46 @@ the gate lines driven at the code 15 levels through the filter resistance). In s
 the core is taken from the same GDS, so every row of the channel runs on the extracted core
 (capacitance only) and the estimated wire loads of the core are gone.
 
+## Behavioural model
+
+model/ holds a numpy and scipy model of the channel. It builds the equivalent transimpedance of
+each half circuit as in *Reduction of Phase and Gain Control Dependencies Within a 20 GHz
+Beamforming Receiver IC* (Section III.A to III.C, equations 2, 8 and 11), summed over the three
+slices that share the output. Each pair drives its own node X, the quad's load device takes the
+share -y_ds/Y_X of that current to the output, and the output impedance collects the tank (MIM,
+de-Q resistor and inductor model), the mixer load and the drain admittance of every quad.
+
+The parameters are read at each corner from the netlist that is simulated. An operating point of
+the channel at each of the 32 settings gives every pair and quad finger's gm, gmbs, gds and
+capacitances, summed per device. The same run gives the MIMs, the poly resistors and the string
+taps at that corner, and the extracted core's wiring capacitors are read from its netlist and
+folded into the half circuit. The noise figure at maximum gain counts the drain noise of every
+pair and quad device, from a .noise run of one finger of each alone at its own operating point
+and corner, and the thermal noise of the gate bias resistors, the inductor loss, the de-Q
+resistor and the mixer's bias resistors.
+Mismatch draws the thresholds of every quad finger and of both DAC replicas, and the sheet of
+every string resistor, with the kit's matching constants. A quad feels them as a change of its
+load-less-dump gate difference, and the model takes its devices' values at the new difference by
+interpolating between the codes.
+
+The `model` bench of signoff/vga.toml runs model/bench.py at each corner. One ngspice run gives
+the operating points and the channel's own ac sweep of the 32 settings, and the bench prints the
+model's figures beside the transistors':
+
+| Figure | What it is |
+|---|---|
+| phase_var_error_deg | model phase variation less the transistors', magnitude (row model_agreement) |
+| phase_var_deg, gain_range_db, step_error_db, max_gain_db | the model's figures, defined as in the ac bench |
+| phase_var_transistor_deg and the other `_transistor_` figures | the same figures from the channel's ac sweep |
+| nf_db | the model's noise figure at maximum gain, 2.44 GHz, against the 100 ohm source |
+| pair_noise_gamma | pair A's drain noise over 4kT gm, from its finger's .noise run |
+| mismatch_step_error_db, mismatch_phase_var_deg | the worst of 100 fixed model seeds |
+| mismatch_step_error_p99_db, mismatch_phase_var_p99_deg | their 99th percentiles |
+
+A row of our own, model_step_error_mismatch, holds the worst step error of the 100 seeds at tt at
+the specification's 0.5 dB. `make model-long` runs the same bench with 1,000 seeds and 81
+frequency points at the five corners (sweeps/model.toml), outside CI.
+
 ## Results
 
 The figures below come from the whole `.ci/run` on a clean clone of commit 48dcbcd with an empty
@@ -190,10 +230,10 @@ figure, and the datasheet are not built yet.
 | ip/ | one block a file: bias, gm, commutator, tank_cap, core, inductor, dac and the top, vga |
 | layout/ | the Magic script that draws the core, and the script that renders its picture |
 | bench/ | ngspice testbenches ac, p1db, noise and tran, the core's own bench, the fixture with the mixer load, and bench/post.py |
-| model/figures.py | the figure arithmetic that the post script uses |
+| model/ | the figure arithmetic that the post script uses (figures.py), and the behavioural model with its bench (bench.py) |
 | tools/ | the DAC tap tools and the device census |
 | signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core (core.toml) and of two crossed corners (crossed.toml), the locked limits and the open items |
-| sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners) and their recorded results |
+| sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners, the model's long records) and their recorded results |
 | tests/ | pytest tests with their cases, and the planted faults |
 | doc/ | design notes, the design review table and the layout picture |
 
@@ -223,6 +263,7 @@ targets:
 | `make taps` | runs the ac bench at the five corners and places the DAC taps again on their mean gain |
 | `make crossed` | the ac and tran benches at the six crossed corners, outside CI |
 | `make cold-mismatch` | the ac bench's 30 samples at ss_cold and ff_cold, outside CI |
+| `make model-long` | the model bench with 1,000 seeds and 81 frequency points at the five corners, outside CI |
 
 A whole `.ci/run` on a clean clone of commit 48dcbcd with an empty HOME took 25 minutes 14 seconds
 of wall time on 8 cores (136 CPU-minutes), almost all of it in the sign-off runs. It ended in
@@ -238,3 +279,8 @@ patched copy fails its row.
 |---|---|---|---|
 | quad B's load and dump gate lines crossed at the core instance | tests/faults/quad_b_gates_crossed.patch | signoff/vga.toml | range_step (-5.7 dB at tt) |
 | each tank link drawn to the far output trunk, shorting outp and outn | tests/faults/tank_outputs_crossed.patch | signoff/core.toml | LVS |
+| the DAC's high replica drawn as one 2 um finger in place of two 4 um fingers | tests/faults/replica_one_finger.patch | signoff/vga.toml | model_step_error_mismatch, a row on a model figure (6.47 dB at tt) |
+
+The channel has no synthesised logic, because the code decoder is hand-written static CMOS inside
+the DAC (finding R12 of doc/design_review.rst). So there is no RTL, no OpenROAD flow and no logic
+fault.

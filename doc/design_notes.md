@@ -266,3 +266,44 @@ In sample 18 the bias block alone moves the step error by less than 0.01 dB. The
 the gain range spread, while the quads' own threshold mismatch shifts single steps. Both would
 have to shrink to hold 0.5 dB at ff_cold in every sample, for example with wider quad devices at
 the same density, which costs output capacitance, or a larger low replica.
+
+## Behavioural model
+
+**A rerun of the model's deck outside signoff gave other transistor figures.** While building the
+model we ran its deck again by hand in the run folder, and the transistors' gain range at tt came
+out at 12.00 dB against 11.07 dB from the bench. That ngspice had no start-up file, so it ran
+without signoff's `ngbehavior=hsa` and single thread, and it overwrote the ac data in the folder.
+The model's deck is now only ever run by model/bench.py inside `signoff sim` or `signoff run`,
+which give every run the same start-up file.
+
+**ngspice notes split the printed operating points.** The first model run failed on a missing
+`css` of one quad finger. ngspice writes its gmin-stepping notes to stderr, and with both streams
+in one log a note landed in the middle of a printed line. The bench now sends stdout and stderr
+to separate files, reads values from stdout only, and still fails on an error in either.
+
+**Channel noise of 4kT gm alone reads the noise figure low.** With gamma = 1 the model gave
+6.85 dB at tt against 8.56 dB from the noise bench. One pair device (16 um by 0.15 um, 0.8 mA)
+in a .noise run of its own at tt gives a drain noise of 1.19e-11 A/sqrt(Hz) against a gm of
+5.63 mS, which is gamma = 1.51 for the kit's holistic thermal noise model (tnoimod = 1), and the
+ratio moves with bias. The model bench now simulates one finger of each slice's pair, load and
+dump device alone at its own operating point (code 15, high range) with .noise at each corner,
+and takes each device's drain noise as that finger's times the number of fingers. At tt the
+pair's ratio comes out at 1.64, and the model gives 8.34 dB against the bench's 8.56 dB. The
+rest is noise that the half circuit leaves out, such as the bias network's.
+
+**Where the model stands against the transistors.** The model is built from the operating points
+of the extracted channel at each of the 32 settings, and compared with the same netlist's ac
+sweep in the same run (`signoff sim signoff/vga.toml model` at the five corners, before the
+commit that adds the model):
+
+| Corner | Phase variation, model / transistors (deg) | Gain range (dB) | Step error (dB) | Maximum gain (dB) |
+|---|---|---|---|---|
+| tt | 0.848 / 0.795 | 11.15 / 11.07 | 0.058 / 0.097 | 12.41 / 12.25 |
+| ss_cold | 0.822 / 0.791 | 11.03 / 10.94 | 0.179 / 0.194 | 14.18 / 13.94 |
+| ss_hot | 0.921 / 0.870 | 11.22 / 11.15 | 0.078 / 0.074 | 9.86 / 9.76 |
+| ff_cold | 0.743 / 0.702 | 11.95 / 11.84 | 0.316 / 0.261 | 14.84 / 14.55 |
+| ff_hot | 0.906 / 0.848 | 11.36 / 11.27 | 0.189 / 0.196 | 10.63 / 10.51 |
+
+The model reads the phase variation 0.03 to 0.06 deg high and the gain 0.1 to 0.3 dB high at
+every corner. At tt, a seed with every mismatch at zero gives back the nominal model within
+0.001 dB and 0.0004 deg, so the interpolation between codes adds nothing of its own.
