@@ -8,6 +8,7 @@ misses too.
 |---|---|---|---|
 | `make crossed` | sweeps/crossed.toml | the ac bench, then the tran bench, once at each crossed corner | 21 min at JOBS=8 on the extracted core (2 for ac, 19 for tran) |
 | `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | about 10 min at JOBS=8, estimated from 62 ac runs of 75 s on the extracted core |
+| `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 10 min at JOBS=3 |
 
 Both take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
 build/sweeps/NAME/spec/values.csv. A missed row makes the target fail at the end, after every
@@ -85,3 +86,26 @@ Four of the 30 samples at ff_cold are above 0.5 dB of step error. The span is sm
 (0.156 V), so the same threshold mismatch takes a larger share of each step. CI holds step error
 in the samples at tt only (the step_error_mismatch row), and the specification holds it at the
 corners before trim, so this miss fails no row. It is entered in doc/design_notes.md.
+
+## Long records of the model
+
+`make model-long JOBS=3` was run on commit 3e3edf8 (build/sweeps/model-long, extracted core).
+The bench is the model bench of CI with 1,000 fixed seeds in place of 100, and with the model's
+phase variation also taken over 81 frequency points across the band. The figures are the
+model's, except the transistors' phase variation, which comes from the same run's ac sweep.
+
+| Corner | Phase variation, 9 points (deg) | 81 points (deg) | Transistors (deg) | Worst step error of 1,000 seeds (dB) | 99th percentile (dB) | Worst phase variation of 1,000 seeds (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.848 | 0.848 | 0.795 | 0.575 | 0.464 | 0.922 |
+| ss_cold | 0.822 | 0.822 | 0.791 | 0.614 | 0.525 | 0.878 |
+| ss_hot | 0.921 | 0.921 | 0.870 | 0.528 | 0.405 | 0.979 |
+| ff_cold | 0.743 | 0.743 | 0.702 | 1.034 | 0.821 | 0.821 |
+| ff_hot | 0.906 | 0.906 | 0.848 | 0.555 | 0.471 | 0.999 |
+
+The 81-point grid moves the phase variation by less than 0.001 deg, so the benches' nine points
+across the band are enough. The step error misses 0.5 dB in some of the 1,000 seeds at every
+corner, and in more than 1 % of them at ss_cold and ff_cold. This fails no row: the
+specification holds step error at the corners before trim, and CI holds it under mismatch in the
+transistors' 30 samples and the model's first 100 seeds at tt, which hold 0.358 dB and 0.412 dB.
+It agrees with the transistors' own samples at every corner (the table above), where ff_cold is
+the one corner that misses in 30. Phase variation stays under 1 deg in every seed.
