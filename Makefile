@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build layout layout-png taps test census sim-% crossed cold-mismatch clean
+.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed cold-mismatch clean
 
 # main job: the ac bench at typical
 ac: build
@@ -57,6 +57,11 @@ census:
 		echo "== census of the $$bench bench"; \
 		$(PYTHON) tools/census.py build/signoff/vga/spec/$$bench/tt/run.sp build/signoff/vga/spec/$$bench/tt/cells.spice || exit 1; \
 	done
+
+# datasheet plots and key-parameter table from a whole sign-off run
+RUN ?= build/signoff/vga
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUN)
 
 # one bench at one corner, e.g. make sim-tran CORNER=ss_cold
 CORNER ?= tt

@@ -1,0 +1,9 @@
+# Configuration of the datasheet table tests
+include = "tests/cases/datasheet/limits.toml"
+
+[[spec]]
+name = "step_error_mismatch"
+figure = "ac.step_error_db"
+max = 0.5
+unit = "dB"
+samples = 3

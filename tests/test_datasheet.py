@@ -1,0 +1,218 @@
+"""Tests of the datasheet script: its key-parameter table, the marker block and its failures."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(CASES))
+
+import datasheet  # noqa: E402
+import make_cases  # noqa: E402
+
+TABLE = CASES / "datasheet"
+COLUMNS = ("label", "unit", "limit", "min", "typical", "max", "worst", "view", "run")
+
+
+@pytest.fixture(scope="module")
+def table():
+    corners, specs = datasheet.read_config(TABLE / "config.toml")
+    values = datasheet.read_values(TABLE / "values.csv")
+    rows = datasheet.key_rows(values, specs, corners)
+    return {name: dict(zip(COLUMNS, row)) for name, row in zip(specs, rows)}
+
+
+# Key-parameter table
+
+def test_config_takes_corners_and_rows_of_both_files():
+    corners, specs = datasheet.read_config(TABLE / "config.toml")
+    assert corners == ["tt", "ss_cold", "ff_hot"]
+    assert specs["gain_range"]["locked"] and not specs["step_error_mismatch"]["locked"]
+
+
+def test_min_typical_max_when_least_comes_second(table):
+    row = table["gain_range"]
+    assert (row["min"], row["typical"], row["max"]) == ("9.50", "11.00", "12.50")
+    assert row["worst"] == "9.50 at ss_cold"
+    assert row["limit"] == "at least 8"
+
+
+def test_min_typical_max_when_greatest_comes_second(table):
+    row = table["max_gain"]
+    assert (row["min"], row["typical"], row["max"]) == ("10.00", "12.00", "14.00")
+    assert row["worst"] == "10.00 at ff_hot"
+
+
+def test_worst_is_nearest_either_bar(table):
+    row = table["range_step"]
+    assert row["worst"] == "6.90 at ss_cold"
+    assert row["limit"] == "5 to 7"
+
+
+def test_samples_give_their_spread_and_worst_sample(table):
+    row = table["step_error_mismatch"]
+    assert (row["min"], row["typical"], row["max"]) == ("0.1", "n/a", "0.45")
+    assert row["worst"] == "0.45 at tt sample 2"
+    assert row["run"] == "ac, 3 mismatch samples at tt"
+    assert row["limit"] == "at most 0.5 (project)"
+
+
+def test_row_missing_from_the_run_says_so(table):
+    row = table["ip1db"]
+    assert row["min"] == row["typical"] == row["max"] == "not in this run"
+
+
+def test_one_corner_row(table):
+    row = table["phase_variation_typical"]
+    assert (row["min"], row["typical"], row["max"]) == ("tt only", "0.8", "tt only")
+    assert row["run"] == "ac, tt"
+    assert row["limit"] == "at most 1 at tt (stretch)"
+
+
+def test_row_of_one_corner_is_judged_there_alone(table):
+    row = table["power"]
+    assert (row["min"], row["typical"], row["max"]) == ("7.90", "7.90", "8.60")
+    assert row["worst"] == "7.90 at tt"
+    assert row["run"] == "tran, 2 corners"
+
+
+def test_lacking_corners_are_named(table):
+    assert table["noise_figure"]["run"] == "noise, 2 corners, ss_cold not in this run"
+    assert table["noise_figure"]["limit"] == "at most 10 (stretch)"
+    assert table["model_agreement"]["run"] == "model, 2 corners, ff_hot not in this run"
+
+
+def test_model_rows_have_the_model_view(table):
+    assert table["model_agreement"]["view"] == "model"
+    assert table["gain_range"]["view"] == "extracted core"
+
+
+def test_extra_rows_follow():
+    extra = [("Output resonance", "GHz", "none", {"ss_cold": 2.58, "tt": 2.70}, "extracted core", "x")]
+    rows = datasheet.key_rows({}, {}, ["tt", "ss_cold"], extra)
+    assert rows == [["Output resonance", "GHz", "none", "2.580", "2.700", "2.700", "", "extracted core", "x, 2 corners"]]
+
+
+def test_row_outside_the_configuration_fails():
+    corners, specs = datasheet.read_config(TABLE / "config.toml")
+    with pytest.raises(datasheet.DatasheetError, match="lacks: gain_error"):
+        datasheet.key_rows({"gain_error": [("tt", 1.0, "dB")]}, specs, corners)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("row,where,value\n", "header"),
+    ("row,where,value,unit,netlist\ngain_range,tt,eleven,dB,schematic\n", "unparsable"),
+    ("row,where,value,unit,netlist\ngain_range,tt,nan,dB,schematic\n", "finite"),
+    ("row,where,value,unit,netlist\ngain_range,tt,11\n", "3 fields"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# Marker block
+
+def test_block_replaced_and_the_rest_unchanged():
+    before = "# Sheet\n\nIntro.\n" + datasheet.BEGIN + "\nold\ntable\n" + datasheet.END + "\nAfter.\n"
+    after = datasheet.replace_block(before, "new table\n")
+    assert after == "# Sheet\n\nIntro.\n" + datasheet.BEGIN + "\nnew table\n" + datasheet.END + "\nAfter.\n"
+    assert datasheet.replace_block(after, "old\ntable") == before
+
+
+@pytest.mark.parametrize("text", [
+    "no markers\n",
+    datasheet.BEGIN + "\nonly the start\n",
+    datasheet.END + "\n" + datasheet.BEGIN + "\n",
+    datasheet.BEGIN + "\n" + datasheet.END + "\n" + datasheet.BEGIN + "\n" + datasheet.END + "\n",
+])
+def test_sheet_without_one_pair_of_markers_fails(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.replace_block(text, "table")
+
+
+# Whole script on a synthetic run
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("run")
+    spec = folder / "spec"
+    corners, _ = datasheet.read_config(TABLE / "config.toml")
+    for corner in corners:
+        for bench in ("ac", "p1db", "noise"):
+            shutil.copytree(CASES / bench, spec / bench / corner)
+        make_cases.write_tran(spec / "tran" / corner)
+    shutil.copy(TABLE / "values.csv", spec / "values.csv")
+    return folder
+
+
+def build(run, tmp_path):
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    sheet = doc / "datasheet.md"
+    sheet.write_text(f"# Sheet\n{datasheet.BEGIN}\n{datasheet.END}\nAfter.\n")
+    code = datasheet.main([str(run), "--config", str(TABLE / "config.toml"), "--doc", str(doc), "--sheet", str(sheet)])
+    return code, doc, sheet
+
+
+def test_synthetic_run_gives_plots_and_table(run, tmp_path, capsys):
+    code, doc, sheet = build(run, tmp_path)
+    assert code == 0, capsys.readouterr().err
+    for name in ("gain_code", "phase_code", "phase_variation", "compression", "noise_figure", "tran_settings"):
+        assert 0 < (doc / f"{name}.png").stat().st_size < 60_000
+    text = sheet.read_text()
+    assert text.startswith("# Sheet\n") and text.endswith(datasheet.END + "\nAfter.\n")
+    assert "| Output resonance, from ac_wide.dat | GHz | none | 2.630 | 2.630 | 2.630 |" in text
+    assert "| Input 1 dB compression, available power | dBm | at least -15 | not in this run |" in text
+
+
+def test_missing_corner_folder_fails(run, tmp_path, capsys):
+    broken = tmp_path / "broken"
+    shutil.copytree(run, broken)
+    shutil.rmtree(broken / "spec" / "noise" / "ff_hot")
+    code, doc, sheet = build(broken, tmp_path)
+    assert code == 1
+    assert "noise bench at ff_hot" in capsys.readouterr().err
+    assert not list(doc.glob("*.png"))
+
+
+def test_garbled_data_file_fails(run, tmp_path, capsys):
+    broken = tmp_path / "broken"
+    shutil.copytree(run, broken)
+    (broken / "spec" / "ac" / "ss_cold" / "ac_hi_07.dat").write_text(" 2.4e9 1.0 garbage\n")
+    code, doc, sheet = build(broken, tmp_path)
+    assert code == 1
+    assert "ac_hi_07.dat" in capsys.readouterr().err
+    assert sheet.read_text().count("|") == 0
+
+
+def test_missing_values_file_fails(run, tmp_path, capsys):
+    broken = tmp_path / "broken"
+    shutil.copytree(run, broken)
+    (broken / "spec" / "values.csv").unlink()
+    code, _, _ = build(broken, tmp_path)
+    assert code == 1
+    assert "values.csv: missing" in capsys.readouterr().err
+
+
+def test_sheet_without_markers_fails_before_any_plot(run, tmp_path, capsys):
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    sheet = doc / "datasheet.md"
+    sheet.write_text("# Sheet\nNo table here.\n")
+    code = datasheet.main([str(run), "--config", str(TABLE / "config.toml"), "--doc", str(doc), "--sheet", str(sheet)])
+    assert code == 1
+    assert "marker" in capsys.readouterr().err
+    assert not list(doc.glob("*.png"))
+    assert sheet.read_text() == "# Sheet\nNo table here.\n"
