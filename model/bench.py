@@ -75,6 +75,15 @@ def model_noise_figure_db(roles, blocks, temp_k, noise, frequency=fig.CENTRE_HZ)
     return fig.noise_figure_db(onoise, gain)
 
 
+def write_responses(path, frequency, h):
+    """The model's 32 responses for the datasheet: frequency, then real and imaginary parts by setting."""
+    columns = [frequency]
+    for response in h:
+        columns += [response.real, response.imag]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e",
+               header="model/bench.py: frequency, then re and im of each setting, lo 00 to hi 15")
+
+
 def figures(h, frequency):
     """Gain range, step error, maximum gain and phase variation of 32 responses."""
     hi = h[fig.setting_index(1, 0):fig.setting_index(1, fig.CODES)]
@@ -151,6 +160,7 @@ def main():
 
     h_transistor, frequency = fig.read_ac_folder(folder)
     h_model = model_responses(roles, blocks, frequency)
+    write_responses(folder / "model_ac.dat", frequency, h_model)
 
     lines = comparison(figures(h_model, frequency), figures(h_transistor, frequency))
     noise = drain_noise(roles, blocks, header, folder)

@@ -4,6 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,6 +14,7 @@ sys.path.insert(0, str(CASES))
 
 import datasheet  # noqa: E402
 import make_cases  # noqa: E402
+from model import figures as fig  # noqa: E402
 
 TABLE = CASES / "datasheet"
 COLUMNS = ("label", "unit", "limit", "min", "typical", "max", "worst", "view", "run")
@@ -153,15 +155,32 @@ def run(tmp_path_factory):
         for bench in ("ac", "p1db", "noise"):
             shutil.copytree(CASES / bench, spec / bench / corner)
         make_cases.write_tran(spec / "tran" / corner)
+        write_model(spec / "model" / corner)
     shutil.copy(TABLE / "values.csv", spec / "values.csv")
     return folder
+
+
+MODEL_LOG = {name: 0.5 for name in datasheet.MODEL_FIGURES}
+MODEL_LOG.update(phase_var_deg=0.9, phase_var_transistor_deg=0.8, phase_var_error_deg=0.1, nf_db=8.25)
+
+
+def write_model(folder):
+    """A model bench folder: its printed figures, and the ac case's responses 1 % high as the model's."""
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in MODEL_LOG.items()))
+    h, frequency = fig.read_ac_folder(CASES / "ac")
+    columns = [frequency]
+    for response in 1.01 * h:
+        columns += [response.real, response.imag]
+    np.savetxt(folder / "model_ac.dat", np.column_stack(columns))
 
 
 def build(run, tmp_path):
     doc = tmp_path / "doc"
     doc.mkdir()
     sheet = doc / "datasheet.md"
-    sheet.write_text(f"# Sheet\n{datasheet.BEGIN}\n{datasheet.END}\nAfter.\n")
+    sheet.write_text(f"# Sheet\n{datasheet.BEGIN}\n{datasheet.END}\nAfter.\n"
+                     f"{datasheet.MODEL_BEGIN}\n{datasheet.MODEL_END}\n")
     code = datasheet.main([str(run), "--config", str(TABLE / "config.toml"), "--doc", str(doc), "--sheet", str(sheet)])
     return code, doc, sheet
 
@@ -169,10 +188,13 @@ def build(run, tmp_path):
 def test_synthetic_run_gives_plots_and_table(run, tmp_path, capsys):
     code, doc, sheet = build(run, tmp_path)
     assert code == 0, capsys.readouterr().err
-    for name in ("gain_code", "phase_code", "phase_variation", "compression", "noise_figure", "tran_settings"):
+    for name in ("gain_code", "phase_code", "phase_variation", "compression", "noise_figure", "tran_settings",
+                 "model_transistors"):
         assert 0 < (doc / f"{name}.png").stat().st_size < 60_000
     text = sheet.read_text()
-    assert text.startswith("# Sheet\n") and text.endswith(datasheet.END + "\nAfter.\n")
+    assert text.startswith("# Sheet\n") and text.endswith(datasheet.MODEL_END + "\n")
+    assert datasheet.END + "\nAfter.\n" in text
+    assert "| tt | 0.900 / 0.800 | 0.100 |" in text
     assert "| Output resonance, from ac_wide.dat | GHz | none | 2.630 | 2.630 | 2.630 |" in text
     assert "| Input 1 dB compression, available power | dBm | at least -15 | not in this run |" in text
 
@@ -195,6 +217,17 @@ def test_garbled_data_file_fails(run, tmp_path, capsys):
     assert code == 1
     assert "ac_hi_07.dat" in capsys.readouterr().err
     assert sheet.read_text().count("|") == 0
+
+
+def test_model_log_without_a_figure_fails(run, tmp_path, capsys):
+    broken = tmp_path / "broken"
+    shutil.copytree(run, broken)
+    log = broken / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("nf_db = 8.25\n", ""))
+    code, doc, _ = build(broken, tmp_path)
+    assert code == 1
+    assert "nf_db" in capsys.readouterr().err
+    assert not list(doc.glob("*.png"))
 
 
 def test_missing_values_file_fails(run, tmp_path, capsys):

@@ -176,10 +176,11 @@ compression point, and a goal of signoff/vga.toml bounds it at 1.95 V.
 | Low range settling, 100 ns after the range edge (dB) | -0.009 | -0.057 | -0.008 | -0.036 | -0.001 |
 | Supply power (mW) | 7.87 | 7.28 | 7.39 | 8.39 | 8.48 |
 
-Two budgets of the plan are missed and stay in signoff/pending. The resonance spreads by 249 MHz
-over the corners against the plan's 240 MHz window, so ff_hot sits at 2.831 GHz above the 2.82 GHz
-budget while ss_cold holds the 2.58 GHz floor. The maximum gain at ss_hot is 9.76 dB against the
-plan's 11 dB (the limit is 8 dB).
+Two budgets of the plan are missed. The resonance spreads by 249 MHz over the corners against the
+plan's 240 MHz window, so ff_hot sits at 2.831 GHz above the 2.82 GHz budget while ss_cold holds
+the 2.58 GHz floor. The maximum gain at ss_hot is 9.76 dB against the plan's 11 dB (the limit is
+8 dB). Both are closed by analysis in doc/design_review.rst (B1 and B2), because the rows that
+they protected hold at every corner, so neither stands in signoff/pending.
 
 Outside CI, the ac bench was also run with its 30 fixed-seed samples at every corner
 (`signoff sim signoff/vga.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, commit c541f28,
@@ -208,9 +209,8 @@ The corners are those of signoff/vga.limits.toml:
 | ff_cold | ff | 1.9 V | -40 C | low | high |
 | ff_hot | ff | 1.9 V | 85 C | low | low |
 
-What is still open, with its figure and reason, is in signoff/pending, which CI prints. No
-binding row is missed. The model and its agreement row, the planted fault that moves a model
-figure, and the datasheet are not built yet.
+What is still open would stand in signoff/pending, which CI prints. It holds no row: every row of
+the specification is met at every corner and every part is built.
 
 ## Ports
 
@@ -231,11 +231,11 @@ figure, and the datasheet are not built yet.
 | layout/ | the Magic script that draws the core, and the script that renders its picture |
 | bench/ | ngspice testbenches ac, p1db, noise and tran, the core's own bench, the fixture with the mixer load, and bench/post.py |
 | model/ | the figure arithmetic that the post script uses (figures.py), and the behavioural model with its bench (bench.py) |
-| tools/ | the DAC tap tools and the device census |
+| tools/ | the DAC tap tools, the device census and the datasheet script |
 | signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core (core.toml) and of two crossed corners (crossed.toml), the locked limits and the open items |
 | sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners, the model's long records) and their recorded results |
 | tests/ | pytest tests with their cases, and the planted faults |
-| doc/ | design notes, the design review table and the layout picture |
+| doc/ | the datasheet with its plots, design notes, the design review table and the layout picture |
 
 ## Running
 
@@ -260,6 +260,7 @@ targets:
 |---|---|
 | `make layout` | draws the core into build/layout/core.gds (part of `make build`) |
 | `make layout-png` | renders doc/core_layout.png from that GDS |
+| `make datasheet` | redraws the datasheet's plots and regenerates its tables from a whole sign-off run (`RUN=folder`, build/signoff/vga by default) |
 | `make taps` | runs the ac bench at the five corners and places the DAC taps again on their mean gain |
 | `make crossed` | the ac and tran benches at the six crossed corners, outside CI |
 | `make cold-mismatch` | the ac bench's 30 samples at ss_cold and ff_cold, outside CI |
