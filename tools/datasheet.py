@@ -388,42 +388,34 @@ def save(figure, path, note):
         image.convert("RGB").quantize(colors=128).save(path, format="png", optimize=True)
 
 
-def plot_gain(ac, path, note):
-    figure, axis = new_figure()
-    codes = np.arange(fig.CODES)
-    for corner, data in ac.items():
-        centre = fig.frequency_index(data["frequency"])
-        for range_hi, style in ((1, "-"), (0, "--")):
-            rows = [fig.setting_index(range_hi, code) for code in codes]
-            gains = fig.gain_db(data["h"][rows, centre])
-            axis.plot(codes, gains, style, marker=".", markersize=3, linewidth=1, color=COLOURS.get(corner),
-                      label=corner if range_hi else None)
-    axis.set_xlabel("Code", fontsize=9)
-    axis.set_ylabel("Gain at 2.44 GHz (dB)", fontsize=9)
-    axis.set_title("Gain against code, high range solid, low range dashed", fontsize=9)
-    axis.set_xticks(codes)
-    axis.legend(fontsize=7, loc="lower right")
-    save(figure, path, note)
-
-
-def plot_phase(ac, path, note):
+def plot_codes(ac, path, note, quantity, ylabel, title, legend):
+    """quantity(h, rows, reference) of each range against code at 2.44 GHz, one line per corner."""
     figure, axis = new_figure()
     codes = np.arange(fig.CODES)
     reference = fig.setting_index(1, fig.CODES - 1)
     for corner, data in ac.items():
-        centre = fig.frequency_index(data["frequency"])
-        h = data["h"][:, centre]
+        h = data["h"][:, fig.frequency_index(data["frequency"])]
         for range_hi, style in ((1, "-"), (0, "--")):
             rows = [fig.setting_index(range_hi, code) for code in codes]
-            phase = np.degrees(np.angle(h[rows] / h[reference]))
-            axis.plot(codes, phase, style, marker=".", markersize=3, linewidth=1, color=COLOURS.get(corner),
-                      label=corner if range_hi else None)
+            axis.plot(codes, quantity(h, rows, reference), style, marker=".", markersize=3, linewidth=1,
+                      color=COLOURS.get(corner), label=corner if range_hi else None)
     axis.set_xlabel("Code", fontsize=9)
-    axis.set_ylabel("Phase against high range code 15 (deg)", fontsize=9)
-    axis.set_title("Phase against code at 2.44 GHz, high range solid, low range dashed", fontsize=9)
+    axis.set_ylabel(ylabel, fontsize=9)
+    axis.set_title(title, fontsize=9)
     axis.set_xticks(codes)
-    axis.legend(fontsize=7, loc="best")
+    axis.legend(fontsize=7, loc=legend)
     save(figure, path, note)
+
+
+def plot_gain(ac, path, note):
+    plot_codes(ac, path, note, lambda h, rows, reference: fig.gain_db(h[rows]), "Gain at 2.44 GHz (dB)",
+               "Gain against code, high range solid, low range dashed", "lower right")
+
+
+def plot_phase(ac, path, note):
+    plot_codes(ac, path, note, lambda h, rows, reference: np.degrees(np.angle(h[rows] / h[reference])),
+               "Phase against high range code 15 (deg)",
+               "Phase against code at 2.44 GHz, high range solid, low range dashed", "best")
 
 
 def plot_phase_variation(ac, path, note):
