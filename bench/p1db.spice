@@ -32,13 +32,8 @@ foreach power -30 -21 -19 -17 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 2 4
   tran 2p 6n 0 4p
   let vemf = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
-  if $index < 10
-    set tag = 0{$index}
-  else
-    set tag = {$index}
-  end
-  wrdata p1db_{$tag}.dat vemf vout
-  wrdata quad_{$tag}.dat v(vdd) v(outp) v(outn) v(xvga.xcore.xap) v(xvga.xcore.xan) v(xvga.xcore.xbp) v(xvga.xcore.xbn)
+  wrdata p1db_{$index}.dat vemf vout
+  wrdata quad_{$index}.dat v(vdd) v(outp) v(outn) v(xvga.xcore.xap) v(xvga.xcore.xan) v(xvga.xcore.xbp) v(xvga.xcore.xbn)
   + v(xvga.xcore.xdp) v(xvga.xcore.xdn) v(xvga.a_load) v(xvga.a_dump) v(xvga.b_load) v(xvga.b_dump) v(xvga.d_load) v(xvga.d_dump)
   let next = $index + 1
   set index = $&next

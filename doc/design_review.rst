@@ -8,7 +8,8 @@ then reviewed against a whole sign-off run (rows F1 to F8, C1 and C2). The R row
 cut's figures, from the whole ``signoff run signoff/vga.toml`` that ``.ci/run`` made on a clean
 clone of commit 4a836d2, on the schematic with estimated wire loads. The other rows name their
 runs. "CI run of 48dcbcd" is the whole ``.ci/run`` on a clean clone of commit 48dcbcd, with the
-core taken from its extracted layout.
+core taken from its extracted layout, and "CI run of 5c225be" the same for commit 5c225be, which
+adds the model.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +81,8 @@ core taken from its extracted layout.
      - CI wall time
      - First cut: 13 minutes 15 seconds on 8 cores, 72 CPU-minutes, with no faults and no
        layout. CI run of 48dcbcd, with the extracted core, core.toml, crossed.toml and both
-       planted faults: 25 minutes 14 seconds, 136 CPU-minutes.
+       planted faults: 25 minutes 14 seconds, 136 CPU-minutes. CI run of 5c225be, with the model
+       bench and its planted fault added: 26 minutes 2 seconds.
    * - R9
      - The channel inverts, so a mean of raw phases near the wrap reads about 180 deg.
      - minor
@@ -279,8 +281,8 @@ core taken from its extracted layout.
      - The model sums each role's fingers and puts each junction on the node that its terminal
        joins (model/parameters.py), and a test writes one finger both ways round.
      - tests/test_model.py; the model bench at every corner
-     - Model bench at the five corners (before the model's commit): phase variation within
-       0.06 deg of the transistors and gain within 0.3 dB at every corner.
+     - CI run of 5c225be, model bench: phase variation within 0.059 deg of the transistors
+       (ff_hot) and maximum gain within 0.29 dB at every corner.
    * - M2
      - Channel noise of 4kT gm (gamma = 1) reads the noise figure 1.7 dB low at tt.
      - minor
@@ -288,7 +290,9 @@ core taken from its extracted layout.
        its own operating point with .noise at each corner, and scales it by the number of
        fingers. The noise figure is a printed model figure and gates nothing.
      - model bench, nf_db and pair_noise_gamma beside the noise bench's nf_db
-     - Model bench at tt: pair gamma 1.64, 8.34 dB against 8.56 dB from the noise bench.
+     - CI run of 5c225be: pair gamma 1.64 at tt, and the model's noise figure 0.21 to 0.26 dB
+       under the noise bench's at every corner (8.34 dB against 8.56 dB at tt, 10.15 dB against
+       10.36 dB at ss_hot).
    * - B1
      - The plan holds the output resonance between 2.58 and 2.82 GHz, a 240 MHz window, but the
        tank MIM and the quads' capacitance spread the resonance by 249 MHz over the corners on

@@ -94,7 +94,7 @@ def check_time(time, path):
 
 
 def level_files(folder, prefix):
-    """Files PREFIX_00.dat, PREFIX_01.dat ... in order, which must be numbered without a gap."""
+    """Files PREFIX_0.dat, PREFIX_1.dat ... (zero padding allowed) in numeric order, with no gap."""
     pattern = re.compile(rf"{re.escape(prefix)}_(\d+)\.dat")
     numbered = {}
     for path in Path(folder).glob(f"{prefix}_*.dat"):
@@ -102,9 +102,9 @@ def level_files(folder, prefix):
         if match:
             numbered[int(match.group(1))] = path
     if not numbered:
-        raise FigureError(f"{folder}: no {prefix}_NN.dat files")
+        raise FigureError(f"{folder}: no {prefix}_N.dat files")
     if sorted(numbered) != list(range(len(numbered))):
-        raise FigureError(f"{folder}: {prefix}_NN.dat files are not numbered 00 to {len(numbered) - 1:02d}")
+        raise FigureError(f"{folder}: {prefix}_N.dat files are not numbered 0 to {len(numbered) - 1}")
     return [numbered[i] for i in range(len(numbered))]
 
 

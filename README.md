@@ -96,10 +96,12 @@ folded into the half circuit. The noise figure at maximum gain counts the drain 
 pair and quad device, from a .noise run of one finger of each alone at its own operating point
 and corner, and the thermal noise of the gate bias resistors, the inductor loss, the de-Q
 resistor and the mixer's bias resistors.
+
 Mismatch draws the thresholds of every quad finger and of both DAC replicas, and the sheet of
 every string resistor, with the kit's matching constants. A quad feels them as a change of its
 load-less-dump gate difference, and the model takes its devices' values at the new difference by
-interpolating between the codes.
+interpolating between the codes. The pairs, tails, feeds and capacitors are left out, because
+their mismatch scales every setting alike.
 
 The `model` bench of signoff/vga.toml runs model/bench.py at each corner. One ngspice run gives
 the operating points and the channel's own ac sweep of the 32 settings, and the bench prints the
@@ -117,12 +119,17 @@ model's figures beside the transistors':
 
 A row of our own, model_step_error_mismatch, holds the worst step error of the 100 seeds at tt at
 the specification's 0.5 dB. `make model-long` runs the same bench with 1,000 seeds and 81
-frequency points at the five corners (sweeps/model.toml), outside CI.
+frequency points at the five corners (sweeps/model.toml), outside CI. Its run at commit 3e3edf8
+is recorded in sweeps/README.md: the step error misses 0.5 dB in some of the 1,000 seeds at every
+corner (worst 0.575 dB at tt and 1.034 dB at ff_cold), and the 81-point grid moves the phase
+variation by less than 0.001 deg.
 
 ## Results
 
-The figures below come from the whole `.ci/run` on a clean clone of commit 48dcbcd with an empty
-HOME (build/signoff/vga/spec/table.md, values.csv and each run's post.log). The view is the
+The figures below come from the whole `.ci/run` on a clean clone of commit 5c225be with an empty
+HOME (build/signoff/vga/spec/table.md, values.csv, each run's post.log and the model bench's
+command.log). doc/datasheet.md gives the same run's key parameters with their minimum, typical and
+maximum over the corners, and its main curves. The view is the
 extracted core: gm, the three quads and tank_cap are simulated from the netlist that Magic
 extracts from build/layout/core.gds (capacitance only), while bias, dac and the inductor models
 stay schematic. signoff's table calls this "met on the schematic", because not every block of
@@ -141,7 +148,8 @@ the channel is drawn. Margins are against the specification's limits.
 | power, excluding the mixer load | at most 9 mW | 7.87 mW | tt only | 7.87 mW | 1.13 mW | extracted core | met |
 | function_typical, transient gain range | at least 8 dB | 11.06 dB | tt only | 11.06 dB | 3.06 dB | extracted core | met |
 | function, transient gain range | at least 8 dB | 11.06 dB | ss_cold | 10.91 dB | 2.91 dB | extracted core | met |
-| model_agreement | at most 1 deg | | | | | model | model not built, pending |
+| model_agreement, model phase variation less the transistors' | at most 1 deg | 0.053 deg | ff_hot | 0.059 deg | 0.941 deg | model against extracted core | met |
+| model_step_error_mismatch (own row), 100 model seeds at tt | at most 0.5 dB | 0.412 dB | tt only | 0.412 dB | 0.088 dB | model | met |
 | phase_variation_typical (stretch) | at most 1 deg | 0.80 deg | tt only | 0.80 deg | 0.20 deg | extracted core | met |
 | noise_figure (stretch) | at most 10 dB | 8.56 dB | ss_hot | 10.36 dB | -0.36 dB | extracted core | missed at ss_hot |
 
@@ -266,10 +274,9 @@ targets:
 | `make cold-mismatch` | the ac bench's 30 samples at ss_cold and ff_cold, outside CI |
 | `make model-long` | the model bench with 1,000 seeds and 81 frequency points at the five corners, outside CI |
 
-A whole `.ci/run` on a clean clone of commit 48dcbcd with an empty HOME took 25 minutes 14 seconds
-of wall time on 8 cores (136 CPU-minutes), almost all of it in the sign-off runs. It ended in
-`SIGNOFF PASS` for signoff/core.toml and signoff/crossed.toml and `SIGNOFF OPEN` for
-signoff/vga.toml, whose one open row (model_agreement) is on the list in signoff/pending.
+A whole `.ci/run` on a clean clone of commit 5c225be with an empty HOME took 26 minutes 2 seconds
+of wall time on 8 cores, almost all of it in the sign-off runs. It ended in `SIGNOFF PASS` for
+each of signoff/core.toml, signoff/crossed.toml and signoff/vga.toml.
 
 ## Planted faults
 
@@ -281,6 +288,10 @@ patched copy fails its row.
 | quad B's load and dump gate lines crossed at the core instance | tests/faults/quad_b_gates_crossed.patch | signoff/vga.toml | range_step (-5.7 dB at tt) |
 | each tank link drawn to the far output trunk, shorting outp and outn | tests/faults/tank_outputs_crossed.patch | signoff/core.toml | LVS |
 | the DAC's high replica drawn as one 2 um finger in place of two 4 um fingers | tests/faults/replica_one_finger.patch | signoff/vga.toml | model_step_error_mismatch, a row on a model figure (6.47 dB at tt) |
+
+In the CI run of 5c225be the crossed gate lines gave a range step of -5.20 dB at ss_hot (and
+outside 5 to 7 dB at every corner), and the one-finger replica gave 6.47 dB of model step error
+at tt.
 
 The channel has no synthesised logic, because the code decoder is hand-written static CMOS inside
 the DAC (finding R12 of doc/design_review.rst). So there is no RTL, no OpenROAD flow and no logic

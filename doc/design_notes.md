@@ -287,14 +287,14 @@ in a .noise run of its own at tt gives a drain noise of 1.19e-11 A/sqrt(Hz) agai
 5.63 mS, which is gamma = 1.51 for the kit's holistic thermal noise model (tnoimod = 1), and the
 ratio moves with bias. The model bench now simulates one finger of each slice's pair, load and
 dump device alone at its own operating point (code 15, high range) with .noise at each corner,
-and takes each device's drain noise as that finger's times the number of fingers. At tt the
-pair's ratio comes out at 1.64, and the model gives 8.34 dB against the bench's 8.56 dB. The
+and takes each device's drain noise as that finger's times the number of fingers. In the CI
+run of commit 5c225be the pair's ratio comes out at 1.58 to 1.75 over the corners, and the model
+reads the noise figure 0.21 to 0.26 dB under the noise bench (8.34 dB against 8.56 dB at tt). The
 rest is noise that the half circuit leaves out, such as the bias network's.
 
 **Where the model stands against the transistors.** The model is built from the operating points
 of the extracted channel at each of the 32 settings, and compared with the same netlist's ac
-sweep in the same run (`signoff sim signoff/vga.toml model` at the five corners, before the
-commit that adds the model):
+sweep in the same run (model bench in the CI run of commit 5c225be, five corners):
 
 | Corner | Phase variation, model / transistors (deg) | Gain range (dB) | Step error (dB) | Maximum gain (dB) |
 |---|---|---|---|---|
