@@ -278,6 +278,11 @@ A whole `.ci/run` on a clean clone of commit 5c225be with an empty HOME took 26 
 of wall time on 8 cores, almost all of it in the sign-off runs. It ended in `SIGNOFF PASS` for
 each of signoff/core.toml, signoff/crossed.toml and signoff/vga.toml.
 
+`signoff run --release` was then tried on each of the three configurations in the same clone,
+with signoff/pending empty. Each ended in `SIGNOFF PASS` (vga with both planted faults caught
+again). In a clone with nothing beside it signoff has no lock to compare and says so (N/A), so
+`signoff lock` was run in the working tree beside the locked limits and gave `LOCK PASS`.
+
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and the run fails unless the
