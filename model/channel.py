@@ -12,15 +12,10 @@ SIDES = ("p", "n")
 CommonGate = namedtuple("CommonGate", "y_dd y_ds y_sd y_ss")
 
 
-def transistor_conductances(op):
-    """gm, gmbs and gds of one device, summed over its fingers, from an operating-point record."""
-    return op["gm"], op["gmbs"], op["gds"]
-
-
 def common_gate(op, omega, bridge=0.0):
     """Two-port of a cascode device; bridge is wire capacitance between its drain and source."""
-    gm, gmbs, gds = transistor_conductances(op)
-    g_source = gm + gmbs + gds
+    gds = op["gds"]
+    g_source = op["gm"] + op["gmbs"] + gds
     c_drain = op["cdd"] + op["cgdo"] + op["cj_drain"] + bridge
     c_source = op["css"] + op["cgso"] + op["cj_source"] + bridge
     return CommonGate(
@@ -72,6 +67,11 @@ def series(y_first, y_second):
     return y_first * y_second / (y_first + y_second)
 
 
+def coupled_gate(network, omega):
+    """Coupling capacitor and gate-to-ground admittance of an AC-coupled gate (c_couple, r_bias, c_gate)."""
+    return 1j * omega * network["c_couple"], 1 / network["r_bias"] + 1j * omega * network["c_gate"]
+
+
 class Side:
     """Half circuit of one output: the input network, three slices and the output load."""
 
@@ -82,8 +82,7 @@ class Side:
 
     def load_admittance(self, omega):
         load = self.load
-        mixer = load["mixer"]
-        y_mixer = series(1j * omega * mixer["c_couple"], 1 / mixer["r_bias"] + 1j * omega * mixer["c_gate"])
+        y_mixer = series(*coupled_gate(load["mixer"], omega))
         return (inductor_admittance(load["inductance"], load["r_series"], omega)
                 + 1j * omega * (load["c_tank"] + load["c_wire"])
                 + 1 / load["r_deq"] + y_mixer)
@@ -94,11 +93,7 @@ class Side:
         With y_source given, the pin is fed through that admittance and loaded by every pair's
         coupling branch, so the result is per volt of the source's open-circuit voltage.
         """
-        branches = {}
-        for slice_name, network in self.inputs.items():
-            y_couple = 1j * omega * network["c_couple"]
-            y_gate = 1 / network["r_bias"] + 1j * omega * network["c_gate"]
-            branches[slice_name] = (y_couple, y_gate)
+        branches = {slice_name: coupled_gate(network, omega) for slice_name, network in self.inputs.items()}
         y_couple, y_gate = branches[name]
         divider = y_couple / (y_couple + y_gate)
         if y_source is None:
@@ -152,9 +147,8 @@ def output_noise(side, omega, temp_k, y_source):
 
     # gate bias resistors of the driven pairs, seen through each gate's own node
     for name, network in side.inputs.items():
-        y_couple = 1j * omega * network["c_couple"]
-        y_gate = 1 / network["r_bias"] + 1j * omega * network["c_gate"]
-        y_rest = y_source + sum(series(1j * omega * other["c_couple"], 1 / other["r_bias"] + 1j * omega * other["c_gate"])
+        y_couple, y_gate = coupled_gate(network, omega)
+        y_rest = y_source + sum(series(*coupled_gate(other, omega))
                                 for other_name, other in side.inputs.items() if other_name != name)
         gate_impedance = 1 / (y_gate + series(y_couple, y_rest))
         forward = pair_admittances(side.slices[name].pair, omega)[0]
@@ -167,8 +161,7 @@ def output_noise(side, omega, temp_k, y_source):
     total += k_t4 * load["r_series"] * abs(y_inductor * z_out) ** 2
     total += k_t4 / load["r_deq"] * abs(z_out) ** 2
     mixer = load["mixer"]
-    y_couple = 1j * omega * mixer["c_couple"]
-    y_gate = 1 / mixer["r_bias"] + 1j * omega * mixer["c_gate"]
+    y_couple, y_gate = coupled_gate(mixer, omega)
     total += k_t4 / mixer["r_bias"] * abs(y_couple / (y_couple + y_gate) * z_out) ** 2
     return total
 

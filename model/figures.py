@@ -42,14 +42,19 @@ def setting_index(range_hi, code):
 
 # wrdata readers
 
-def read_table(path, columns):
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise FigureError(f"{path}: missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise FigureError(f"{path}: unreadable ({error})") from None
+
+
+def read_table(path, columns):
+    path = Path(path)
+    text = read_text(path)
 
     rows = []
     for number, line in enumerate(text.splitlines(), 1):

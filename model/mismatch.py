@@ -10,7 +10,7 @@ from model import netlist
 from model.channel import SIDES, SLICES, Side, Slice, differential_response
 from model.figures import CODES, FigureError
 from model.operating_point import value
-from model.parameters import half_circuits, summed_record
+from model.parameters import half_circuits, quad_gate_difference, summed_record
 
 MATCHING = {
     "vth": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
@@ -84,8 +84,7 @@ class Interpolated:
 
     def __init__(self, roles, blocks, slice_name, side, range_hi):
         settings = [(range_hi, code) for code in range(CODES)]
-        difference = np.array([blocks[s][f"v(xvga.{slice_name}_load)"] - blocks[s][f"v(xvga.{slice_name}_dump)"]
-                               for s in settings])
+        difference = np.array([quad_gate_difference(blocks[s], slice_name) for s in settings])
         order = np.argsort(difference)
         if np.any(np.diff(difference[order]) <= 0):
             raise FigureError(f"quad {slice_name}: gate difference is not monotonic over the codes")

@@ -120,7 +120,7 @@ def test_garbled_values_fail(tmp_path, text, message):
 
 
 def test_missing_values_fail(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="missing"):
+    with pytest.raises(fig.FigureError, match="missing"):
         datasheet.read_values(tmp_path / "values.csv")
 
 

@@ -95,13 +95,7 @@ def read_config(path, root=ROOT):
 def read_values(path):
     """{row: [(where, value, unit)]} in the file's order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: unreadable ({error})") from None
-
+    text = fig.read_text(path)
     records = list(csv.reader(text.splitlines()))
     if not records or records[0] != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{path}: header is not row,where,value,unit,netlist")
@@ -333,10 +327,7 @@ MODEL_FIGURES = ("phase_var_error_deg", "phase_var_deg", "phase_var_transistor_d
 def read_model(folder):
     """The model bench's printed figures and its 32 responses."""
     path = folder / "command.log"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: unreadable ({error})") from None
+    lines = fig.read_text(path).splitlines()
     figures = {}
     for line in lines:
         name, equals, value = line.partition(" = ")
