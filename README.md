@@ -278,7 +278,9 @@ A whole `.ci/run` on a clean clone of commit 5c225be with an empty HOME took 26 
 of wall time on 8 cores, almost all of it in the sign-off runs. It ended in `SIGNOFF PASS` for
 each of signoff/core.toml, signoff/crossed.toml and signoff/vga.toml. A second whole run, on a
 clean clone of commit 9d254f1 (the datasheet, these notes and the p1db file names on top), took
-31 minutes 9 seconds, ended in `SIGNOFF PASS` for all three, and gave the same values.csv.
+31 minutes 9 seconds, ended in `SIGNOFF PASS` for all three, and gave the same values.csv. A third,
+on commit 765a623 (the model's code tidied without a change of figures), took 32 minutes 45 seconds
+with the same result.
 
 `signoff run --release` was then tried on each of the three configurations in the same clone,
 with signoff/pending empty. Each ended in `SIGNOFF PASS` (vga with both planted faults caught
