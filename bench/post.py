@@ -18,6 +18,7 @@ def ac(folder):
     lo = h[fig.setting_index(0, 0):fig.setting_index(0, fig.CODES)]
     centre = fig.frequency_index(frequency)
     wide_frequency, wide_h = fig.read_ac_response(folder / "ac_wide.dat")
+    lead = fig.range_lead_deg(h, frequency)
 
     return [
         ("max_gain_db", fig.max_gain_db(hi, frequency)),
@@ -25,6 +26,8 @@ def ac(folder):
         ("range_step_db", fig.range_step_db(hi[-1, centre], lo[-1, centre])),
         ("step_error_db", fig.worst_step_error_db(fig.gain_db(hi[:, centre]), fig.gain_db(lo[:, centre]))),
         ("phase_var_deg", fig.phase_var_deg(h, frequency)),
+        ("range_gap_deg", abs(lead)),
+        ("range_lead_deg", lead),
         ("resonance_ghz", fig.resonance_frequency(wide_frequency, wide_h) / 1e9),
     ]
 

@@ -199,6 +199,19 @@ def phase_var_deg(h_settings, frequency, reference=setting_index(1, CODES - 1)):
     return float(np.max(phase_spread_deg(h_settings[:, mask], reference)))
 
 
+def range_lead_deg(h_settings, frequency):
+    """Phase of a code in the low range against the same code in the high range, in degrees.
+
+    Returns the difference of largest magnitude over the 16 codes and the in-band points, with
+    its sign: positive where the low range leads.
+    """
+    mask = band_mask(frequency)
+    low = h_settings[setting_index(0, 0):setting_index(0, CODES), mask]
+    high = h_settings[setting_index(1, 0):setting_index(1, CODES), mask]
+    lead = np.degrees(np.angle(low / high))
+    return float(lead.flat[np.argmax(np.abs(lead))])
+
+
 def resonance_frequency(frequency, h):
     """Peak of |h|, refined by a parabola in dB through the three points around it."""
     magnitude = gain_db(h)

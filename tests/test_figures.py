@@ -131,6 +131,37 @@ def test_phase_var_ignores_gain():
     assert fig.phase_var_deg(h, np.array([F])) == pytest.approx(1.0, abs=1e-9)
 
 
+def ranges_apart(lead_deg, common_deg=179.5):
+    """32 settings whose low range leads its high range code by code by lead_deg (codes, points)."""
+    lead_deg = np.asarray(lead_deg, dtype=float)
+    high = np.exp(1j * np.radians(common_deg + np.zeros_like(lead_deg)))
+    low = 0.5 * np.exp(1j * np.radians(common_deg + lead_deg))
+    return np.concatenate((low, high))
+
+
+def test_range_lead_straddling_180():
+    lead = np.zeros((16, 5))
+    lead[3, 2] = 1.7
+    h = ranges_apart(lead)
+    assert np.degrees(np.angle(h[3, 2])) < -170
+    assert fig.range_lead_deg(h, BAND) == pytest.approx(1.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_range_lead_keeps_sign_of_largest(sign):
+    lead = np.zeros((16, 5))
+    lead[0, 4] = sign * 2.2
+    lead[15, 0] = -sign * 1.5
+    assert fig.range_lead_deg(ranges_apart(lead), BAND) == pytest.approx(sign * 2.2, abs=1e-9)
+
+
+def test_range_lead_ignores_points_outside_band():
+    frequency = np.array([2.30e9, 2.40e9, 2.44e9, 2.48e9, 2.60e9])
+    lead = np.full((16, 5), 0.4)
+    lead[7, 0] = lead[7, 4] = 5.0
+    assert fig.range_lead_deg(ranges_apart(lead), frequency) == pytest.approx(0.4, abs=1e-9)
+
+
 def test_resonance_refined_between_points():
     frequency = np.linspace(1.5e9, 4.0e9, 26)
     h = 10 ** ((12.0 - 40.0 * (frequency / 1e9 - 2.637) ** 2) / 20) * np.exp(-1j)
@@ -348,7 +379,8 @@ def test_tran_skips_unsettled_segment():
 def test_post_ac():
     assert figures_of(post("ac", CASES / "ac")) == pytest.approx({
         "max_gain_db": 9.4, "gain_range_db": 11.25, "range_step_db": 6.0,
-        "step_error_db": 1.8184, "phase_var_deg": 2.5, "resonance_ghz": 2.63}, abs=1e-3)
+        "step_error_db": 1.8184, "phase_var_deg": 2.5, "range_gap_deg": 0.0,
+        "range_lead_deg": 0.0, "resonance_ghz": 2.63}, abs=1e-3)
 
 
 def test_post_p1db():
