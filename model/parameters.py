@@ -138,6 +138,15 @@ class Roles:
             elif {first[0], second[0]} == {"out", "x"} and first[-1] == second[-1]:
                 x_kind = first if first[0] == "x" else second
                 wires[x_kind[-1]]["bridge"][x_kind[1]] += element.value
+            elif {first[0], second[0]} == {"out", "x"}:
+                # A neutraliser from X to the other output: in the differential half circuit it is
+                # twice its value to ground at both ends and a negative bridge. Its mirror on the
+                # other side does the same for the other half.
+                x_kind = first if first[0] == "x" else second
+                side = x_kind[-1]
+                wires[side]["bridge"][x_kind[1]] -= element.value
+                wires[side]["x"][x_kind[1]] += 2 * element.value
+                wires[side]["out"] += 2 * element.value
             elif {first[0], second[0]} == {"pin", "gate"} and first[-1] == second[-1]:
                 gate_kind = first if first[0] == "gate" else second
                 wires[gate_kind[-1]]["couple"][gate_kind[1]] += element.value

@@ -16,7 +16,7 @@ from model import bench, netlist, operating_point  # noqa: E402
 from model.channel import BOLTZMANN, Side, Slice, output_noise  # noqa: E402
 from model.figures import CODES, FigureError  # noqa: E402
 from model.mismatch import Mismatch, String, threshold_sigma  # noqa: E402
-from model.parameters import summed_record  # noqa: E402
+from model.parameters import Roles, summed_record  # noqa: E402
 
 RECORD_NAMES = ("gm", "gmbs", "gds", "cgg", "cdd", "cdg", "cds", "css", "csd", "csg",
                 "cgso", "cgdo", "cj_drain", "cj_source")
@@ -280,3 +280,33 @@ def test_bias_is_taken_against_the_lower_node(vgs, vds, vbs, expected):
     path = "m.x1"
     block = {f"@{path}[vgs]": vgs, f"@{path}[vds]": vds, f"@{path}[vbs]": vbs}
     assert operating_point.physical_bias(block, path) == pytest.approx(expected)
+
+
+def wires_of(*capacitors):
+    roles = Roles.__new__(Roles)
+    roles.gates = {}
+    roles.elements = [netlist.Element(f"c{number}", "c", nets, value)
+                      for number, (nets, value) in enumerate(capacitors)]
+    return roles.wire_capacitance()
+
+
+def test_straight_coupling_is_a_bridge():
+    wires = wires_of((("xcore.xap", "outp"), 6e-15))
+    assert wires["p"]["bridge"]["a"] == pytest.approx(6e-15)
+    assert wires["p"]["x"]["a"] == 0 and wires["p"]["out"] == 0
+    assert wires["n"]["bridge"]["a"] == 0
+
+
+@pytest.mark.parametrize("nets", [("xcore.xbp", "outn"), ("outn", "xcore.xbp")])
+def test_neutraliser_is_a_negative_bridge(nets):
+    # xp to outn carries C (vxp + voutp) in the odd mode: 2C to ground at both ends less a bridge C
+    wires = wires_of((nets, 5e-15))
+    assert wires["p"]["bridge"]["b"] == pytest.approx(-5e-15)
+    assert wires["p"]["x"]["b"] == pytest.approx(10e-15)
+    assert wires["p"]["out"] == pytest.approx(10e-15)
+    assert wires["n"]["bridge"]["b"] == 0 and wires["n"]["out"] == 0
+
+
+def test_equal_neutraliser_cancels_the_bridge():
+    wires = wires_of((("xcore.xdp", "outp"), 6e-15), (("xcore.xdp", "outn"), 6e-15))
+    assert wires["p"]["bridge"]["d"] == pytest.approx(0.0, abs=1e-30)
