@@ -1,5 +1,30 @@
 # VGA core layout from the kit's device generators, run by make layout in build/layout
 
+# current ratings at a junction temperature of 90 C, from the kit's technology LEF
+# (sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY), mA per cut or mA per um of width
+array set rating {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 m1 2.8 m2 2.8 m3 6.8 m4 6.8}
+
+# worst DC currents, mA
+# Operating points of the channel at the five corners give 1.122 mA a tail, 0.561 mA a pair
+# device and 0.561 mA a quad device (ss_hot, dump device of the hard-off quad). We add 10% for
+# the reference tolerance, because every current follows iref.
+set reference_tolerance 1.1
+set tail_current [expr {1.122 * $reference_tolerance}]
+set pair_current [expr {0.561 * $reference_tolerance}]
+set quad_current [expr {0.561 * $reference_tolerance}]
+set core_current [expr {3 * $tail_current}]
+
+proc cuts {layer current} {
+    global rating
+    return [expr {max(1, int(ceil($current / $rating($layer) - 1e-9)))}]
+}
+
+# width of a strap or trunk for a current, on a 0.1 um grid
+proc rated_width {layer current {least 0.4}} {
+    global rating
+    return [expr {max($least, ceil(10.0 * $current / $rating($layer)) / 10.0)}]
+}
+
 # device sizes
 set pair_finger_w 4
 set pair_l 0.15
@@ -14,8 +39,8 @@ set input_cap_w 20
 set input_cap_l 20
 set gate_res_w 0.35
 set gate_res_l 19
-set tank_cap_w 9.2
-set tank_cap_l 9.2
+set tank_cap_w 8.45
+set tank_cap_l 8.45
 set deq_res_w 1.41
 set deq_res_l 10
 
@@ -27,23 +52,27 @@ set tail_y 4.1
 set pair_y 11.6
 set quad_y 20.0
 set tap_y 0.3
-set quad_gap 1.0
-set outp_x 9.2
-set vdd_x 10.2
-set vss_x 11.2
-set load_join_x 12.2
-set dump_join_x 13.2
-set vtail_x 12.2
-set drain_link_x 2.0
+set dummy_space 0.3
 set gap_x 7.0
 set vcm_x 6.0
 set gbp_x 5.0
 set input_cap_edge 8.0
 set tank_res_x 1.5
-set tank_cap_edge 3.0
 set tank_y 74.0
 set strap_half 0.2
 set trunk_half 0.2
+
+# neutraliser, one comb each side of the axis in the gap between the quad halves
+# Fingers of m1 and m2, stacked, alternate between node X and the far output. The finger
+# overlap sets the capacitance.
+set neutraliser_overlap 1.95
+set neutraliser_fingers 14
+set finger_w 0.16
+set finger_pitch 0.32
+set spine_w 0.4
+set finger_end 0.16
+set comb_inner 0.5
+set comb_clearance 0.3
 
 # drawing primitives, in um
 proc rect {layer x1 y1 x2 y2} {
@@ -57,29 +86,41 @@ proc hstrap {layer y x1 x2} {
     rect $layer $x1 [expr {$y - $strap_half}] $x2 [expr {$y + $strap_half}]
 }
 
-proc vtrunk {layer x y1 y2} {
+proc vtrunk {layer x y1 y2 {width 0}} {
     global trunk_half
+    set half [expr {$width > 0 ? $width / 2.0 : $trunk_half}]
     if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    rect $layer [expr {$x - $trunk_half}] $y1 [expr {$x + $trunk_half}] $y2
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# m1 runs vertically and m2 horizontally at a via1, so each takes its wider enclosure along its run
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+# via arrays of n cuts, Magic places the cuts inside each contact area
+# m1 runs vertically and m2 horizontally at a via1, so each takes its wider enclosure along its
+# run. A via1 column runs along the m1 strip.
+proc via1 {x y {n 1}} {
+    set half [expr {0.13 + ($n - 1) * 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - $half - 0.05}] [expr {$x + 0.13}] [expr {$y + $half + 0.05}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - $half}] [expr {$x + 0.18}] [expr {$y + $half}]
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
+# a via2 row along x, or a column along y
+proc via2 {x y {n 1} {along x}} {
+    set half_x 0.14
+    set half_y 0.14
+    set half_$along [expr {0.14 + ($n - 1) * 0.2}]
+    rect via2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    foreach layer {m2 m3} {
+        rect $layer [expr {$x - $half_x - 0.06}] [expr {$y - $half_y - 0.05}] \
+            [expr {$x + $half_x + 0.06}] [expr {$y + $half_y + 0.05}]
+    }
 }
 
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-    rect m4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+# a via3 column along y
+proc via3 {x y {n 1}} {
+    set half [expr {0.16 + ($n - 1) * 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - $half}] [expr {$x + 0.16}] [expr {$y + $half}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - $half - 0.05}] [expr {$x + 0.21}] [expr {$y + $half + 0.05}]
+    rect m4 [expr {$x - 0.21}] [expr {$y - $half - 0.05}] [expr {$x + 0.21}] [expr {$y + $half + 0.05}]
 }
 
 proc port_label {name layer x y} {
@@ -136,6 +177,29 @@ proc unit_geometry {key} {
 }
 foreach key {pair quad tail} {unit_geometry $key}
 
+# via1 cuts on a source or drain strip, which serves two fingers
+# The generator's own contacts (11 mcon cuts on a 4 um strip, 3.96 mA) carry far more.
+set strip_cuts(tail) [cuts via1 [expr {$tail_current / $tail_units}]]
+set strip_cuts(pair) [cuts via1 [expr {$pair_current / $pair_units}]]
+set strip_cuts(quad) [cuts via1 [expr {$quad_current / $quad_units}]]
+
+# quad row from the axis out: comb, inner dummy, eight units, outer dummy, then the trunks
+set comb_outer [expr {$comb_inner + 2 * $spine_w + $finger_end + $neutraliser_overlap}]
+set quad_half_gap [expr {$comb_outer + $comb_clearance}]
+set active_half [expr {(2 * $quad_units - 1) * $unit_pitch(quad) / 2.0 + $cell_w(quad) / 2.0}]
+set half_x [expr {$quad_half_gap + $cell_w(quad) + $dummy_space + $active_half}]
+set row_end [expr {$half_x + $active_half + $dummy_space + $cell_w(quad)}]
+set drain_link_x [expr {$quad_half_gap + 0.4}]
+set riser_x [expr {$comb_inner + $spine_w / 2.0}]
+set outp_x [expr {$row_end + 0.8}]
+set vdd_x [expr {$outp_x + 1.2}]
+set vss_x [expr {$vdd_x + 1.2}]
+set load_join_x [expr {$vss_x + 1.2}]
+set dump_join_x [expr {$load_join_x + 1.0}]
+set vtail_x $load_join_x
+set supply_width [rated_width m3 $core_current]
+set vss_strap_w [rated_width m2 $tail_current]
+
 # A row of units centred on x0. Returns the unit centres.
 proc unit_row {key prefix count x0 y0} {
     global unit_pitch
@@ -150,16 +214,17 @@ proc unit_row {key prefix count x0 y0} {
 
 # sources of every unit in a row to one strap
 proc source_vias {key centres strap_y} {
-    global strip_pitch
+    global strip_pitch strip_cuts
     foreach cx $centres {
-        via1 [expr {$cx - $strip_pitch($key)}] $strap_y
-        via1 [expr {$cx + $strip_pitch($key)}] $strap_y
+        via1 [expr {$cx - $strip_pitch($key)}] $strap_y $strip_cuts($key)
+        via1 [expr {$cx + $strip_pitch($key)}] $strap_y $strip_cuts($key)
     }
 }
 
 # drain of one unit to a strap
-proc drain_via {cx strap_y} {
-    via1 $cx $strap_y
+proc drain_via {key cx strap_y} {
+    global strip_cuts
+    via1 $cx $strap_y $strip_cuts($key)
 }
 
 # both gate contacts of one unit, each by an m1 stub to its strap above or below the row
@@ -205,12 +270,49 @@ proc tap_strip {y x1 x2} {
     }
 }
 
+# one comb on the side of the axis given by side, with its riser from the pair drain strap
+# The inner spine and its fingers are node X of the far half, the outer spine and its fingers the
+# output of this half, joined to this half's load strap at the row centre.
+proc neutraliser_comb {side yq riser_y} {
+    global neutraliser_fingers finger_w finger_pitch spine_w finger_end comb_inner comb_outer riser_x
+    set span [expr {($neutraliser_fingers - 1) * $finger_pitch / 2.0 + $finger_w / 2.0}]
+    set bottom [expr {$yq - $span}]
+    set top [expr {$yq + $span}]
+    set inner_x [expr {$side * $comb_inner}]
+    set inner_spine [expr {$side * ($comb_inner + $spine_w)}]
+    set outer_spine [expr {$side * ($comb_outer - $spine_w)}]
+    set outer_x [expr {$side * $comb_outer}]
+    foreach layer {m1 m2} {
+        rect $layer $inner_x $bottom $inner_spine $top
+        rect $layer $outer_spine $bottom $outer_x $top
+        for {set k 0} {$k < $neutraliser_fingers} {incr k} {
+            set y [expr {$bottom + $k * $finger_pitch}]
+            if {$k % 2 == 0} {
+                rect $layer $inner_spine $y [expr {$outer_spine - $side * $finger_end}] [expr {$y + $finger_w}]
+            } else {
+                rect $layer [expr {$inner_spine + $side * $finger_end}] $y $outer_spine [expr {$y + $finger_w}]
+            }
+        }
+    }
+    foreach x [list [expr {$side * $riser_x}] [expr {$side * ($comb_outer - $spine_w / 2.0)}]] {
+        set y1 [expr {$bottom + 0.7}]
+        set y2 [expr {$top - 0.2}]
+        rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+    set x [expr {$side * $riser_x}]
+    via2 $x [expr {$bottom + 0.25}]
+    via2 $x $riser_y
+    vtrunk m3 $x $riser_y [expr {$bottom + 0.25}]
+}
+
 # one slice: tail, pair and quad rows with their local wiring
 # The pair's p gates join on the left at p_join_x, its n gates on the right at n_join_x, or also
 # on the left when n_join_x is negative.
 proc slice {name base p_join_x n_join_x} {
-    global tail_y pair_y quad_y tap_y tail_units pair_units quad_units quad_gap unit_pitch cell_w
+    global tail_y pair_y quad_y tap_y tail_units pair_units quad_units unit_pitch cell_w
     global strip_pitch pad_y outp_x vdd_x vss_x load_join_x dump_join_x vtail_x drain_link_x
+    global tail_current pair_current quad_current half_x active_half quad_half_gap dummy_space
+    global riser_x comb_outer vss_strap_w
 
     set yt [expr {$base + $tail_y}]
     set yp [expr {$base + $pair_y}]
@@ -228,16 +330,18 @@ proc slice {name base p_join_x n_join_x} {
     set tail_strap [expr {$yt + 1.0}]
     set gate_top [expr {$yt + $pad_y(tail) + 0.665}]
     set gate_bottom [expr {$yt - $pad_y(tail) - 0.665}]
-    hstrap m2 $vss_strap [expr {-$vss_x}] $vss_x
+    rect m2 [expr {-$vss_x}] [expr {$vss_strap - $vss_strap_w / 2.0}] $vss_x [expr {$vss_strap + $vss_strap_w / 2.0}]
     hstrap m2 $tail_strap $left $right
     hstrap m2 $gate_top $left $vtail_x
     hstrap m2 $gate_bottom $left $vtail_x
     source_vias tail $centres $vss_strap
     foreach cx $centres {
-        drain_via $cx $tail_strap
+        drain_via tail $cx $tail_strap
         gate_stubs tail $cx $yt $gate_top $gate_bottom
     }
-    foreach x [list [expr {-$vss_x}] $vss_x] {via2 $x $vss_strap}
+    foreach x [list [expr {-$vss_x}] $vss_x] {
+        via2 $x $vss_strap [cuts via2 $tail_current] y
+    }
     via2 $vtail_x $gate_top
     via2 $vtail_x $gate_bottom
 
@@ -249,8 +353,9 @@ proc slice {name base p_join_x n_join_x} {
     lassign [row_extent pair $centres] left right
     lassign [row_levels pair $yp] source_strap p_strap n_strap p_top p_bottom n_top n_bottom
     hstrap m2 $source_strap $left $right
-    hstrap m2 $p_strap $left $right
-    hstrap m2 $n_strap $left $right
+    set link_reach [expr {$drain_link_x + 0.2}]
+    hstrap m2 $p_strap [expr {-$link_reach}] $link_reach
+    hstrap m2 $n_strap [expr {-$link_reach}] $link_reach
     set reach [expr {$strip_pitch(pair) / 2.0 + 0.2}]
     set p_end [expr {[lindex $centres end-1] + $reach}]
     hstrap m2 $p_top $p_join_x $p_end
@@ -266,11 +371,11 @@ proc slice {name base p_join_x n_join_x} {
     foreach cx $centres role $roles {
         switch $role {
             p {
-                drain_via $cx $p_strap
+                drain_via pair $cx $p_strap
                 gate_stubs pair $cx $yp $p_top $p_bottom
             }
             n {
-                drain_via $cx $n_strap
+                drain_via pair $cx $n_strap
                 gate_stubs pair $cx $yp $n_top $n_bottom
             }
             dummy {
@@ -295,51 +400,67 @@ proc slice {name base p_join_x n_join_x} {
     vtrunk m3 $n_join_x $n_bottom $n_top
 
     # tail to the pair's sources, on the axis
-    via2 0 $tail_strap
-    via2 0 $source_strap
-    vtrunk m3 0 $tail_strap $source_strap
+    via2 0 $tail_strap [cuts via2 $tail_current]
+    via2 0 $source_strap [cuts via2 $tail_current]
+    vtrunk m3 0 $tail_strap $source_strap [rated_width m3 $tail_current]
 
-    # quad, each half load, dump, dump, load, load, dump, dump, load
+    # quad, each half a dummy, then load, dump, dump, load, load, dump, dump, load, then a dummy
     set roles {}
     for {set k 0} {$k < $quad_units / 2} {incr k} {lappend roles load dump dump load}
-    set half_width [expr {(2 * $quad_units - 1) * $unit_pitch(quad) / 2.0 + $cell_w(quad) / 2.0}]
-    set half_x [expr {$quad_gap / 2.0 + $half_width}]
     lassign [row_levels quad $yq] source_strap load_strap vdd_strap load_top load_bottom dump_top dump_bottom
-    set right_end [expr {$half_x + $half_width}]
-    hstrap m2 $vdd_strap [expr {-$vdd_x}] $vdd_x
+    set right_end [expr {$half_x + $active_half}]
     hstrap m2 $load_top [expr {-$load_join_x}] $right_end
     hstrap m2 $load_bottom [expr {-$load_join_x}] $right_end
     hstrap m2 $dump_top [expr {-$dump_join_x}] $right_end
     hstrap m2 $dump_bottom [expr {-$dump_join_x}] $right_end
+    set quad_cuts [cuts via2 $quad_current]
     foreach side {-1 1} half {p n} {
         set centres [unit_row quad ${name}_quad_$half [llength $roles] [expr {$side * $half_x}] $yq]
         lassign [row_extent quad $centres] left right
-        hstrap m2 $source_strap $left $right
-        if {$side < 0} {
-            hstrap m2 $load_strap [expr {-$outp_x}] $right
-        } else {
-            hstrap m2 $load_strap $left $outp_x
-        }
-        via2 [expr {$side * $outp_x}] $load_strap
-        via2 [expr {$side * $vdd_x}] $vdd_strap
+        set inner_edge [expr {$side < 0 ? $right : $left}]
+        set outer_edge [expr {$side < 0 ? $left : $right}]
+        hstrap m2 $source_strap [expr {$side * ($drain_link_x - 0.2)}] $outer_edge
+        hstrap m2 $load_strap [expr {$side * $comb_outer}] [expr {$side * $outp_x}]
+        hstrap m2 $vdd_strap $inner_edge [expr {$side * $vdd_x}]
+        via2 [expr {$side * $outp_x}] $load_strap $quad_cuts y
+        via2 [expr {$side * $vdd_x}] $vdd_strap $quad_cuts y
         source_vias quad $centres $source_strap
         foreach cx $centres role $roles {
             if {$role eq "load"} {
-                drain_via $cx $load_strap
+                drain_via quad $cx $load_strap
                 gate_stubs quad $cx $yq $load_top $load_bottom
             } else {
-                drain_via $cx $vdd_strap
+                drain_via quad $cx $vdd_strap
                 gate_stubs quad $cx $yq $dump_top $dump_bottom
             }
+        }
+
+        # end dummies
+        # Each stands apart by dummy_space, so it shares no diffusion with node X, and every
+        # terminal goes down an m1 stub to the tap strip below the row.
+        set offset [expr {$active_half + $dummy_space + $cell_w(quad) / 2.0}]
+        foreach end {inner outer} cx [list [expr {$side * ($half_x - $offset)}] [expr {$side * ($half_x + $offset)}]] {
+            place quad ${name}_quad_${half}_$end $cx $yq
+            set reach [expr {$pad_y(quad) + 0.115}]
+            set across [expr {$strip_pitch(quad) + 0.115}]
+            rect m1 [expr {$cx - $across}] [expr {$yq - $reach}] [expr {$cx + $across}] [expr {$yq + $reach}]
+            rect m1 [expr {$cx - 0.15}] [expr {$base + ($pair_y + $quad_y) / 2.0}] [expr {$cx + 0.15}] [expr {$yq - $reach}]
         }
 
         # pair drains beside the quad's sources
         set x [expr {$side * $drain_link_x}]
         set pair_drain [expr {$side < 0 ? $yp : $yp + 1.2}]
-        via2 $x $pair_drain
-        via2 $x $source_strap
-        vtrunk m3 $x $pair_drain $source_strap
+        set link_cuts [cuts via2 $pair_current]
+        via2 $x $pair_drain $link_cuts y
+        via2 $x $source_strap $link_cuts y
+        vtrunk m3 $x $pair_drain $source_strap [rated_width m3 $pair_current]
     }
+
+    # neutraliser combs, xp against outn on the right and xn against outp on the left
+    # Each pair drain strap spans the row, so a riser from the far side brings node X into the comb.
+    neutraliser_comb 1 $yq $yp
+    neutraliser_comb -1 $yq [expr {$yp + 1.2}]
+
     foreach x [list $load_join_x $dump_join_x] top [list $load_top $dump_top] bottom [list $load_bottom $dump_bottom] {
         via2 [expr {-$x}] $top
         via2 [expr {-$x}] $bottom
@@ -358,13 +479,25 @@ slice b $slice_b [expr {-$gbp_x}] $gbp_x
 slice d $slice_d [expr {-$vcm_x}] [expr {-$vcm_x}]
 
 # trunks through the slices
+# Each supply trunk is rated for the whole core, because the supply may join it at either end.
 set first_quad [expr {$slice_a + $quad_y}]
 set last_quad [expr {$slice_d + $quad_y}]
 foreach side {-1 1} {
     vtrunk m3 [expr {$side * $outp_x}] [expr {$first_quad - 0.2}] [expr {$tank_y + 0.4}]
-    vtrunk m3 [expr {$side * $vdd_x}] [expr {$first_quad + 1.0}] [expr {$last_quad + 1.4}]
-    vtrunk m3 [expr {$side * $vss_x}] [expr {$slice_a + $tap_y - 0.2}] [expr {$tank_y + 3.2}]
+    vtrunk m3 [expr {$side * $vdd_x}] [expr {$first_quad + 0.6}] [expr {$last_quad + 1.8}] $supply_width
+    vtrunk m3 [expr {$side * $vss_x}] [expr {$slice_a + $tap_y - 0.2}] [expr {$tank_y + 3.2}] $supply_width
 }
+
+# vdd trunks joined above the last quad, rated for the dump current of one side
+set cross_y [expr {$last_quad + 4.5}]
+set cross_current [expr {3 * $quad_current}]
+set cross_half [expr {[rated_width m4 $cross_current] / 2.0}]
+rect m4 [expr {-$vdd_x}] [expr {$cross_y - $cross_half}] $vdd_x [expr {$cross_y + $cross_half}]
+foreach side {-1 1} {
+    vtrunk m3 [expr {$side * $vdd_x}] [expr {$last_quad + 1.8}] [expr {$cross_y + 0.8}] $supply_width
+    via3 [expr {$side * $vdd_x}] $cross_y [cuts via3 $cross_current]
+}
+
 set tail_gate_first [expr {$slice_a + $tail_y - $pad_y(tail) - 0.665}]
 set tail_gate_last [expr {$slice_d + $tail_y + $pad_y(tail) + 0.665}]
 vtrunk m3 $vtail_x $tail_gate_first $tail_gate_last
@@ -373,7 +506,8 @@ port_label vdd metal3 [expr {-$vdd_x}] [expr {$slice_b + $quad_y}]
 port_label vss metal3 [expr {-$vss_x}] [expr {$slice_b + $tail_y}]
 
 # tank: capacitors mirrored about the axis, de-Q halves beside it, midpoint on the axis
-set cap_x [expr {$tank_cap_edge + $cell_w(tank_cap) / 2.0}]
+# Each capacitor sits over its output and vss trunks, which reach its top and bottom plates.
+set cap_x [expr {($outp_x + $vss_x) / 2.0}]
 set cap_y [expr {$tank_y + 2.2 + $cell_h(tank_cap) / 2.0}]
 place tank_cap tank_cap_p [expr {-$cap_x}] $cap_y
 place tank_cap tank_cap_n $cap_x $cap_y 1
