@@ -93,7 +93,8 @@ proc vtrunk {layer x y1 y2 {width 0}} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# via arrays of n cuts, Magic places the cuts inside each contact area
+# via arrays of n cuts
+# Magic places the cuts inside each contact area.
 # m1 runs vertically and m2 horizontally at a via1, so each takes its wider enclosure along its
 # run. A via1 column runs along the m1 strip.
 proc via1 {x y {n 1}} {
