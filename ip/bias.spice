@@ -4,7 +4,8 @@
 * Junction geometry: fingers of width wf = w/nf, sources outside, outer strips
 * 0.29 um and inner strips 0.58 um wide. This gives ad = as = 0.29*w for nf = 1
 * or even nf, pd = ps = 2*(w+0.29) for nf = 1, and pd = nf*(wf+0.58), ps = pd+2*wf
-* for even nf.
+* for even nf. For odd nf one outer strip is a drain, so ad = as = 0.29*(w+wf)
+* and pd = ps = (nf-1)*(wf+0.58)+2*(wf+0.29).
 
 * reference
 XMNR iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,22 +39,22 @@ XMNT nt vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.24
 
 * quad node replica
 * The follower gate sits a small resistor drop above vcm_in, which puts vx_rep
-* about 0.2 V above the pairs' sources. The DAC replicas push 0.45 mA into
-* this node, so the sink takes that and the follower's own 0.15 mA.
+* about 0.2 V above the pairs' sources. The DAC replicas push about 0.65 mA
+* into this node, so the sink takes that and the follower's own 0.2 mA.
 XMNXF vdd vcm_hi vx_rep vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-XMNXS vx_rep vtail vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96
+XMNXS vx_rep vtail vss vss sky130_fd_pr__nfet_01v8 w=68 l=0.25 nf=17 ad=20.88 as=20.88 pd=81.86 ps=81.86
 
 * hard-off level
-* 120 uA into 5.7 kohm, so a range change settles with the filters as a code change does
-XMPO np5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=4 ad=27.84 as=27.84 pd=98.32 ps=146.3
-XMPOC voff vbpc np5 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=4 ad=27.84 as=27.84 pd=98.32 ps=146.3
-XROFF voff vss vss sky130_fd_pr__res_high_po w=1.41 l=23.8
+* 60 uA into 11.5 kohm, so a range change settles within about 30 ns
+XMPO np5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=2 ad=13.92 as=13.92 pd=49.16 ps=97.16
+XMPOC voff vbpc np5 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=2 ad=13.92 as=13.92 pd=49.16 ps=97.16
+XROFF voff vss vss sky130_fd_pr__res_high_po w=1.41 l=48.8
 
 * DAC feed reference
-* A 100 uA copy of the tail reference, so the DAC replica densities follow the
+* A 50 uA copy of the tail reference, so the DAC replica densities follow the
 * tails over the corners. The pfet diode is wide and long to keep the feeds'
 * Vdsat low under the top of the string.
-XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=211.6 ps=231.6
-XMNFC vfeed vcm_in nfeed vss sky130_fd_pr__nfet_01v8 w=2.667 l=0.15 nf=1 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-XMNF nfeed vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=10 ad=31.32 as=31.32 pd=113.8 ps=135.4
+XMNFC vfeed vcm_in nfeed vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
+XMNF nfeed vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 .ends

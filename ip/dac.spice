@@ -62,7 +62,7 @@ XSB15 select15 select15_b vdd vss dac_inv
 * replica feeds
 * Each replica has its own long pfet on the bias block's tail-referenced vfeed.
 * There is no room for a cascode under the top of the string at ss, 1.7 V.
-XMF1 high vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+XMF1 high vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38
 XMF2 low vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
 * string feed
@@ -75,8 +75,14 @@ XMSD sink sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XMSS low sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replicas
-* 300 uA in two 4 um fingers, twice the density of 0.6 mA in a quad device
-XMH high high vx_rep vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 600 uA in four 4 um fingers, twice the density of 0.6 mA in a quad device
+* Its threshold mismatch moves the whole span, so it has four fingers where two would give the
+* density. Each finger is its own instance, as the extracted quad's fingers are, because the
+* kit's corners move a multi-finger instance differently.
+XMH1 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH2 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH3 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH4 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 150 uA in twenty 4 um fingers, 1/20 of the high replica's density
 XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
@@ -85,61 +91,59 @@ XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.7
 XRS0 low dump15 vss sky130_fd_pr__res_high_po w=5.7 l=17.1
 XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=5.7 l=11.07
 XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=5.7 l=9.02
-XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=4.19
-XRS4 load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.43
-XRS5a dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS5b dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS5c dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS5d dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS5e dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS5f dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS5g dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS5h dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS6 load1 load2 vss sky130_fd_pr__res_high_po w=5.7 l=3.04
-XRS7 load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.58
-XRS8a dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
-XRS8b dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
-XRS8c dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
+XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=4.22
+XRS4 load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.4
+XRS5a dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS5b dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS5c dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS5d dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS5e dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS5f dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS5g dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS6 load1 load2 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
+XRS7 load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.55
+XRS8a dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
+XRS8b dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
+XRS8c dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
 XRS9 load3 load4 vss sky130_fd_pr__res_high_po w=5.7 l=3.73
-XRS10a load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.09
-XRS10b load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.09
-XRS11 dump10 load5 vss sky130_fd_pr__res_high_po w=5.7 l=1.94
-XRS12 load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=3.04
-XRS13a dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.72
-XRS13b dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.72
-XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=4.35
-XRS15a dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
-XRS15b dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
-XRS15c dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
-XRS15d dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
-XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=4.78
-XRS17a dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
-XRS17b dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
-XRS17c dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
-XRS17d dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.28
-XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=4.35
-XRS19a dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.72
-XRS19b dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.72
-XRS20 load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=3.04
-XRS21 dump5 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.94
-XRS22a load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=3.09
-XRS22b load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=3.09
+XRS10a load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
+XRS10b load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
+XRS11 dump10 load5 vss sky130_fd_pr__res_high_po w=5.7 l=1.96
+XRS12 load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=3.01
+XRS13a dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.78
+XRS13b dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.78
+XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=4.32
+XRS15a dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
+XRS15b dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
+XRS15c dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
+XRS15d dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
+XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=4.75
+XRS17a dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
+XRS17b dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
+XRS17c dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
+XRS17d dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
+XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=4.32
+XRS19a dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.78
+XRS19b dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.78
+XRS20 load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=3.01
+XRS21 dump5 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.96
+XRS22a load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
+XRS22b load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
 XRS23 dump4 dump3 vss sky130_fd_pr__res_high_po w=5.7 l=3.73
-XRS24a dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
-XRS24b dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
-XRS24c dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.07
-XRS25 load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.58
-XRS26 dump2 dump1 vss sky130_fd_pr__res_high_po w=5.7 l=3.04
-XRS27a dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS27b dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS27c dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS27d dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS27e dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS27f dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS27g dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS27h dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.19
-XRS28 load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.43
-XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=4.19
+XRS24a dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
+XRS24b dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
+XRS24c dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
+XRS25 load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.55
+XRS26 dump2 dump1 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
+XRS27a dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS27b dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS27c dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS27d dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS27e dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS27f dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS27g dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS28 load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.4
+XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=4.22
 XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=5.7 l=9.02
 XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=5.7 l=11.07
 XRS32 load15 high vss sky130_fd_pr__res_high_po w=5.7 l=17.1
