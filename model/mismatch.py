@@ -40,6 +40,20 @@ def device_size(device):
     return netlist.spice_number(device.params["w"]), netlist.spice_number(device.params["l"])
 
 
+def replica_fingers(devices, end, instance="xdac"):
+    """The diode-connected nfets at one end of the DAC's string, one entry for each instance.
+
+    A replica drawn as several instances shifts its gate by the mean of their thresholds, as the
+    quad's fingers do.
+    """
+    net = f"{instance}.{end}"
+    found = [device for device in devices if device.model == "sky130_fd_pr__nfet_01v8"
+             and device.nets[0] == net and device.nets[1] == net]
+    if not found:
+        raise FigureError(f"no DAC replica at {net}")
+    return found
+
+
 class String:
     """The DAC's resistor string as an ordered chain of segments from low to high."""
 
@@ -131,11 +145,9 @@ class Mismatch:
         if not self.curves:
             raise FigureError("no quad follows the code on the string taps")
 
-        replicas = {name: [device for device in devices if device.path == f"xdac.{name}"] for name in ("xmh", "xml")}
-        if any(len(found) != 1 for found in replicas.values()):
-            raise FigureError("DAC replicas xmh and xml not found")
-        self.replica_sigma = {name: threshold_sigma(constants["vth"], *device_size(found[0]))
-                              for name, found in replicas.items()}
+        self.replica_sigma = {end: np.array([threshold_sigma(constants["vth"], *device_size(device))
+                                             for device in replica_fingers(devices, end)])
+                              for end in ("high", "low")}
         self.finger_sigma = {key: np.array([threshold_sigma(constants["vth"], *device_size(device))
                                             for device in roles.mosfets[key][0]])
                              for key in roles.mosfets if key[2] in ("load", "dump")}
@@ -149,8 +161,8 @@ class Mismatch:
 
     def draw(self, rng):
         return {
-            "high": rng.normal(0.0, self.replica_sigma["xmh"]),
-            "low": rng.normal(0.0, self.replica_sigma["xml"]),
+            "high": float(np.mean(rng.normal(0.0, self.replica_sigma["high"]))),
+            "low": float(np.mean(rng.normal(0.0, self.replica_sigma["low"]))),
             "body": [rng.normal(0.0, sigma) for sigma in self.body_sigma],
             "fingers": {key: float(np.mean(rng.normal(0.0, sigma))) for key, sigma in self.finger_sigma.items()},
         }

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import bench, netlist, operating_point  # noqa: E402
 from model.channel import BOLTZMANN, Side, Slice, output_noise  # noqa: E402
 from model.figures import CODES, FigureError  # noqa: E402
-from model.mismatch import Mismatch, String, threshold_sigma  # noqa: E402
+from model.mismatch import Mismatch, String, replica_fingers, threshold_sigma  # noqa: E402
 from model.parameters import summed_record  # noqa: E402
 
 RECORD_NAMES = ("gm", "gmbs", "gds", "cgg", "cdd", "cdg", "cds", "css", "csd", "csg",
@@ -174,6 +174,37 @@ def test_broken_string_fails():
     text = STRING.replace("tap0", "load0").replace("XR1 load0 tap1", "XR1 load0 dump5").replace("tap1", "dump0")
     with pytest.raises(FigureError):
         string_of(text)
+
+
+REPLICAS = """\
+.subckt dac vss vx_rep
+XMH1 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XMH2 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20
+XMSD sink sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+XMSS low sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+.ends
+.subckt vga
+Xdac vss vx_rep dac
+.ends
+"""
+
+
+def replicas_of(text):
+    devices, _ = netlist.flatten(netlist.read_subcircuits(text), "vga")
+    return devices
+
+
+def test_replica_fingers_are_the_diodes_at_each_end():
+    devices = replicas_of(REPLICAS)
+    assert sorted(device.path for device in replica_fingers(devices, "high")) == ["xdac.xmh1", "xdac.xmh2"]
+    assert [device.path for device in replica_fingers(devices, "low")] == ["xdac.xml"]
+
+
+def test_missing_replica_fails():
+    devices = replicas_of(REPLICAS.replace("XML low low", "XML low sink"))
+    with pytest.raises(FigureError):
+        replica_fingers(devices, "low")
 
 
 def test_threshold_sigma_of_a_quad_finger():
