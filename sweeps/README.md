@@ -7,7 +7,7 @@ misses too.
 | Target | Configuration | What it runs | Wall time |
 |---|---|---|---|
 | `make crossed` | sweeps/crossed.toml | the ac bench, then the tran bench, once at each crossed corner | 21 min at JOBS=8 on the extracted core (2 for ac, 19 for tran) |
-| `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | about 10 min at JOBS=8, estimated from 62 ac runs of 75 s on the extracted core |
+| `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | 12 min at JOBS=2 on the extracted core |
 | `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 10 min at JOBS=3 |
 
 Both take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
@@ -69,10 +69,24 @@ the history of this file.
 
 ## Mismatch at the cold corners
 
-`make cold-mismatch` has not been run to its end. The same simulations were made by
-`signoff sim signoff/vga.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit c541f28
-(extracted core), which draws the 30 fixed-seed samples at every corner it is given. Worst sample
-at each corner:
+`make cold-mismatch JOBS=2` was run on commit d4f78ea, with the high replica at twice its old
+area (build/sweeps/cold-mismatch, extracted core). It misses the step error at ff_cold in one
+sample of 30.
+
+| Corner | Step error (dB) | Sample | Samples over 0.5 dB | Mean step error (dB) | Phase variation (deg) | Sample |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.447 | 18 | 0 | 0.248 | 0.909 | 23 |
+| ff_cold | 0.684, missed | 18 | 1 | 0.241 | 0.784 | 23 |
+
+The second worst sample at ff_cold gives 0.477 dB (sample 25). We split the ff_cold samples by
+block with copies of the generated decks in which the kit's mismatch switch is off in every block
+but one. The core alone gives 0.469 dB at worst (sample 18) and the DAC alone 0.430 dB (sample
+22), so sample 18 misses where both push its steps the same way.
+
+The earlier record was made by `signoff sim signoff/vga.toml ac --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit c541f28 (extracted core, the high replica at its old
+area), which draws the 30 fixed-seed samples at every corner it is given. Worst sample at each
+corner:
 
 | Corner | Step error (dB) | Sample | Phase variation (deg) | Sample |
 |---|---|---|---|---|
@@ -82,10 +96,11 @@ at each corner:
 | ff_cold | 0.782, missed | 18 | 0.781 | 23 |
 | ff_hot | 0.361 | 26 | 0.929 | 10 |
 
-Four of the 30 samples at ff_cold are above 0.5 dB of step error. The span is smallest there
+Four of the 30 samples at ff_cold were above 0.5 dB of step error. The span is smallest there
 (0.156 V), so the same threshold mismatch takes a larger share of each step. CI holds step error
 in the samples at tt only (the step_error_mismatch row), and the specification holds it at the
-corners before trim, so this miss fails no row. It is entered in doc/design_notes.md.
+corners before trim, so neither run's miss fails a row. The first is entered in
+doc/design_notes.md.
 
 ## Long records of the model
 
