@@ -8,7 +8,7 @@ misses too.
 |---|---|---|---|
 | `make crossed` | sweeps/crossed.toml | the ac bench, then the tran bench, once at each crossed corner | 21 min at JOBS=8 on the extracted core (2 for ac, 19 for tran) |
 | `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | 12 min at JOBS=2 on the extracted core |
-| `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 10 min at JOBS=3 |
+| `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 5 min at JOBS=2 |
 
 Both take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
 build/sweeps/NAME/spec/values.csv. A missed row makes the target fail at the end, after every
@@ -104,10 +104,29 @@ doc/design_notes.md.
 
 ## Long records of the model
 
-`make model-long JOBS=3` was run on commit 3e3edf8 (build/sweeps/model-long, extracted core).
 The bench is the model bench of CI with 1,000 fixed seeds in place of 100, and with the model's
 phase variation also taken over 81 frequency points across the band. The figures are the
 model's, except the transistors' phase variation, which comes from the same run's ac sweep.
+
+The latest run is `make model-long JOBS=2` on commit 751debb, with the high replica at twice its
+old area (build/sweeps/model-long, extracted core).
+
+| Corner | Phase variation, 9 points (deg) | 81 points (deg) | Transistors (deg) | Worst step error of 1,000 seeds (dB) | 99th percentile (dB) | Worst phase variation of 1,000 seeds (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.849 | 0.849 | 0.796 | 0.526 | 0.407 | 0.905 |
+| ss_cold | 0.824 | 0.824 | 0.793 | 0.536 | 0.443 | 0.882 |
+| ss_hot | 0.926 | 0.926 | 0.875 | 0.466 | 0.364 | 0.976 |
+| ff_cold | 0.737 | 0.737 | 0.697 | 0.830 | 0.695 | 0.798 |
+| ff_hot | 0.908 | 0.908 | 0.850 | 0.549 | 0.449 | 0.980 |
+
+The step error still misses 0.5 dB in some of the 1,000 seeds at every corner but ss_hot, and in
+more than 1 % of them at ff_cold alone (104 seeds). The first 100 seeds, which CI draws, give
+0.489 dB at tt. This fails no row: the specification holds step error at the corners before
+trim, and CI holds it under mismatch at tt only. At ff_cold it agrees with the transistors' own
+samples (the table above), where one sample of 30 misses.
+
+The earlier run, `make model-long JOBS=3` on commit 3e3edf8 with the high replica at its old
+area:
 
 | Corner | Phase variation, 9 points (deg) | 81 points (deg) | Transistors (deg) | Worst step error of 1,000 seeds (dB) | 99th percentile (dB) | Worst phase variation of 1,000 seeds (deg) |
 |---|---|---|---|---|---|---|
@@ -117,10 +136,5 @@ model's, except the transistors' phase variation, which comes from the same run'
 | ff_cold | 0.743 | 0.743 | 0.702 | 1.034 | 0.821 | 0.821 |
 | ff_hot | 0.906 | 0.906 | 0.848 | 0.555 | 0.471 | 0.999 |
 
-The 81-point grid moves the phase variation by less than 0.001 deg, so the benches' nine points
-across the band are enough. The step error misses 0.5 dB in some of the 1,000 seeds at every
-corner, and in more than 1 % of them at ss_cold and ff_cold. This fails no row: the
-specification holds step error at the corners before trim, and CI holds it under mismatch in the
-transistors' 30 samples and the model's first 100 seeds at tt, which hold 0.358 dB and 0.412 dB.
-It agrees with the transistors' own samples at every corner (the table above), where ff_cold is
-the one corner that misses in 30. Phase variation stays under 1 deg in every seed.
+The 81-point grid moves the phase variation by less than 0.001 deg in both runs, so the benches'
+nine points across the band are enough. Phase variation stays under 1 deg in every seed.
