@@ -76,9 +76,9 @@ XMSS low sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 
 * replicas
 * 600 uA in four 4 um fingers, twice the density of 0.6 mA in a quad device
-* Its threshold mismatch moves the whole span, so it has four fingers where two would give the
-* density. Each finger is its own instance, as the extracted quad's fingers are, because the
-* kit's corners move a multi-finger instance differently.
+* Four fingers rather than two, because its threshold mismatch moves the whole span. Each finger
+* is its own instance, as in the extracted quads, because the kit's corners move a multi-finger
+* instance differently.
 XMH1 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH2 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH3 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
