@@ -17,6 +17,7 @@ T0_K = 290.0
 POINTS_PER_CYCLE = 64
 P1DB_CYCLES = 8
 TRAN_WINDOW_S = 40e-9
+TRAN_START_S = 10e-9
 TRAN_SETTLE_S = 100e-9
 TRAN_PART_S = 20e-9
 
@@ -337,20 +338,46 @@ def segments(settings):
     return list(zip(firsts, lasts))
 
 
-def tran_windows(time, vout, isupply, vdd, settings, frequency=CENTRE_HZ):
-    """Output amplitude and supply power in the last 40 ns of every settled segment."""
+def settled_windows(time, settings, frequency=CENTRE_HZ):
+    """Setting, start and stop of the last 40 ns, in whole tone cycles, of every settled segment.
+
+    A segment after a pin edge is settled 100 ns after it begins. The first segment starts from
+    the operating point of its own setting, so it only waits 10 ns for the tone to build up.
+    """
+    cycles = int(np.floor(TRAN_WINDOW_S * frequency + 1e-6))
     windows = []
     for first, last in segments(settings):
         stop = time[last]
-        if stop - TRAN_WINDOW_S < time[first] + TRAN_SETTLE_S:
+        wait = TRAN_START_S if first == 0 else TRAN_SETTLE_S
+        if stop - TRAN_WINDOW_S < time[first] + wait:
             continue
-
-        cycles = int(np.floor(TRAN_WINDOW_S * frequency + 1e-6))
-        amplitude = tone_amplitude(time, vout, frequency, cycles, stop)
         start, _ = cycle_window(time, frequency, cycles, stop)
-        _, power = resample(time, isupply * vdd, start, stop, cycles * POINTS_PER_CYCLE)
-        windows.append(Window(int(settings[last]), amplitude, float(np.mean(power))))
+        windows.append((int(settings[last]), start, stop))
     return windows
+
+
+def mean_power_w(time, isupply, vdd, start, stop, frequency=CENTRE_HZ):
+    points = int(round((stop - start) * frequency)) * POINTS_PER_CYCLE
+    _, power = resample(time, isupply * vdd, start, stop, points)
+    return float(np.mean(power))
+
+
+def tran_windows(time, vout, isupply, vdd, settings, frequency=CENTRE_HZ):
+    """Output amplitude and supply power in every settled window."""
+    windows = []
+    for setting, start, stop in settled_windows(time, settings, frequency):
+        cycles = int(round((stop - start) * frequency))
+        amplitude = tone_amplitude(time, vout, frequency, cycles, stop)
+        windows.append(Window(setting, amplitude, mean_power_w(time, isupply, vdd, start, stop, frequency)))
+    return windows
+
+
+def settled_power_w(time, isupply, vdd, settings):
+    """Largest supply power over the settled windows, for a record with no tone."""
+    windows = settled_windows(time, settings)
+    if not windows:
+        raise FigureError("no settled window")
+    return max(mean_power_w(time, isupply, vdd, start, stop) for _, start, stop in windows)
 
 
 def tran_ratio_db(windows, upper, lower):

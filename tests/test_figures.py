@@ -41,6 +41,13 @@ def tran_folder(tmp_path_factory):
     return folder
 
 
+@pytest.fixture(scope="module")
+def power_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("power")
+    make_cases.write_power(folder)
+    return folder
+
+
 # Gain
 
 def test_gain_db():
@@ -374,6 +381,42 @@ def test_tran_skips_unsettled_segment():
         tran_figures(plan)
 
 
+def test_tran_first_segment_needs_only_start_up():
+    plan = [(1, 15, 50e-9, 0.5, 3.0e-3), (1, 0, 145e-9, 0.05, 3.5e-3)]
+    gain_range, power = tran_figures(plan)
+    assert gain_range == pytest.approx(20.0, abs=0.01)
+    assert power == pytest.approx(6.3, abs=0.01)
+
+
+def test_tran_skips_short_first_segment():
+    plan = [(1, 15, 45e-9, 0.5, 3.0e-3), (1, 0, 145e-9, 0.05, 3.0e-3)]
+    with pytest.raises(fig.FigureError):
+        tran_figures(plan)
+
+
+def test_tran_later_segment_needs_full_settling():
+    plan = [(1, 0, 145e-9, 0.05, 3.0e-3), (1, 15, 50e-9, 0.5, 3.0e-3)]
+    with pytest.raises(fig.FigureError):
+        tran_figures(plan)
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_settled_power_takes_largest_window(order):
+    plan = [(1, 15, 145e-9, 0.0, 4.0e-3), (1, 0, 145e-9, 0.0, 4.4e-3)]
+    plan = plan if order == "last" else plan[::-1]
+    time, (_, isupply, vdd, *code_pins, range_pin) = make_cases.tran_case(plan)
+    settings = fig.decode_settings(vdd, code_pins, range_pin)
+    assert fig.settled_power_w(time, isupply, vdd, settings) * 1e3 == pytest.approx(7.92, abs=0.01)
+
+
+def test_settled_power_skips_unsettled_segment():
+    plan = [(1, 15, 45e-9, 0.0, 4.0e-3), (1, 0, 60e-9, 0.0, 4.4e-3)]
+    time, (_, isupply, vdd, *code_pins, range_pin) = make_cases.tran_case(plan)
+    settings = fig.decode_settings(vdd, code_pins, range_pin)
+    with pytest.raises(fig.FigureError):
+        fig.settled_power_w(time, isupply, vdd, settings)
+
+
 # Post script on whole run folders
 
 def test_post_ac():
@@ -398,6 +441,10 @@ def test_post_tran(tran_folder):
         {"gain_range_db": 11.25, "range_step_db": 5.8218, "range_settle_db": 0.9053, "power_mw": 7.56}, abs=0.01)
 
 
+def test_post_power(power_folder):
+    assert figures_of(post("power", power_folder)) == pytest.approx({"power_mw": 7.56}, abs=0.01)
+
+
 def garble(path, how):
     lines = path.read_text().splitlines()
     row = len(lines) // 2
@@ -414,11 +461,11 @@ def garble(path, how):
 
 @pytest.mark.parametrize("bench, name", [
     ("ac", "ac_lo_07.dat"), ("ac", "ac_wide.dat"), ("p1db", "p1db_03.dat"), ("p1db", "quad_03.dat"),
-    ("noise", "noise.dat"), ("noise", "noise_gain.dat"), ("tran", "tran.dat"),
+    ("noise", "noise.dat"), ("noise", "noise_gain.dat"), ("tran", "tran.dat"), ("power", "power.dat"),
 ])
 @pytest.mark.parametrize("how", ["missing", "empty", "number", "columns", "nan"])
-def test_post_fails_on_bad_file(tmp_path, tran_folder, bench, name, how):
-    source = tran_folder if bench == "tran" else CASES / bench
+def test_post_fails_on_bad_file(tmp_path, tran_folder, power_folder, bench, name, how):
+    source = {"tran": tran_folder, "power": power_folder}.get(bench, CASES / bench)
     folder = shutil.copytree(source, tmp_path / bench)
     if how == "missing":
         (folder / name).unlink()

@@ -150,8 +150,8 @@ def write_noise(folder):
 
 TRAN_PLAN = (
     # range_hi, code, duration, output amplitude, supply current, optional output tail
-    (1, 15, 160e-9, 0.5, 3.8e-3),
-    (1, 0, 160e-9, 0.5 * 10 ** (-11.25 / 20), 3.6e-3),
+    (1, 15, 50e-9, 0.5, 3.8e-3),
+    (1, 0, 150e-9, 0.5 * 10 ** (-11.25 / 20), 3.6e-3),
     (0, 15, 200e-9, 0.25, 4.2e-3, 40e-9),
     (1, 15, 60e-9, 0.9, 5.0e-3),
 )
@@ -173,8 +173,9 @@ def tran_case(plan=TRAN_PLAN, vdd=1.8, points_per_cycle=20, seed=7):
         end = stop + 0.3e-9 if stop < starts[-1] else np.inf
         inside = (time >= begin) & (time < end)
         age = time[inside] - begin
-        # Settling tail on both, so a window that starts too early reads wrong
-        settling = 1 + 2 * np.exp(-age / FAST_TAIL_S)
+        # Settling tail on both, so a window that starts too early reads wrong. The first setting
+        # starts from its operating point, as in the bench, and has none.
+        settling = 1 + 2 * np.exp(-age / FAST_TAIL_S) if start > 0 else np.ones_like(age)
         output_settling = 1 + 2 * np.exp(-age / tail[0]) if tail else settling
         vout[inside] = amplitude * output_settling * np.sin(omega * time[inside] + 1.0)
         isupply[inside] = current * settling + 0.5e-3 * np.sin(2 * omega * time[inside])
@@ -197,6 +198,13 @@ def write_tran(folder, **options):
     folder.mkdir(parents=True, exist_ok=True)
     time, vectors = tran_case(**options)
     write_vectors(folder / "tran.dat", time, vectors)
+
+
+def write_power(folder, **options):
+    """The tran case with its output left out, as the power bench writes it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    time, vectors = tran_case(**options)
+    write_vectors(folder / "power.dat", time, vectors[1:])
 
 
 def main(argv):
