@@ -76,10 +76,12 @@ def tran(folder):
     settings = fig.decode_settings(vdd, code_pins, range_pin)
     windows = fig.tran_windows(time, vout, isupply, vdd, settings)
     low_top = fig.setting_index(0, fig.CODES - 1)
+    high_bottom = fig.setting_index(1, 0)
     return [
         ("gain_range_db", fig.tran_gain_range_db(windows)),
         ("range_step_db", fig.tran_range_step_db(windows)),
         ("range_settle_db", fig.tran_settling_db(time, vout, settings, low_top)),
+        ("code_settle_db", fig.tran_settling_db(time, vout, settings, high_bottom)),
         ("power_mw", fig.tran_power_w(windows) * 1e3),
     ]
 

@@ -7,19 +7,20 @@ Vsp sp 0 dc 0 sin(0 14.14m 2.44g)
 Vsn sn 0 dc 0 sin(0 -14.14m 2.44g)
 
 * settings: high range code 15, high range code 0, low range code 15
-* The low range lasts 200 ns, so that its window opens 100 ns after the range edge and still
-* holds an early and a late 20 ns part for the settling figure.
-Vrange range_hi_drive 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
-Vcode0 code0_drive 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 300n 0 300.1n {vdd})
-Vcode1 code1_drive 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 300n 0 300.1n {vdd})
-Vcode2 code2_drive 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 300n 0 300.1n {vdd})
-Vcode3 code3_drive 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 300n 0 300.1n {vdd})
+* The first setting is the operating point, so it needs no settling and lasts only 50 ns. Each
+* later one opens its window 100 ns after its edge, and the low range lasts 200 ns to hold an
+* early and a late 20 ns part for the settling figure.
+Vrange range_hi_drive 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
+Vcode0 code0_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 200n 0 200.1n {vdd})
+Vcode1 code1_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 200n 0 200.1n {vdd})
+Vcode2 code2_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 200n 0 200.1n {vdd})
+Vcode3 code3_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 200n 0 200.1n {vdd})
 
 .save v(outp) v(outn) i(vsupply) v(vdd) v(code0) v(code1) v(code2) v(code3) v(range_hi)
 
 .control
 set wr_vecnames=0
-tran 5p 500n 0 6p
+tran 5p 400n 0 15p
 let vout = v(outp) - v(outn)
 let isupply = -i(vsupply)
 wrdata tran.dat vout isupply v(vdd) v(code0) v(code1) v(code2) v(code3) v(range_hi)

@@ -438,7 +438,8 @@ def test_post_noise_from_signoff_dir():
 
 def test_post_tran(tran_folder):
     assert figures_of(post("tran", tran_folder)) == pytest.approx(
-        {"gain_range_db": 11.25, "range_step_db": 5.8218, "range_settle_db": 0.9053, "power_mw": 7.56}, abs=0.01)
+        {"gain_range_db": 11.25, "range_step_db": 5.8218, "range_settle_db": 0.9053, "code_settle_db": 0.0105,
+         "power_mw": 7.56}, abs=0.01)
 
 
 def test_post_power(power_folder):

@@ -144,9 +144,10 @@ def write_noise(folder):
     write_vectors(folder / "noise_gain.dat", BAND, [vout, vemf])
 
 
-# tran: gain_range_db 11.25, range_step_db 5.8218, range_settle_db 0.9053 and power_mw 7.56
-# with the default plan. The low range output settles with a 40 ns tail of twice its amplitude,
-# whose mean over a part from t1 to t2 after the edge is 1 + 2 tau (exp(-t1/tau) - exp(-t2/tau)) / (t2 - t1).
+# tran: gain_range_db 11.25, range_step_db 5.8218, range_settle_db 0.9053, code_settle_db 0.0105 and
+# power_mw 7.56 with the default plan. The low range output settles with a 40 ns tail of twice its
+# amplitude and every later setting with a 15 ns one. The mean of such a tail over a part from t1 to t2
+# after the edge is 1 + 2 tau (exp(-t1/tau) - exp(-t2/tau)) / (t2 - t1).
 
 TRAN_PLAN = (
     # range_hi, code, duration, output amplitude, supply current, optional output tail
