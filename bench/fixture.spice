@@ -6,7 +6,11 @@ Vsupply vdd 0 {vdd}
 Vmixer vddmix 0 {vdd}
 
 * reference current, drawn from vdd
-Iref vdd iref 50u
+* A corner's params come after the deck in signoff's netlist, and the last .param wins, so a
+* corner that sets iref overrides this nominal value. The model bench includes its header
+* before this file, so it always runs at 50 uA.
+.param iref=50u
+Iref vdd iref {iref}
 
 * channel
 Xvga inp inn outp outn vdd 0 iref code0 code1 code2 code3 range_hi vga
