@@ -51,12 +51,14 @@ test: build
 	done
 	$(MAKE) --no-print-directory census
 
-# device census of the netlists that the sign-off run simulated at tt
+# device census of the netlists that the sign-off runs simulated at typical
 census:
 	@for bench in ac p1db noise tran; do \
 		echo "== census of the $$bench bench"; \
 		$(PYTHON) tools/census.py build/signoff/vga/spec/$$bench/tt/run.sp build/signoff/vga/spec/$$bench/tt/cells.spice || exit 1; \
 	done
+	@echo "== census of the power bench"
+	@$(PYTHON) tools/census.py build/signoff/reference/spec/power/tt_iref45/run.sp build/signoff/reference/spec/power/tt_iref45/cells.spice
 
 # datasheet plots and key-parameter table from a whole sign-off run
 RUN ?= build/signoff/vga
@@ -64,9 +66,11 @@ datasheet:
 	$(PYTHON) tools/datasheet.py $(RUN)
 
 # one bench at one corner, e.g. make sim-tran CORNER=ss_cold
+# or make sim-power CONFIG=signoff/reference.toml CORNER=tt_iref55
+CONFIG ?= signoff/vga.toml
 CORNER ?= tt
 sim-%: build
-	$(SIGNOFF) sim signoff/vga.toml $* --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 # sweeps outside CI, recorded in sweeps/README.md
 JOBS ?= 2
