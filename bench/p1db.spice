@@ -26,7 +26,7 @@ set wr_vecnames=0
 * gain has fallen 1.1 dB below that of the first level. Its own estimate may differ from post.py
 * by a few mdB, so the extra 0.1 dB makes sure post.py finds the crossing among the levels run.
 set index = 0
-set reference = 0
+set first_gain = 0
 set compressed = 0
 foreach power -30 -21 -19 -17 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 2 4
   let amplitude = sqrt(0.8 * 10^($power / 10)) / 2
@@ -49,9 +49,9 @@ foreach power -30 -21 -19 -17 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 2 4
   let out_square = mean(vout * cosine)^2 + mean(vout * sine)^2
   let gain_db = 10 * log10(out_square / emf_square)
   if $index = 0
-    set reference = $&gain_db
+    set first_gain = $&gain_db
   end
-  let drop = $reference - gain_db
+  let drop = $first_gain - gain_db
   echo "level $index at $power dBm: gain $&gain_db dB, $&drop dB below the first"
   if drop > 1.1
     set compressed = 1
