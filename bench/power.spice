@@ -2,7 +2,7 @@ VGA channel supply power in transient, no tone, code and range stepped
 .include ../ip/vga.spice
 .include fixture.spice
 
-* source held at the input common mode
+* source at rest, no tone
 Vsp sp 0 dc 0
 Vsn sn 0 dc 0
 
