@@ -76,15 +76,25 @@ def tran(folder):
     settings = fig.decode_settings(vdd, code_pins, range_pin)
     windows = fig.tran_windows(time, vout, isupply, vdd, settings)
     low_top = fig.setting_index(0, fig.CODES - 1)
+    high_bottom = fig.setting_index(1, 0)
     return [
         ("gain_range_db", fig.tran_gain_range_db(windows)),
         ("range_step_db", fig.tran_range_step_db(windows)),
         ("range_settle_db", fig.tran_settling_db(time, vout, settings, low_top)),
+        ("code_settle_db", fig.tran_settling_db(time, vout, settings, high_bottom)),
         ("power_mw", fig.tran_power_w(windows) * 1e3),
     ]
 
 
-BENCHES = {"ac": ac, "p1db": p1db, "noise": noise, "tran": tran}
+def power(folder):
+    path = folder / "power.dat"
+    time, (isupply, vdd, *code_pins, range_pin) = fig.read_vectors(path, 7)
+    fig.check_time(time, path)
+    settings = fig.decode_settings(vdd, code_pins, range_pin)
+    return [("power_mw", fig.settled_power_w(time, isupply, vdd, settings) * 1e3)]
+
+
+BENCHES = {"ac": ac, "p1db": p1db, "noise": noise, "tran": tran, "power": power}
 
 
 def main(argv):
