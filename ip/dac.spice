@@ -89,63 +89,55 @@ XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.7
 * string, written by tools/dac_taps.py
 * span 0.1940 V at typical, 9.70 kohm
 XRS0 low dump15 vss sky130_fd_pr__res_high_po w=5.7 l=17.1
-XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=5.7 l=11.07
-XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=5.7 l=9.02
-XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=4.22
-XRS4 load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.4
-XRS5a dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS5b dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS5c dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS5d dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS5e dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS5f dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS5g dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
+XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=5.7 l=10.93
+XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=5.7 l=8.89
+XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=5.68
+XRS4a load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.92
+XRS4b load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=2.92
+XRS5a dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=2.57
+XRS5b dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=2.57
 XRS6 load1 load2 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
-XRS7 load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.55
-XRS8a dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
-XRS8b dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
-XRS8c dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
-XRS9 load3 load4 vss sky130_fd_pr__res_high_po w=5.7 l=3.73
-XRS10a load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
-XRS10b load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
-XRS11 dump10 load5 vss sky130_fd_pr__res_high_po w=5.7 l=1.96
-XRS12 load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=3.01
-XRS13a dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.78
-XRS13b dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.78
-XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=4.32
-XRS15a dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
-XRS15b dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
-XRS15c dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
-XRS15d dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
-XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=4.75
-XRS17a dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
-XRS17b dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
-XRS17c dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
-XRS17d dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.39
-XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=4.32
-XRS19a dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.78
-XRS19b dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.78
-XRS20 load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=3.01
-XRS21 dump5 load10 vss sky130_fd_pr__res_high_po w=5.7 l=1.96
-XRS22a load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
-XRS22b load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
-XRS23 dump4 dump3 vss sky130_fd_pr__res_high_po w=5.7 l=3.73
-XRS24a dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
-XRS24b dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
-XRS24c dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.16
-XRS25 load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.55
+XRS7a load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.96
+XRS7b load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=2.96
+XRS8 dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.23
+XRS9 load3 load4 vss sky130_fd_pr__res_high_po w=5.7 l=3.7
+XRS10a load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS10b load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS10c load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS10d load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS10e load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS10f load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS10g load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS11 dump10 load5 vss sky130_fd_pr__res_high_po w=5.7 l=3.72
+XRS12 load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=1.14
+XRS13 dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=2.06
+XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=2.39
+XRS15 dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.24
+XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=2.8
+XRS17 dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.24
+XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=2.39
+XRS19 dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=2.06
+XRS20 load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=1.14
+XRS21 dump5 load10 vss sky130_fd_pr__res_high_po w=5.7 l=3.72
+XRS22a load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS22b load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS22c load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS22d load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS22e load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS22f load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS22g load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.25
+XRS23 dump4 dump3 vss sky130_fd_pr__res_high_po w=5.7 l=3.7
+XRS24 dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.23
+XRS25a load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.96
+XRS25b load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=2.96
 XRS26 dump2 dump1 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
-XRS27a dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS27b dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS27c dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS27d dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS27e dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS27f dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS27g dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.11
-XRS28 load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.4
-XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=4.22
-XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=5.7 l=9.02
-XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=5.7 l=11.07
+XRS27a dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=2.57
+XRS27b dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=2.57
+XRS28a load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.92
+XRS28b load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=2.92
+XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=5.68
+XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=5.7 l=8.89
+XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=5.7 l=10.93
 XRS32 load15 high vss sky130_fd_pr__res_high_po w=5.7 l=17.1
 
 * load bank
