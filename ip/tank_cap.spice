@@ -3,8 +3,8 @@
 
 * tank capacitors
 * the bottom plate goes to vss to keep its parasitic off the outputs
-XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
-XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
 
 * de-Q resistor
 * two halves so the midpoint is the common-mode node of a symmetric layout

@@ -39,8 +39,8 @@ set input_cap_w 20
 set input_cap_l 20
 set gate_res_w 0.35
 set gate_res_l 19
-set tank_cap_w 8.25
-set tank_cap_l 8.25
+set tank_cap_w 8.1
+set tank_cap_l 8.1
 set deq_res_w 1.41
 set deq_res_l 10
 
@@ -65,7 +65,7 @@ set trunk_half 0.2
 # neutraliser, one comb each side of the axis in the gap between the quad halves
 # Fingers of m1 and m2, stacked, alternate between node X and the far output. The finger
 # overlap sets the capacitance.
-set neutraliser_overlap 1.8
+set neutraliser_overlap 1.95
 set neutraliser_fingers 14
 set finger_w 0.16
 set finger_pitch 0.32
