@@ -184,6 +184,11 @@ XBD15 dump15 dump select15 select15_b vdd vss dac_switch
 XWA1 load a_load_switched vdd vss vdd vss dac_switch
 XWA2 dump a_dump_switched vdd vss vdd vss dac_switch
 
+* range muxes
+* A hard-off quad dumps with its gate at vdd, not at the top tap, so its node X sits about
+* 0.6 V higher. Its load device then keeps its drain-source voltage under 1.95 V when the
+* output swings past compression at ff_cold.
+
 * quad B range mux
 XWB1 load b_load_switched range_high range_low vdd vss dac_switch
 XWB2 voff b_load_switched range_low range_high vdd vss dac_switch
