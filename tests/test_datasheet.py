@@ -99,6 +99,16 @@ def test_extra_rows_follow():
     assert rows == [["Output resonance", "GHz", "none", "2.580", "2.700", "2.700", "", "extracted core", "x, 2 corners"]]
 
 
+@pytest.mark.parametrize("found", [{"tt": 0.12, "ss_cold": 0.27, "ff_hot": 0.03},
+                                   {"ss_cold": 0.27, "tt": 0.12, "ff_hot": 0.03}])
+def test_extra_row_with_bounds_names_its_worst(found):
+    extra = [datasheet.Extra("Range gap", "deg", "aim under 0.3 (project)", found, "extracted core", "ac",
+                             {"max": 0.3})]
+    rows = datasheet.key_rows({}, {}, ["tt", "ss_cold", "ff_hot"], extra)
+    assert rows == [["Range gap", "deg", "aim under 0.3 (project)", "0.03", "0.12", "0.27", "0.27 at ss_cold",
+                     "extracted core", "ac, 3 corners"]]
+
+
 def test_row_outside_the_configuration_fails():
     corners, specs = datasheet.read_config(TABLE / "config.toml")
     with pytest.raises(datasheet.DatasheetError, match="lacks: gain_error"):
@@ -157,7 +167,21 @@ def run(tmp_path_factory):
         make_cases.write_tran(spec / "tran" / corner)
         write_model(spec / "model" / corner)
     shutil.copy(TABLE / "values.csv", spec / "values.csv")
+    for corner, lead in LOW_RANGE_LEAD_DEG.items():
+        write_low_range_lead(spec / "ac" / corner, lead)
     return folder
+
+
+LOW_RANGE_LEAD_DEG = {"tt": 0.1, "ss_cold": -0.2, "ff_hot": 0.05}
+
+
+def write_low_range_lead(folder, lead_deg):
+    """The ac case's low range turned by lead_deg, which gives that range gap."""
+    band = make_cases.BAND
+    vin = np.full(len(band), make_cases.AC_VIN + 0j)
+    for code in range(fig.CODES):
+        vout = make_cases.ac_response(0, code) * np.exp(1j * np.radians(lead_deg)) * vin
+        make_cases.write_vectors(folder / f"ac_lo_{code:02d}.dat", band, [vout, vin])
 
 
 MODEL_LOG = {name: 0.5 for name in datasheet.MODEL_FIGURES}
@@ -175,12 +199,15 @@ def write_model(folder):
     np.savetxt(folder / "model_ac.dat", np.column_stack(columns))
 
 
+SHEET = (f"# Sheet\n{datasheet.BEGIN}\n{datasheet.END}\nAfter.\n"
+         f"{datasheet.MODEL_BEGIN}\n{datasheet.MODEL_END}\n")
+
+
 def build(run, tmp_path):
     doc = tmp_path / "doc"
     doc.mkdir()
     sheet = doc / "datasheet.md"
-    sheet.write_text(f"# Sheet\n{datasheet.BEGIN}\n{datasheet.END}\nAfter.\n"
-                     f"{datasheet.MODEL_BEGIN}\n{datasheet.MODEL_END}\n")
+    sheet.write_text(SHEET)
     code = datasheet.main([str(run), "--config", str(TABLE / "config.toml"), "--doc", str(doc), "--sheet", str(sheet)])
     return code, doc, sheet
 
@@ -197,6 +224,8 @@ def test_synthetic_run_gives_plots_and_table(run, tmp_path, capsys):
     assert "| tt | 0.900 / 0.800 | 0.100 |" in text
     assert "| Output resonance, from ac_wide.dat | GHz | none | 2.630 | 2.630 | 2.630 |" in text
     assert "| Input 1 dB compression, available power | dBm | at least -15 | not in this run |" in text
+    assert ("| Range gap, same code in both ranges, worst in band | deg | aim under 0.3 (project) | 0.05 | 0.1 | 0.2 "
+            "| 0.2 at ss_cold |") in text
 
 
 def test_missing_corner_folder_fails(run, tmp_path, capsys):

@@ -7,6 +7,7 @@ import io
 import math
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -47,7 +48,11 @@ LABELS = {
     "phase_variation_typical": "Phase variation at typical",
     "noise_figure": "Noise figure, maximum gain, 2.44 GHz",
     "quad_voltage": "Worst quad device voltage up to compression",
+    "range_gap": "Range gap, same code in both ranges, worst in band",
 }
+
+RANGE_GAP_AIM_DEG = 0.3
+RANGE_GAP_LIMIT = f"aim under {RANGE_GAP_AIM_DEG:g} (project)"
 
 WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.0, 100
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
@@ -201,12 +206,13 @@ def summarise(spec, entries, corners):
     return cells
 
 
-def key_rows(values, specs, corners, extra=()):
-    """Table rows, one for each [[spec]] row of the configuration, then the extra rows.
+# A figure that the script reads from the bench data itself. Its bounds (min, max) pick the worst
+# corner, and limit is the text shown for them.
+Extra = namedtuple("Extra", "label unit limit found view run bounds", defaults=(None,))
 
-    extra holds (label, unit, limit, {corner: value}, view, run) for figures that the script
-    reads from the bench data itself.
-    """
+
+def key_rows(values, specs, corners, extra=()):
+    """Table rows, one for each [[spec]] row of the configuration, then the extra rows."""
     stray = [name for name in values if name not in specs]
     if stray:
         raise DatasheetError(f"values.csv holds rows that the configuration lacks: {', '.join(stray)}")
@@ -229,10 +235,11 @@ def key_rows(values, specs, corners, extra=()):
         rows.append([label, unit, limit_text(spec), cells["min"], cells["typical"],
                      cells["max"], cells["worst"], view, f"{bench}, {cells['coverage']}"])
 
-    for label, unit, limit, found, view, run in extra:
-        cells = summarise({"name": label, "unit": unit}, list(found.items()), corners)
-        rows.append([label, unit, limit, cells["min"], cells["typical"], cells["max"], "", view,
-                     f"{run}, {cells['coverage']}"])
+    for row in (Extra(*entry) for entry in extra):
+        spec = dict(row.bounds or {}, name=row.label, unit=row.unit)
+        cells = summarise(spec, list(row.found.items()), corners)
+        rows.append([row.label, row.unit, row.limit, cells["min"], cells["typical"], cells["max"], cells["worst"],
+                     row.view, f"{row.run}, {cells['coverage']}"])
     return rows
 
 
@@ -267,7 +274,8 @@ def corner_folder(spec_folder, bench, corner):
 def read_ac(folder):
     h, frequency = fig.read_ac_folder(folder)
     wide_frequency, wide_h = fig.read_ac_response(folder / "ac_wide.dat")
-    return {"h": h, "frequency": frequency, "resonance_ghz": fig.resonance_frequency(wide_frequency, wide_h) / 1e9}
+    return {"h": h, "frequency": frequency, "resonance_ghz": fig.resonance_frequency(wide_frequency, wide_h) / 1e9,
+            "range_gap_deg": abs(fig.range_lead_deg(h, frequency))}
 
 
 def read_p1db(folder):
@@ -324,21 +332,25 @@ MODEL_FIGURES = ("phase_var_error_deg", "phase_var_deg", "phase_var_transistor_d
                  "max_gain_transistor_db", "nf_db", "mismatch_step_error_db", "mismatch_phase_var_deg")
 
 
-def read_model(folder):
-    """The model bench's printed figures and its 32 responses."""
-    path = folder / "command.log"
-    lines = fig.read_text(path).splitlines()
+def read_printed(path, wanted):
+    """The `name = value` lines of a bench's log, which must hold every wanted name."""
     figures = {}
-    for line in lines:
+    for line in fig.read_text(path).splitlines():
         name, equals, value = line.partition(" = ")
         if equals:
             try:
                 figures[name.strip()] = float(value)
             except ValueError:
                 raise DatasheetError(f"{path}: unparsable line {line!r}") from None
-    missing = [name for name in MODEL_FIGURES if name not in figures]
+    missing = [name for name in wanted if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def read_model(folder):
+    """The model bench's printed figures and its 32 responses."""
+    figures = read_printed(folder / "command.log", MODEL_FIGURES)
 
     table = fig.read_table(folder / "model_ac.dat", 1 + 2 * 2 * fig.CODES)
     h = np.array([table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index in range(2 * fig.CODES)])
@@ -557,7 +569,9 @@ def build(run, config, doc, sheet):
     # Everything is read and the table made before the first file is written, so a failed run
     # leaves the plots and the sheet as they were.
     resonance = {corner: data["ac"][corner]["resonance_ghz"] for corner in corners}
-    extra = [("Output resonance, from ac_wide.dat", "GHz", "none", resonance, VIEW, "ac")]
+    gap = {corner: data["ac"][corner]["range_gap_deg"] for corner in corners}
+    extra = [Extra(LABELS["range_gap"], "deg", RANGE_GAP_LIMIT, gap, VIEW, "ac", {"max": RANGE_GAP_AIM_DEG}),
+             Extra("Output resonance, from ac_wide.dat", "GHz", "none", resonance, VIEW, "ac")]
     rows = key_rows(values, specs, corners, extra)
     text = replace_block(text, key_table(rows, shown(spec_folder / "values.csv")))
     text = replace_block(text, model_table(data["model"], data["noise"], corners, shown(spec_folder / "model")),
