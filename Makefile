@@ -60,10 +60,11 @@ census:
 	@echo "== census of the power bench"
 	@$(PYTHON) tools/census.py build/signoff/reference/spec/power/tt_iref45/run.sp build/signoff/reference/spec/power/tt_iref45/cells.spice
 
-# datasheet plots and key-parameter table from a whole sign-off run
+# datasheet plots and tables from a whole sign-off run and the reference current run
 RUN ?= build/signoff/vga
+REFERENCE ?= build/signoff/reference
 datasheet:
-	$(PYTHON) tools/datasheet.py $(RUN)
+	$(PYTHON) tools/datasheet.py $(RUN) --reference $(REFERENCE)
 
 # one bench at one corner, e.g. make sim-tran CORNER=ss_cold
 # or make sim-power CONFIG=signoff/reference.toml CORNER=tt_iref55

@@ -1,4 +1,4 @@
-"""Tests of the datasheet script: its key-parameter table, the marker block and its failures."""
+"""Tests of the datasheet script: its tables, the marker blocks and its failures."""
 
 import shutil
 import sys
@@ -134,6 +134,115 @@ def test_missing_values_fail(tmp_path):
         datasheet.read_values(tmp_path / "values.csv")
 
 
+# Reference current table
+
+@pytest.fixture
+def reference_run(tmp_path):
+    folder = tmp_path / "reference"
+    shutil.copytree(TABLE / "reference", folder / "spec")
+    return folder
+
+
+@pytest.fixture
+def reference_table(reference_run):
+    _, specs = datasheet.read_config(TABLE / "config.toml")
+    values = datasheet.read_values(TABLE / "values.csv")
+    nominal = datasheet.nominal_figures(values, {"tt": {"range_gap_deg": 0.2}})
+    rows = datasheet.reference_rows(datasheet.read_reference(reference_run), nominal, specs)
+    return {(row[0], row[1]): row[2:] for row in rows}
+
+
+def test_reference_rows_in_corner_order(reference_table):
+    corners = [corner for corner, _ in reference_table]
+    assert corners == ["tt"] * 7 + ["ss_hot"] * 6 + ["ff_cold"] * 8
+
+
+def test_reference_least_margin_at_the_low_end(reference_table):
+    row = reference_table["tt", datasheet.LABELS["gain_range"]]
+    assert row == ["dB", "at least 8", "10.80", "11.00", "11.20", "2.80"]
+
+
+def test_reference_least_margin_at_the_high_end(reference_table):
+    row = reference_table["tt", datasheet.LABELS["max_gain"]]
+    assert row == ["dB", "at least 8", "12.30", "12.00", "11.90", "3.90"]
+
+
+def test_reference_least_margin_to_the_nearer_bar(reference_table):
+    assert reference_table["tt", datasheet.LABELS["range_step"]][-1] == "0.95"
+    assert reference_table["ss_hot", datasheet.LABELS["range_step"]][-1] == "0.96"
+
+
+def test_reference_range_gap_against_its_aim(reference_table):
+    row = reference_table["tt", datasheet.LABELS["range_gap"]]
+    assert row == ["deg", "aim under 0.3 (project)", "0.21", "0.2", "0.25", "0.05"]
+
+
+def test_reference_rows_at_one_corner(reference_table):
+    assert reference_table["tt", datasheet.LABELS["power"]] == ["mW", "at most 9", "7.20", "7.90", "8.60", "0.4"]
+    assert reference_table["ff_cold", datasheet.LABELS["ip1db"]] == [
+        "dBm", "at least -15", "-13.50", "not in this run", "-13.00", "1.50"]
+    assert reference_table["ff_cold", datasheet.LABELS["quad_voltage"]] == [
+        "V", "at most 1.95 (stretch, project)", "1.900", "not in this run", "1.930", "0.020"]
+
+
+def test_reference_nominal_missing_from_the_main_run(reference_table):
+    assert reference_table["tt", datasheet.LABELS["step_error"]][3] == "not in this run"
+    assert reference_table["ss_hot", datasheet.LABELS["phase_variation"]][2:] == [
+        "0.2", "not in this run", "0.1", "2.80"]
+
+
+def test_reference_row_outside_the_configuration_has_no_limit(reference_run):
+    values = datasheet.read_values(TABLE / "values.csv")
+    rows = datasheet.reference_rows(datasheet.read_reference(reference_run), datasheet.nominal_figures(values, {}), {})
+    assert rows[0][3:] == ["none", "10.80", "11.00", "11.20", ""]
+
+
+def edit_values(run, old, new):
+    path = run / "spec" / "values.csv"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("power,tt_iref55,8.6,mW,schematic\n", "", "no power at tt_iref55"),
+    ("ip1db,ff_cold_iref45,-13.5,dBm,schematic\n", "ip1db,ff_cold_iref45,-13.5,dBm,schematic\n" * 2,
+     "more than one ip1db at ff_cold_iref45"),
+    ("row,where,value,unit,netlist", "row,where,value", "header"),
+    ("max_gain,ss_hot_iref45,9.4,", "max_gain,ss_hot_iref45,nine,", "unparsable"),
+])
+def test_garbled_reference_values_fail(reference_run, old, new, message):
+    edit_values(reference_run, old, new)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_reference(reference_run)
+
+
+def test_reference_log_without_the_range_gap_fails(reference_run):
+    log = reference_run / "spec" / "ac" / "ss_hot_iref55" / "post.log"
+    log.write_text(log.read_text().replace("range_gap_deg = 0.03\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="ss_hot_iref55/post.log: no range_gap_deg"):
+        datasheet.read_reference(reference_run)
+
+
+def test_garbled_reference_log_fails(reference_run):
+    log = reference_run / "spec" / "ac" / "tt_iref45" / "post.log"
+    log.write_text(log.read_text().replace("= 0.21", "= nan0.21"))
+    with pytest.raises(datasheet.DatasheetError, match="unparsable line 'range_gap_deg = nan0.21'"):
+        datasheet.read_reference(reference_run)
+
+
+def test_missing_reference_corner_fails(reference_run):
+    shutil.rmtree(reference_run / "spec" / "ac" / "ff_cold_iref45")
+    with pytest.raises(datasheet.DatasheetError, match="no ac bench at ff_cold_iref45"):
+        datasheet.read_reference(reference_run)
+
+
+def test_missing_reference_log_fails(reference_run):
+    (reference_run / "spec" / "ac" / "tt_iref55" / "post.log").unlink()
+    with pytest.raises(fig.FigureError, match="post.log: missing"):
+        datasheet.read_reference(reference_run)
+
+
 # Marker block
 
 def test_block_replaced_and_the_rest_unchanged():
@@ -169,6 +278,7 @@ def run(tmp_path_factory):
     shutil.copy(TABLE / "values.csv", spec / "values.csv")
     for corner, lead in LOW_RANGE_LEAD_DEG.items():
         write_low_range_lead(spec / "ac" / corner, lead)
+    shutil.copytree(TABLE / "reference", folder / "reference" / "spec")
     return folder
 
 
@@ -200,15 +310,18 @@ def write_model(folder):
 
 
 SHEET = (f"# Sheet\n{datasheet.BEGIN}\n{datasheet.END}\nAfter.\n"
+         f"{datasheet.REFERENCE_BEGIN}\n{datasheet.REFERENCE_END}\n"
          f"{datasheet.MODEL_BEGIN}\n{datasheet.MODEL_END}\n")
 
 
-def build(run, tmp_path):
+def build(run, tmp_path, reference=None):
     doc = tmp_path / "doc"
     doc.mkdir()
     sheet = doc / "datasheet.md"
     sheet.write_text(SHEET)
-    code = datasheet.main([str(run), "--config", str(TABLE / "config.toml"), "--doc", str(doc), "--sheet", str(sheet)])
+    reference = reference or run / "reference"
+    code = datasheet.main([str(run), "--config", str(TABLE / "config.toml"), "--doc", str(doc), "--sheet", str(sheet),
+                           "--reference", str(reference)])
     return code, doc, sheet
 
 
@@ -226,6 +339,24 @@ def test_synthetic_run_gives_plots_and_table(run, tmp_path, capsys):
     assert "| Input 1 dB compression, available power | dBm | at least -15 | not in this run |" in text
     assert ("| Range gap, same code in both ranges, worst in band | deg | aim under 0.3 (project) | 0.05 | 0.1 | 0.2 "
             "| 0.2 at ss_cold |") in text
+    assert "| tt | Supply power, without the mixer load | mW | at most 9 | 7.20 | 7.90 | 8.60 | 0.4 |" in text
+    assert "| tt | Range gap, same code in both ranges, worst in band | deg | aim under 0.3 (project) | 0.21 | 0.1 |" in text
+    assert text.index(datasheet.END) < text.index(datasheet.REFERENCE_BEGIN) < text.index(datasheet.MODEL_BEGIN)
+
+
+@pytest.mark.parametrize("damage", ["folder", "values"])
+def test_missing_reference_run_fails_before_any_plot(run, tmp_path, capsys, damage):
+    broken = tmp_path / "broken"
+    shutil.copytree(run / "reference", broken)
+    if damage == "folder":
+        shutil.rmtree(broken / "spec")
+    else:
+        (broken / "spec" / "values.csv").write_text("row,where\n")
+    code, doc, sheet = build(run, tmp_path, broken)
+    assert code == 1
+    assert ("REFERENCE=" if damage == "folder" else "values.csv: header") in capsys.readouterr().err
+    assert not list(doc.glob("*.png"))
+    assert sheet.read_text() == SHEET
 
 
 def test_missing_corner_folder_fails(run, tmp_path, capsys):
@@ -273,7 +404,8 @@ def test_sheet_without_markers_fails_before_any_plot(run, tmp_path, capsys):
     doc.mkdir()
     sheet = doc / "datasheet.md"
     sheet.write_text("# Sheet\nNo table here.\n")
-    code = datasheet.main([str(run), "--config", str(TABLE / "config.toml"), "--doc", str(doc), "--sheet", str(sheet)])
+    code = datasheet.main([str(run), "--config", str(TABLE / "config.toml"), "--doc", str(doc), "--sheet", str(sheet),
+                           "--reference", str(run / "reference")])
     assert code == 1
     assert "marker" in capsys.readouterr().err
     assert not list(doc.glob("*.png"))

@@ -7,3 +7,10 @@ figure = "ac.step_error_db"
 max = 0.5
 unit = "dB"
 samples = 3
+
+[[spec]]
+name = "quad_voltage"
+figure = "p1db.quad_vmax_v"
+max = 1.95
+unit = "V"
+stretch = true

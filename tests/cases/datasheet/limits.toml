@@ -30,6 +30,18 @@ min = 8
 unit = "dB"
 
 [[spec]]
+name = "phase_variation"
+figure = "ac.phase_var_deg"
+max = 3
+unit = "deg"
+
+[[spec]]
+name = "step_error"
+figure = "ac.step_error_db"
+max = 0.5
+unit = "dB"
+
+[[spec]]
 name = "range_step"
 figure = "ac.range_step_db"
 min = 5
