@@ -9,7 +9,10 @@ cut's figures, from the whole ``signoff run signoff/vga.toml`` that ``.ci/run`` 
 clone of commit 4a836d2, on the schematic with estimated wire loads. The other rows name their
 runs. "CI run of 48dcbcd" is the whole ``.ci/run`` on a clean clone of commit 48dcbcd, with the
 core taken from its extracted layout, and "CI run of 5c225be" the same for commit 5c225be, which
-adds the model.
+adds the model. The drawn core was reviewed in turn (rows G1 to G5), and then the plan's
+additions (rows H1 to H4). Rows Q1 and T1 were found while those were built. "CI run of 2daf4f3"
+is the whole ``.ci/run`` on a clean clone of commit 2daf4f3 with an empty HOME, on the neutralised
+core.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +318,116 @@ adds the model.
        of signoff/pending.
      - ac bench, max_gain at every corner
      - CI run of 48dcbcd: 9.76 dB at ss_hot.
+   * - G1
+     - In the low range quad B is hard off while pair B carries the signal, and each node X
+       couples about 6.2 fF to its own output through the strips of the drawn quad, so the low
+       range led the high range by up to 2.46 deg at code 0 (tt), most of the phase variation.
+     - serious
+     - Every quad carries a comb of stacked m1 and m2 fingers from xp to outn and from xn to outp
+       (5.60 fF extracted, 0.91 of the straight coupling), drawn in layout/core.tcl and described
+       in ip/commutator.spice. The tank MIMs went from 9.2 to 8.1 um a side and the taps were
+       placed again. Four attempts are recorded in doc/design_notes.md.
+     - ac bench, range_gap_deg and phase_var_deg at every corner; the goal on
+       spec.phase_variation at 0.64 deg
+     - CI run of 2daf4f3: range gap 0.13 to 0.18 deg (2.04 to 2.66 before), phase variation
+       0.165 to 0.590 deg (ss_cold), against 0.70 to 0.87 deg before.
+   * - G2
+     - Single via cuts carried up to 2.5 times the kit's DC rating (one via2 cut for the 1.2 mA
+       tail), and DRC and LVS check none of it.
+     - serious
+     - A table at the top of layout/core.tcl holds the ratings of the kit's technology LEF and the
+       worst currents of the five corners plus 10% for the reference tolerance, and the script
+       sizes every via array and strap from it. The margin of each DC link is in
+       doc/design_notes.md.
+     - the table in layout/core.tcl; DRC and LVS of signoff/core.toml
+     - Every DC link within its rating, the least margin 1.04 (the via3 cuts that join the vdd
+       trunks) and 1.10 (the vdd and vss trunks).
+   * - G3
+     - The 8 um high replica made 92% of the span's mismatch, and the worst of 30 samples at
+       ff_cold had 0.78 dB of step error.
+     - serious
+     - The high replica has twice its area (four single 4 um fingers at the same density), paid
+       for by trimming voff to 60 uA and the feed reference to 50 uA (H2). The taps were placed
+       again on the final core.
+     - ac bench, step_error_mismatch at tt in CI; ``make cold-mismatch``; the model's mismatch
+       row at tt
+     - CI run of 2daf4f3: 0.449 dB worst of 30 at tt. Cold samples on the final design: 0.508 dB
+       at ss_cold and 0.510 dB at ff_cold, one sample over 0.5 dB at each (0.453 dB at ff_cold in
+       the draw of the previous core). The aim stays open in signoff/pending.
+   * - G4
+     - Supply power follows iref nearly one to one, and nothing stated a tolerance.
+     - serious
+     - The channel takes 50 uA with 10% either side. The fixture takes iref as a parameter, and
+       signoff/reference.toml holds the ac rows at 45 and 55 uA at tt, ss_hot and ff_cold, ip1db
+       and the quad voltage goal at ff_cold with both, and prints the power at both ends from a
+       short transient with no tone (bench/power.spice).
+     - signoff/reference.toml in CI
+     - CI run of 2daf4f3: every row met at both ends. The datasheet's reference current table
+       gives the figures.
+   * - G5
+     - The quad rows had no end dummies, so two of each half's eight load fingers sat at a row
+       edge that no dump finger shared.
+     - minor
+     - One dummy unit at each end of every quad half-row, every terminal on vss and no diffusion
+       shared with a signal node, in the layout and in ip/commutator.spice.
+     - LVS of signoff/core.toml (45 devices); ac bench
+     - CI run of 2daf4f3: core.toml SIGNOFF PASS.
+   * - H1
+     - A neutraliser moves both ranges: it lowers the resonance and raises the gain, and a full
+       one tilts the high range's own curve.
+     - serious
+     - The comb was sized by a sweep at the five corners on the extracted channel, with the MIM
+       retuned in the same loop. 0.91 of the straight coupling with the MIM at 8.1 um holds both
+       the gap and the high range's flatness.
+     - ac bench, range_gap_deg, phase_var_deg and resonance_ghz at every corner
+     - CI run of 2daf4f3: resonance 2.633 GHz at ss_cold and 2.844 GHz at ff_hot, maximum gain
+       9.53 dB at ss_hot.
+   * - H2
+     - Four times the high replica's area could not be paid for within 9 mW.
+     - serious
+     - Twice the area, with voff at 60 uA (about 28 ns with its filter) and the feed reference
+       at 50 uA, a copy of the tail reference branch.
+     - tran bench power_mw at tt; the power bench at 45 and 55 uA
+     - CI run of 2daf4f3: 8.17 mW at tt with 50 uA. The power bench gives 7.34 and 8.93 mW at 45
+       and 55 uA.
+   * - H3
+     - The quads cause about half of the step error under mismatch, so a DAC fix alone cannot
+       hold 0.5 dB at ff_cold.
+     - serious
+     - Split by block at ff_cold after the replica change: quads alone 0.469 dB, DAC alone
+       0.430 dB. The model estimates that twice the quad area moves the worst of 1,000 seeds at
+       ff_cold only from 0.830 to 0.775 dB, so the quads were left as they are. The model's row
+       stays at tt.
+     - ``make cold-mismatch`` and the split by block, recorded in doc/design_notes.md
+     - As G3.
+   * - H4
+     - The added rows would take CI far past 30 minutes, with tran and p1db the long runs.
+     - serious
+     - tran runs 400 ns at a 15 ps step with its first setting taken from the operating point.
+       p1db stops at the first level 1.1 dB into compression and steps at 8 ps at most. The
+       reference tolerance runs ac without samples and p1db at ff_cold only.
+     - CI wall time, recorded; the CPU table below
+     - Each figure moves by at most 0.016 dB or 1.4 mV against the longer benches. CI run of
+       2daf4f3: see the CPU table.
+   * - Q1
+     - With the reference 10% high at ff_cold, compression moves past -13 dBm, the quad voltages
+       are read up to -11 dBm, and the load device of the hard-off quad D saw 2.001 V from drain
+       to source against the 1.95 V goal. A higher voff did not help, because the gate-drain
+       voltage was not the limit.
+     - minor
+     - The dump gate of a hard-off quad sits at vdd instead of the top tap, so its node X is
+       about 0.6 V higher. The neutraliser was lengthened to keep the gap.
+     - p1db bench at ff_cold_iref55, goal spec.quad_voltage of signoff/reference.toml
+     - CI run of 2daf4f3: 1.941 V at 55 uA and 1.867 V at 50 uA, now a load device of quad B.
+   * - T1
+     - The tran bench's code_settle_db shows that high range code 0 at ss_cold still moves
+       0.062 dB between 100 and 150 ns after its edge, against the plan's 0.05 dB within about
+       120 ns (R14).
+     - minor
+     - None yet. It is the DAC's settling (string, switches and filters), and the transient
+       gain range still holds 2.9 dB over its limit. Listed in signoff/pending.
+     - tran bench, code_settle_db
+     - CI run of 2daf4f3: 0.062 dB at ss_cold.
 
 Crossed corners
 ---------------

@@ -31,11 +31,21 @@ quad. Pairs A and B take the input, and pair D sits at the input common mode and
 only. In the high range quads A and B follow the code and quad D dumps all of its current to
 vdd. In the low range quad B dumps and quad D follows the code in its place. Either way two quads
 follow the code and one is hard off, so the impedances at the input, at every quad node and at
-the output stay the same while the signal current halves (6.02 dB).
+the output stay the same while the signal current halves (6.02 dB). A hard-off quad has its load
+gate on voff (about 0.68 V) and its dump gate at vdd, which keeps its node X high enough that no
+quad device sees more than 1.95 V up to compression.
+
+Each node X also couples about 6.2 fF to its own output through the strips of its quad. While a
+quad follows the code that coupling is part of its share, but the hard-off quad B in the low
+range still carries pair B's signal, so it would leak a leading current into the output that the
+high range does not have. Every quad therefore carries a neutraliser, a comb of metal fingers from
+xp to outn and from xn to outp of about 0.9 of the straight coupling, so the leak cancels in the
+differential output. The ac bench prints the gap between the ranges (range_gap_deg), and it is
+under 0.2 deg at every corner.
 
 The DAC hangs a resistor string between two diode-connected replicas of the quad device, drawn
-with the quad's own 4 um fingers. The high replica runs at twice the quad's full current density
-and the low one at 1/20 of that, so the span covers the moderate-inversion part of the steering
+with the quad's own 4 um fingers. The high replica (four single fingers, about 600 uA) runs at
+twice the quad's full current density and the low one at 1/20 of that, so the span covers the moderate-inversion part of the steering
 curve that the codes use, and it stretches and shrinks with it over process and temperature. The
 replica feeds are copies of the tail reference, so their densities follow the tails, and the
 string has a 20 uA feed of its own, so its current (which follows the poly sheet) does not move
@@ -62,7 +72,16 @@ interleaves its load and dump devices as load, dump, dump, load, load, dump, dum
 row sits directly under its own quad, so the pair drains reach the quad sources through 2 um
 links. The tank capacitors sit above the slices on either side of the axis, with the two de-Q
 halves between them and their midpoint on the axis. The four input capacitors and their gate
-bias resistors take the lower third of the cell. The quad rows have no end dummies.
+bias resistors take the lower third of the cell. Each quad half-row ends in a dummy unit at each
+end, with every terminal on vss and no diffusion shared with a signal node, so every load finger
+has a dump finger in the same surroundings. The two quad halves stand apart on the axis, and the
+gap holds the two neutraliser combs (14 stacked m1 and m2 fingers each, 5.6 fF extracted), with a
+riser from the far end of each pair drain strap bringing node X into the comb.
+
+Every via array and strap on a DC path is sized by the script from a table at its top, which holds
+the kit's current ratings from its technology LEF (at a junction temperature of 90 C) and the
+worst currents of the five corners with 10% added for the reference tolerance. The least margin
+is 1.04, at the via3 cuts that join the two vdd trunks. doc/design_notes.md lists every link.
 
 Devices are built from two-finger units of 4 um fingers that share their source strips.
 
@@ -237,10 +256,10 @@ the specification is met at every corner and every part is built.
 |---|---|
 | ip/ | one block a file: bias, gm, commutator, tank_cap, core, inductor, dac and the top, vga |
 | layout/ | the Magic script that draws the core, and the script that renders its picture |
-| bench/ | ngspice testbenches ac, p1db, noise and tran, the core's own bench, the fixture with the mixer load, and bench/post.py |
+| bench/ | ngspice testbenches ac, p1db, noise, tran and power, the core's own bench, the fixture with the mixer load, and bench/post.py |
 | model/ | the figure arithmetic that the post script uses (figures.py), and the behavioural model with its bench (bench.py) |
 | tools/ | the DAC tap tools, the device census and the datasheet script |
-| signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core (core.toml) and of two crossed corners (crossed.toml), the locked limits and the open items |
+| signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core (core.toml), of two crossed corners (crossed.toml) and of the reference current's tolerance (reference.toml), the locked limits and the open items |
 | sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners, the model's long records) and their recorded results |
 | tests/ | pytest tests with their cases, and the planted faults |
 | doc/ | the datasheet with its plots, design notes, the design review table and the layout picture |
@@ -296,7 +315,7 @@ patched copy fails its row.
 |---|---|---|---|
 | quad B's load and dump gate lines crossed at the core instance | tests/faults/quad_b_gates_crossed.patch | signoff/vga.toml | range_step (-5.7 dB at tt) |
 | each tank link drawn to the far output trunk, shorting outp and outn | tests/faults/tank_outputs_crossed.patch | signoff/core.toml | LVS |
-| the DAC's high replica drawn as one 2 um finger in place of two 4 um fingers | tests/faults/replica_one_finger.patch | signoff/vga.toml | model_step_error_mismatch, a row on a model figure (6.47 dB at tt) |
+| the DAC's high replica drawn as one 2 um finger in place of four 4 um fingers | tests/faults/replica_one_finger.patch | signoff/vga.toml | model_step_error_mismatch, a row on a model figure (6.47 dB at tt) |
 
 In the CI run of 5c225be the crossed gate lines gave a range step of -5.20 dB at ss_hot (and
 outside 5 to 7 dB at every corner), and the one-finger replica gave 6.47 dB of model step error

@@ -307,3 +307,480 @@ sweep in the same run (model bench in the CI run of commit 5c225be, five corners
 The model reads the phase variation 0.03 to 0.06 deg high and the gain 0.1 to 0.3 dB high at
 every corner. At tt, a seed with every mismatch at zero gives back the nominal model within
 0.001 dB and 0.0004 deg, so the interpolation between codes adds nothing of its own.
+
+## Core layout, second pass
+
+**Each quad row now ends in dummies.** Each half of a quad row is a dummy unit, then load, dump,
+dump, load, load, dump, dump, load, then another dummy, so every load finger has a dump finger
+in the same surroundings. The dummies stand 0.3 um apart from the active units, so they share
+no diffusion with node X, and every terminal (gate, drain, both sources) is tied by an m1 block
+and a stub to the tap strip under the row. ip/commutator.spice has them as XMX1 to XMX4 with
+their junction geometry, and LVS now matches 45 devices and 14 ports. The only capacitance they
+add to a signal node is from the source strap, the load strap and the pair drain link crossing
+the inner dummy in metal, about 0.2 fF a node by the kit's coefficients.
+
+**Every via and strap on a DC path is sized from the kit's ratings.** The top of layout/core.tcl
+holds the ratings of the kit's technology LEF (mA per cut, mA per um of width, at a junction
+temperature of 90 C) and the worst currents, and the script computes each array and width from
+them. The currents come from operating points of the channel at the five corners (a copy of the
+ac bench's deck with the schematic core and a print of each device's drain current, at code 0
+and 15 of both ranges): at most 1.122 mA a tail, 0.561 mA a pair device and 0.561 mA a quad
+device (the dump device of the hard-off quad), all at ss_hot. We add 10% to each, because every
+current follows iref and the channel must hold its rows at 55 uA. The supply trunks are rated
+for the whole core (3.70 mA), because the supply may join a trunk at either end. The two vdd
+trunks used to be joined by the vdd straps across the axis, and the neutraliser now sits there,
+so they are joined by an m4 strap above the last quad, rated for the dump current of one side.
+
+| DC link | Current (mA) | Drawn | Rating (mA) | Margin |
+|---|---|---|---|---|
+| tail strip to its strap, via1 | 0.103 | 1 cut | 0.29 | 2.82 |
+| tail vss strap, m2 | 1.234 | 0.5 um | 1.40 | 1.13 |
+| tail vss strap to vss trunk, via2 | 1.234 | 3 cuts | 1.44 | 1.17 |
+| tail drain strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
+| tail strap to axis trunk, via2 | 1.234 | 3 cuts | 1.44 | 1.17 |
+| axis trunk, m3 | 1.234 | 0.4 um | 2.72 | 2.20 |
+| axis trunk to pair source strap, via2 | 1.234 | 3 cuts | 1.44 | 1.17 |
+| pair source strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
+| pair source or drain strip to its strap, via1 | 0.309 | 2 cuts | 0.58 | 1.88 |
+| pair drain strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
+| pair drain to link, link to quad source strap, via2 | 0.617 | 2 cuts each | 0.96 | 1.56 |
+| link, m3 | 0.617 | 0.4 um | 2.72 | 4.41 |
+| quad source strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
+| quad strip to its strap, via1 | 0.154 | 1 cut | 0.29 | 1.88 |
+| load strap and vdd strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
+| load strap to output trunk, vdd strap to vdd trunk, via2 | 0.617 | 2 cuts each | 0.96 | 1.56 |
+| output trunk, m3 | 1.234 | 0.4 um | 2.72 | 2.20 |
+| vdd trunk and vss trunk, m3 | 3.703 | 0.6 um | 4.08 | 1.10 |
+| vdd trunks joined, m4 | 1.851 | 0.4 um | 2.72 | 1.47 |
+| vdd trunk to the m4 strap, via3 | 1.851 | 4 cuts | 1.92 | 1.04 |
+| device strip contacts, mcon (generator) | 0.309 | 11 cuts | 3.96 | 12.8 |
+| device strip, m1 (generator) | 0.309 | 0.23 um | 0.64 | 2.09 |
+
+The strip currents count two fingers, because the units share their strips. The LEF gives no
+rating for li1 or licon. On each strip the licon and mcon cuts sit one over the other along the
+whole 4 um, so li1 carries almost no current along its length. The tap strips carry no DC while
+both trunks of a pair are fed, which the mirrored layout assumes. Before this pass one via2 cut
+carried the whole 1.2 mA tail, one via1 cut carried 0.3 mA on every pair drain, and single via2
+cuts carried 0.6 mA at the links and on the vdd straps.
+
+## Neutraliser
+
+**Every quad carries a cross-coupled comb.** The leak of the hard-off quad B into the output in
+the low range is cancelled by a capacitance from xp to outn and from xn to outp in every quad,
+drawn in plain metal so it tracks the straight coupling and does not move with the MIM corner.
+The inner dummies of the two quad halves now stand 7.1 um apart, and each side of that gap holds
+a comb of 14 fingers at 0.32 um pitch, m1 and m2 stacked, between that half's output (joined to its load
+strap) and node X of the other half. Node X reaches the far side because each pair drain strap
+already spans the whole pair row, so a riser from the far end of the strap brings it up into the
+comb. The finger overlap sets the value, about 2.8 fF per um. ip/commutator.spice describes the
+comb in a comment, because an ideal capacitor there would fail LVS.
+
+The neutraliser moves both ranges, so each attempt retuned the tank MIM with it. The runs below
+are all on the extracted core, and "cross" is the extracted xp to outn capacitance against the
+straight coupling of node X to its own output (6.16 fF in every attempt).
+
+| Attempt | Cross (fF) | MIM (um) | Corner | Resonance (GHz) | Max gain (dB) | Phase variation (deg) | Range gap (deg) | Step error (dB) |
+|---|---|---|---|---|---|---|---|---|
+| before (fd244dd) | none | 9.2 | tt | 2.701 | 12.25 | 0.795 | 2.46 | 0.097 |
+| | | | ss_cold | 2.582 | 13.94 | 0.791 | 2.34 | 0.194 |
+| | | | ss_hot | 2.796 | 9.76 | 0.870 | 2.66 | 0.074 |
+| | | | ff_cold | 2.615 | 14.55 | 0.702 | 2.04 | 0.261 |
+| | | | ff_hot | 2.831 | 10.51 | 0.848 | 2.52 | 0.196 |
+| 1 | 4.91 (0.80) | 8.5 | tt | 2.685 | 12.32 | 0.487 | 0.35 | 0.066 |
+| | | | ss_cold | 2.581 | 13.82 | 0.584 | 0.38 | 0.191 |
+| | | | ss_hot | 2.765 | 9.98 | 0.146 | 0.18 | 0.214 |
+| | | | ff_cold | 2.613 | 14.49 | 0.496 | 0.34 | 0.350 |
+| | | | ff_hot | 2.797 | 10.74 | 0.405 | 0.29 | 0.159 |
+| 2 (3ee10d9) | 5.60 (0.91) | 8.45 | tt | 2.677 | 12.38 | 0.567 | 0.03 | 0.084 |
+| | | | ss_cold | 2.576 | 13.85 | 0.697 | 0.08 | 0.194 |
+| | | | ss_hot | 2.756 | 10.07 | 0.216 | 0.20 | 0.237 |
+| | | | ff_cold | 2.607 | 14.53 | 0.606 | 0.08 | 0.361 |
+| | | | ff_hot | 2.787 | 10.82 | 0.436 | 0.05 | 0.167 |
+| 3 (7d970b6) | 5.18 (0.84) | 8.25 | tt | 2.719 | 11.94 | 0.464 | 0.22 | 0.060 |
+| | | | ss_cold | 2.617 | 13.43 | 0.553 | 0.27 | 0.178 |
+| | | | ss_hot | 2.798 | 9.62 | 0.126 | 0.03 | 0.210 |
+| | | | ff_cold | 2.650 | 14.13 | 0.509 | 0.24 | 0.359 |
+| | | | ff_hot | 2.831 | 10.42 | 0.379 | 0.16 | 0.168 |
+
+Attempt 1 was run from the working tree before 3ee10d9, with the finger overlap at 1.7 um and the
+MIM at 8.5 um. The gain range stays between 11.06 and 12.02 dB and the range step between 5.976
+and 5.985 dB at every corner of every attempt.
+
+**Attempt 1 left the low range ahead.** At 0.80 of the straight coupling the gap fell from 2.46
+to 0.35 deg at tt, but the low range still led at every corner (0.18 to 0.38 deg). The phase
+variation fell to 0.49 deg at tt and 0.58 deg at ss_cold. The resonance fell 16 MHz at tt even
+with the MIM taken from 9.2 to 8.5 um, because the cross capacitance loads the output much like
+a Miller capacitance.
+
+**Attempt 2 closed the gap but tilted the high range.** At 0.91 the gap is under 0.21 deg
+everywhere, but the phase variation rose to 0.70 deg at ss_cold and 0.61 deg at ff_cold. The
+ranges now agree, so the figure is the high range's own curve: at ss_cold its low codes sit up to
+2.2 deg ahead of code 15 at 2.48 GHz, against 1.8 deg in attempt 1. More cross capacitance
+removes more of the straight feedthrough that had partly offset the splitting lead in the quads
+that follow the code, and it pulled the resonance down another 8 MHz (2.576 GHz at ss_cold,
+under the 2.58 GHz floor).
+
+**A higher resonance flattens the high range.** Three variants at tt and ss_cold, each with the
+overlap at 1.8 um (5.18 fF), were run from scratch copies of the tree with `--corner ss_cold,tt`:
+
+| Variant | tt resonance (GHz) | tt phase variation (deg) | ss_cold resonance (GHz) | ss_cold phase variation (deg) | ss_cold max gain (dB) |
+|---|---|---|---|---|---|
+| MIM 8.45 um | 2.687 | 0.508 | 2.584 | 0.617 | 13.78 |
+| MIM 8.25 um | 2.719 | 0.464 | 2.617 | 0.553 | 13.43 |
+| MIM 8.35 um, de-Q halves 8 um long instead of 10 | 2.706 | 0.462 | 2.603 | 0.557 | 13.19 |
+
+Raising the resonance by 32 MHz takes 0.06 deg off the ss_cold figure, and lowering the de-Q
+resistance by 20% does about the same at a lower resonance but costs another 0.25 dB of gain. We
+kept the de-Q resistor as it was and raised the resonance, because the maximum gain at ss_hot is
+the tighter margin.
+
+**Attempt 3 meets every aim.** At 0.84 of the straight coupling with the MIM at 8.25 um, the gap
+is at most 0.27 deg (ss_cold) and the phase variation at most 0.553 deg (ss_cold). The low range
+still leads slightly at four corners and lags by 0.03 deg at ss_hot, where the off device's own
+coupling is largest. The high range alone gives 0.520 deg at ss_cold and 0.476 deg at ff_cold
+(0.590 and 0.583 deg before). The resonance is 2.719 GHz at tt, 2.617 GHz at ss_cold and
+2.831 GHz at ff_hot, the same top end as before, so the spread is 214 MHz against 249 MHz before.
+The maximum gain at ss_hot is 9.62 dB, 0.14 dB under the old figure, because the higher
+resonance costs more gain at 2.40 GHz than the neutraliser gives back.
+
+Each node X now has 28.4 fF of wiring against 19.7 fF before (5.2 fF of it the comb, 1.7 fF to
+the other node X from the risers), and each output 62.3 fF against 41.7 fF (15.5 fF of it the
+three combs). Each tank MIM has given up about 34 fF of the 60 fF that it held in hand.
+
+**The quad voltage at 55 uA moved the neutraliser once more.** With the reference 10% high, the
+compression point at ff_cold rises to -12.99 dBm, so the p1db bench reads the quad voltages up to
+the -11 dBm level, and there the load device of the hard-off quad D saw 2.001 V from drain to
+source (outp at 2.487 V against its node X at 0.484 V), over the 1.95 V goal. Its gate-drain
+voltage was not the limit, so a higher voff did nothing for it: with the voff resistor 16% longer
+(0.66 V at ff_cold) the figure stayed at 2.001 V, and the off device's larger gate voltage moved
+the gap at ss_hot from +0.03 to -0.34 deg. We then put the dump gate of a hard-off quad at vdd
+instead of the top tap (the range muxes in ip/dac.spice), which lifts its node X by about 0.6 V.
+The load device's drain-source voltage fell well under the goal, and the worst device became a
+load device of quad B (1.941 V at 55 uA, 1.867 V at 50 uA). The lifted node X changes the off
+device's coupling, so the gap grew to 0.34 to 0.41 deg with the attempt 3 comb. A longer overlap
+(1.95 um, 5.60 fF, 0.91 of the straight coupling) closed it again, and the MIM went to 8.1 um to
+win back the resonance and the high range's flatness that attempt 2 had lost:
+
+| Attempt 4 | Resonance (GHz) | Max gain (dB) | Phase variation (deg) | Range gap (deg) | Step error (dB) |
+|---|---|---|---|---|---|
+| tt | 2.734 | 11.81 | 0.492 | 0.17 | 0.086 |
+| ss_cold | 2.633 | 13.19 | 0.590 | 0.16 | 0.187 |
+| ss_hot | 2.811 | 9.53 | 0.165 | 0.13 | 0.121 |
+| ff_cold | 2.666 | 13.95 | 0.556 | 0.15 | 0.186 |
+| ff_hot | 2.844 | 10.33 | 0.401 | 0.18 | 0.174 |
+
+These come from `signoff sim signoff/vga.toml ac` at the five corners on the extracted core with
+the taps placed again (commit named in the README's results). The gap is at most 0.18 deg and the
+phase variation at most 0.59 deg, so both aims hold with the quad voltage goal met at both ends of
+the reference tolerance. The cost is 0.1 dB of maximum gain at ss_hot and a resonance of 2.844 GHz
+at ff_hot. A goal in signoff/vga.toml now holds the phase variation at 0.64 deg, 0.05 deg above
+this worst corner.
+
+## DAC and bias, third pass
+
+The high replica now has twice its old area at the same density. It is four 4 um by 0.15 um
+fingers at about 600 uA (nominal), fed by a 1200 um pfet at the old feed's density, so the span
+and the feed's Vdsat stay where they were. The extra 0.26 mA is paid for by trimming the hard-off
+level from 120 uA to 60 uA and the DAC feed reference from 93 uA to 50 uA. Figures in this
+section come from `signoff sim` on the channel with the core taken from its extracted layout
+(capacitance only), while the bias and the DAC stay schematic.
+
+**The vx_rep sink had to grow with the replica.** With only the replica and its feed doubled, the
+follower that holds vx_rep lost almost all of its current, because the sink under it was sized for
+the old 0.39 mA of replica current. At tt the follower carried 3 uA instead of 207 uA and vx_rep
+rose from 0.440 V to 0.635 V, which lifted the whole string. At ss_hot vdd less the top of the
+string fell to 0.115 V and the high feed kept only 11 mV above its Vdsat (operating point of a
+scratch deck at each corner). The sink (XMNXS) now takes the replicas' 0.65 mA and the follower's
+own 0.2 mA. We first widened it from 12 to 18 fingers, which put 247 uA in the follower and moved
+vx_rep down by 12 mV at tt, and node X with it. It is now 17 fingers (68 um). The follower carries
+176 to 234 uA over the corners, and vx_rep sits within 3 mV of its old level except at ff_hot
+(8.5 mV higher).
+
+**The trims keep the levels that the channel sees.** The voff mirror is halved to 48 um and its
+resistor lengthened to 48.8 um (11.5 kohm), which keeps voff at 0.685 V at tt and within 1 mV of
+its old level at every corner. The voff line now charges its 2 pF gate filter through about
+13 kohm, a time constant near 28 ns. The feed reference is halved in current and in its pfet
+diode, so vfeed and the feed currents stay within 0.3 % of their old values.
+
+**A single 4 um finger in the feed reference tracked the tails 1.5 % high at ff_cold.** The first
+trim made XMNF one 4 um finger. It gave 45.96 uA at tt and 46.64 uA at ff_cold, while the tail
+reference XMNT (one 4.3 um finger) gave 49.77 and 49.81 uA, and the old two-finger XMNF had
+tracked it within 0.03 %. The replica currents followed, the span at ff_cold grew by 0.8 %
+relative to tt, and the step error at ff_cold rose from 0.261 dB to 0.296 dB (ac bench at the
+five corners). XMNF and its cascode are now exact copies of the tail reference branch (4.3 um and
+1.333 um, 49.7 uA), and XMPF is 108 um so that the feeds keep their currents.
+
+**The kit moves a multi-finger instance differently at the corners.** The same four fingers drawn
+as one nf=4 instance, as two nf=2 instances or as four single-finger instances give the same span
+at tt (0.19413 V), but not at the corners (operating point, replica span).
+
+| Corner | Old replica, one nf=2 instance (V) | One nf=4 instance (V) | Two nf=2 instances (V) | Four single fingers (V) |
+|---|---|---|---|---|
+| tt | 0.19382 | 0.19413 | 0.19413 | 0.19413 |
+| ss_cold | 0.17608 | 0.17439 | 0.17514 | 0.17668 |
+| ff_cold | 0.15616 | 0.15696 | 0.15629 | 0.15490 |
+| ff_hot | 0.20799 | 0.21009 | 0.20939 | 0.20796 |
+
+The codes need a smaller span at ff_cold and a larger one at ss_cold than the replicas give, so
+the single fingers track best. They are also the form in which the quads are simulated, because
+the extracted core has every quad finger as its own instance. With one nf=4 instance and the taps
+placed again, the step error was 0.283 dB at ff_cold and 0.221 dB at ss_cold. The high replica is
+therefore four separate instances (XMH1 to XMH4). The low replica stays one nf=20 instance,
+because twenty single fingers move the span the wrong way (0.17378 V at ss_cold and 0.15764 V at
+ff_cold). Note that the span will move again at the corners once the DAC is drawn and extracted,
+if the extraction splits the low replica into single fingers.
+
+We also tried the low replica at half its width (N = 10). The span at tt fell to 0.162 V, but its
+ratio to tt moved by under 1 % at every corner (0.917 at ss_cold, 0.797 at ff_cold), so N is not
+the lever for the cold corners and stays at 20.
+
+**Step error and margins after the change.** `make taps` was run on the five ac runs of the new
+DAC (the span at tt stayed 0.194 V, so SPAN is unchanged), and the ac bench was run again on the
+new string (`signoff sim signoff/vga.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples
+0`, commit d4f78ea). The figures before are the same bench on commit fd244dd.
+
+| Corner | Span (V) | Span against tt | Step error (dB) | Step error before (dB) | vdd less the top of the string (V) | Feed margin (V) | Tail margin (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.194 | 1.000 | 0.097 | 0.097 | 0.441 | 0.348 | 0.121 |
+| ss_cold | 0.177 | 0.910 | 0.198 | 0.194 | 0.296 | 0.217 | 0.168 |
+| ss_hot | 0.221 | 1.139 | 0.079 | 0.074 | 0.258 | 0.154 | 0.145 |
+| ff_cold | 0.155 | 0.798 | 0.212 | 0.261 | 0.650 | 0.572 | 0.103 |
+| ff_hot | 0.208 | 1.071 | 0.207 | 0.196 | 0.596 | 0.492 | 0.073 |
+
+The span at ff_cold is now 0.798 of its tt value against 0.806 before, which takes about a fifth
+of the step error at ff_cold away. The codes there need about 0.75, so the span is still a few
+per cent wide. At ss_cold vdd less the top of the string is 0.296 V against the budget of 0.15 V
+plus the feed's Vdsat (0.078 V). Every feed, sink and mirror that this change touched keeps at
+least 76 mV above its Vdsat at every corner. The tightest is the feed reference at ff_hot, which
+is now a copy of the tail reference branch, whose own margin there is 64 mV. The follower keeps
+more than 1.1 V.
+
+The rows that CI holds elsewhere still pass. The 30 samples at tt give at most 0.384 dB of step
+error (sample 20, against 0.358 dB before) and 0.884 deg of phase variation (sample 23), from
+`signoff sim signoff/vga.toml ac --corner tt` at commit e251422. At the crossed corners of
+signoff/crossed.toml the step error is 0.172 dB at ff_slow_rc (0.239 dB before) and 0.083 dB at
+ss_fast_rc (`signoff sim signoff/crossed.toml ac --samples 0`, same commit).
+
+**Power at tt is 8.14 mW.** The tran bench gives 8.138 mW at tt with 50 uA, against 7.87 mW
+before and the specification's 9 mW, and a low-range settling of -0.006 dB against -0.009 dB
+before (`signoff sim signoff/vga.toml tran --corner tt --samples 0`, commit c6df7ac). The
+operating point at the worst setting gives the same figure (4.521 mA at 1.8 V).
+
+**Step error under mismatch at the cold corners.** `make cold-mismatch JOBS=2` (commit d4f78ea)
+gives these worst samples.
+
+| Corner | Worst step error (dB) | Samples over 0.5 dB | Mean (dB) | Worst phase variation (deg) |
+|---|---|---|---|---|
+| ss_cold | 0.447 (sample 18) | 0 | 0.248 | 0.909 (sample 23) |
+| ff_cold | 0.684 (sample 18) | 1 | 0.241 | 0.784 (sample 23) |
+
+Before the change ff_cold gave 0.782 dB with four samples over 0.5 dB. The second worst sample
+at ff_cold is now 0.477 dB (sample 25), so sample 18 alone misses.
+
+We split the ff_cold samples by block as before, with copies of the 30 generated decks in which
+the kit's MC_MM_SWITCH is set to 0 inside every block but one (scratch decks run with signoff's
+start-up file). With every block switched off the copy gives the nominal 0.212 dB exactly.
+
+| Mismatch in | Worst step error (dB) | Mean (dB) | Samples over 0.5 dB | Gain range sigma (dB) |
+|---|---|---|---|---|
+| every block | 0.684 (sample 18) | 0.241 | 1 | 0.28 |
+| core only (pairs and quads) | 0.469 (sample 18) | 0.236 | 0 | 0.14 |
+| DAC only (replicas, string, switches) | 0.430 (sample 22) | 0.216 | 0 | 0.23 |
+
+The DAC still sets most of the gain range spread (about two thirds of its variance, against a
+quarter for the core), but each block alone now stays under 0.5 dB. Sample 18 misses because the
+quads and the DAC push its steps the same way.
+
+**The model's seeds still miss at the cold corners.** The model bench at the five corners
+(`signoff sim signoff/vga.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, commit c6df7ac)
+reads the four replica instances from the netlist and draws each one's threshold.
+
+| Corner | Worst of 100 seeds (dB) | 99th percentile (dB) | Model phase variation less the transistors' (deg) |
+|---|---|---|---|
+| tt | 0.489 | 0.483 | 0.053 |
+| ss_cold | 0.536 | 0.516 | 0.031 |
+| ss_hot | 0.466 | 0.371 | 0.051 |
+| ff_cold | 0.802 | 0.698 | 0.040 |
+| ff_hot | 0.508 | 0.467 | 0.058 |
+
+The 100 seeds are not the ones drawn before, because the high replica now takes four draws, so
+the tt figure (0.412 dB before) cannot be compared seed by seed. The long run of 1,000 seeds
+(`make model-long JOBS=2`, commit 751debb) gives a worst of 0.526 dB at tt and 0.830 dB at
+ff_cold, against 0.575 and 1.034 dB for the old replica, and improves every corner. The
+model_step_error_mismatch row stays at tt, where its 100 seeds hold 0.5 dB with only 0.011 dB in
+hand.
+
+**More quad area would not close ff_cold on its own.** We scaled the model's threshold sigmas by
+block and drew the same 1,000 seeds from the model bench's folders at ff_cold and tt. Quad area
+at the same current is taken as the finger sigma over the square root of the area ratio, with the
+operating points left as they are, so this is an estimate of the mismatch alone.
+
+| Case | ff_cold worst (dB) | ff_cold 99th percentile (dB) | ff_cold seeds over 0.5 dB | tt worst (dB) |
+|---|---|---|---|---|
+| as built | 0.830 | 0.695 | 104 | 0.526 |
+| high replica sigma as before (one 8 um instance) | 0.946 | 0.763 | 138 | 0.619 |
+| high replica three times the old area | 0.795 | 0.653 | 83 | 0.477 |
+| high replica four times the old area | 0.774 | 0.631 | 68 | |
+| quads twice the area | 0.775 | 0.625 | 69 | 0.488 |
+| quads four times the area | 0.755 | 0.592 | 47 | 0.464 |
+| quads twice, high replica three times | 0.690 | 0.581 | 42 | 0.433 |
+| mismatch in the DAC only | 0.711 | 0.546 | 24 | 0.445 |
+| mismatch in the quads only | 0.624 | 0.535 | 23 | 0.349 |
+
+The model reads the nominal step error at ff_cold as 0.267 dB against the transistors' 0.212 dB,
+so it is pessimistic there. Even so, neither block alone holds 0.5 dB in 1,000 seeds at ff_cold,
+because the nominal error leaves little room for either. Closing ff_cold needs the span's tracking
+there as well as more area in both the quads and the high replica.
+
+## Mismatch on the final design
+
+The taps were placed again twice after the neutraliser and the larger replica were merged: once
+on attempt 3 of the neutraliser, and once on the final core (attempt 4, with the hard-off dump gate
+at vdd). Each time the 30 fixed-seed samples of the ac bench were run at tt (`signoff sim
+signoff/vga.toml ac --corner tt`) and at the cold corners (`signoff sim sweeps/cold_mismatch.toml
+ac`, the simulations of `make cold-mismatch`), all on the extracted core.
+
+| Attempt | tt worst (dB) | ss_cold worst (dB) | ff_cold worst (dB) | Samples over 0.5 dB |
+|---|---|---|---|---|
+| before the replica change (c541f28) | 0.358 | 0.455 | 0.782 (sample 18) | 4 at ff_cold |
+| 1, high replica at twice the area (d4f78ea) | 0.384 | 0.447 (sample 18) | 0.684 (sample 18) | 1 at ff_cold |
+| 2, taps placed on the neutralised core (attempt 3 of the neutraliser) | 0.367 (sample 9) | 0.478 (sample 9) | 0.453 (sample 24) | none |
+| 3, final core, taps placed again | 0.449 (sample 6) | 0.508 (sample 6) | 0.510 (sample 2) | 1 at ss_cold, 1 at ff_cold |
+
+Phase variation stays within 0.66 deg in every sample of every corner of the final design.
+
+**The worst of 30 samples is near 0.5 dB whichever draw we take.** Attempt 3 changed the nominal
+step error by no more than 0.01 dB at the cold corners, yet single samples moved by up to 0.30 dB
+either way (mean change 0.006 dB). The longer neutraliser comb renumbered the devices of the
+extracted core, so the same seeds fall on other fingers, and attempts 2 and 3 are two draws from
+about the same spread. The model gives the same picture with more seeds: over 100 seeds its worst
+step error on the final design is 0.327 dB at tt, 0.396 dB at ss_cold, 0.450 dB at ss_hot,
+0.383 dB at ff_hot and 0.732 dB at ff_cold (model bench at the five corners), and it reads the
+nominal step error at ff_cold 0.05 dB higher than the transistors. The split by block of attempt
+1 (table above) shows that the quads and the DAC each hold 0.5 dB alone, and that the worst
+samples are those in which both push the steps the same way. With the quads at twice their area
+the model's worst of 1,000 seeds at ff_cold falls only from 0.830 to 0.775 dB, so the rest is the
+span's tracking at ff_cold, still a few per cent wide. We leave the aim open after these three
+attempts, at 0.510 dB in the final draw and 0.453 dB in the best, and the model's mismatch row
+stays at tt, where it holds 0.5 dB. The specification holds the step error at the corners before
+trim, which the final design meets with at most 0.187 dB (ss_cold).
+
+## Behavioural model, second pass
+
+**The model must fold the neutraliser as a negative bridge.** A capacitor from xp to outn carries
+C (vxp + voutp) in the differential half circuit, which is twice its value to ground at both ends
+less a bridge of its value between node X and the output. Folding it to ground alone would leave
+the model's share with the straight coupling that the neutraliser cancels. model/parameters.py
+now folds every capacitor from a node X to the other output that way (tests/test_model.py has a
+known answer for each orientation and a case where an equal neutraliser cancels the bridge). The
+model's phase variation now lies within 0.006 to 0.018 deg of the transistors at the five corners
+(model bench on the final design), against 0.03 to 0.06 deg before the quads were neutralised.
+
+## Reference tolerance
+
+The channel takes 50 uA into iref, with a tolerance of 10% either side. The fixture holds the
+nominal value as `.param iref=50u` and the reference source is `Iref vdd iref {iref}`. signoff
+writes a corner's `params` as `.param` lines both in the header at the top of the netlist and again
+after the deck, and in ngspice the last `.param` of a name wins, so a corner that sets iref
+overrides the fixture. In run.sp of the power bench at tt_iref55 the lines are `.param iref=5.5e-05`
+(line 23), `.param iref=50u` (fixture, line 54) and `.param iref=5.5e-05` (line 82), and the deck
+prints `reference_ua = 55`. The circuit follows: the supply power at tt is 7.10, 7.87 and 8.64 mW at
+45, 50 and 55 uA. Note that the model bench includes its header before the fixture, so it always
+runs at 50 uA.
+
+signoff/reference.toml holds the reference tolerance. Its six corners are tt, ss_hot and ff_cold at
+45 and 55 uA, each otherwise equal to the locked corner of its name. It runs the ac bench without
+samples at all six, with the specification's ac rows at their limits, and the p1db bench at both
+ff_cold corners, with ip1db at -15 dBm and the quad device voltage under the 1.95 V goal. The power
+bench (bench/power.spice) runs at both tt corners. It is the tran bench's pin sequence with the
+source held at zero, so it needs a 1 ns step and about 6 s a run, and the figure is the worst of the
+three settled windows. At 50 uA and tt it gives 7.8714 mW, against 7.8715 mW from the tran bench
+with its tone (a scratch configuration with the power bench at the locked tt corner). Its row holds
+the specification's 9 mW as a stretch row, because that limit applies at the nominal 50 uA only.
+
+The first run of signoff/reference.toml (commit 7c50400, before the neutraliser and the larger
+high replica) held every row of the specification at both ends of the tolerance, but missed the
+quad device voltage goal at ff_cold with 55 uA: 2.025 V at -11 dBm, the first level past a
+compression point of -12.95 dBm, against 1.924 V at -13 dBm. The reading is taken on the bench's
+2 dB grid, and we did not change the grid or the rule, because a reading at the compression point
+itself would ease the check. The device really saw more than 1.95 V past about -12.5 dBm. The
+circuit fix (the hard-off quad's dump gate at vdd) is described under the neutraliser above, and
+the figures of the final design over the tolerance are in the datasheet's reference current table.
+
+## Shorter tran and p1db benches
+
+Both benches spend nearly all of their time in BSIM4 evaluation. A profile of one p1db level at
+ff_cold (`rusage all` in a copy of the deck) gave 73% of the analysis time in matrix load, 12% in
+factoring and 5% in solving, about 2.7 Newton iterations a time point and no rejected points. The
+operating point before each `tran` needs dynamic gmin stepping, about 550 iterations or 1 s. So the
+cost of a run is close to the number of time points, and we cut that number rather than the work per
+point.
+
+The tran bench now runs 400 ns instead of 500 ns, at a 15 ps step instead of 6 ps. The first setting
+(high range, code 15) is the operating point of the run, so its record needs no settling time and we
+cut it from 150 ns to 50 ns. In the run at commit fd244dd its amplitude over 5 to 25 ns and over 110
+to 150 ns differ by less than 0.0001 dB at tt and at ss_cold. The window rule in model/figures.py
+therefore lets the first segment open its window 10 ns after the start, while a segment after an
+edge still waits 100 ns. The code 0 and low range segments keep their 150 ns and 200 ns, so their
+windows sit exactly where they were. We did not shorten them, because at ss_cold both settings are
+still moving 100 to 200 ns after their edges. In the run at fd244dd the low range amplitude over 100
+to 140 ns after the range edge is 0.036 dB under that over 160 to 200 ns, so a 150 ns low range
+segment would move range_step by about 0.03 dB and change what range_settle_db compares. We tried
+12, 15 and 20 ps on the shorter record. The gain range moves up as the step grows, by 0.005, 0.009
+and 0.017 dB at ss_cold, and we kept 15 ps. The range step, both settling figures and the power move
+by at most 0.0015 dB and 0.0001 mW at any of the three steps.
+
+The tran bench also prints code_settle_db, the early against the late 20 ns part of the high range
+code 0 window, defined as range_settle_db is. It reads 0.017 dB at tt and 0.062 dB at ss_cold, so at
+ss_cold code 0 is still falling 100 to 150 ns after its edge. The plan's budget (0.05 dB within
+about 120 ns) is not met there. The transient gain range reads low by a few hundredths of a dB for
+this reason, which still leaves it 2.9 dB over its limit.
+
+The p1db bench keeps its levels and its 6 ns record but stops early. After each level the deck works
+out the gain over the last 8 cycles on a uniform 2 ps grid, and it stops at the first level whose
+gain has fallen 1.1 dB below that of the first level. post.py needs only the levels up to the first
+one at or past 1 dB of compression, and the fall that the deck works out agrees with post.py's
+within 0.001 dB, so the extra 0.1 dB makes sure that post.py always finds the crossing among the
+levels run, and the figures are those that the whole list of levels would give. At ff_cold 7 of the
+20 levels are run. The step limit went from 4 ps to 8 ps, which moves the gain at every level by
+about 0.03 dB and ip1db by 0.013 to 0.016 dB. A shorter record was also tried: 4.5 ns in place of 6
+ns moves ip1db at ff_cold by 0.10 dB, because the compression is still building up 1 to 3 ns after
+the tone starts, so the record stays at 6 ns.
+
+Note that the datasheet's compression plot now ends at the level where the run stopped, 1 to 2 dB
+past compression, instead of at +4 dBm.
+
+| Figure | Corner | Before (fd244dd) | After | Change |
+|---|---|---|---|---|
+| tran gain_range_db | tt | 11.0597 | 11.0637 | +0.0040 |
+| tran gain_range_db | ss_cold | 10.9092 | 10.9179 | +0.0087 |
+| tran range_step_db | tt | 5.98094 | 5.98029 | -0.0007 |
+| tran range_step_db | ss_cold | 5.97980 | 5.97896 | -0.0008 |
+| tran range_settle_db | tt | -0.00939 | -0.00941 | -0.00002 |
+| tran range_settle_db | ss_cold | -0.05666 | -0.05685 | -0.0002 |
+| tran power_mw | tt | 7.87157 | 7.87152 | -0.00005 |
+| tran power_mw | ss_cold | 7.27815 | 7.27812 | -0.00003 |
+| p1db ip1db_dbm | tt | -12.058 | -12.074 | -0.016 |
+| p1db ip1db_dbm | ff_cold | -13.208 | -13.220 | -0.013 |
+| p1db quad_vmax_v | tt | 1.7732 | 1.7746 | +0.0014 |
+| p1db quad_vmax_v | ff_cold | 1.9320 | 1.9328 | +0.0008 |
+
+The stated bounds were 0.05 dB for gains and ip1db, 0.02 mW for power and 5 mV for the quad voltage.
+"After" is the tran bench at commit a942a71 and the p1db bench at commit f536a60 (runs after-tran-
+CORNER and after-p1db-CORNER, with the fixture of commit 7056eb6, which changes no figure at 50 uA).
+
+CPU seconds of one run at one corner:
+
+| Bench | Corner | Before (fd244dd) | After (7056eb6) |
+|---|---|---|---|
+| ac | tt | 30 | 26 |
+| p1db | tt | 158 | 37 |
+| p1db | ff_cold | 174 | 37 |
+| noise | tt | 5 | 4 |
+| tran | tt | 386 | 128 |
+| tran | ss_cold | 384 | 135 |
+| model | tt | 72 | 72 |
+| core (signoff/core.toml) | tt | 3 | 3 |
+
+The review of the revised plan (H4) gives about 2.7 times these times for the same benches. We did
+not find out why (another machine, or eight jobs at once in a CI run).

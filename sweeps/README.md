@@ -69,7 +69,22 @@ the history of this file.
 
 ## Mismatch at the cold corners
 
-`make cold-mismatch JOBS=2` was run on commit d4f78ea, with the high replica at twice its old
+The latest record is the simulations of `make cold-mismatch` (`signoff sim
+sweeps/cold_mismatch.toml ac --corner ss_cold,ff_cold`) on the final core of commit 2daf4f3, with
+the quads neutralised, the hard-off dump gate at vdd and the taps placed again (extracted core).
+It misses the step error in one sample of 30 at each cold corner, by about 0.01 dB.
+
+| Corner | Step error (dB) | Sample | Samples over 0.5 dB | Phase variation (deg) | Sample |
+|---|---|---|---|---|---|
+| ss_cold | 0.508, missed | 6 | 1 | 0.64 | 24 |
+| ff_cold | 0.510, missed | 2 | 1 | 0.65 | 24 |
+
+The same run on the core before the hard-off dump gate moved to vdd (neutraliser attempt 3 of
+doc/design_notes.md, taps placed on it) gave 0.478 dB at ss_cold (sample 9) and 0.453 dB at
+ff_cold (sample 24), with no sample over 0.5 dB. The nominal step error hardly moved between the
+two, but the extracted core's devices were renumbered, so the seeds fell on other fingers.
+
+Before that, `make cold-mismatch JOBS=2` was run on commit d4f78ea, with the high replica at twice its old
 area (build/sweeps/cold-mismatch, extracted core). It misses the step error at ff_cold in one
 sample of 30.
 
