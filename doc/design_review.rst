@@ -420,14 +420,14 @@ core.
      - p1db bench at ff_cold_iref55, goal spec.quad_voltage of signoff/reference.toml
      - CI run of 2daf4f3: 1.941 V at 55 uA and 1.867 V at 50 uA, now a load device of quad B.
    * - T1
-     - The tran bench's code_settle_db shows that high range code 0 at ss_cold still moves
-       0.062 dB between 100 and 150 ns after its edge, against the plan's 0.05 dB within about
-       120 ns (R14).
+     - The tran bench's code_settle_db shows that high range code 0 at the cold corners still
+       moves about 0.06 dB between 100 and 150 ns after its edge, against the plan's 0.05 dB
+       within about 120 ns (R14).
      - minor
      - None yet. It is the DAC's settling (string, switches and filters), and the transient
        gain range still holds 2.9 dB over its limit. Listed in signoff/pending.
      - tran bench, code_settle_db
-     - CI run of 2daf4f3: 0.062 dB at ss_cold.
+     - CI run of 2daf4f3: 0.062 dB at ss_cold and 0.069 dB at ff_cold, 0.016 dB at tt.
 
 Crossed corners
 ---------------
@@ -502,3 +502,65 @@ the band) and the phase variation (worst in band). Every row holds at every cros
      - 0.133
      - 5.981, 5.979
      - 8.31
+
+CPU time of a CI run
+--------------------
+
+The plan's CPU table was an estimate, and the whole CI runs of 48dcbcd to 765a623 took 26 to 33
+minutes on 8 cores. The table below is measured on the CI run of 2daf4f3, which took 7 minutes
+27 seconds of wall time on 8 cores with nothing else running. A run's time is taken from its
+folder, from the deck's command file to its last file, with one ngspice thread a run and at most
+eight runs at once, so it is close to the run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 16 16
+
+   * - Part
+     - Runs
+     - Longest run (s)
+     - CPU-min
+   * - vga: ac, 5 corners and 30 samples at tt
+     - 35
+     - 31
+     - 14.3
+   * - vga: tran, 5 corners
+     - 5
+     - 138
+     - 11.3
+   * - vga: model, 5 corners
+     - 5
+     - 75
+     - 5.7
+   * - vga: p1db, 5 corners
+     - 5
+     - 46
+     - 3.2
+   * - vga: noise, 5 corners
+     - 5
+     - 3
+     - 0.2
+   * - vga: two faults, range_step at 5 corners (ac) and the model row at tt
+     - 6
+     - 
+     - about 3 (the check took 70 s of wall time)
+   * - reference: ac at 6 corners, p1db at 2, power at 2
+     - 10
+     - 37
+     - 3.8
+   * - crossed: ac at 2 corners
+     - 2
+     - 24
+     - 0.7
+   * - core: DRC, LVS, extraction, the core bench at 5 corners and the LVS fault
+     - 5
+     - 1
+     - about 0.5 (the whole configuration took 15 s of wall time)
+   * - Total
+     - 
+     - 
+     - about 43
+
+Before the benches were shortened, one tran run took 386 s and one p1db run 158 to 174 s at one
+corner with two or three runs at once (commit fd244dd), against 128 to 135 s and 37 s after.
+

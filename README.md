@@ -111,7 +111,8 @@ The parameters are read at each corner from the netlist that is simulated. An op
 the channel at each of the 32 settings gives every pair and quad finger's gm, gmbs, gds and
 capacitances, summed per device. The same run gives the MIMs, the poly resistors and the string
 taps at that corner, and the extracted core's wiring capacitors are read from its netlist and
-folded into the half circuit. The noise figure at maximum gain counts the drain noise of every
+folded into the half circuit. A neutraliser from node X to the opposite output folds in as twice
+its value to ground at both ends less a bridge of its value. The noise figure at maximum gain counts the drain noise of every
 pair and quad device, from a .noise run of one finger of each alone at its own operating point
 and corner, and the thermal noise of the gate bias resistors, the inductor loss, the de-Q
 resistor and the mixer's bias resistors.
@@ -138,17 +139,16 @@ model's figures beside the transistors':
 
 A row of our own, model_step_error_mismatch, holds the worst step error of the 100 seeds at tt at
 the specification's 0.5 dB. `make model-long` runs the same bench with 1,000 seeds and 81
-frequency points at the five corners (sweeps/model.toml), outside CI. Its run at commit 3e3edf8
-is recorded in sweeps/README.md: the step error misses 0.5 dB in some of the 1,000 seeds at every
-corner (worst 0.575 dB at tt and 1.034 dB at ff_cold), and the 81-point grid moves the phase
-variation by less than 0.001 deg.
+frequency points at the five corners (sweeps/model.toml), outside CI. Its runs are recorded in
+sweeps/README.md. The 100 seeds of the CI run of 2daf4f3 give 0.327 dB at tt, and at least 0.38 dB
+and at most 0.45 dB at ss_cold, ss_hot and ff_hot, but 0.732 dB at ff_cold, so the row stays at tt.
 
 ## Results
 
-The figures below come from the whole `.ci/run` on a clean clone of commit 5c225be with an empty
-HOME (build/signoff/vga/spec/table.md, values.csv, each run's post.log and the model bench's
-command.log). doc/datasheet.md gives the same run's key parameters with their minimum, typical and
-maximum over the corners, and its main curves. The view is the
+The figures below come from the whole `.ci/run` on a clean clone of commit 2daf4f3 with an empty
+HOME (build/signoff/vga/spec/table.md and values.csv, each run's post.log and the model bench's
+log). doc/datasheet.md gives the same run's key parameters with their minimum, typical and
+maximum over the corners, the reference current table and the main curves. The view is the
 extracted core: gm, the three quads and tank_cap are simulated from the netlist that Magic
 extracts from build/layout/core.gds (capacitance only), while bias, dac and the inductor models
 stay schematic. signoff's table calls this "met on the schematic", because not every block of
@@ -156,21 +156,24 @@ the channel is drawn. Margins are against the specification's limits.
 
 | Row | Limit | Typical | Worst corner | Worst value | Margin | View | Status |
 |---|---|---|---|---|---|---|---|
-| gain_range, high range at 2.44 GHz | at least 8 dB | 11.06 dB | ss_cold | 10.94 dB | 2.94 dB | extracted core | met |
-| max_gain, high range, least over the band | at least 8 dB | 12.25 dB | ss_hot | 9.76 dB | 1.76 dB | extracted core | met |
-| phase_variation, 32 settings, worst in band | at most 3 deg | 0.80 deg | ss_hot | 0.87 deg | 2.13 deg | extracted core | met |
-| phase_variation_mismatch, 30 samples at tt | at most 3 deg | | tt sample 23 | 0.88 deg | 2.12 deg | extracted core | met |
+| gain_range, high range at 2.44 GHz | at least 8 dB | 11.09 dB | ss_cold | 10.92 dB | 2.92 dB | extracted core | met |
+| max_gain, high range, least over the band | at least 8 dB | 11.81 dB | ss_hot | 9.53 dB | 1.53 dB | extracted core | met |
+| phase_variation, 32 settings, worst in band | at most 3 deg | 0.49 deg | ss_cold | 0.59 deg | 2.41 deg | extracted core | met |
+| phase_variation_mismatch, 30 samples at tt | at most 3 deg | | tt sample 15 | 0.55 deg | 2.45 deg | extracted core | met |
 | range_step at 2.44 GHz | 5 to 7 dB | 5.98 dB | ff_hot | 5.98 dB | 0.98 dB | extracted core | met |
-| step_error, from each range's code 15 | at most 0.5 dB | 0.097 dB | ff_cold | 0.261 dB | 0.239 dB | extracted core | met |
-| step_error_mismatch (own row), 30 samples at tt | at most 0.5 dB | | tt sample 26 | 0.358 dB | 0.142 dB | extracted core | met |
-| ip1db, available from 100 ohm | at least -15 dBm | -12.06 dBm | ff_cold | -13.21 dBm | 1.79 dB | extracted core | met |
-| power, excluding the mixer load | at most 9 mW | 7.87 mW | tt only | 7.87 mW | 1.13 mW | extracted core | met |
-| function_typical, transient gain range | at least 8 dB | 11.06 dB | tt only | 11.06 dB | 3.06 dB | extracted core | met |
-| function, transient gain range | at least 8 dB | 11.06 dB | ss_cold | 10.91 dB | 2.91 dB | extracted core | met |
-| model_agreement, model phase variation less the transistors' | at most 1 deg | 0.053 deg | ff_hot | 0.059 deg | 0.941 deg | model against extracted core | met |
-| model_step_error_mismatch (own row), 100 model seeds at tt | at most 0.5 dB | 0.412 dB | tt only | 0.412 dB | 0.088 dB | model | met |
-| phase_variation_typical (stretch) | at most 1 deg | 0.80 deg | tt only | 0.80 deg | 0.20 deg | extracted core | met |
-| noise_figure (stretch) | at most 10 dB | 8.56 dB | ss_hot | 10.36 dB | -0.36 dB | extracted core | missed at ss_hot |
+| step_error, from each range's code 15 | at most 0.5 dB | 0.086 dB | ss_cold | 0.187 dB | 0.313 dB | extracted core | met |
+| step_error_mismatch (own row), 30 samples at tt | at most 0.5 dB | | tt sample 6 | 0.449 dB | 0.051 dB | extracted core | met |
+| ip1db, available from 100 ohm | at least -15 dBm | -12.14 dBm | ff_cold | -13.31 dBm | 1.69 dB | extracted core | met |
+| power, excluding the mixer load | at most 9 mW | 8.17 mW | tt only | 8.17 mW | 0.83 mW | extracted core | met |
+| function_typical, transient gain range | at least 8 dB | 11.08 dB | tt only | 11.08 dB | 3.08 dB | extracted core | met |
+| function, transient gain range | at least 8 dB | 11.08 dB | ss_cold | 10.87 dB | 2.87 dB | extracted core | met |
+| model_agreement, model phase variation less the transistors' | at most 1 deg | 0.007 deg | ff_cold | 0.018 deg | 0.982 deg | model against extracted core | met |
+| model_step_error_mismatch (own row), 100 model seeds at tt | at most 0.5 dB | 0.327 dB | tt only | 0.327 dB | 0.173 dB | model | met |
+| phase_variation_typical (stretch) | at most 1 deg | 0.49 deg | tt only | 0.49 deg | 0.51 deg | extracted core | met |
+| noise_figure (stretch) | at most 10 dB | 8.60 dB | ss_hot | 10.40 dB | -0.40 dB | extracted core | missed at ss_hot |
+
+A goal of our own holds the phase variation at 0.64 deg, 0.05 deg above its worst corner, and
+another holds the worst quad device voltage at 1.95 V (1.867 V at ff_cold). Both are met.
 
 The noise figure misses its stretch target at ss_hot, where the maximum gain is least. It also
 counts the 10 kohm gate bias resistors of the mixer load, so it reads a little high. They make
@@ -178,53 +181,64 @@ counts the 10 kohm gate bias resistors of the mixer load, so it reads a little h
 with the output noise split by device in a copy of its deck).
 
 The drawn core passes its own configuration, signoff/core.toml, in the same CI run with
-`SIGNOFF PASS`: zero DRC errors (KLayout deck and Magic), an LVS match of 33 devices and 14 ports,
-552 fF of extracted wiring, and its planted fault caught by LVS. Its own row, the core's gain at
-2.44 GHz in bench/core.spice with the gate levels that the DAC gives at each corner, is 12.10 dB
-at tt and 9.55 dB at ss_hot, the worst corner, against the project's own limit of 9 dB
-(extracted). signoff/crossed.toml, with the two crossed corners kept in CI, also ends in
+`SIGNOFF PASS`: zero DRC errors (KLayout deck and Magic), an LVS match of 45 devices and 14 ports,
+638 fF of extracted wiring, and its planted fault caught by LVS. Its own row, the core's gain at
+2.44 GHz in bench/core.spice with the gate levels that the DAC gives at each corner, is 11.64 dB
+at tt and 9.32 dB at ss_hot, the worst corner, against the project's own limit of 9 dB
+(extracted). signoff/crossed.toml, with the two crossed corners kept in CI, and
+signoff/reference.toml, with the reference current 10% either side of 50 uA, also end in
 `SIGNOFF PASS`.
 
 The same run printed these figures of the plan's budgets (ac, p1db and tran benches). The worst
 quad device voltage is read over the input levels up to the first one at or past the measured
-compression point, and a goal of signoff/vga.toml bounds it at 1.95 V.
+compression point.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Output resonance (GHz) | 2.701 | 2.582 | 2.796 | 2.615 | 2.831 |
-| Step error (dB) | 0.097 | 0.194 | 0.074 | 0.261 | 0.196 |
-| DAC span (V) | 0.194 | 0.176 | 0.219 | 0.156 | 0.208 |
-| vdd less the top of the string (V) | 0.444 | 0.292 | 0.260 | 0.652 | 0.605 |
-| Least feed margin, Vds less Vdsat (V) | 0.351 | 0.213 | 0.156 | 0.573 | 0.502 |
-| Least tail margin, Vds less Vdsat (V) | 0.120 | 0.168 | 0.145 | 0.103 | 0.072 |
-| Worst quad device voltage (V) | 1.77 | 1.77 | 1.58 | 1.93 | 1.79 |
+| Range gap, low range less high range (deg) | 0.17 | 0.16 | 0.13 | 0.15 | 0.18 |
+| Output resonance (GHz) | 2.734 | 2.633 | 2.811 | 2.666 | 2.844 |
+| Step error (dB) | 0.086 | 0.187 | 0.121 | 0.186 | 0.174 |
+| DAC span (V) | 0.194 | 0.177 | 0.221 | 0.155 | 0.208 |
+| vdd less the top of the string (V) | 0.441 | 0.296 | 0.258 | 0.650 | 0.596 |
+| Least feed margin, Vds less Vdsat (V) | 0.348 | 0.217 | 0.154 | 0.572 | 0.492 |
+| Least tail margin, Vds less Vdsat (V) | 0.121 | 0.168 | 0.145 | 0.103 | 0.073 |
+| Worst quad device voltage (V) | 1.70 | 1.69 | 1.53 | 1.87 | 1.73 |
 | Input level of that reading (dBm) | -11 | -11 | -10 | -13 | -11 |
 | Transient range step (dB) | 5.98 | 5.98 | 5.98 | 5.98 | 5.98 |
-| Low range settling, 100 ns after the range edge (dB) | -0.009 | -0.057 | -0.008 | -0.036 | -0.001 |
-| Supply power (mW) | 7.87 | 7.28 | 7.39 | 8.39 | 8.48 |
+| Low range settling, 100 ns after the range edge (dB) | -0.010 | -0.056 | -0.005 | -0.064 | -0.001 |
+| High range code 0 settling, 100 ns after the code edge (dB) | 0.016 | 0.062 | 0.011 | 0.069 | 0.003 |
+| Supply power (mW) | 8.17 | 7.54 | 7.66 | 8.74 | 8.84 |
 
-Two budgets of the plan are missed. The resonance spreads by 249 MHz over the corners against the
-plan's 240 MHz window, so ff_hot sits at 2.831 GHz above the 2.82 GHz budget while ss_cold holds
-the 2.58 GHz floor. The maximum gain at ss_hot is 9.76 dB against the plan's 11 dB (the limit is
-8 dB). Both are closed by analysis in doc/design_review.rst (B1 and B2), because the rows that
-they protected hold at every corner, so neither stands in signoff/pending.
+The code settling misses the plan's 0.05 dB within about 120 ns at ss_cold and ff_cold, and it
+stands in signoff/pending. The resonance spreads by 211 MHz over the corners, inside the plan's
+240 MHz window, but the window sits 24 MHz higher than planned (2.844 GHz at ff_hot), and the
+maximum gain at ss_hot is 9.53 dB against the plan's 11 dB (the limit is 8 dB). Both budgets are
+closed by analysis in doc/design_review.rst (B1 and B2), because the rows that they protected
+hold at every corner.
 
-Outside CI, the ac bench was also run with its 30 fixed-seed samples at every corner
-(`signoff sim signoff/vga.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, commit c541f28,
-the same simulations that `make cold-mismatch` makes at the two cold corners). The worst sample
-at each cold corner:
+The channel takes 50 uA into iref with a tolerance of 10% either side. signoff/reference.toml
+holds the specification's ac rows at tt, ss_hot and ff_cold and ip1db at ff_cold with 45 and
+55 uA, and every one is met (the datasheet's reference current table). The supply power at tt is
+7.38 mW at 45 uA and 8.96 mW at 55 uA (power bench, a transient with no tone), so the 9 mW of the
+specification, which applies at 50 uA, would only just hold at the top of the tolerance. The worst
+quad device voltage at ff_cold is 1.941 V at 55 uA, under the 1.95 V goal.
+
+Outside CI, the 30 fixed-seed samples of the ac bench were run at the cold corners on the same
+design (`signoff sim sweeps/cold_mismatch.toml ac`, the simulations of `make cold-mismatch`). The
+worst sample at each:
 
 | Corner | Phase variation (deg) | Step error (dB) |
 |---|---|---|
-| ss_cold | 0.90 (sample 23) | 0.455 (sample 18) |
-| ff_cold | 0.78 (sample 23) | 0.782 (sample 18), four of 30 samples above 0.5 dB |
+| ss_cold | 0.64 (sample 24) | 0.508 (sample 6), one of 30 samples above 0.5 dB |
+| ff_cold | 0.65 (sample 24) | 0.510 (sample 2), one of 30 samples above 0.5 dB |
 
-The step error at ff_cold under mismatch fails no row, because CI holds the samples at tt and the
-specification holds step error at the corners before trim, but a part at fast and cold can miss
-0.5 dB. The six crossed corners (`make crossed`) hold every row; their table is in
-sweeps/README.md and doc/design_review.rst. The two where a row was once missed or nearly so
-(ff_slow_rc and ss_fast_rc) are kept as the corners of signoff/crossed.toml, which CI runs with
-the ac rows at the specification's limits.
+The step error under mismatch at the cold corners fails no row, because CI holds the samples at
+tt and the specification holds step error at the corners before trim, but the plan's aim of
+0.5 dB in the worst of 30 samples at ff_cold is missed by 0.01 dB. Three attempts are recorded in
+doc/design_notes.md, with the split by block, and the aim stays in signoff/pending. The six crossed
+corners (`make crossed`) were last run before the neutraliser (sweeps/README.md). The two where a
+row was once missed or nearly so (ff_slow_rc and ss_fast_rc) are the corners of
+signoff/crossed.toml, which CI runs with the ac rows at the specification's limits.
 
 The corners are those of signoff/vga.limits.toml:
 
@@ -236,8 +250,9 @@ The corners are those of signoff/vga.limits.toml:
 | ff_cold | ff | 1.9 V | -40 C | low | high |
 | ff_hot | ff | 1.9 V | 85 C | low | low |
 
-What is still open would stand in signoff/pending, which CI prints. It holds no row: every row of
-the specification is met at every corner and every part is built.
+What is still open stands in signoff/pending, which CI prints. Every row of the specification is
+met at every corner and every part is built. The file holds two aims of the plan beyond the
+specification: the step error under mismatch at the cold corners, and the code settling.
 
 ## Ports
 
@@ -287,24 +302,17 @@ targets:
 |---|---|
 | `make layout` | draws the core into build/layout/core.gds (part of `make build`) |
 | `make layout-png` | renders doc/core_layout.png from that GDS |
-| `make datasheet` | redraws the datasheet's plots and regenerates its tables from a whole sign-off run (`RUN=folder`, build/signoff/vga by default) |
+| `make datasheet` | redraws the datasheet's plots and regenerates its tables from a whole sign-off run (`RUN=folder`, build/signoff/vga by default, and `REFERENCE=folder` for the run of signoff/reference.toml) |
 | `make taps` | runs the ac bench at the five corners and places the DAC taps again on their mean gain |
 | `make crossed` | the ac and tran benches at the six crossed corners, outside CI |
 | `make cold-mismatch` | the ac bench's 30 samples at ss_cold and ff_cold, outside CI |
 | `make model-long` | the model bench with 1,000 seeds and 81 frequency points at the five corners, outside CI |
 
-A whole `.ci/run` on a clean clone of commit 5c225be with an empty HOME took 26 minutes 2 seconds
-of wall time on 8 cores, almost all of it in the sign-off runs. It ended in `SIGNOFF PASS` for
-each of signoff/core.toml, signoff/crossed.toml and signoff/vga.toml. A second whole run, on a
-clean clone of commit 9d254f1 (the datasheet, these notes and the p1db file names on top), took
-31 minutes 9 seconds, ended in `SIGNOFF PASS` for all three, and gave the same values.csv. A third,
-on commit 765a623 (the model's code tidied without a change of figures), took 32 minutes 45 seconds
-with the same result.
-
-`signoff run --release` was then tried on each of the three configurations in the same clone,
-with signoff/pending empty. Each ended in `SIGNOFF PASS` (vga with both planted faults caught
-again). In a clone with nothing beside it signoff has no lock to compare and says so (N/A), so
-`signoff lock` was run in the working tree beside the locked limits and gave `LOCK PASS`.
+A whole `.ci/run` on a clean clone of commit 2daf4f3 with an empty HOME took 7 minutes 27 seconds
+of wall time on 8 cores, with nothing else running. It ended in `SIGNOFF PASS` for each of
+signoff/core.toml, signoff/crossed.toml, signoff/reference.toml and signoff/vga.toml, with both
+of vga's planted faults caught. The shorter tran and p1db benches took most of the time away
+(doc/design_review.rst, H4, has the CPU table). The earlier runs took 26 to 33 minutes.
 
 ## Planted faults
 
@@ -313,12 +321,12 @@ patched copy fails its row.
 
 | Fault | Patch | Configuration | Caught by |
 |---|---|---|---|
-| quad B's load and dump gate lines crossed at the core instance | tests/faults/quad_b_gates_crossed.patch | signoff/vga.toml | range_step (-5.7 dB at tt) |
+| quad B's load and dump gate lines crossed at the core instance | tests/faults/quad_b_gates_crossed.patch | signoff/vga.toml | range_step |
 | each tank link drawn to the far output trunk, shorting outp and outn | tests/faults/tank_outputs_crossed.patch | signoff/core.toml | LVS |
-| the DAC's high replica drawn as one 2 um finger in place of four 4 um fingers | tests/faults/replica_one_finger.patch | signoff/vga.toml | model_step_error_mismatch, a row on a model figure (6.47 dB at tt) |
+| the DAC's high replica drawn as one 2 um finger in place of four 4 um fingers | tests/faults/replica_one_finger.patch | signoff/vga.toml | model_step_error_mismatch, a row on a model figure |
 
-In the CI run of 5c225be the crossed gate lines gave a range step of -5.20 dB at ss_hot (and
-outside 5 to 7 dB at every corner), and the one-finger replica gave 6.47 dB of model step error
+In the CI run of 2daf4f3 the crossed gate lines gave a range step of -6.46 dB at ss_hot (and
+outside 5 to 7 dB at every corner), and the one-finger replica gave 11.37 dB of model step error
 at tt.
 
 The channel has no synthesised logic, because the code decoder is hand-written static CMOS inside

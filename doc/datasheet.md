@@ -10,7 +10,11 @@ signal and pair D sits at the input common mode. Each pair feeds a cascode commu
 splits its current between the output tank and vdd. In the high range quads A and B follow the
 code and quad D sends all of its current to vdd. In the low range quad B does that and quad D
 follows the code instead. Two quads always follow the code and one is always hard off, so every
-node sees the same impedance in both ranges while the signal current halves (6 dB).
+node sees the same impedance in both ranges while the signal current halves (6 dB). The hard-off
+quad has its load gate on a 0.68 V line and its dump gate at vdd. Every quad also carries a metal
+neutraliser from each node X to the opposite output, about 0.9 of the coupling that each node X
+has to its own output. It cancels what the hard-off quad B would otherwise leak into the output
+in the low range, so a code sits at nearly the same phase in both ranges.
 
 Steering current through a quad adds a small phase lead at low gain. The tank (two 12 nH
 inductors of Q 8 outside the core, MIM capacitors and a de-Q resistor inside it) resonates just
@@ -20,7 +24,8 @@ moves cancels that lead. There is no compensation circuit (Gm and load optimisat
 Sections III.B to III.D).
 
 The DAC makes the six quad gate levels. A resistor string hangs between two diode-connected
-replicas of the quad device, one at twice the quad's full current density and one at 1/20 of it,
+replicas of the quad device, one at twice the quad's full current density (four 4 um fingers) and
+one at 1/20 of it,
 so its span stretches and shrinks with the steering curve over process and temperature. Each
 code has its own pair of taps, symmetric about the string's centre, and the taps were placed on
 the gain of the channel's own ac bench averaged over both ranges and the five corners. Range
@@ -41,10 +46,11 @@ and the same code in the high range over the band, and its aim is ours alone. Th
 that Magic extracts from the drawn core (capacitance only), while the bias, the DAC and the
 inductor models stay schematic. The view "model" marks the model bench's figures, which it forms
 on the same netlist. Every row is met except the noise figure's stretch target, which is missed
-at ss_hot (10.36 dB against 10 dB) and gates nothing.
+at ss_hot (10.40 dB against 10 dB) and gates nothing.
 
-The table and plots committed here come from the whole `signoff run signoff/vga.toml` that
-`.ci/run` made on a clean clone of commit 5c225be with an empty HOME, on the extracted core.
+The table and plots committed here come from the whole `signoff run signoff/vga.toml` and
+`signoff run signoff/reference.toml` that `.ci/run` made on a clean clone of commit 2daf4f3 with an
+empty HOME, on the extracted core. That CI run took 7 minutes 27 seconds of wall time on 8 cores.
 `make datasheet` after another whole run and a run of signoff/reference.toml replaces the tables
 and every plot with theirs (`make datasheet RUN=folder REFERENCE=folder` for runs kept
 elsewhere).
@@ -54,23 +60,24 @@ Generated from `build/signoff/vga/spec/values.csv` by `make datasheet`.
 
 | Parameter | Unit | Limit | Min | Typ (tt) | Max | Worst | View | Bench and run |
 |---|---|---|---|---|---|---|---|---|
-| Gain range, high range, 2.44 GHz | dB | at least 8 | 10.94 | 11.06 | 11.84 | 10.94 at ss_cold | extracted core | ac, 5 corners |
-| Maximum gain, high range, least in band | dB | at least 8 | 9.76 | 12.25 | 14.55 | 9.76 at ss_hot | extracted core | ac, 5 corners |
-| Phase variation, 32 settings, worst in band | deg | at most 3 | 0.702 | 0.795 | 0.87 | 0.87 at ss_hot | extracted core | ac, 5 corners |
-| Phase variation under mismatch | deg | at most 3 | 0.724 | n/a | 0.877 | 0.877 at tt sample 23 | extracted core | ac, 30 mismatch samples at tt |
+| Gain range, high range, 2.44 GHz | dB | at least 8 | 10.92 | 11.09 | 11.67 | 10.92 at ss_cold | extracted core | ac, 5 corners |
+| Maximum gain, high range, least in band | dB | at least 8 | 9.53 | 11.81 | 13.95 | 9.53 at ss_hot | extracted core | ac, 5 corners |
+| Phase variation, 32 settings, worst in band | deg | at most 3 | 0.165 | 0.492 | 0.59 | 0.59 at ss_cold | extracted core | ac, 5 corners |
+| Phase variation under mismatch | deg | at most 3 | 0.432 | n/a | 0.549 | 0.549 at tt sample 15 | extracted core | ac, 30 mismatch samples at tt |
 | Range step, 2.44 GHz | dB | 5 to 7 | 5.98 | 5.98 | 5.98 | 5.98 at ff_hot | extracted core | ac, 5 corners |
-| Step error before trim, worse range | dB | at most 0.5 | 0.0743 | 0.0975 | 0.261 | 0.261 at ff_cold | extracted core | ac, 5 corners |
-| Input 1 dB compression, available power | dBm | at least -15 | -13.21 | -12.06 | -10.45 | -13.21 at ff_cold | extracted core | p1db, 5 corners |
-| Supply power, without the mixer load | mW | at most 9 at tt | tt only | 7.87 | tt only | 7.87 at tt | extracted core | tran, tt |
-| Transient gain range, typical | dB | at least 8 at tt | tt only | 11.06 | tt only | 11.06 at tt | extracted core | tran, tt |
-| Transient gain range | dB | at least 8 | 10.91 | 11.06 | 11.79 | 10.91 at ss_cold | extracted core | tran, 5 corners |
-| Model phase variation error | deg | at most 1 | 0.0305 | 0.0532 | 0.0585 | 0.0585 at ff_hot | model | model, 5 corners |
-| Phase variation at typical | deg | at most 1 at tt (stretch) | tt only | 0.795 | tt only | 0.795 at tt | extracted core | ac, tt |
-| Noise figure, maximum gain, 2.44 GHz | dB | at most 10 (stretch) | 6.71 | 8.56 | 10.36 | 10.36 at ss_hot | extracted core | noise, 5 corners |
-| Worst quad device voltage up to compression | V | at most 1.95 (stretch, project) | 1.585 | 1.773 | 1.932 | 1.932 at ff_cold | extracted core | p1db, 5 corners |
-| Step error under mismatch | dB | at most 0.5 (project) | 0.0534 | n/a | 0.358 | 0.358 at tt sample 26 | extracted core | ac, 30 mismatch samples at tt |
-| Step error over 100 model mismatch seeds | dB | at most 0.5 at tt (project) | tt only | 0.412 | tt only | 0.412 at tt | model | model, tt |
-| Output resonance, from ac_wide.dat | GHz | none | 2.582 | 2.701 | 2.831 |  | extracted core | ac, 5 corners |
+| Step error before trim, worse range | dB | at most 0.5 | 0.0859 | 0.0859 | 0.187 | 0.187 at ss_cold | extracted core | ac, 5 corners |
+| Input 1 dB compression, available power | dBm | at least -15 | -13.31 | -12.14 | -10.63 | -13.31 at ff_cold | extracted core | p1db, 5 corners |
+| Supply power, without the mixer load | mW | at most 9 at tt | tt only | 8.17 | tt only | 8.17 at tt | extracted core | tran, tt |
+| Transient gain range, typical | dB | at least 8 at tt | tt only | 11.08 | tt only | 11.08 at tt | extracted core | tran, tt |
+| Transient gain range | dB | at least 8 | 10.87 | 11.08 | 11.62 | 10.87 at ss_cold | extracted core | tran, 5 corners |
+| Model phase variation error | deg | at most 1 | 0.00582 | 0.00735 | 0.0183 | 0.0183 at ff_cold | model | model, 5 corners |
+| Phase variation at typical | deg | at most 1 at tt (stretch) | tt only | 0.492 | tt only | 0.492 at tt | extracted core | ac, tt |
+| Noise figure, maximum gain, 2.44 GHz | dB | at most 10 (stretch) | 6.74 | 8.60 | 10.40 | 10.40 at ss_hot | extracted core | noise, 5 corners |
+| Worst quad device voltage up to compression | V | at most 1.95 (stretch, project) | 1.532 | 1.704 | 1.867 | 1.867 at ff_cold | extracted core | p1db, 5 corners |
+| Step error under mismatch | dB | at most 0.5 (project) | 0.0385 | n/a | 0.449 | 0.449 at tt sample 6 | extracted core | ac, 30 mismatch samples at tt |
+| Step error over 100 model mismatch seeds | dB | at most 0.5 at tt (project) | tt only | 0.327 | tt only | 0.327 at tt | model | model, tt |
+| Range gap, same code in both ranges, worst in band | deg | aim under 0.3 (project) | 0.131 | 0.168 | 0.182 | 0.182 at ff_hot | extracted core | ac, 5 corners |
+| Output resonance, from ac_wide.dat | GHz | none | 2.633 | 2.734 | 2.844 |  | extracted core | ac, 5 corners |
 <!-- end of key parameters -->
 
 ## Reference current
@@ -82,11 +89,37 @@ the power bench (a transient with no tone) at tt. The table sets these beside th
 same corners, and every row of the specification holds at both ends. The supply power at 50 uA
 is the tran bench's, read under a -30 dBm tone, so it is a slightly different reading from the
 power bench's at the two ends. Least margin is the smallest distance to the limit, or to the
-range gap's aim, over the three currents, and a negative margin marks a miss. The quad device
-voltage, a stretch row of our own, is exceeded at ff_cold with 55 uA, because compression then
-moves to a higher input level. It is held as an open item in signoff/pending.
+range gap's aim, over the three currents, and a negative margin marks a miss. The supply power
+at 55 uA comes within 0.04 mW of 9 mW, and the specification's 9 mW applies at the nominal 50 uA.
+The quad device voltage, a goal of our own, holds at ff_cold with 55 uA with 9 mV to spare,
+because the hard-off quad's dump gate sits at vdd.
 
 <!-- reference current: generated by tools/datasheet.py, do not edit -->
+Generated by `make datasheet` from `build/signoff/reference` at 45 and 55 uA and from `build/signoff/vga` at 50 uA, both on the extracted core.
+
+| Corner | Parameter | Unit | Limit | 45 uA | 50 uA | 55 uA | Least margin |
+|---|---|---|---|---|---|---|---|
+| tt | Gain range, high range, 2.44 GHz | dB | at least 8 | 11.14 | 11.09 | 11.02 | 3.02 |
+| tt | Maximum gain, high range, least in band | dB | at least 8 | 11.46 | 11.81 | 12.09 | 3.46 |
+| tt | Phase variation, 32 settings, worst in band | deg | at most 3 | 0.439 | 0.492 | 0.546 | 2.45 |
+| tt | Range gap, same code in both ranges, worst in band | deg | aim under 0.3 (project) | 0.186 | 0.168 | 0.152 | 0.114 |
+| tt | Step error before trim, worse range | dB | at most 0.5 | 0.0907 | 0.0859 | 0.111 | 0.389 |
+| tt | Range step, 2.44 GHz | dB | 5 to 7 | 5.98 | 5.98 | 5.98 | 0.981 |
+| tt | Supply power, without the mixer load | mW | at most 9 | 7.38 | 8.17 | 8.96 | 0.041 |
+| ss_hot | Gain range, high range, 2.44 GHz | dB | at least 8 | 11.30 | 11.26 | 11.20 | 3.20 |
+| ss_hot | Maximum gain, high range, least in band | dB | at least 8 | 9.23 | 9.53 | 9.74 | 1.23 |
+| ss_hot | Phase variation, 32 settings, worst in band | deg | at most 3 | 0.165 | 0.165 | 0.184 | 2.82 |
+| ss_hot | Range gap, same code in both ranges, worst in band | deg | aim under 0.3 (project) | 0.18 | 0.131 | 0.0662 | 0.12 |
+| ss_hot | Step error before trim, worse range | dB | at most 0.5 | 0.0933 | 0.121 | 0.149 | 0.351 |
+| ss_hot | Range step, 2.44 GHz | dB | 5 to 7 | 5.98 | 5.98 | 5.98 | 0.979 |
+| ff_cold | Gain range, high range, 2.44 GHz | dB | at least 8 | 11.72 | 11.67 | 11.60 | 3.60 |
+| ff_cold | Maximum gain, high range, least in band | dB | at least 8 | 13.54 | 13.95 | 14.29 | 5.54 |
+| ff_cold | Phase variation, 32 settings, worst in band | deg | at most 3 | 0.482 | 0.556 | 0.631 | 2.37 |
+| ff_cold | Range gap, same code in both ranges, worst in band | deg | aim under 0.3 (project) | 0.17 | 0.154 | 0.141 | 0.13 |
+| ff_cold | Step error before trim, worse range | dB | at most 0.5 | 0.222 | 0.186 | 0.154 | 0.278 |
+| ff_cold | Range step, 2.44 GHz | dB | 5 to 7 | 5.98 | 5.98 | 5.98 | 0.983 |
+| ff_cold | Input 1 dB compression, available power | dBm | at least -15 | -13.67 | -13.31 | -12.99 | 1.33 |
+| ff_cold | Worst quad device voltage up to compression | V | at most 1.95 (stretch, project) | 1.874 | 1.867 | 1.941 | 0.009 |
 <!-- end of reference current -->
 
 ## Ports
@@ -140,7 +173,7 @@ the low range at every code, and each range climbs in nearly even steps.
 
 The phase at 2.44 GHz of every setting against high range code 15 (ac bench). A gain change
 moves the phase by this much, and the receiver would read it as bearing error. In the committed
-run every setting stays within 2 deg of high range code 15 at every corner. The solid and dashed
+run every setting stays within about 1.5 deg of high range code 15 at every corner. The solid and dashed
 lines of one code sit apart by the range gap of the table.
 
 ![Phase variation across the band](phase_variation.png)
@@ -179,10 +212,11 @@ is read from the output alone.
 ![Drawn core](core_layout.png)
 
 The core holds the three pairs with their tails, the input coupling capacitors and gate bias
-resistors, the three quads and the tank capacitors with the de-Q resistor. It measures 59.7 um by
-132.7 um and is drawn by layout/core.tcl (`make layout-png` renders the picture). The slices A, B
-and D are stacked on one axis, and every row is symmetric about it, so outp and outn are mirror
-images.
+resistors, the three quads with their end dummies and neutraliser combs, and the tank capacitors
+with the de-Q resistor. It measures 59.7 um by 132.7 um and is drawn by layout/core.tcl (`make
+layout-png` renders the picture). The slices A, B and D are stacked on one axis, and every row is
+symmetric about it, so outp and outn are mirror images. Every via array and strap on a DC path is
+sized from the kit's current ratings.
 
 ## Behavioural model
 
@@ -197,11 +231,11 @@ Generated from the model bench's folders under `build/signoff/vga/spec/model` by
 
 | Corner | Phase variation, model / transistors (deg) | Difference (deg) | Gain range (dB) | Step error (dB) | Maximum gain (dB) | NF, model / noise bench (dB) | Worst of 100 seeds: step error (dB), phase variation (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.848 / 0.795 | 0.053 | 11.15 / 11.06 | 0.058 / 0.097 | 12.41 / 12.25 | 8.34 / 8.56 | 0.412, 0.91 |
-| ss_cold | 0.822 / 0.791 | 0.030 | 11.03 / 10.94 | 0.179 / 0.194 | 14.18 / 13.94 | 7.26 / 7.50 | 0.528, 0.86 |
-| ss_hot | 0.921 / 0.870 | 0.051 | 11.22 / 11.15 | 0.078 / 0.074 | 9.86 / 9.76 | 10.15 / 10.36 | 0.461, 0.97 |
-| ff_cold | 0.743 / 0.702 | 0.041 | 11.95 / 11.84 | 0.316 / 0.261 | 14.84 / 14.55 | 6.45 / 6.71 | 0.925, 0.81 |
-| ff_hot | 0.906 / 0.848 | 0.059 | 11.36 / 11.27 | 0.189 / 0.196 | 10.63 / 10.51 | 9.19 / 9.40 | 0.449, 0.98 |
+| tt | 0.500 / 0.492 | 0.007 | 11.17 / 11.09 | 0.042 / 0.086 | 11.97 / 11.81 | 8.37 / 8.60 | 0.327, 0.53 |
+| ss_cold | 0.596 / 0.590 | 0.006 | 11.01 / 10.92 | 0.165 / 0.187 | 13.41 / 13.19 | 7.33 / 7.57 | 0.396, 0.63 |
+| ss_hot | 0.183 / 0.165 | 0.018 | 11.33 / 11.26 | 0.137 / 0.121 | 9.63 / 9.53 | 10.18 / 10.40 | 0.450, 0.22 |
+| ff_cold | 0.575 / 0.556 | 0.018 | 11.79 / 11.67 | 0.240 / 0.186 | 14.22 / 13.95 | 6.48 / 6.74 | 0.732, 0.60 |
+| ff_hot | 0.414 / 0.401 | 0.013 | 11.37 / 11.29 | 0.168 / 0.174 | 10.46 / 10.33 | 9.21 / 9.43 | 0.383, 0.44 |
 <!-- end of model against transistors -->
 
 ![Model against transistors](model_transistors.png)
