@@ -375,12 +375,6 @@ def test_tran_settling_needs_setting():
         fig.tran_settling_db(time, vout, settings, fig.setting_index(0, 15))
 
 
-def test_tran_skips_unsettled_segment():
-    plan = [(1, 15, 145e-9, 0.5, 3.0e-3), (1, 0, 135e-9, 0.05, 3.0e-3)]
-    with pytest.raises(fig.FigureError):
-        tran_figures(plan)
-
-
 def test_tran_first_segment_needs_only_start_up():
     plan = [(1, 15, 50e-9, 0.5, 3.0e-3), (1, 0, 145e-9, 0.05, 3.5e-3)]
     gain_range, power = tran_figures(plan)
@@ -388,14 +382,14 @@ def test_tran_first_segment_needs_only_start_up():
     assert power == pytest.approx(6.3, abs=0.01)
 
 
-def test_tran_skips_short_first_segment():
-    plan = [(1, 15, 45e-9, 0.5, 3.0e-3), (1, 0, 145e-9, 0.05, 3.0e-3)]
-    with pytest.raises(fig.FigureError):
-        tran_figures(plan)
-
-
-def test_tran_later_segment_needs_full_settling():
-    plan = [(1, 0, 145e-9, 0.05, 3.0e-3), (1, 15, 50e-9, 0.5, 3.0e-3)]
+# an unsettled later segment, a first segment too short for start-up, and a later segment as
+# short as a first one
+@pytest.mark.parametrize("plan", [
+    [(1, 15, 145e-9, 0.5, 3.0e-3), (1, 0, 135e-9, 0.05, 3.0e-3)],
+    [(1, 15, 45e-9, 0.5, 3.0e-3), (1, 0, 145e-9, 0.05, 3.0e-3)],
+    [(1, 0, 145e-9, 0.05, 3.0e-3), (1, 15, 50e-9, 0.5, 3.0e-3)],
+])
+def test_tran_skips_unsettled_segments(plan):
     with pytest.raises(fig.FigureError):
         tran_figures(plan)
 
