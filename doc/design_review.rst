@@ -262,7 +262,9 @@ core.
        10.85 dB (sf), the least maximum gain 9.22 dB (ss_fast_rc), the worst phase variation
        0.89 deg (ss_fast_rc), the worst step error 0.239 dB (ff_slow_rc), and the range step is
        5.97 to 5.98 dB in ac and tran. The first run, on the first cut's DAC, missed the step
-       error at ff_slow_rc (1.06 dB). The table is below and in sweeps/README.md.
+       error at ff_slow_rc (1.06 dB). The table is below and in sweeps/README.md. On the final
+       core (commit 28fbf78) every row holds again, with the least maximum gain 8.97 dB
+       (ss_fast_rc) and the worst phase variation 0.70 deg (ff_slow_rc).
    * - C2
      - Mismatch is sampled at tt only, while the cold corners hold the lowest resonance and the
        largest step error.
@@ -340,8 +342,8 @@ core.
        sizes every via array and strap from it. The margin of each DC link is in
        doc/design_notes.md.
      - the table in layout/core.tcl; DRC and LVS of signoff/core.toml
-     - Every DC link within its rating, the least margin 1.04 (the via3 cuts that join the vdd
-       trunks) and 1.10 (the vdd and vss trunks).
+     - Every DC link within its rating at the currents of the final design, the least margin
+       1.02 (the via3 cuts that join the vdd trunks) and 1.09 (the vdd and vss trunks).
    * - G3
      - The 8 um high replica made 92% of the span's mismatch, and the worst of 30 samples at
        ff_cold had 0.78 dB of step error.

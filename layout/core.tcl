@@ -5,13 +5,13 @@
 array set rating {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 m1 2.8 m2 2.8 m3 6.8 m4 6.8}
 
 # worst DC currents, mA
-# Operating points of the channel at the five corners give 1.122 mA a tail, 0.561 mA a pair
-# device and 0.561 mA a quad device (ss_hot, dump device of the hard-off quad). We add 10% for
-# the reference tolerance, because every current follows iref.
+# Operating points of the channel at the five corners give 1.139 mA a tail, 0.569 mA a pair
+# device and 0.569 mA a quad device (ff_hot, tail D and the dump device of the hard-off quad).
+# We add 10% for the reference tolerance, because every current follows iref.
 set reference_tolerance 1.1
-set tail_current [expr {1.122 * $reference_tolerance}]
-set pair_current [expr {0.561 * $reference_tolerance}]
-set quad_current [expr {0.561 * $reference_tolerance}]
+set tail_current [expr {1.139 * $reference_tolerance}]
+set pair_current [expr {0.569 * $reference_tolerance}]
+set quad_current [expr {0.569 * $reference_tolerance}]
 set core_current [expr {3 * $tail_current}]
 
 proc cuts {layer current} {

@@ -81,7 +81,7 @@ riser from the far end of each pair drain strap bringing node X into the comb.
 Every via array and strap on a DC path is sized by the script from a table at its top, which holds
 the kit's current ratings from its technology LEF (at a junction temperature of 90 C) and the
 worst currents of the five corners with 10% added for the reference tolerance. The least margin
-is 1.04, at the via3 cuts that join the two vdd trunks. doc/design_notes.md lists every link.
+is 1.02, at the via3 cuts that join the two vdd trunks. doc/design_notes.md lists every link.
 
 Devices are built from two-finger units of 4 um fingers that share their source strips.
 
@@ -236,7 +236,8 @@ The step error under mismatch at the cold corners fails no row, because CI holds
 tt and the specification holds step error at the corners before trim, but the plan's aim of
 0.5 dB in the worst of 30 samples at ff_cold is missed by 0.01 dB. Three attempts are recorded in
 doc/design_notes.md, with the split by block, and the aim stays in signoff/pending. The six crossed
-corners (`make crossed`) were last run before the neutraliser (sweeps/README.md). The two where a
+corners (`make crossed`, commit 28fbf78) hold every row, the least maximum gain being 8.97 dB at
+ss_fast_rc (sweeps/README.md). The two where a
 row was once missed or nearly so (ff_slow_rc and ss_fast_rc) are the corners of
 signoff/crossed.toml, which CI runs with the ac rows at the specification's limits.
 

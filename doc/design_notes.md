@@ -324,37 +324,37 @@ holds the ratings of the kit's technology LEF (mA per cut, mA per um of width, a
 temperature of 90 C) and the worst currents, and the script computes each array and width from
 them. The currents come from operating points of the channel at the five corners (a copy of the
 ac bench's deck with the schematic core and a print of each device's drain current, at code 0
-and 15 of both ranges): at most 1.122 mA a tail, 0.561 mA a pair device and 0.561 mA a quad
-device (the dump device of the hard-off quad), all at ss_hot. We add 10% to each, because every
-current follows iref and the channel must hold its rows at 55 uA. The supply trunks are rated
-for the whole core (3.70 mA), because the supply may join a trunk at either end. The two vdd
+and 15 of both ranges): at most 1.139 mA a tail, 0.569 mA a pair device and 0.569 mA a quad
+device (tail D and the dump device of the hard-off quad), at ff_hot on the final design. We add
+10% to each, because every current follows iref and the channel must hold its rows at 55 uA. The supply trunks are rated
+for the whole core (3.76 mA), because the supply may join a trunk at either end. The two vdd
 trunks used to be joined by the vdd straps across the axis, and the neutraliser now sits there,
 so they are joined by an m4 strap above the last quad, rated for the dump current of one side.
 
 | DC link | Current (mA) | Drawn | Rating (mA) | Margin |
 |---|---|---|---|---|
-| tail strip to its strap, via1 | 0.103 | 1 cut | 0.29 | 2.82 |
-| tail vss strap, m2 | 1.234 | 0.5 um | 1.40 | 1.13 |
-| tail vss strap to vss trunk, via2 | 1.234 | 3 cuts | 1.44 | 1.17 |
-| tail drain strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
-| tail strap to axis trunk, via2 | 1.234 | 3 cuts | 1.44 | 1.17 |
-| axis trunk, m3 | 1.234 | 0.4 um | 2.72 | 2.20 |
-| axis trunk to pair source strap, via2 | 1.234 | 3 cuts | 1.44 | 1.17 |
-| pair source strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
-| pair source or drain strip to its strap, via1 | 0.309 | 2 cuts | 0.58 | 1.88 |
-| pair drain strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
-| pair drain to link, link to quad source strap, via2 | 0.617 | 2 cuts each | 0.96 | 1.56 |
-| link, m3 | 0.617 | 0.4 um | 2.72 | 4.41 |
-| quad source strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
-| quad strip to its strap, via1 | 0.154 | 1 cut | 0.29 | 1.88 |
-| load strap and vdd strap, m2 | 0.617 | 0.4 um | 1.12 | 1.82 |
-| load strap to output trunk, vdd strap to vdd trunk, via2 | 0.617 | 2 cuts each | 0.96 | 1.56 |
-| output trunk, m3 | 1.234 | 0.4 um | 2.72 | 2.20 |
-| vdd trunk and vss trunk, m3 | 3.703 | 0.6 um | 4.08 | 1.10 |
-| vdd trunks joined, m4 | 1.851 | 0.4 um | 2.72 | 1.47 |
-| vdd trunk to the m4 strap, via3 | 1.851 | 4 cuts | 1.92 | 1.04 |
-| device strip contacts, mcon (generator) | 0.309 | 11 cuts | 3.96 | 12.8 |
-| device strip, m1 (generator) | 0.309 | 0.23 um | 0.64 | 2.09 |
+| tail strip to its strap, via1 | 0.104 | 1 cut | 0.29 | 2.78 |
+| tail vss strap, m2 | 1.253 | 0.5 um | 1.40 | 1.12 |
+| tail vss strap to vss trunk, via2 | 1.253 | 3 cuts | 1.44 | 1.15 |
+| tail drain strap, m2 | 0.626 | 0.4 um | 1.12 | 1.79 |
+| tail strap to axis trunk, via2 | 1.253 | 3 cuts | 1.44 | 1.15 |
+| axis trunk, m3 | 1.253 | 0.4 um | 2.72 | 2.17 |
+| axis trunk to pair source strap, via2 | 1.253 | 3 cuts | 1.44 | 1.15 |
+| pair source strap, m2 | 0.626 | 0.4 um | 1.12 | 1.79 |
+| pair source or drain strip to its strap, via1 | 0.313 | 2 cuts | 0.58 | 1.85 |
+| pair drain strap, m2 | 0.626 | 0.4 um | 1.12 | 1.79 |
+| pair drain to link, link to quad source strap, via2 | 0.626 | 2 cuts each | 0.96 | 1.53 |
+| link, m3 | 0.626 | 0.4 um | 2.72 | 4.34 |
+| quad source strap, m2 | 0.626 | 0.4 um | 1.12 | 1.79 |
+| quad strip to its strap, via1 | 0.157 | 1 cut | 0.29 | 1.85 |
+| load strap and vdd strap, m2 | 0.626 | 0.4 um | 1.12 | 1.79 |
+| load strap to output trunk, vdd strap to vdd trunk, via2 | 0.626 | 2 cuts each | 0.96 | 1.53 |
+| output trunk, m3 | 1.253 | 0.4 um | 2.72 | 2.17 |
+| vdd trunk and vss trunk, m3 | 3.758 | 0.6 um | 4.08 | 1.09 |
+| vdd trunks joined, m4 | 1.879 | 0.4 um | 2.72 | 1.45 |
+| vdd trunk to the m4 strap, via3 | 1.879 | 4 cuts | 1.92 | 1.02 |
+| device strip contacts, mcon (generator) | 0.313 | 11 cuts | 3.96 | 12.6 |
+| device strip, m1 (generator) | 0.313 | 0.23 um | 0.64 | 2.04 |
 
 The strip currents count two fingers, because the units share their strips. The LEF gives no
 rating for li1 or licon. On each strip the licon and mcon cuts sit one over the other along the

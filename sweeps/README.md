@@ -31,10 +31,32 @@ corners fill in the rest of the specification's ranges.
 We take ss_fast_rc hot, where the maximum gain is least, and ff_slow_rc cold, where the step
 error is worst.
 
-The latest run was made on commit c541f28, with the reworked DAC and bias and with the core taken
-from its extracted layout (`make crossed JOBS=8`, build/sweeps/crossed-ac and
-build/sweeps/crossed-tran, 21 minutes of wall time on an otherwise idle machine). Every row holds
-at every crossed corner.
+The latest run was made on the final core of commit 28fbf78, with the quads neutralised, the
+hard-off dump gate at vdd and the larger high replica (`make crossed JOBS=8`, build/sweeps/crossed-ac
+and build/sweeps/crossed-tran, 3 minutes of wall time on an otherwise idle machine, extracted core).
+Every row holds at every crossed corner. The least maximum gain is 8.97 dB at ss_fast_rc, where the
+gain is lowest and the resonance highest.
+
+| Corner | Resonance (GHz) | Phase variation (deg) | Range gap (deg) | Maximum gain (dB) | Gain range (dB) | Range step (dB) | Step error (dB) | Tail margin (V) |
+|---|---|---|---|---|---|---|---|---|
+| sf | 2.761 | 0.38 | 0.16 | 11.60 | 10.81 | 5.982 | 0.251 | 0.111 |
+| fs | 2.710 | 0.61 | 0.17 | 11.96 | 11.36 | 5.981 | 0.095 | 0.130 |
+| ss_fast_rc | 2.816 | 0.18 | 0.19 | 8.97 | 11.19 | 5.979 | 0.104 | 0.065 |
+| ff_slow_rc | 2.661 | 0.70 | 0.15 | 14.60 | 11.60 | 5.983 | 0.158 | 0.178 |
+| ff_hot_1v7 | 2.836 | 0.50 | 0.16 | 10.06 | 11.02 | 5.977 | 0.198 | 0.067 |
+| ss_cold_1v9 | 2.638 | 0.56 | 0.16 | 13.64 | 11.10 | 5.984 | 0.115 | 0.176 |
+
+| Corner | Transient gain range (dB) | Transient range step (dB) | Low range settling (dB) | Code 0 settling (dB) | Power (mW) |
+|---|---|---|---|---|---|
+| sf | 10.79 | 5.982 | -0.038 | 0.045 | 8.07 |
+| fs | 11.35 | 5.978 | -0.004 | 0.009 | 8.26 |
+| ss_fast_rc | 11.18 | 5.979 | -0.003 | 0.006 | 7.73 |
+| ff_slow_rc | 11.56 | 5.974 | -0.036 | 0.051 | 8.70 |
+| ff_hot_1v7 | 11.02 | 5.977 | -0.001 | 0.003 | 7.76 |
+| ss_cold_1v9 | 11.05 | 5.981 | -0.054 | 0.062 | 8.61 |
+
+The run before it, on commit c541f28 (the reworked DAC and bias, the core extracted but not yet
+neutralised, 21 minutes of wall time with the longer tran bench):
 
 | Corner | Resonance (GHz) | Phase variation (deg) | Maximum gain (dB) | Gain range (dB) | Range step (dB) | Step error (dB) | Tail margin (V) |
 |---|---|---|---|---|---|---|---|
