@@ -11,7 +11,7 @@ We get the phase behaviour by Gm and load optimisation, as in *Reduction of Phas
 Control Dependencies Within a 20 GHz Beamforming Receiver IC* (Sections III.B to III.D). The
 signal current of each input pair is steered between the output tank and vdd by a cascode
 commutator quad. Steering adds a small phase lead at low gain, and the tank resonates just above
-the band (2.70 GHz at typical), so the phase change of its output impedance cancels that lead.
+the band (2.73 GHz at typical), so the phase change of its output impedance cancels that lead.
 There is no compensation circuit.
 
 ```
@@ -26,8 +26,8 @@ There is no compensation circuit.
  iref ── bias: cascode mirrors ── vtail, vcm_in, vx_rep, voff, vfeed
 ```
 
-The channel is three equal slices, each a differential pair with its own 1.2 mA tail and its own
-quad. Pairs A and B take the input, and pair D sits at the input common mode and carries DC
+The channel is three equal slices, each a differential pair with its own tail (about 1.1 mA) and
+its own quad. Pairs A and B take the input, and pair D sits at the input common mode and carries DC
 only. In the high range quads A and B follow the code and quad D dumps all of its current to
 vdd. In the low range quad B dumps and quad D follows the code in its place. Either way two quads
 follow the code and one is hard off, so the impedances at the input, at every quad node and at
@@ -45,8 +45,9 @@ under 0.2 deg at every corner.
 
 The DAC hangs a resistor string between two diode-connected replicas of the quad device, drawn
 with the quad's own 4 um fingers. The high replica (four single fingers, about 600 uA) runs at
-twice the quad's full current density and the low one at 1/20 of that, so the span covers the moderate-inversion part of the steering
-curve that the codes use, and it stretches and shrinks with it over process and temperature. The
+twice the quad's full current density and the low one at 1/20 of that, so the span covers the
+moderate-inversion part of the steering curve that the codes use, and it stretches and shrinks
+with it over process and temperature. The
 replica feeds are copies of the tail reference, so their densities follow the tails, and the
 string has a 20 uA feed of its own, so its current (which follows the poly sheet) does not move
 the density ratio. Each code has its own pair of taps, placed symmetrically about the centre of

@@ -5,7 +5,7 @@ receiver on SKY130. It amplifies 2.40 to 2.48 GHz with a gain set by a range pin
 code in 0.75 dB steps, and its phase holds still while the gain moves, because the receiver
 takes bearing from the phase difference between antennas.
 
-The input drives three equal differential pairs, each with a 1.2 mA tail. Pairs A and B take the
+The input drives three equal differential pairs, each with a tail of about 1.1 mA. Pairs A and B take the
 signal and pair D sits at the input common mode. Each pair feeds a cascode commutator quad that
 splits its current between the output tank and vdd. In the high range quads A and B follow the
 code and quad D sends all of its current to vdd. In the low range quad B does that and quad D
@@ -18,7 +18,7 @@ in the low range, so a code sits at nearly the same phase in both ranges.
 
 Steering current through a quad adds a small phase lead at low gain. The tank (two 12 nH
 inductors of Q 8 outside the core, MIM capacitors and a de-Q resistor inside it) resonates just
-above the band, near 2.70 GHz at typical, so the phase change of its impedance as the code
+above the band, near 2.73 GHz at typical, so the phase change of its impedance as the code
 moves cancels that lead. There is no compensation circuit (Gm and load optimisation, as in
 *Reduction of Phase and Gain Control Dependencies Within a 20 GHz Beamforming Receiver IC*,
 Sections III.B to III.D).

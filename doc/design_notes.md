@@ -656,7 +656,9 @@ extracted core, so the same seeds fall on other fingers, and attempts 2 and 3 ar
 about the same spread. The model gives the same picture with more seeds: over 100 seeds its worst
 step error on the final design is 0.327 dB at tt, 0.396 dB at ss_cold, 0.450 dB at ss_hot,
 0.383 dB at ff_hot and 0.732 dB at ff_cold (model bench at the five corners), and it reads the
-nominal step error at ff_cold 0.05 dB higher than the transistors. The split by block of attempt
+nominal step error at ff_cold 0.05 dB higher than the transistors. Over 1,000 seeds (`make
+model-long`, commit 8440700) every seed holds 0.5 dB at every corner but ff_cold, where the worst
+is 0.815 dB and the 99th percentile 0.623 dB. The split by block of attempt
 1 (table above) shows that the quads and the DAC each hold 0.5 dB alone, and that the worst
 samples are those in which both push the steps the same way. With the quads at twice their area
 the model's worst of 1,000 seeds at ff_cold falls only from 0.830 to 0.775 dB, so the rest is the

@@ -145,8 +145,25 @@ The bench is the model bench of CI with 1,000 fixed seeds in place of 100, and w
 phase variation also taken over 81 frequency points across the band. The figures are the
 model's, except the transistors' phase variation, which comes from the same run's ac sweep.
 
-The latest run is `make model-long JOBS=2` on commit 751debb, with the high replica at twice its
-old area (build/sweeps/model-long, extracted core).
+The latest run is `make model-long JOBS=5` on the final core of commit 8440700, with the quads
+neutralised and the hard-off dump gate at vdd (build/sweeps/model-long, extracted core, 1 minute
+48 seconds of wall time).
+
+| Corner | Phase variation, 9 points (deg) | 81 points (deg) | Transistors (deg) | Worst step error of 1,000 seeds (dB) | 99th percentile (dB) | Worst phase variation of 1,000 seeds (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.500 | 0.500 | 0.492 | 0.416 | 0.327 | 0.535 |
+| ss_cold | 0.596 | 0.596 | 0.590 | 0.454 | 0.395 | 0.646 |
+| ss_hot | 0.183 | 0.183 | 0.165 | 0.485 | 0.400 | 0.221 |
+| ff_cold | 0.575 | 0.575 | 0.556 | 0.815 | 0.623 | 0.609 |
+| ff_hot | 0.414 | 0.414 | 0.401 | 0.442 | 0.361 | 0.444 |
+
+Every seed holds 0.5 dB of step error at every corner but ff_cold, where the 99th percentile is
+0.623 dB. The model reads the nominal step error there 0.05 dB above the transistors (0.240 against
+0.186 dB), so it is pessimistic at ff_cold, but the transistors' own 30 samples miss by 0.01 dB
+there too (the cold mismatch table above).
+
+The run before it, `make model-long JOBS=2` on commit 751debb, with the high replica at twice its
+old area but the quads not yet neutralised:
 
 | Corner | Phase variation, 9 points (deg) | 81 points (deg) | Transistors (deg) | Worst step error of 1,000 seeds (dB) | 99th percentile (dB) | Worst phase variation of 1,000 seeds (deg) |
 |---|---|---|---|---|---|---|
@@ -156,9 +173,9 @@ old area (build/sweeps/model-long, extracted core).
 | ff_cold | 0.737 | 0.737 | 0.697 | 0.830 | 0.695 | 0.798 |
 | ff_hot | 0.908 | 0.908 | 0.850 | 0.549 | 0.449 | 0.980 |
 
-The step error still misses 0.5 dB in some of the 1,000 seeds at every corner but ss_hot, and in
-more than 1 % of them at ff_cold alone (104 seeds). The first 100 seeds, which CI draws, give
-0.489 dB at tt. This fails no row: the specification holds step error at the corners before
+In that run the step error missed 0.5 dB in some of the 1,000 seeds at every corner but ss_hot,
+and in more than 1 % of them at ff_cold alone (104 seeds). The first 100 seeds, which CI draws,
+gave 0.489 dB at tt. This fails no row: the specification holds step error at the corners before
 trim, and CI holds it under mismatch at tt only. At ff_cold it agrees with the transistors' own
 samples (the table above), where one sample of 30 misses.
 
