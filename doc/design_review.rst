@@ -422,14 +422,18 @@ core.
      - p1db bench at ff_cold_iref55, goal spec.quad_voltage of signoff/reference.toml
      - CI run of 2daf4f3: 1.941 V at 55 uA and 1.867 V at 50 uA, now a load device of quad B.
    * - T1
-     - The tran bench's code_settle_db shows that high range code 0 at the cold corners still
-       moves about 0.06 dB between 100 and 150 ns after its edge, against the plan's 0.05 dB
-       within about 120 ns (R14).
+     - The tran bench's code_settle_db (the high range code 0 window's first 20 ns against its
+       last 20 ns, 100 to 150 ns after the code edge) reads about 0.06 dB at the cold corners,
+       against the plan's 0.05 dB within about 120 ns (R14).
      - minor
-     - None yet. It is the DAC's settling (string, switches and filters), and the transient
-       gain range still holds 2.9 dB over its limit. Listed in signoff/pending.
-     - tran bench, code_settle_db
-     - CI run of 2daf4f3: 0.062 dB at ss_cold and 0.069 dB at ff_cold, 0.016 dB at tt.
+     - None yet. The gate lines settle with a time constant of about 21 ns (string, switches and
+       filters together, a scratch deck of the gate difference after the same edge with no
+       tone), so the error is near 0.05 dB exactly at 120 ns. The transient gain range still
+       holds 2.9 dB over its limit. Listed in signoff/pending.
+     - tran bench, code_settle_db; a scratch copy of the tran deck read in 12-cycle windows
+     - CI run of 2daf4f3: code_settle_db 0.062 dB at ss_cold and 0.069 dB at ff_cold, 0.016 dB
+       at tt. A scratch run on the same design gives the gain 120 ns after the code edge
+       0.048 dB (ss_cold), 0.054 dB (ff_cold) and 0.010 dB (tt) above its settled value.
 
 Crossed corners
 ---------------

@@ -210,8 +210,11 @@ compression point.
 | High range code 0 settling, 100 ns after the code edge (dB) | 0.016 | 0.062 | 0.011 | 0.069 | 0.003 |
 | Supply power (mW) | 8.17 | 7.54 | 7.66 | 8.74 | 8.84 |
 
-The code settling misses the plan's 0.05 dB within about 120 ns at ss_cold and ff_cold, and it
-stands in signoff/pending. The resonance spreads by 211 MHz over the corners, inside the plan's
+The code settling figure compares the first and last 20 ns of the code 0 window, which opens
+100 ns after the edge. Read 120 ns after the edge in a scratch copy of the tran deck, the gain is
+0.054 dB from its settled value at ff_cold and 0.048 dB at ss_cold, against the plan's 0.05 dB
+within about 120 ns, so the budget is missed at ff_cold by 0.004 dB and stands in
+signoff/pending. The resonance spreads by 211 MHz over the corners, inside the plan's
 240 MHz window, but the window sits 24 MHz higher than planned (2.844 GHz at ff_hot), and the
 maximum gain at ss_hot is 9.53 dB against the plan's 11 dB (the limit is 8 dB). Both budgets are
 closed by analysis in doc/design_review.rst (B1 and B2), because the rows that they protected
