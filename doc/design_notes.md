@@ -734,9 +734,13 @@ by at most 0.0015 dB and 0.0001 mW at any of the three steps.
 
 The tran bench also prints code_settle_db, the early against the late 20 ns part of the high range
 code 0 window, defined as range_settle_db is. It reads 0.017 dB at tt and 0.062 dB at ss_cold, so at
-ss_cold code 0 is still falling 100 to 150 ns after its edge. The plan's budget (0.05 dB within
-about 120 ns) is not met there. The transient gain range reads low by a few hundredths of a dB for
-this reason, which still leaves it 2.9 dB over its limit.
+ss_cold code 0 is still falling 100 to 150 ns after its edge. The transient gain range reads low by
+a few hundredths of a dB for this reason, which still leaves it 2.9 dB over its limit. To compare
+with the plan's budget (0.05 dB within about 120 ns) we read the final design's gain in 12-cycle
+windows after the same code edge, in a scratch copy of the tran deck: 0.048 dB from its settled
+value 120 ns after the edge at ss_cold, 0.054 dB at ff_cold and 0.010 dB at tt. The gate lines
+settle with a time constant of about 21 ns, close to the plan's 20 ns, so the budget is missed
+by 0.004 dB at ff_cold and stands in signoff/pending.
 
 The p1db bench keeps its levels and its 6 ns record but stops early. After each level the deck works
 out the gain over the last 8 cycles on a uniform 2 ps grid, and it stops at the first level whose
