@@ -317,7 +317,10 @@ A whole `.ci/run` on a clean clone of commit 2daf4f3 with an empty HOME took 7 m
 of wall time on 8 cores, with nothing else running. It ended in `SIGNOFF PASS` for each of
 signoff/core.toml, signoff/crossed.toml, signoff/reference.toml and signoff/vga.toml, with both
 of vga's planted faults caught. The shorter tran and p1db benches took most of the time away
-(doc/design_review.rst, H4, has the CPU table). The earlier runs took 26 to 33 minutes.
+(doc/design_review.rst, H4, has the CPU table). The earlier runs took 26 to 33 minutes. A second
+whole `.ci/run`, on a clean clone of commit 8a849bc (documents, the layout script's current table
+with the same geometry, and the sweeps recorded), took 7 minutes 4 seconds and gave the same
+verdicts and the same values.csv for all four configurations.
 
 ## Planted faults
 
