@@ -91,7 +91,8 @@ def power(folder):
     time, (isupply, vdd, *code_pins, range_pin) = fig.read_vectors(path, 7)
     fig.check_time(time, path)
     settings = fig.decode_settings(vdd, code_pins, range_pin)
-    return [("power_mw", fig.settled_power_w(time, isupply, vdd, settings) * 1e3)]
+    windows = fig.tran_windows(time, None, isupply, vdd, settings)
+    return [("power_mw", fig.tran_power_w(windows) * 1e3)]
 
 
 BENCHES = {"ac": ac, "p1db": p1db, "noise": noise, "tran": tran, "power": power}

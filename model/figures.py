@@ -363,21 +363,13 @@ def mean_power_w(time, isupply, vdd, start, stop, frequency=CENTRE_HZ):
 
 
 def tran_windows(time, vout, isupply, vdd, settings, frequency=CENTRE_HZ):
-    """Output amplitude and supply power in every settled window."""
+    """Output amplitude and supply power in every settled window; vout None for a record with no tone."""
     windows = []
     for setting, start, stop in settled_windows(time, settings, frequency):
         cycles = int(round((stop - start) * frequency))
-        amplitude = tone_amplitude(time, vout, frequency, cycles, stop)
+        amplitude = None if vout is None else tone_amplitude(time, vout, frequency, cycles, stop)
         windows.append(Window(setting, amplitude, mean_power_w(time, isupply, vdd, start, stop, frequency)))
     return windows
-
-
-def settled_power_w(time, isupply, vdd, settings):
-    """Largest supply power over the settled windows, for a record with no tone."""
-    windows = settled_windows(time, settings)
-    if not windows:
-        raise FigureError("no settled window")
-    return max(mean_power_w(time, isupply, vdd, start, stop) for _, start, stop in windows)
 
 
 def tran_ratio_db(windows, upper, lower):

@@ -395,20 +395,21 @@ def test_tran_skips_unsettled_segments(plan):
 
 
 @pytest.mark.parametrize("order", ["first", "last"])
-def test_settled_power_takes_largest_window(order):
+def test_power_without_tone_takes_largest_window(order):
     plan = [(1, 15, 145e-9, 0.0, 4.0e-3), (1, 0, 145e-9, 0.0, 4.4e-3)]
     plan = plan if order == "last" else plan[::-1]
     time, (_, isupply, vdd, *code_pins, range_pin) = make_cases.tran_case(plan)
     settings = fig.decode_settings(vdd, code_pins, range_pin)
-    assert fig.settled_power_w(time, isupply, vdd, settings) * 1e3 == pytest.approx(7.92, abs=0.01)
+    windows = fig.tran_windows(time, None, isupply, vdd, settings)
+    assert fig.tran_power_w(windows) * 1e3 == pytest.approx(7.92, abs=0.01)
 
 
-def test_settled_power_skips_unsettled_segment():
+def test_power_without_tone_skips_unsettled_segment():
     plan = [(1, 15, 45e-9, 0.0, 4.0e-3), (1, 0, 60e-9, 0.0, 4.4e-3)]
     time, (_, isupply, vdd, *code_pins, range_pin) = make_cases.tran_case(plan)
     settings = fig.decode_settings(vdd, code_pins, range_pin)
     with pytest.raises(fig.FigureError):
-        fig.settled_power_w(time, isupply, vdd, settings)
+        fig.tran_power_w(fig.tran_windows(time, None, isupply, vdd, settings))
 
 
 # Post script on whole run folders
