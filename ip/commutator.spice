@@ -11,8 +11,8 @@ XML1 outp load xp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 p
 XML2 outn load xn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
 
 * neutraliser, drawn in the layout only
-* A comb of stacked m1 and m2 fingers (14 fingers, 1.8 um overlap) in the gap between the two
-* halves joins xp to outn and xn to outp, 5.18 fF each in the extracted core against 6.16 fF of
+* A comb of stacked m1 and m2 fingers (14 fingers, 1.95 um overlap) in the gap between the two
+* halves joins xp to outn and xn to outp, 5.60 fF each in the extracted core against 6.16 fF of
 * node X to its own output. An ideal capacitor here would fail LVS, so the comb shows only in
 * the extracted netlist.
 
