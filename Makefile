@@ -51,9 +51,10 @@ layout-png: layout
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/cpu
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		( $(SIGNOFF) run $$config; status=$$?; times > build/cpu/$$(basename $$config .toml).times; exit $$status ) || exit 1; \
 	done
 	$(MAKE) --no-print-directory census
 

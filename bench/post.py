@@ -82,6 +82,7 @@ def tran(folder):
         ("range_step_db", fig.tran_range_step_db(windows)),
         ("range_settle_db", fig.tran_settling_db(time, vout, settings, low_top)),
         ("code_settle_db", fig.tran_settling_db(time, vout, settings, high_bottom)),
+        ("range_dip_db", fig.tran_range_dip_db(time, vout, settings)),
         ("power_mw", fig.tran_power_w(windows) * 1e3),
     ]
 
@@ -97,7 +98,7 @@ def power(folder):
 
 GATE_LINES = ("a_load", "a_dump", "b_load", "b_dump", "d_load", "d_dump")
 LEVELS = ("string_high", "string_low", "voff", "vtail", "vcm_in", "vx_rep", "vfeed")
-DECODER_LINES = 34
+DECODER_LINES = 40
 
 
 def wake(folder):

@@ -15,6 +15,28 @@ XIT3 bit3_b bit3 vdd vss dac_inv
 XRL range_hi range_low vdd vss dac_inv
 XRH range_low range_high vdd vss dac_inv
 
+* range hold
+* range_late follows range_hi about 35 ns behind, so a quad that leaves the code lines first
+* waits until quad A has settled near its new level.
+XRD1 range_low hold1 vss sky130_fd_pr__res_high_po w=0.35 l=27
+XRD2 hold1 hold2 vss sky130_fd_pr__res_high_po w=0.35 l=27
+XRD3 hold2 hold3 vss sky130_fd_pr__res_high_po w=0.35 l=27
+XRD4 hold3 range_hold vss sky130_fd_pr__res_high_po w=0.35 l=27
+XRDC range_hold vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XRDO range_hold range_late vdd vss dac_inv
+XRDB range_late late_low vdd vss dac_inv
+
+* handover states
+* both_high: quad B on the code lines, quad D hard off; both_low: the reverse. In between, the
+* quad that enters and the quad that leaves hold their two lines shorted at their mean, so that
+* neither draws a step of charge from the buses that quad A shares.
+XHL range_high range_late both_low vdd vss dac_nor2
+XHLB both_low both_low_b vdd vss dac_inv
+XHH range_low late_low both_high vdd vss dac_nor2
+XHHB both_high both_high_b vdd vss dac_inv
+XHE both_low both_high even vdd vss dac_nor2
+XHEB even even_b vdd vss dac_inv
+
 * predecode, active low
 XPL0 bit0_b bit1_b lower0_b vdd vss dac_nand2
 XPL1 bit0 bit1_b lower1_b vdd vss dac_nand2
@@ -211,16 +233,18 @@ XWA2 dump a_dump_switched vdd vss vdd vss dac_switch
 * output swings past compression at ff_cold.
 
 * quad B range mux
-XWB1 load b_load_switched range_high range_low vdd vss dac_switch
-XWB2 voff b_load_switched range_low range_high vdd vss dac_switch
-XWB3 dump b_dump_switched range_high range_low vdd vss dac_switch
-XWB4 vdd b_dump_switched range_low range_high vdd vss dac_switch
+XWB1 load b_load_switched both_high both_high_b vdd vss dac_switch
+XWB2 voff b_load_switched both_low both_low_b vdd vss dac_switch
+XWB3 dump b_dump_switched both_high both_high_b vdd vss dac_switch
+XWB4 vdd b_dump_switched both_low both_low_b vdd vss dac_switch
+XWB5 b_load_switched b_dump_switched even even_b vdd vss dac_switch
 
 * quad D range mux
-XWD1 load d_load_switched range_low range_high vdd vss dac_switch
-XWD2 voff d_load_switched range_high range_low vdd vss dac_switch
-XWD3 dump d_dump_switched range_low range_high vdd vss dac_switch
-XWD4 vdd d_dump_switched range_high range_low vdd vss dac_switch
+XWD1 load d_load_switched both_low both_low_b vdd vss dac_switch
+XWD2 voff d_load_switched both_high both_high_b vdd vss dac_switch
+XWD3 dump d_dump_switched both_low both_low_b vdd vss dac_switch
+XWD4 vdd d_dump_switched both_high both_high_b vdd vss dac_switch
+XWD5 d_load_switched d_dump_switched even even_b vdd vss dac_switch
 
 * gate filters
 * 1.9 kohm and 2 pF give about 20 ns together with the string and switch resistance.

@@ -74,6 +74,8 @@ generate filter_res sky130_fd_pr__res_high_po_1p41 w 1.41 l 7 guard 0
 # The generator puts the bottom plate's m4 contact at the cell's right end, so the capacitors are
 # flipped to have it at the outer edge, and the m4 from each filter resistor meets only the top plate.
 generate filter_cap sky130_fd_pr__cap_mim_m3_1 w 32 l 31 wmax 32 lmax 31
+generate hold_res sky130_fd_pr__res_high_po_0p35 w 0.35 l 27 guard 0
+generate hold_cap sky130_fd_pr__cap_mim_m3_1 w 15 l 15
 
 # device geometry: source and drain strips at the finger pitch about the cell centre, gate
 # contacts above and below the diffusion
@@ -325,8 +327,9 @@ foreach entry [lsort -real -index 0 $taps] {
 
 # ---------------------------------------------------------------------------------------------
 # supply buses under the whole DAC, and the trunks beside the muxes
-# trunks: vdd, vss, range_high, range_low, load, dump, voff
-set trunk_names {vdd vss range_high range_low load dump voff}
+# trunks: vdd, vss, the six handover lines, load, dump, voff
+set handover {both_high both_high_b both_low both_low_b even even_b}
+set trunk_names [concat {vdd vss} $handover {load dump voff}]
 foreach name $trunk_names {
     set trunk($name) [expr {$trunk_x0 + [lsearch $trunk_names $name] * $track_pitch}]
 }
@@ -344,22 +347,26 @@ foreach bx [list $bank_l $bank_d] {
 # ---------------------------------------------------------------------------------------------
 # range muxes and quad A's switches
 # name, a side, on gate, off gate, filter
+# The a side of the two shorting switches is the other line of their quad, not a trunk.
 set muxes {
     XWA1 load vdd vss a_load
     XWA2 dump vdd vss a_dump
-    XWB1 load range_high range_low b_load
-    XWB2 voff range_low range_high b_load
-    XWB3 dump range_high range_low b_dump
-    XWB4 vdd range_low range_high b_dump
-    XWD1 load range_low range_high d_load
-    XWD2 voff range_high range_low d_load
-    XWD3 dump range_low range_high d_dump
-    XWD4 vdd range_high range_low d_dump
+    XWB1 load both_high both_high_b b_load
+    XWB2 voff both_low both_low_b b_load
+    XWB3 dump both_high both_high_b b_dump
+    XWB4 vdd both_low both_low_b b_dump
+    XWD1 load both_low both_low_b d_load
+    XWD2 voff both_high both_high_b d_load
+    XWD3 dump both_low both_low_b d_dump
+    XWD4 vdd both_high both_high_b d_dump
+    XWB5 b_dump even even_b b_load
+    XWD5 d_dump even even_b d_load
 }
 set filters {a_load a_dump b_load b_dump d_load d_dump}
+set mux_rows [expr {[llength $muxes] / 5}]
 set mux_y0 10.0
 set mux_y1 [expr {$mux_y0 - $pitch / 2.0}]
-set mux_y2 [expr {$mux_y0 + 9.5 * $pitch}]
+set mux_y2 [expr {$mux_y0 + ($mux_rows - 0.5) * $pitch}]
 switch_wells $mux_x $mux_y1 $mux_y2
 set j 0
 foreach {name a on off filter} $muxes {
@@ -371,8 +378,15 @@ foreach {name a on off filter} $muxes {
     hstrap m2 [expr {$y + $switch_b_dy}] $sx $p_b
     via2 $sx [expr {$y + $switch_b_dy}]
     lappend switched_y($filter) [expr {$y + $switch_b_dy}]
-    hstrap m2 $a_y $p_a $trunk($a)
-    via2 $trunk($a) $a_y
+    set i [lsearch $filters $a]
+    if {$i >= 0} {
+        set side_x [expr {$switched_x0 + $i * $track_pitch}]
+        lappend switched_y($a) $a_y
+    } else {
+        set side_x $trunk($a)
+    }
+    hstrap m2 $a_y $p_a $side_x
+    via2 $side_x $a_y
     hstrap m2 [expr {$y + $switch_on_dy}] $xn $trunk($on)
     via2 $trunk($on) [expr {$y + $switch_on_dy}]
     hstrap m2 [expr {$y + $switch_off_dy}] $xp $trunk($off)
@@ -389,8 +403,8 @@ foreach name {load dump} y [list $load_trunk_y $dump_trunk_y] bx [list $bank_l $
     hstrap m4 $y $trunk($name) [expr {$bx + 5.0}]
     via3 $trunk($name) $y
 }
-set mux_top [expr {$mux_y0 + 9 * $pitch + $switch_off_dy}]
-foreach name {range_high range_low voff load dump} {
+set mux_top [expr {$mux_y0 + ($mux_rows - 1) * $pitch + $switch_off_dy}]
+foreach name [concat $handover {voff load dump}] {
     vtrunk m3 $trunk($name) [expr {$mux_y0 + 2.0}] $mux_top
 }
 
@@ -622,8 +636,8 @@ if {![info exists without_decoder]} {
         via2 $px $bus_y
         rect m2 [expr {$bank_d + 5.0}] [expr {$bus_y - $supply_bus_width / 2.0}] [expr {$px + 0.4}] [expr {$bus_y + $supply_bus_width / 2.0}]
     }
-    # range lines: down from the decoder's bottom edge, under the buses on m2, up the mux trunks
-    foreach name {range_high range_low} line_y {-8.0 -9.5} {
+    # handover lines: down from the decoder's bottom edge, under the buses on m2, up the mux trunks
+    foreach name $handover line_y {-8.0 -9.5 -11.0 -12.5 -14.0 -15.5} {
         lassign [dict get $pins $name] layer px py
         vtrunk m3 $px $line_y $py
         via2 $px $line_y
@@ -636,6 +650,53 @@ if {![info exists without_decoder]} {
         lassign [dict get $pins $name] layer px py
         port_label $name $layer $px $py
     }
+
+    # range hold: four resistor pieces in series from range_low, over the decoder, then the
+    # capacitor to vss
+    lassign [dict get $pins range_low] layer low_x low_y
+    lassign [dict get $pins range_hold] layer hold_x hold_y
+    lassign [dict get $pins vss] layer vss_x vss_y
+    set hold_res_y0 [expr {$low_y + 2.0}]
+    set hold_res_cy [expr {$hold_res_y0 + $cell_h(hold_res) / 2.0}]
+    set hold_res_x0 [expr {$x0 + 4.0}]
+    set head [expr {$cell_h(hold_res) / 2.0 - 0.2}]
+    for {set k 0} {$k < 4} {incr k} {
+        set rx($k) [expr {$hold_res_x0 + $k * 1.5}]
+        place hold_res XRD[expr {$k + 1}] $rx($k) $hold_res_cy
+    }
+    # serpentine: bottom of 0 is range_low, tops of 0 and 1 joined, bottoms of 1 and 2, tops of 2
+    # and 3, bottom of 3 is range_hold
+    set bottom_y [expr {$hold_res_cy - $head}]
+    set top_y [expr {$hold_res_cy + $head}]
+    foreach {k1 k2 y} [list 0 1 $top_y 1 2 $bottom_y 2 3 $top_y] {
+        rect m1 [expr {$rx($k1) - 0.13}] [expr {$y - 0.13}] [expr {$rx($k2) + 0.13}] [expr {$y + 0.13}]
+    }
+    set low_strap_y [expr {$bottom_y - 1.4}]
+    via1 $rx(0) $bottom_y
+    rect m2 [expr {$rx(0) - 0.2}] $low_strap_y [expr {$rx(0) + 0.2}] $bottom_y
+    hstrap m2 $low_strap_y $rx(0) $low_x
+    via2 $low_x $low_strap_y
+    vtrunk m3 $low_x $low_y $low_strap_y
+    via1 $rx(3) $bottom_y
+    set hold_cap_x [expr {$rx(3) + 3.0 + $cell_w(hold_cap) / 2.0}]
+    set hold_cap_y [expr {$hold_res_cy}]
+    place hold_cap XRDC $hold_cap_x $hold_cap_y 1
+    # top plate on m4 from the last piece, bottom plate at the cell's left edge down to vss
+    set hold_m4_y [expr {$bottom_y + 1.0}]
+    rect m2 [expr {$rx(3) - 0.2}] $bottom_y [expr {$rx(3) + 0.2}] $hold_m4_y
+    via2 $rx(3) $hold_m4_y
+    rect m3 [expr {$rx(3) - 0.25}] [expr {$hold_m4_y - 0.25}] [expr {$rx(3) + 0.25}] [expr {$hold_m4_y + 0.25}]
+    via3 $rx(3) $hold_m4_y
+    hstrap m4 $hold_m4_y $rx(3) [expr {$hold_cap_x}]
+    rect m4 [expr {$hold_cap_x - 0.3}] $hold_m4_y [expr {$hold_cap_x + 0.3}] $hold_cap_y
+    hstrap m2 [expr {$bottom_y - 0.6}] $hold_x $rx(3)
+    rect m2 [expr {$rx(3) - 0.2}] [expr {$bottom_y - 0.6}] [expr {$rx(3) + 0.2}] $bottom_y
+    via2 $hold_x [expr {$bottom_y - 0.6}]
+    vtrunk m3 $hold_x $hold_y [expr {$bottom_y - 0.6}]
+    set plate_x [expr {$hold_cap_x - $cell_w(hold_cap) / 2.0 + 0.5}]
+    vtrunk m3 $plate_x [expr {$hold_cap_y - 5.0}] $hold_cap_y
+    hstrap m3 [expr {$hold_cap_y - 5.0}] [expr {$vss_x - 0.2}] $plate_x
+    vtrunk m3 $vss_x $vss_y [expr {$hold_cap_y - 4.8}]
 } else {
     # scratch: selects and range lines are ports
     for {set k 0} {$k < 16} {incr k} {
@@ -643,8 +704,9 @@ if {![info exists without_decoder]} {
         port_label select$k metal2 $jog_on_x [expr {$y + $switch_on_dy}]
         port_label select${k}_b metal2 $jog_off_x [expr {$y + $switch_off_dy}]
     }
-    port_label range_high metal3 $trunk(range_high) [expr {$mux_y0 + 2.5}]
-    port_label range_low metal3 $trunk(range_low) [expr {$mux_y0 + 2.5}]
+    foreach name $handover {
+        port_label $name metal3 $trunk($name) [expr {$mux_y0 + 2.5}]
+    }
 }
 
 # write out

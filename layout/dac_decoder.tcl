@@ -224,6 +224,67 @@ proc decoder_select_row {k y x0 lower_x upper_x} {
     decoder_to_column $d2 [expr {$n1 - 0.18}] $upper_x
 }
 
+# NOR2 row with its complement, both out to bus columns on the right
+# Laid out as a select row. The output takes the first track up and the complement rises from the
+# shared drain strip to the second track up, whose left part carries vss.
+proc decoder_nor_row {name y a_x b_x out_x out_b_x} {
+    global decoder_x decoder
+    lassign $decoder_x vss_x ptap_x n0 n1 n2 p0 p1 p2 ntap_x vdd_x
+    set t0 $y
+    set u1 [expr {$y + $decoder(up1)}]
+    set u2 [expr {$y + $decoder(up2)}]
+    set d1 [expr {$y + $decoder(down1)}]
+    set d2 [expr {$y + $decoder(down2)}]
+
+    decoder_device decoder_n05 decoder_${name}_na $n0 $y
+    decoder_device decoder_n05 decoder_${name}_nb $n1 $y
+    decoder_device decoder_n05 decoder_${name}_ni $n2 $y
+    decoder_device decoder_p1 decoder_${name}_pi $p0 $y
+    decoder_device decoder_p2 decoder_${name}_pb $p1 $y
+    decoder_device decoder_p2 decoder_${name}_pa $p2 $y
+    decoder_row_taps $y
+
+    decoder_bridge $n0 $n1 $y 0.25
+    decoder_bridge $n1 $n2 $y 0.25
+    decoder_bridge $n2 $p0 $y 0.25
+    decoder_bridge $p0 $p1 $y 0.5
+    decoder_bridge $p1 $p2 $y 1.0
+
+    # gates
+    decoder_gate decoder_n05 $n0 $y -1 $d1
+    decoder_gate decoder_p2 $p2 $y -1 $d1
+    decoder_gate decoder_n05 $n1 $y -1 $d2
+    decoder_gate decoder_p2 $p1 $y -1 $d2
+    decoder_gate decoder_n05 $n2 $y 1 $u1
+    decoder_gate decoder_p1 $p0 $y 1 $u1
+
+    # output
+    decoder_riser $n0 $n1 $y $u1
+    decoder_edge_riser 2 $p2 $y 1 $u1
+    decoder_to_column $u1 [expr {($n0 + $n1) / 2.0 - 0.18}] $out_x
+
+    # complement
+    set z_x [expr {($n2 + $p0) / 2.0}]
+    decoder_rect m1 [expr {$z_x - 0.13}] $y [expr {$z_x + 0.13}] $u2
+    decoder_via1 $z_x $u2
+    decoder_to_column $u2 [expr {$z_x - 0.18}] $out_b_x
+
+    # vss
+    decoder_riser $n1 $n2 $y $u2
+    decoder_edge_riser 0.5 $n0 $y -1 $u2
+    decoder_rect m1 [expr {$ptap_x - 0.13}] $y [expr {$ptap_x + 0.13}] $u2
+    decoder_via1 $ptap_x $u2
+    decoder_track $u2 [expr {$vss_x - 0.2}] [expr {($n1 + $n2) / 2.0 + 0.18}]
+    decoder_via2 $vss_x $u2
+
+    # vdd
+    decoder_vdd $t0
+
+    # inputs
+    decoder_to_column $d1 [expr {$n0 - 0.18}] $a_x
+    decoder_to_column $d2 [expr {$n1 - 0.18}] $b_x
+}
+
 # NAND2 predecoder row: nfets b (at vss), a; pfets a, b
 proc decoder_nand_row {name y a_x b_x out_x} {
     global decoder_x decoder
@@ -332,14 +393,16 @@ proc decoder_draw {x0 y0 pitch} {
     set ntap_x [expr {$p2 + $decoder(tap_offset)}]
     set vdd_x [expr {$ntap_x + 1.2}]
     set decoder_x [list $vss_x $ptap_x $n0 $n1 $n2 $p0 $p1 $p2 $ntap_x $vdd_x]
-    for {set c 0} {$c < 16} {incr c} {
+    for {set c 0} {$c < 24} {incr c} {
         set column($c) [expr {$vdd_x + 1.0 + $c * $decoder(column_pitch)}]
     }
 
     # bus columns
     # Columns 0 to 7 carry lower0_b..3_b and upper0_b..3_b from the predecoders up. Below the
-    # predecoders the same columns bring code0..3 and range_hi in and range_low and range_high
-    # out at the bottom edge. Columns 8 to 15 carry bit0, bit0_b, ... bit3_b up from the buffers.
+    # predecoders the same columns bring code0..3 and range_hi in at the bottom edge. Columns 8
+    # to 15 carry bit0, bit0_b, ... bit3_b up from the buffers. Columns 16 and 17 take range_low
+    # and range_high up to the handover rows over the selects, and 18 to 23 bring the handover
+    # lines down to the bottom edge. Over the selects, columns 0 to 2 join the handover rows.
     for {set j 0} {$j < 4} {incr j} {
         set lower_x($j) $column($j)
         set upper_x($j) $column([expr {4 + $j}])
@@ -348,8 +411,15 @@ proc decoder_draw {x0 y0 pitch} {
         set bit_b_x($j) $column([expr {9 + 2 * $j}])
     }
     set range_hi_x $column(4)
-    set range_low_x $column(5)
-    set range_high_x $column(6)
+    set range_low_x $column(16)
+    set range_high_x $column(17)
+    set hold_x $column(0)
+    set late_x $column(1)
+    set late_low_x $column(2)
+    set handover {both_low both_low_b both_high both_high_b even even_b}
+    foreach name $handover c {18 19 20 21 22 23} {
+        set line_x($name) $column($c)
+    }
 
     # rows below row 0, from the top: upper predecoders 3..0, lower predecoders 3..0,
     # bit buffers 3..0, range buffer
@@ -369,7 +439,15 @@ proc decoder_draw {x0 y0 pitch} {
     set range_row $row_y
     set bottom [expr {$range_row - $decoder(lower_pitch) / 2.0}]
     set edge [expr {$bottom + 0.19}]
-    set top_row [decoder_grid [expr {$y0 + 15 * $pitch}]]
+    set select_top [decoder_grid [expr {$y0 + 15 * $pitch}]]
+
+    # rows over the selects, from the bottom: range hold buffer, then the handover NORs
+    set row_y $select_top
+    foreach name {hold low high even} {
+        set row_y [decoder_grid [expr {$row_y + $decoder(lower_pitch)}]]
+        set handover_row($name) $row_y
+    }
+    set top_row $row_y
     set top [expr {$top_row + $decoder(up2) + 0.3}]
 
     # n-well stripe under every pfet and well tap
@@ -421,11 +499,41 @@ proc decoder_draw {x0 y0 pitch} {
     # range buffers
     decoder_buffer_row range $range_row $range_hi_x $range_low_x $range_high_x
     decoder_column $range_hi_x $edge [expr {$range_row + $decoder(up2)}]
-    decoder_column $range_low_x $edge [expr {$range_row + $decoder(down1)}]
-    decoder_column $range_high_x $edge [expr {$range_row + $decoder(up1)}]
     set pins(range_hi) [list metal3 $range_hi_x [expr {$bottom + 0.5}]]
-    set pins(range_low) [list metal3 $range_low_x [expr {$bottom + 0.5}]]
-    set pins(range_high) [list metal3 $range_high_x [expr {$bottom + 0.5}]]
+
+    # range hold buffer, from the hold capacitor's node to range_late and late_low
+    set y $handover_row(hold)
+    decoder_buffer_row hold $y $hold_x $late_x $late_low_x
+    set hold_top [expr {$top + 3.0}]
+    decoder_column $hold_x [expr {$y + $decoder(up2)}] $hold_top
+    set pins(range_hold) [list metal3 $hold_x $hold_top]
+
+    # handover: both_low = NOR(range_high, range_late), both_high = NOR(range_low, late_low),
+    # even = NOR(both_low, both_high), each with its complement
+    set y $handover_row(low)
+    decoder_nor_row handover_low $y $range_high_x $late_x $line_x(both_low) $line_x(both_low_b)
+    decoder_column $range_high_x [expr {$range_row + $decoder(up1)}] [expr {$y + $decoder(down1)}]
+    decoder_column $late_x [expr {$handover_row(hold) + $decoder(down1)}] [expr {$y + $decoder(down2)}]
+    set y $handover_row(high)
+    decoder_nor_row handover_high $y $range_low_x $late_low_x $line_x(both_high) $line_x(both_high_b)
+    decoder_column $late_low_x [expr {$handover_row(hold) + $decoder(up1)}] [expr {$y + $decoder(down2)}]
+    set y $handover_row(even)
+    decoder_nor_row handover_even $y $line_x(both_low) $line_x(both_high) $line_x(even) $line_x(even_b)
+
+    # range_low up past the handover rows to the hold resistor
+    decoder_column $range_low_x [expr {$range_row + $decoder(down1)}] $hold_top
+    set pins(range_low) [list metal3 $range_low_x $hold_top]
+
+    # handover lines down to the bottom edge
+    foreach name $handover {
+        set from_row [dict get {both_low low both_low_b low both_high high both_high_b high even even even_b even} $name]
+        set reach [expr {$handover_row($from_row) + $decoder(up2)}]
+        if {$name in {both_low both_high}} {
+            set reach [expr {$handover_row(even) + $decoder(down1)}]
+        }
+        decoder_column $line_x($name) $edge $reach
+        set pins($name) [list metal3 $line_x($name) [expr {$bottom + 0.5}]]
+    }
 
     set pins(vss) [list metal3 $vss_x [expr {$bottom + 0.5}]]
     set pins(vdd) [list metal3 $vdd_x [expr {$bottom + 0.5}]]

@@ -414,6 +414,35 @@ def tran_settling_db(time, vout, settings, setting, frequency=CENTRE_HZ):
     return float(20 * np.log10(early / late))
 
 
+DIP_CYCLES = 2
+
+
+def tran_range_dip_db(time, vout, settings, frequency=CENTRE_HZ):
+    """Depth of the output envelope under the lower settled level, worst range edge.
+
+    Each pair of settled windows on either side of a range edge gives the two levels. The envelope
+    is the tone over two cycles, stepped one cycle at a time from the end of the first window to the
+    end of the second, so the pin glitches between them count as part of the change. A positive
+    figure is how far it fell under the lower of the two levels.
+    """
+    windows = settled_windows(time, settings, frequency)
+    period = 1 / frequency
+    dips = []
+    for (before, before_start, before_stop), (after, after_start, after_stop) in zip(windows, windows[1:]):
+        if (before >= CODES) == (after >= CODES):
+            continue
+        levels = [tone_amplitude(time, vout, frequency, int(round((stop - start) * frequency)), stop)
+                  for start, stop in ((before_start, before_stop), (after_start, after_stop))]
+        stops = np.arange(before_stop + period, after_stop + 0.5 * period, period)
+        envelope = np.array([tone_amplitude(time, vout, frequency, DIP_CYCLES, stop) for stop in stops])
+        if min(levels) <= 0 or envelope.min() <= 0:
+            raise FigureError("no output tone beside a range edge")
+        dips.append(float(20 * np.log10(min(levels) / envelope.min())))
+    if not dips:
+        raise FigureError("no pair of settled windows across a range edge")
+    return max(dips)
+
+
 def tran_power_w(windows):
     if not windows:
         raise FigureError("no settled window")

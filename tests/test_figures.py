@@ -375,6 +375,64 @@ def test_tran_settling_needs_setting():
         fig.tran_settling_db(time, vout, settings, fig.setting_index(0, 15))
 
 
+# Range change dip
+
+CLEAN = 1e-12
+
+
+def dipped_vectors(plan, dips):
+    """tran_vectors with the output scaled by factor over [start, stop) of each dip."""
+    time, vout, settings, _ = tran_vectors(plan)
+    for start, stop, factor in dips:
+        vout = np.where((time >= start) & (time < stop), vout * factor, vout)
+    return time, vout, settings
+
+
+@pytest.mark.parametrize("before, after", [(0.2, 0.4), (0.4, 0.2)])
+def test_range_dip_under_lower_level(before, after):
+    plan = [(1, 0, 160e-9, before, 3.0e-3), (0, 15, 160e-9, after, 3.0e-3, CLEAN)]
+    dip = 0.1
+    time, vout, settings = dipped_vectors(plan, [(200e-9, 210e-9, dip)])
+    expected = 20 * np.log10(min(before, after) / (after * dip))
+    assert fig.tran_range_dip_db(time, vout, settings) == pytest.approx(expected, abs=0.05)
+
+
+def test_range_dip_negative_without_dip():
+    plan = [(1, 0, 160e-9, 0.2, 3.0e-3), (0, 15, 160e-9, 0.4, 3.0e-3, CLEAN)]
+    time, vout, settings, _ = tran_vectors(plan)
+    assert -6.02 < fig.tran_range_dip_db(time, vout, settings) < 0.01
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.1), (0.1, 0.5)])
+def test_range_dip_takes_worst_edge(first, second):
+    plan = [(1, 0, 160e-9, 0.2, 3.0e-3), (0, 15, 160e-9, 0.2, 3.0e-3, CLEAN),
+            (1, 0, 160e-9, 0.2, 3.0e-3, CLEAN)]
+    dips = [(200e-9, 210e-9, first), (360e-9, 370e-9, second)]
+    time, vout, settings = dipped_vectors(plan, dips)
+    assert fig.tran_range_dip_db(time, vout, settings) == pytest.approx(20.0, abs=0.05)
+
+
+def test_range_dip_ignores_code_edges():
+    plan = [(1, 15, 160e-9, 0.2, 3.0e-3), (1, 0, 160e-9, 0.2, 3.0e-3, CLEAN),
+            (0, 15, 160e-9, 0.2, 3.0e-3, CLEAN)]
+    time, vout, settings = dipped_vectors(plan, [(200e-9, 210e-9, 0.1)])
+    assert fig.tran_range_dip_db(time, vout, settings) == pytest.approx(0.0, abs=0.05)
+
+
+def test_range_dip_needs_range_edge():
+    plan = [(1, 15, 160e-9, 0.5, 3.0e-3), (1, 0, 160e-9, 0.05, 3.0e-3)]
+    time, vout, settings, _ = tran_vectors(plan)
+    with pytest.raises(fig.FigureError):
+        fig.tran_range_dip_db(time, vout, settings)
+
+
+def test_range_dip_needs_settled_levels():
+    plan = [(1, 0, 160e-9, 0.2, 3.0e-3), (0, 15, 90e-9, 0.4, 3.0e-3, CLEAN)]
+    time, vout, settings, _ = tran_vectors(plan)
+    with pytest.raises(fig.FigureError):
+        fig.tran_range_dip_db(time, vout, settings)
+
+
 def test_tran_first_segment_needs_only_start_up():
     plan = [(1, 15, 50e-9, 0.5, 3.0e-3), (1, 0, 145e-9, 0.05, 3.5e-3)]
     gain_range, power = tran_figures(plan)
@@ -434,7 +492,7 @@ def test_post_noise_from_signoff_dir():
 def test_post_tran(tran_folder):
     assert figures_of(post("tran", tran_folder)) == pytest.approx(
         {"gain_range_db": 11.25, "range_step_db": 5.8218, "range_settle_db": 0.9053, "code_settle_db": 0.0105,
-         "power_mw": 7.56}, abs=0.01)
+         "range_dip_db": -3.51, "power_mw": 7.56}, abs=0.01)
 
 
 def test_post_power(power_folder):

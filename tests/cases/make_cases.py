@@ -148,8 +148,9 @@ def write_noise(folder):
     write_vectors(folder / "noise_gain.dat", BAND, [vout, vemf])
 
 
-# tran: gain_range_db 11.25, range_step_db 5.8218, range_settle_db 0.9053, code_settle_db 0.0105 and
-# power_mw 7.56 with the default plan. The low range output settles with a 40 ns tail of twice its
+# tran: gain_range_db 11.25, range_step_db 5.8218, range_settle_db 0.9053, code_settle_db 0.0105,
+# range_dip_db -3.51 (the envelope never falls under the high range code 0 level) and power_mw 7.56
+# with the default plan. The low range output settles with a 40 ns tail of twice its
 # amplitude and every later setting with a 15 ns one. The mean of such a tail over a part from t1 to t2
 # after the edge is 1 + 2 tau (exp(-t1/tau) - exp(-t2/tau)) / (t2 - t1).
 
@@ -252,7 +253,7 @@ def write_wake(folder, tau_supply=20e-9, tau_line=40e-9):
     levels = [np.full_like(time, value) for value in (0.61, 0.60, 0.0, 0.2, 0.16, 0.01, 1.3)]
     write_vectors(folder / "levels.dat", time, levels)
 
-    decoder = [np.full_like(time, WAKE_VDD if k % 2 else 0.0) for k in range(34)]
+    decoder = [np.full_like(time, WAKE_VDD if k % 2 else 0.0) for k in range(40)]
     decoder[5] = np.full_like(time, 0.002)
     write_vectors(folder / "decoder.dat", time, decoder)
 
