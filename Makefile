@@ -67,11 +67,13 @@ census:
 	@echo "== census of the power bench"
 	@$(PYTHON) tools/census.py build/signoff/reference/spec/power/tt_iref45/run.sp build/signoff/reference/spec/power/tt_iref45/cells.spice
 
-# datasheet plots and tables from a whole sign-off run and the reference current run
+# datasheet plots and tables, and the README's results, from a whole sign-off run, the reference
+# current run and a grid run
 RUN ?= build/signoff/vga
 REFERENCE ?= build/signoff/reference
+GRID ?= build/sweeps/grid
 datasheet:
-	$(PYTHON) tools/datasheet.py $(RUN) --reference $(REFERENCE)
+	$(PYTHON) tools/datasheet.py $(RUN) --reference $(REFERENCE) --grid $(GRID) --readme README.md
 
 # one bench at one corner, e.g. make sim-tran CORNER=ss_cold
 # or make sim-power CONFIG=signoff/reference.toml CORNER=tt_iref55

@@ -245,6 +245,50 @@ def test_missing_reference_log_fails(reference_run):
 
 # Marker block
 
+# Grid and README tables
+
+GRID_NAMES = ("gain_range", "max_gain", "range_step")
+
+
+def write_grid(path, entries):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{name},{where},{value},dB,schematic" for name, where, value in entries]
+    path.write_text("\n".join(lines) + "\n")
+    return datasheet.read_values(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_grid_worst_of_each_row_in_either_order(tmp_path, order):
+    corners, specs = datasheet.read_config(TABLE / "config.toml")
+    values = datasheet.read_values(TABLE / "values.csv")
+    entries = [("gain_range", "tt_1v7_hot", 10.2), ("gain_range", "ss_1v7_hot", 8.4),
+               ("max_gain", "ff_1v9_cold", 15.0), ("max_gain", "ss_1v7_hot", 8.9),
+               ("range_step", "sf_1v9_cold", 6.95), ("range_step", "fs_1v7_hot", 5.2)]
+    grid = write_grid(tmp_path / "values.csv", entries[::order])
+    rows = {row[0]: row for row in datasheet.grid_rows(values, grid, specs, corners, GRID_NAMES)}
+    assert rows[datasheet.LABELS["gain_range"]][3:] == ["9.50 at ss_cold", "8.40 at ss_1v7_hot"]
+    assert rows[datasheet.LABELS["max_gain"]][4] == "8.90 at ss_1v7_hot"
+    assert rows[datasheet.LABELS["range_step"]][4] == "6.95 at sf_1v9_cold"
+
+
+def test_grid_without_a_row_fails(tmp_path):
+    corners, specs = datasheet.read_config(TABLE / "config.toml")
+    values = datasheet.read_values(TABLE / "values.csv")
+    grid = write_grid(tmp_path / "values.csv", [("gain_range", "tt_1v7_hot", 10.2)])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.grid_rows(values, grid, specs, corners, GRID_NAMES)
+
+
+def test_readme_table_takes_limit_typical_worst_and_view(table):
+    corners, specs = datasheet.read_config(TABLE / "config.toml")
+    values = datasheet.read_values(TABLE / "values.csv")
+    rows = datasheet.key_rows(values, specs, corners)
+    lines = datasheet.readme_table(rows, "values.csv").splitlines()
+    assert lines[2] == "| Parameter | Unit | Limit | Typ (tt) | Worst | View |"
+    gain = next(line for line in lines if line.startswith(f"| {datasheet.LABELS['gain_range']} |"))
+    assert gain.split(" | ")[1:] == ["dB", "at least 8", "11.00", "9.50 at ss_cold", f"{datasheet.VIEW} |"]
+
+
 def test_block_replaced_and_the_rest_unchanged():
     before = "# Sheet\n\nIntro.\n" + datasheet.BEGIN + "\nold\ntable\n" + datasheet.END + "\nAfter.\n"
     after = datasheet.replace_block(before, "new table\n")
