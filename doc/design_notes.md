@@ -984,3 +984,68 @@ limit from each of them, so nothing is driven to a defined level while powered d
 The limit on the power-down current is the project's own, 5 uA at every corner: about six times
 the worst corner (0.84 uA at ff_hot), far below the 4.5 mA awake, so that a receiver can leave
 the channel powered down between the slots of a direction-finding tone.
+
+## Range change
+
+When the range and the code change together, the tran bench (high range code 0 to low range
+code 15) showed the output falling to -40.4 dBV at tt for about 10 ns, 10.8 dB under the high
+range code 0 level it left (-29.6 dBV), before it settled at the low range's -24.9 dBV. At
+ff_cold it reached -55 dBV. The gate lines, saved from a copy of the tran bench at tt on the
+extracted channel, show two causes that add up:
+- Quad B leaves first. Its hard-off lines go straight to vdd and to voff through the switch and
+  the 20 ns filter, and its share of the signal falls by about 9 dB within the first 8 ns,
+  while quad A's lines reach the new code through the string's resistance and their own filter.
+- Quad D's filter capacitors arrive charged to the hard-off levels (0.68 V and vdd) and share
+  their charge with quad A's through the load and dump buses, which both quads take from the same
+  bank switches. Quad A's gate difference moved 50 mV toward its dump side for about 10 ns, about
+  5 dB of its share near code 0.
+
+Each fix was tried on the schematic at tt with a short deck (high range code 0 from the operating
+point, low range code 15 from 20 ns, 240 ns in all), and the dip is the two-cycle envelope's
+depth under the lower settled level:
+
+| Change | Dip (dB) | Low range settling (dB) |
+|---|---|---|
+| none | 11.7 | |
+| 20 kohm in series with the hard-off switches of B and D | 8.5 | |
+| quad B kept on the code lines for 35 ns after the range edge (RC hold) | 2.7 | |
+| that, and 100 kohm in series with quad D's code switches | 0.0 | -0.43 |
+| that, with 5 kohm | 0.03 | -0.11 |
+| hold, and the quad that enters or leaves has its two lines shorted during the hold (kept) | 0.0 | -0.010 |
+
+A slow quad D was the wrong cure, because the output gain moves by about 0.3 dB between quad D
+hard off and quad D on the code (the hard-off quad's load device changes the output conductance),
+so quad D has to arrive with the change, not after it. The kept design holds the old state of
+each quad for the hold time and parks the quads that change in between:
+
+- range_late follows range_hi about 35 ns behind, through four res_high_po pieces (27 um each)
+  and a 15 um MIM on the inverted range line, then two inverters.
+- Quad B is on the code lines while range_hi and range_late are both high, and hard off while
+  both are low. Quad D is the reverse.
+- In between, a transmission gate shorts the two lines of quad B and of quad D. Their filter
+  capacitors then share charge with each other, settle near the middle of the string within a few
+  ns, and draw almost nothing from the buses when they reach the code lines.
+
+Going from high to low range, quads A and B both follow the new code during the hold, so the gain
+first rises about 3 dB above the new level, and falls to it when quad B leaves. Going from low to
+high range, quad B arrives parked at half its current and only then takes the code. The same
+short deck in the other direction (low range code 15 to high range code 0) was run beside it. On
+the extracted channel with the DAC drawn again, at the five corners:
+
+| Corner | Dip, high to low (dB) | Settling, high to low (dB) | Overshoot (dB) | Dip, low to high (dB) |
+|---|---|---|---|---|
+| tt | 0.01 | -0.023 | 3.05 | 0.00 |
+| ss_cold | 0.01 | -0.128 | 2.88 | 0.95 |
+| ss_hot | 0.01 | -0.041 | 3.19 | 0.05 |
+| ff_cold | 0.01 | -0.082 | 2.71 | 0.00 |
+| ff_hot | 0.01 | -0.004 | 3.18 | 0.00 |
+
+The settling column compares the envelope 100 to 120 ns after the edge with 180 to 200 ns after
+it, as the tran bench's low range settling does (-0.015 dB at tt, -0.075 dB at ss_cold and
+-0.091 dB at ff_cold before the change, in the CI run of bbe577a). The hold delays the handover,
+so the cold corners settle later than before by up to 0.05 dB, and the gain rises about 3 dB
+over the new level for the 35 ns of the hold. The dip going back up to the high range, which the
+tran bench does not run, is under 1 dB at every corner but only just at ss_cold (0.95 dB), where
+quad B arrives parked at the mean of voff and vdd (1.19 V at 1.7 V), below the string's middle.
+The tran bench at tt on the extracted channel printed range_dip_db = 0.014 dB (-0.024 dB of low
+range settling, 8.17 mW, wake-up 352.6 ns), against 10.8 dB of dip before.
