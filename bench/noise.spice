@@ -19,9 +19,15 @@ set wr_vecnames=0
 * output noise of the channel and its mixer load
 * The mixer load's 10 kohm gate bias resistors are counted in onoise as well, so nf_db reads a
 * little high against the channel alone (about 0.03 dB at tt).
-noise v(outp,outn) vsp lin 3 2.43g 2.45g
+noise v(outp,outn) vsp lin 3 2.43g 2.45g 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
+
+* every device's share, for the split by group
+* The last argument of noise adds each device's density to noise1. They go out as one ascii raw
+* file, because wrdata would need every device named.
+set filetype=ascii
+write noise_split.raw
 
 * gain from the source voltage
 ac lin 3 2.43g 2.45g

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import figures as fig  # noqa: E402
+from model import noise_split  # noqa: E402
 
 
 def ac(folder):
@@ -66,7 +67,20 @@ def noise(folder):
     if vemf[centre] == 0:
         raise fig.FigureError("noise_gain.dat: vemf is zero at 2.44 GHz")
     gain = vout[centre] / vemf[centre]
-    return [("nf_db", fig.noise_figure_db(onoise[fig.frequency_index(frequency)], gain))]
+    onoise_centre = onoise[fig.frequency_index(frequency)]
+
+    # split by device and group
+    names, values = noise_split.read_raw(folder / "noise_split.raw")
+    total, densities = noise_split.device_densities(names, values)
+    if abs(total - onoise_centre) > 1e-6 * total:
+        raise fig.FigureError("noise_split.raw and noise.dat differ in onoise at 2.44 GHz")
+    groups = noise_split.channel_groups(*noise_split.channel_netlist(folder))
+    contributions = noise_split.split(total, densities, groups)
+    shares = noise_split.group_shares(contributions)
+    noise_split.write_table(folder / "noise_split.txt", shares, contributions)
+
+    return [("nf_db", fig.noise_figure_db(onoise_centre, gain))] + [
+        (f"share_{group}_pct", 100 * share) for group, share in shares.items()]
 
 
 def tran(folder):

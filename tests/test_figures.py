@@ -426,9 +426,10 @@ def test_post_p1db():
         {"ip1db_dbm": -12.75, "quad_vmax_v": 1.8, "quad_level_dbm": -12.0}, abs=0.03)
 
 
-def test_post_noise_from_signoff_dir():
-    env = dict(os.environ, SIGNOFF_DIR=str(CASES / "noise"))
-    assert figures_of(post("noise", env=env)) == pytest.approx({"nf_db": 6.0}, abs=1e-4)
+def test_post_noise_from_signoff_dir(tmp_path):
+    folder = shutil.copytree(CASES / "noise", tmp_path / "noise")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    assert figures_of(post("noise", env=env))["nf_db"] == pytest.approx(6.0, abs=1e-4)
 
 
 def test_post_tran(tran_folder):
