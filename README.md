@@ -184,10 +184,15 @@ A goal of our own holds the phase variation at 0.64 deg, 0.05 deg above its wors
 neutraliser was sized, and another holds the worst quad device voltage at 1.95 V (1.873 V at
 ff_cold). Both are met.
 
-The noise figure misses its stretch target at ss_hot, where the maximum gain is least, and stands
-in signoff/pending. It also counts the 10 kohm gate bias resistors of the mixer load, so it reads
-a little high. They make 0.7 % of the output noise at 2.44 GHz, about 0.03 dB of the figure
-(noise bench at tt, schematic, with the output noise split by device in a copy of its deck).
+In that run the noise figure missed its stretch target at ss_hot (10.37 dB), where the maximum
+gain is least. The input pairs have since grown from 16 to 20 um at the same tail current, and the
+noise bench on the extracted channel now gives 8.12, 7.15, 9.81, 6.76 and 9.66 dB at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, so the stretch row is met at every corner. The same change lowers the
+worst ip1db to -13.87 dBm (ss_cold) and raises the worst phase variation to 0.628 deg (ss_cold),
+and the table above keeps the figures of the CI run until the next one (doc/design_notes.md, Noise
+figure, has the runs). The noise bench prints each group's share of the output noise beside nf_db.
+The figure also counts the mixer load with its 10 kohm gate bias resistors, so it reads a little
+high. The load makes 0.65 % of the output noise at 2.44 GHz at tt, about 0.02 dB of the figure.
 
 The channel is powered down by holding iref at zero, and it has no pin of its own for that. Every
 mirror is then off and the decoder is static CMOS, so the supply draws 0.0015 to 0.84 uA over the
@@ -286,10 +291,9 @@ The corners are those of signoff/vga.limits.toml:
 | ff_hot | ff | 1.9 V | 85 C | low | low |
 
 What is still open stands in signoff/pending, which CI prints. Every binding row of the
-specification is met at every corner and every part is built. The file holds the noise figure's
-stretch row, missed at ss_hot, and three aims of the plan beyond the specification: the step
-error under mismatch at the cold corners, the step error budget at the cold corners and the code
-settling.
+specification is met at every corner and every part is built. The file holds three aims of the
+plan beyond the specification: the step error under mismatch at the cold corners, the step error
+budget at the cold corners and the code settling.
 
 ## Ports
 

@@ -984,3 +984,127 @@ limit from each of them, so nothing is driven to a defined level while powered d
 The limit on the power-down current is the project's own, 5 uA at every corner: about six times
 the worst corner (0.84 uA at ff_hot), far below the 4.5 mA awake, so that a receiver can leave
 the channel powered down between the slots of a direction-finding tone.
+
+## Noise figure
+
+The noise bench runs `.noise` at code 15 in the high range against the 100 ohm differential
+source, and nf_db is read at 2.44 GHz. The analysis now carries its points-per-summary argument,
+so ngspice also gives each device's share of the output noise. The deck writes them into one
+ascii raw file (noise_split.raw, about 1.5 MB a run), and bench/post.py groups them by the nets
+that each device joins in the netlist of the run: the input pairs A and B, pair D, the tails, the
+quads' load and dump devices, the de-Q resistor, the gate bias resistors, the inductor loss, the
+bias, the DAC, the mixer load and the bench's pin resistors. It prints each group's share of the
+output noise power as `share_GROUP_pct` beside nf_db, and writes the groups and the twelve largest
+devices in order to noise_split.txt in the run's folder. The densities must add up to onoise
+within 0.1%, or the step fails. nf_db itself is unchanged (noise.dat is the same byte for byte,
+10.3665 dB at ss_hot). The split costs about 0.3 s of ngspice and 0.5 s of Python a run, against
+about 10 s for the run.
+
+### Where the noise comes from
+
+Split of the output noise at 2.44 GHz at ss_hot, from the noise bench on the extracted core, DAC
+and bias (run build/base5 of commit 43f11e1, and run build/a3 of the final design below):
+
+| Group | Share, 16 um pairs | Share, 20 um pairs |
+|---|---|---|
+| input pairs A and B | 69.3% | 72.0% |
+| quad load devices | 12.0% | 11.5% |
+| quad dump devices | 9.5% | 8.2% |
+| inductor loss | 5.6% | 5.0% |
+| de-Q resistor | 2.8% | 2.5% |
+| mixer load (its gate bias resistors and pair) | 0.70% | 0.62% |
+| gate bias resistors | 0.10% | 0.11% |
+| everything else (bias, tails, DAC lines, pair D, pins) | under 0.01% | under 0.01% |
+| nf_db | 10.37 dB | 9.81 dB |
+
+The pairs dominate at every corner (71 to 77% at the other four), so ss_hot is not a corner where
+the later stages take over. It is the corner where the pairs' gm is least. At ss_hot a 4 um
+finger of pair B carries 137 uA with a gm of 0.93 mS (6.8 per volt), and each of the 16 signal
+fingers gives 4.3% of the output noise. Of the pairs' 69.3%, 65.1% is their channel thermal
+noise and 4.0% the kit's flicker term, which is still visible at 2.44 GHz. The quads come next,
+and they were left as they are. The tank gives 8.4% together. With F - 1 = 9.88 at ss_hot, a
+noiseless de-Q resistor at the same gain would bring the figure from 10.37 to 10.25 dB (0.11 dB),
+a lossless inductor to 10.14 dB (0.23 dB) and both to 10.02 dB, so the tank alone cannot reach
+10 dB. On the final design the same bounds are 0.10 and 0.20 dB.
+
+### Attempts
+
+Each attempt was judged by the noise bench at ss_hot first and then by the noise, ac and p1db
+benches at the five corners, all without mismatch samples. Attempts 1 and 2 edit the extracted
+netlist of the baseline runs in a scratch copy of each run folder, with the same decks and
+signoff's start-up file, so their figures are extracted ones with the pair fingers or the bias
+devices resized in place. Attempt 3 is drawn.
+
+| Attempt | NF at tt / ss_cold / ss_hot / ff_cold / ff_hot (dB) | Power at tt | Worst ip1db | Worst phase variation | Runs |
+|---|---|---|---|---|---|
+| before, 16 um pairs | 8.60 / 7.56 / 10.37 / 6.73 / 9.43 | 8.17 mW | -13.32 dBm at ff_cold | 0.584 deg at ss_cold | build/base5, build/ref_base |
+| 1, tails 7.5% up | 10.25 at ss_hot, others not run | not run | not run | not run | build/try/mnt40 |
+| 2, 20 um pairs, replicas at their density | 8.11 / 7.12 / 9.77 / 6.77 / 9.68 | not run | -13.90 dBm at ss_cold | 0.611 deg at ss_cold | build/try/w5r |
+| 3, 20 um pairs drawn, tails trimmed (kept) | 8.12 / 7.15 / 9.81 / 6.76 / 9.66 | 8.15 mW | -13.87 dBm at ss_cold | 0.628 deg at ss_cold | build/a3, build/a3_power50, build/a3_ref |
+
+**Attempt 1, more tail current.** The tail replica in the bias went from 4.3 to 4.0 um, which
+raises every tail, the node X sink and the DAC feeds by 7.5%. The figure at ss_hot fell only to
+10.25 dB, because gm grows about as the square root of the current, while the supply would grow by
+about 0.3 mA (some 0.6 mW at tt, estimated from the tails' share of the supply current and not
+simulated) against 0.83 mW of margin. We stopped there.
+
+**Attempt 2, wider pairs with the common-mode replicas at their density.** The pairs went from 16
+to 20 um (four fingers of 5 um) at the same tail current, and the three pair replicas of the bias
+from 1.333 to 1.667 um, so that vcm_in keeps the pairs' sources where they were. The figure met
+10 dB at every corner (9.77 dB at ss_hot). Two side runs at ss_hot set the direction: 24 um pairs
+(replicas likewise) gave 9.61 dB, and a 19% shorter common-mode resistor (22.2 to 18 um, which
+lowers the pairs' sources and gives them more drain voltage) gave 10.36 dB on the 16 um pairs, so
+it is the width that helps and not the pairs' drain voltage. The replicas at the new density lower vcm_in, vx_rep and, through the
+DAC levels, node X by about 25 mV. That put the quad devices at 1.896 V at ff_cold (1.873 V
+before), against a 1.95 V goal that had only 3 mV left at 55 uA, and needed the drawn bias's
+replica row to change. We did not keep it.
+
+**Attempt 3, wider pairs with the replicas as they were.** The same 20 um pairs, with the
+replicas untouched, so they now run at 1.25 times the pairs' density and the pairs' sources sit 20
+to 25 mV higher (0.254 to 0.276 V at tt). Node X, the DAC levels and the quad voltages stay where
+they were. The core was drawn again with 5 um pair fingers. The taller pair rows needed the rows
+and slices moved (slice pitch 24.4 to 24.5 um, tail row 4.1 to 3.85 um, pair row 11.6 to 11.5 um,
+quad row 20.0 to 20.6 um), and the vdd join above the last quad was brought down so that it stays
+under the tank's output risers, which it had shorted in the first draw. The first complete run
+(runs build/a1_noise, build/a1_acp1db and build/a1_ref) gave 9.84 dB at ss_hot and held every row,
+but the supply power at tt rose from 8.17 to 8.24 mW, and to 9.04 mW at 55 uA, over the 9 mW that
+signoff/reference.toml prints there (8.96 mW before). The tails see the higher sources as more
+drain voltage and carried 3.375 mA in place of 3.333 mA at tt. We widened the tail replica and the
+feed reference in the bias from 4.3 to 4.35 um, which brings the tails back to their old current
+while the feed stays a copy of the reference. `signoff run signoff/core.toml` and `signoff run
+signoff/bias.toml` pass with no DRC error and an LVS match.
+
+On the extracted channel every corner now holds 10 dB, the worst being 9.81 dB at ss_hot. The gain
+rose by about 1.1 dB at tt and ss_hot, 0.87 dB at ss_cold and hardly at all at the ff corners,
+where a wider pair adds little gm, so ff_hot lost 0.23 dB of noise figure. What the change costs is
+compression and phase margin (figures before and after, runs build/base5 and build/a3):
+
+| Corner | NF (dB) | Max gain (dB) | ip1db (dBm) | Quad voltage (V) | Phase variation (deg) |
+|---|---|---|---|---|---|
+| tt | 8.60 to 8.12 | 11.80 to 12.85 | -12.14 to -13.44 | 1.704 to 1.662 | 0.492 to 0.542 |
+| ss_cold | 7.56 to 7.15 | 13.22 to 14.09 | -12.68 to -13.87 | 1.686 to 1.634 | 0.584 to 0.628 |
+| ss_hot | 10.37 to 9.81 | 9.58 to 10.71 | -10.68 to -12.23 | 1.528 to 1.523 | 0.162 to 0.208 |
+| ff_cold | 6.73 to 6.76 | 13.98 to 14.10 | -13.32 to -13.52 | 1.873 to 1.873 | 0.558 to 0.616 |
+| ff_hot | 9.43 to 9.66 | 10.34 to 10.30 | -11.36 to -11.39 | 1.733 to 1.726 | 0.401 to 0.458 |
+
+The compression point is now lowest at ss_cold instead of ff_cold, 1.1 dB inside the
+specification's -15 dBm. The phase variation keeps the project's 0.64 deg goal at every corner,
+but with 0.012 deg to spare at ss_cold instead of 0.056 deg, because the wider pairs' drains add
+capacitance at node X. The gain range moved by at most 0.11 dB and the range step by under
+0.01 dB. The step error moved by up to 0.06 dB either way, to 0.255 dB at ss_cold (0.251 dB
+before) and 0.231 dB at ff_cold (0.285 dB before), on the taps placed for the 16 um pairs, which
+were not placed again.
+
+Over the reference tolerance (signoff/reference.toml, run build/a3_ref) every row still holds. The
+supply power at tt is 7.36 and 8.93 mW at 45 and 55 uA (7.38 and 8.96 mW before), ip1db at ff_cold
+is -13.83 and -13.23 dBm, and the worst quad device voltage there is 1.879 and 1.863 V (1.947 V
+before at 55 uA, because compression now comes one input level earlier). The phase variation at
+ff_cold with 55 uA is 0.695 deg (0.633 deg before), which no goal holds at that corner.
+
+The model bench at tt (run build/a3_model) reads the wider pairs from the netlist as it is: its
+phase variation lies 0.004 deg from the transistors', its worst step error of 100 seeds is
+0.386 dB, and its own noise figure 7.91 dB against the noise bench's 8.12 dB. The wake bench at
+ss_cold, its worst corner, gives 409 ns (run build/a3_wake, 410 ns before). We did not run the
+tran bench, the 30 mismatch samples, the crossed corners or the model and wake benches at the
+other corners on this design, and the README's and the datasheet's tables still give the figures
+of the CI run of bbe577a.
