@@ -1047,6 +1047,10 @@ so the cold corners settle later than before by up to 0.05 dB, and the gain rise
 over the new level for the 35 ns of the hold. The dip going back up to the high range, which the
 tran bench does not run, is under 1 dB at every corner but only just at ss_cold (0.95 dB), where
 quad B arrives parked at the mean of voff and vdd (1.19 V at 1.7 V), below the string's middle.
+Before the change the same deck going up gave 16.2 dB of dip at ss_cold and 34.7 dB at ff_cold,
+with -0.32 and -0.40 dB of settling (extracted channel at commit f95f6c0), so that direction
+gains even more. Its settling at ff_cold is now 0.33 dB, quad B taking the code 0 lines after
+the hold.
 The tran bench at tt on the extracted channel printed range_dip_db = 0.014 dB (-0.024 dB of low
 range settling, 8.17 mW, wake-up 352.6 ns), against 10.8 dB of dip before.
 
