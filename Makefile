@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed cold-mismatch model-long clean
+.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed grid cold-mismatch model-long clean
 
 # main job: the ac bench at typical
 ac: build
@@ -89,6 +89,14 @@ crossed: build
 	status=0; \
 	$(SIGNOFF) sim sweeps/crossed.toml ac --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/sweeps/crossed-ac || status=1; \
 	$(SIGNOFF) sim sweeps/crossed.toml tran --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/sweeps/crossed-tran || status=1; \
+	exit $$status
+
+# every crossing of process, supply, temperature and the passives, ac bench only
+grid: build
+	corners=$$($(PYTHON) tools/grid.py build/sweeps/grid.toml) || exit 1; \
+	status=0; \
+	$(SIGNOFF) sim build/sweeps/grid.toml ac --corner $$corners --samples 0 -j $(JOBS) --out build/sweeps/grid || status=1; \
+	$(PYTHON) tools/grid_worst.py build/sweeps/grid/spec/values.csv || status=1; \
 	exit $$status
 
 cold-mismatch: build
