@@ -26,10 +26,10 @@ set input_cap_w 20
 set input_cap_l 20
 set gate_res_w 0.35
 set gate_res_l 19
-set tank_cap_w 8.1
-set tank_cap_l 8.1
+set tank_cap_w 2.0
+set tank_cap_l 2.0
 set deq_res_w 1.41
-set deq_res_l 10
+set deq_res_l 4.5
 
 # floorplan
 # The slices are stacked on the axis x = 0 and every row is symmetric about it, so outp and outn,
@@ -412,11 +412,15 @@ port_label vdd metal3 [expr {-$vdd_x}] [expr {$slice_b + $quad_y}]
 port_label vss metal3 [expr {-$vss_x}] [expr {$slice_b + $tail_y}]
 
 # tank: capacitors mirrored about the axis, de-Q halves beside it, midpoint on the axis
-# Each capacitor sits over its output and vss trunks, which reach its top and bottom plates.
-set cap_x [expr {($outp_x + $vss_x) / 2.0}]
+# Each capacitor sits between its output and vss trunks. A small one moves towards the output
+# so that its top plate still covers the riser, and an m3 strap takes its bottom plate to vss.
+set cap_x [expr {min(($outp_x + $vss_x) / 2.0, $outp_x + $tank_cap_w / 2.0 - 0.7)}]
 set cap_y [expr {$tank_y + 2.2 + $cell_h(tank_cap) / 2.0}]
 place tank_cap tank_cap_p [expr {-$cap_x}] $cap_y
 place tank_cap tank_cap_n $cap_x $cap_y 1
+foreach side {-1 1} {
+    hstrap m3 $cap_y [expr {$side * $cap_x}] [expr {$side * $vss_x}]
+}
 set res_bottom $tank_y
 set res_top [expr {$tank_y + $cell_h(deq_res)}]
 set res_y [expr {$tank_y + $cell_h(deq_res) / 2.0}]
