@@ -5,18 +5,20 @@ angle-of-arrival receiver. It amplifies 2.40 to 2.48 GHz with a gain set by a ra
 4-bit code in 0.75 dB steps, and it keeps its phase still while the gain moves, because the
 receiver finds bearing from phase differences between antennas. Every block is hand-written
 SPICE on the SKY130 kit, built from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with a
-lumped 12 nH inductor model outside the core.
+lumped 18 nH inductor model outside the core.
 
 We get the phase behaviour by Gm and load optimisation, as in *Reduction of Phase and Gain
 Control Dependencies Within a 20 GHz Beamforming Receiver IC* (Sections III.B to III.D). The
 signal current of each input pair is steered between the output tank and vdd by a cascode
-commutator quad. Steering adds a small phase lead at low gain, and the tank resonates just above
-the band (2.73 GHz at typical), so the phase change of its output impedance cancels that lead.
-There is no compensation circuit.
+commutator quad. Steering adds a small phase lead at low gain, and the tank resonates above the
+band (3.08 GHz at typical), so the phase change of its output impedance cancels that lead. The
+tank's capacitance is mostly that of the devices and wiring and its Q is low, so the cancellation
+holds over the passive corners (doc/design_notes.md, "Tank over the passive corners"). There is
+no compensation circuit.
 
 ```
                  vdd ──────────┬─────────────────┬──────────
-                            inductor          inductor        12 nH, Q 8, outside the core
+                            inductor          inductor        18 nH, Q 8, outside the core
                                │                 │
  inp ──┤├──┬── pair A ── quad A ┼── outp ─ outn ─┼── tank_cap ── mixer load (testbench)
  inn ──┤├──┴── pair B ── quad B ┤                │
@@ -211,8 +213,12 @@ extracted netlist.
 | dac | least code step of quad A's gate difference, at least 6.5 mV | 9.16 mV | 7.49 mV at ff_cold | 2,856 | two load taps swapped, caught by LVS |
 | bias | least tail current of the three slices, 1.03 to 1.18 mA | 1.105 mA | 1.088 mA at ff_cold | 413 | none |
 
-signoff/crossed.toml, with the two crossed corners kept in CI, and signoff/reference.toml, with
+signoff/crossed.toml, then with two crossed corners, and signoff/reference.toml, with
 the reference current 10% either side of 50 uA, also end in `SIGNOFF PASS`.
+
+The tank of commit bcba5d5 came after that run. On it `signoff run signoff/core.toml` ends in
+`SIGNOFF PASS`, with the core gain at 10.28 dB at tt and 9.008 dB at ss_hot, so that row holds
+by under 0.01 dB (extracted core).
 
 The same run printed these figures of the plan's budgets (ac, p1db, tran and wake benches). The
 worst quad device voltage is read over the input levels up to the first one at or past the
@@ -270,10 +276,15 @@ worst sample at each:
 The step error under mismatch at the cold corners fails no row, because CI holds the samples at
 tt and the specification holds step error at the corners before trim, but the plan's aim of
 0.5 dB in the worst of 30 samples at ff_cold is missed, and stays in signoff/pending. The six
-crossed corners (`make crossed`, commit 28fbf78, schematic DAC and bias) held every row, and the
-two where a row was once missed or nearly so (ff_slow_rc and ss_fast_rc) are the corners of
-signoff/crossed.toml, which CI runs with the ac rows at the specification's limits (0.70 deg of
-phase variation at ff_slow_rc and 0.269 dB of step error there in the run above).
+crossed corners (`make crossed`, commit 28fbf78, schematic DAC and bias) held every row. The grid
+of all 80 crossings of process, supply, temperature and the passive corners (`make grid`,
+sweeps/README.md) showed that the locked corners did not bound the phase variation, which reached
+0.90 deg with both passives high, and the tank was reworked for it (doc/design_notes.md, "Tank
+over the passive corners"). Four of its crossings, the worst for phase variation, maximum gain
+and step error, are the corners of signoff/crossed.toml, which CI runs with the ac rows at the
+specification's limits and the 0.64 deg phase goal. On commit bcba5d5 that run ends in `SIGNOFF
+PASS` with 0.634 deg at ff_1v7_cold_rhigh_chigh, 8.51 dB of maximum gain at ss_1v7_hot_rlow_clow
+and 0.298 dB of step error at ss_1v7_cold_rlow_clow (extracted core, DAC and bias).
 
 The corners are those of signoff/vga.limits.toml:
 
@@ -311,8 +322,8 @@ settling.
 | bench/ | ngspice testbenches ac, p1db, noise, tran, power and wake, the core's, DAC's and bias's own benches, the fixture with the mixer load, and bench/post.py |
 | model/ | the figure arithmetic that the post script uses (figures.py), and the behavioural model with its bench (bench.py) |
 | tools/ | the DAC tap tools, the device census and the datasheet script |
-| signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core, DAC and bias (core.toml, dac.toml, bias.toml), of two crossed corners (crossed.toml) and of the reference current's tolerance (reference.toml), the locked limits and the open items |
-| sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners, the model's long records) and their recorded results |
+| signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core, DAC and bias (core.toml, dac.toml, bias.toml), of four crossings of the grid (crossed.toml) and of the reference current's tolerance (reference.toml), the locked limits and the open items |
+| sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners, the model's long records) and the records of those and of the grid |
 | tests/ | pytest tests with their cases, and the planted faults |
 | doc/ | the datasheet with its plots, design notes, the design review table and the layout picture |
 
@@ -342,6 +353,7 @@ targets:
 | `make datasheet` | redraws the datasheet's plots and regenerates its tables from a whole sign-off run (`RUN=folder`, build/signoff/vga by default, and `REFERENCE=folder` for the run of signoff/reference.toml) |
 | `make taps` | runs the ac bench at the five corners and places the DAC taps again on their mean gain |
 | `make crossed` | the ac and tran benches at the six crossed corners, outside CI |
+| `make grid` | the ac bench at all 80 crossings, outside CI, and the worst crossing of each row |
 | `make cold-mismatch` | the ac bench's 30 samples at ss_cold and ff_cold, outside CI |
 | `make model-long` | the model bench with 1,000 seeds and 81 frequency points at the five corners, outside CI |
 

@@ -16,9 +16,9 @@ neutraliser from each node X to the opposite output, about 0.9 of the coupling t
 has to its own output. It cancels what the hard-off quad B would otherwise leak into the output
 in the low range, so a code sits at nearly the same phase in both ranges.
 
-Steering current through a quad adds a small phase lead at low gain. The tank (two 12 nH
-inductors of Q 8 outside the core, MIM capacitors and a de-Q resistor inside it) resonates just
-above the band, near 2.73 GHz at typical, so the phase change of its impedance as the code
+Steering current through a quad adds a small phase lead at low gain. The tank (two 18 nH
+inductors of Q 8 outside the core, small MIM capacitors and a de-Q resistor inside it) resonates
+above the band, near 3.08 GHz at typical, so the phase change of its impedance as the code
 moves cancels that lead. There is no compensation circuit (Gm and load optimisation, as in
 *Reduction of Phase and Gain Control Dependencies Within a 20 GHz Beamforming Receiver IC*,
 Sections III.B to III.D).

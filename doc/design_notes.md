@@ -984,3 +984,118 @@ limit from each of them, so nothing is driven to a defined level while powered d
 The limit on the power-down current is the project's own, 5 uA at every corner: about six times
 the worst corner (0.84 uA at ff_hot), far below the 4.5 mA awake, so that a receiver can leave
 the channel powered down between the slots of a direction-finding tone.
+
+## Tank over the passive corners
+
+**The locked corners did not bound the phase variation.** The grid of every crossing of
+process, supply, temperature and the two passive corners (`make grid JOBS=3` on commit ca001e4,
+extracted core, DAC and bias, sweeps/README.md) gave 0.901 deg at ff_1v7_hot_rhigh_chigh and at
+fs_1v7_cold_rhigh_chigh, against the 0.64 deg goal that signoff/vga.toml holds at the five
+locked corners. Twenty of the 80 crossings were over it, and every one of the worst eight had the
+MIM capacitors high. The worst frequency was always 2.48 GHz, and there the codes near the top
+lag the more the nearer the resonance comes. At tt, 1.7 V and -40 C the phase of code 15 less
+that of code 12 goes from -0.02 deg at 2.40 GHz to -0.59 deg at 2.48 GHz with the capacitors
+high, and stays between +0.24 and +0.07 deg with them low.
+
+**Cause.** We fitted each crossing's wide ac sweep with a parallel tank (the inductor model, a
+conductance and a capacitance), and then each of the 32 settings with a fixed change of output
+admittance and a fixed current factor, shared by the four passive crossings of one transistor
+corner. The fit was a scratch least-squares script, not kept in the project. It reproduces the
+transistors' phase variation within 0.01 to 0.08 deg and always reads the worst crossing low.
+At tt, 1.7 V and -40 C code 0 has 4.4 fF less output capacitance than code 15 and up to 0.09 mS
+more conductance. The conductance change is what cancels the splitting lead below resonance.
+The capacitance change shifts the tank's phase by about ωΔC·G/(G² + B²), which grows as the
+susceptance B shrinks towards resonance (capacitors high) and as G falls (resistors high). With
+12 nH, the 8.1 um MIM was 137 fF of the 282 fF on each output at tt, so the cap corner moved the
+tank capacitance by ±20 fF and the resonance by about ∓95 MHz, and the de-Q halves carried about
+0.4 mS of the 1.2 mS tank conductance, moving it by ±0.05 mS with the resistor corner.
+
+The cure is a tank whose capacitance comes from parts that no passive corner moves, with a lower
+Q so that its phase slope in band depends less on where the resonance sits. A larger inductor at
+the same Q 8 needs less capacitance, so the MIM can shrink until the devices and the wiring
+(about 150 fF on each output) carry the resonance, and it raises the tank's impedance, which
+pays for the shorter de-Q halves. The gain at ss_hot is the limit of the trade: the core's own
+row in signoff/core.toml asks for 9 dB at 2.44 GHz and had 9.38 dB, and the least maximum gain
+of the grid was 9.03 dB (ss_1v7_hot_rlow_clow).
+
+**Attempts.** Each attempt was drawn in a scratch copy of the tree with the kit's generators,
+passed DRC and LVS (`signoff run signoff/core.toml --only drc,lvs`), and ran the ac bench without
+mismatch samples at the eight worst crossings of the baseline grid, the crossing with the least
+gain and the five locked corners (`signoff sim CONFIG ac --corner ... --samples 0 -j 3`, where
+CONFIG includes signoff/vga.toml and adds those crossings), on the extracted core, DAC and bias.
+Attempt 2 also ran the two crossings that the fit ranked next.
+
+| Attempt | Inductor | MIM | De-Q halves | Resonance at tt | Worst of those crossings | Least maximum gain | Core gain at ss_hot | Noise figure at ss_hot |
+|---|---|---|---|---|---|---|---|---|
+| baseline (f95f6c0) | 12 nH, 23 ohm | 8.1 um | 10 um | 2.734 GHz | 0.901 deg | 9.03 dB | 9.38 dB | 10.367 dB |
+| 1 | 16.5 nH, 31.6 ohm | 3.8 um | 5 um | 2.993 GHz | 0.659 deg (ff_1v7_cold_rhigh_chigh) | 8.53 dB | not run | 10.402 dB |
+| 2, kept (bcba5d5) | 18 nH, 34.5 ohm | 2.0 um | 4.5 um | 3.082 GHz | 0.634 deg (ff_1v7_cold_rhigh_chigh) | 8.51 dB | 9.008 dB | 10.409 dB |
+
+The least maximum gain is at ss_1v7_hot_rlow_clow in every attempt. The baseline's core gain is
+that of the CI run of bbe577a, and the noise figures come from the noise bench at ss_hot
+(`signoff sim signoff/vga.toml noise --corner ss_hot --samples 0`) on the same machine, all on
+the extracted channel. Attempt 2 ran with 34.49 ohm in the inductor model, and the kept design
+rounds it to 34.5 ohm. Phase variation in degrees at each crossing:
+
+| Crossing | Baseline | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| ff_1v7_hot_rhigh_chigh | 0.901 | 0.627 | 0.588 |
+| fs_1v7_cold_rhigh_chigh | 0.901 | 0.647 | 0.611 |
+| fs_1v9_cold_rhigh_chigh | 0.834 | 0.579 | 0.544 |
+| ff_1v7_cold_rhigh_chigh | 0.827 | 0.659 | 0.634 |
+| fs_1v7_hot_rhigh_chigh | 0.791 | 0.478 | 0.434 |
+| fs_1v7_cold_rlow_chigh | 0.780 | 0.548 | 0.515 |
+| tt_1v7_cold_rhigh_chigh | 0.777 | 0.553 | 0.521 |
+| ff_1v9_hot_rhigh_chigh | 0.771 | 0.513 | 0.477 |
+| ff_1v7_cold_rhigh_clow | 0.671 | not run | 0.619 |
+| fs_1v7_cold_rhigh_clow | 0.635 | not run | 0.587 |
+| tt | 0.492 | 0.367 | 0.353 |
+| ss_cold | 0.584 | 0.355 | 0.324 |
+| ss_hot | 0.162 | 0.159 | 0.164 |
+| ff_cold | 0.558 | 0.406 | 0.386 |
+| ff_hot | 0.401 | 0.355 | 0.356 |
+
+The baseline's figures at the locked corners come from the grid's crossings of the same
+conditions, and at tt from the CI run of bbe577a. In attempt 2 the gain range stays between
+10.71 and 11.88 dB, the range step between 5.977 and 5.986 dB and the range gap between 0.12 and
+0.19 deg. The step error is at most 0.277 dB (ff_cold), and it moved by at most 0.05 dB
+(ff_1v7_hot_rhigh_chigh, 0.044 to 0.094 dB). The taps were not placed again.
+
+**Attempt 1 took most of the passive spread out.** With 16.5 nH the MIM fell to 3.8 um and the
+halves to 5 um, and the worst crossing fell from 0.90 to 0.66 deg. The fit had put it at
+0.62 deg, because it reads the high-resistor, high-capacitor crossings low. The maximum gain fell
+0.5 dB at ss_1v7_hot_rlow_clow, where the resonance was already highest.
+
+**Attempt 2 leaves the MIM at its smallest.** The MIM at 2 um is about 9 fF, so the tank's
+capacitance hardly moves with the cap corner, and 18 nH with halves of 4.5 um keeps the gain at
+ss_hot. A MIM this small no longer reaches the riser from the output trunk between the two
+trunks, so layout/core.tcl now moves a small MIM towards the output and takes its bottom plate to
+the vss trunk with an m3 strap (the 8.1 um MIM would sit where it did). The worst crossing is
+0.634 deg, and the core's own gain row holds with 9.008 dB at ss_hot, which leaves no room for a
+lower Q. The fit's frontier with the smallest MIM trades about 0.1 dB of that gain for 0.01 deg,
+so a third attempt between the two would have missed one or the other. The rest of the phase
+variation at ff and fs and 1.7 V is the quads' own, which the tank no longer amplifies.
+
+**The kept tank over the whole grid.** `make grid JOBS=2` on commit bcba5d5 (sweeps/README.md)
+gives at most 0.634 deg at every one of the 80 crossings, against 0.901 deg before, and every
+row of the specification holds. The capacitor corner now moves a crossing by at most 0.03 deg,
+and what is left is the transistor corner: ff and fs at 1.7 V and -40 C. The other benches were
+run once each on the same commit, on the extracted channel:
+
+| Run | Figure | Before (CI run of bbe577a) |
+|---|---|---|
+| `signoff run signoff/core.toml` | `SIGNOFF PASS`, core gain 9.008 dB at ss_hot (limit 9 dB) | 9.38 dB |
+| p1db bench at ff_cold | ip1db -12.92 dBm, quad device voltage 1.845 V | -13.32 dBm, 1.873 V |
+| tran bench at tt | power 8.17 mW, gain range 11.05 dB | 8.17 mW |
+| model bench at tt | agreement 0.013 deg, worst step error of 100 seeds 0.443 dB | 0.007 deg, 0.399 dB |
+| noise bench at ss_hot | noise figure 10.409 dB | 10.37 dB |
+| `signoff run signoff/crossed.toml` | `SIGNOFF PASS`, phase variation 0.634 deg with the 0.64 deg goal | |
+
+The lower gain near resonance lowers the swing at ff_cold, so compression and the quad device
+voltage improve. The noise figure at ss_hot rose by 0.04 dB (10.367 dB on the old tank on the
+same machine), because the shorter de-Q halves add more noise current than the larger inductor
+takes away. The model's seeds read a larger step error at tt because the nominal step error
+there rose from 0.080 to 0.120 dB with the new tank. Not run on the new tank: the whole
+signoff/vga.toml, with p1db, noise, tran and the model at the other corners, the wake bench and
+the planted faults, and the crossed corners, the cold mismatch and the model's long records of
+sweeps/.

@@ -9,10 +9,81 @@ misses too.
 | `make crossed` | sweeps/crossed.toml | the ac bench, then the tran bench, once at each crossed corner | 21 min at JOBS=8 on the extracted core (2 for ac, 19 for tran) |
 | `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | 12 min at JOBS=2 on the extracted core |
 | `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 5 min at JOBS=2 |
+| `make grid` | build/sweeps/grid.toml, written by tools/grid.py | the ac bench without mismatch samples at each of the 80 crossings, then the worst crossing of each row | 38 min at JOBS=3 on the extracted core, DAC and bias |
 
-Both take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
+All take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
 build/sweeps/NAME/spec/values.csv. A missed row makes the target fail at the end, after every
 bench has run.
+
+## Grid
+
+The grid crosses every process corner (tt, ss, ff, sf, fs) with both supply ends (1.7 and 1.9 V),
+both temperature ends (-40 and 85 C) and both corners of the resistors and of the capacitors,
+which gives 80 crossings. tools/grid.py writes the configuration into build/, so nothing
+generated is committed. A crossing is named after its parts, for example ff_1v7_hot_rhigh_chigh
+is ff transistors at 1.7 V and 85 C with the resistors and the MIM capacitors both high.
+tools/grid_worst.py reads the run's values.csv and prints the worst crossing of each ac row, the
+largest range gap from the bench logs, and the crossings with the most phase variation.
+
+The baseline run is `make grid JOBS=3` on commit ca001e4, whose channel is that of f95f6c0
+(build/sweeps/grid, extracted core, DAC and bias, 37.6 minutes of wall time with other work on the
+machine). Every row of the specification holds at every crossing, but 20 of the 80 crossings
+are over the 0.64 deg that signoff/vga.toml holds at the five locked corners.
+
+| Row | Worst | Crossing | Limit |
+|---|---|---|---|
+| Phase variation | 0.901 deg | ff_1v7_hot_rhigh_chigh | at most 3 deg |
+| Maximum gain | 9.03 dB | ss_1v7_hot_rlow_clow | at least 8 dB |
+| Gain range | 10.65 dB | ss_1v7_cold_rlow_chigh | at least 8 dB |
+| Range step | 5.976 dB | fs_1v7_cold_rhigh_clow | 6 ± 1 dB |
+| Step error | 0.292 dB | ff_1v9_cold_rlow_clow | at most 0.5 dB |
+| Range gap | 0.20 deg | ss_1v9_hot_rlow_clow | |
+
+| Crossing | Phase variation (deg) |
+|---|---|
+| ff_1v7_hot_rhigh_chigh | 0.901 |
+| fs_1v7_cold_rhigh_chigh | 0.901 |
+| fs_1v9_cold_rhigh_chigh | 0.834 |
+| ff_1v7_cold_rhigh_chigh | 0.827 |
+| fs_1v7_hot_rhigh_chigh | 0.791 |
+| fs_1v7_cold_rlow_chigh | 0.780 |
+| tt_1v7_cold_rhigh_chigh | 0.778 |
+| ff_1v9_hot_rhigh_chigh | 0.771 |
+
+Every one of the worst eight has the capacitors high, and all but one the resistors high as well.
+The phase variation is worst at 2.48 GHz, the top of the band, where the top codes lag more the
+nearer the resonance comes (doc/design_notes.md, "Tank over the passive corners").
+
+The tank was then reworked (doc/design_notes.md, "Tank over the passive corners"), and the latest
+run is `make grid JOBS=2` on commit bcba5d5, with the 18 nH inductor, the smallest MIM and the
+shorter de-Q halves (build/sweeps/grid, extracted core, DAC and bias, 52.8 minutes of wall time
+beside other runs). Every row holds at every crossing, and the phase variation is at most
+0.634 deg, so all 80 crossings are within the 0.64 deg goal. The maximum gain lost about 0.5 dB
+where it was least.
+
+| Row | Worst | Crossing | Baseline worst |
+|---|---|---|---|
+| Phase variation | 0.634 deg | ff_1v7_cold_rhigh_chigh | 0.901 deg |
+| Maximum gain | 8.51 dB | ss_1v7_hot_rlow_clow | 9.03 dB |
+| Gain range | 10.64 dB | ss_1v7_cold_rlow_chigh | 10.65 dB |
+| Range step | 5.977 dB | ff_1v7_hot_rhigh_clow | 5.976 dB |
+| Step error | 0.298 dB | ss_1v7_cold_rlow_clow | 0.292 dB |
+| Range gap | 0.20 deg | ss_1v9_hot_rlow_chigh | 0.20 deg |
+
+| Crossing | Phase variation (deg) |
+|---|---|
+| ff_1v7_cold_rhigh_chigh | 0.634 |
+| ff_1v7_cold_rhigh_clow | 0.619 |
+| fs_1v7_cold_rhigh_chigh | 0.611 |
+| ff_1v7_hot_rhigh_chigh | 0.588 |
+| fs_1v7_cold_rhigh_clow | 0.587 |
+| ff_1v7_hot_rhigh_clow | 0.561 |
+
+The worst crossings are now ff and fs at 1.7 V, and the capacitor corner moves them by no more
+than 0.03 deg. ff_1v7_cold_rhigh_chigh and fs_1v7_cold_rhigh_chigh (phase variation),
+ss_1v7_hot_rlow_clow (maximum gain) and ss_1v7_cold_rlow_clow (step error) are the corners of
+signoff/crossed.toml, which CI runs with the ac rows at the specification's limits and a goal of
+0.64 deg on the phase variation.
 
 ## Crossed corners
 
@@ -81,8 +152,9 @@ its last 20 ns, with the window opening 100 ns after the range edge. A negative 
 gain was still rising. With the stiff voff line it is at most 0.05 dB (ss_cold_1v9), against
 0.15 dB in the first cut.
 
-ff_slow_rc and ss_fast_rc are also the corners of signoff/crossed.toml, which CI runs with the
-ac rows at the specification's limits.
+ff_slow_rc and ss_fast_rc were the corners of signoff/crossed.toml until the grid
+replaced them with its crossings that are worst for phase variation, maximum gain and step error.
+The six crossed corners have not been run again on the tank of commit bcba5d5.
 
 The first run was made on commit 47ba25b, on the schematic with the estimated wire loads and the
 first cut's DAC, whose taps were placed at tt. It missed the step error at ff_slow_rc (1.06 dB),
