@@ -20,11 +20,8 @@ XMNPB vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 XMPB vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input common mode
-* The pair replica on a resistor puts the pairs' sources near 0.2 V whatever the
-* threshold. It runs at 1.25 times the density of the 20 um pairs, so their
-* sources sit 20 to 25 mV higher. A replica at their own density would lower
-* vcm_in, vx_rep and node X by as much and bring the quad devices about 20 mV
-* closer to their 1.95 V goal at ff_cold.
+* The pair replica runs at the pairs' current density on a resistor, so the
+* pairs' sources sit near 0.2 V whatever the threshold.
 XMPCM np2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XMPCMC vcm_hi vbpc np2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XRCMT vcm_hi vcm_in vss sky130_fd_pr__res_high_po w=1.41 l=1.3
@@ -32,14 +29,13 @@ XMNCM vcm_in vcm_in ncm vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.386
 XRCM ncm vss vss sky130_fd_pr__res_high_po w=1.41 l=22.2
 
 * tail reference
-* The cascode is a pair replica at vcm_in, which holds the tail replica near the
-* tails' own drain voltage (20 to 25 mV under it).
+* The cascode is a pair replica at vcm_in, which holds the tail replica at the
+* tails' own drain voltage.
 XMPT np3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XMPTC vtail vbpc np3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XMNTC vtail vcm_in nt vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
-* 1/24 of a tail, widened from 4 um so the tails land on 1.2 mA, and to 4.35 um
-* when the 20 um pairs raised the tails' drains by 20 to 25 mV
-XMNT nt vtail vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.25 nf=1 ad=1.2615 as=1.2615 pd=9.28 ps=9.28
+* 1/24 of a tail, widened from 4 um so the tails land on 1.2 mA
+XMNT nt vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 
 * quad node replica
 * The follower gate sits a small resistor drop above vcm_in, which puts vx_rep
@@ -60,7 +56,7 @@ XROFF voff vss vss sky130_fd_pr__res_high_po w=1.41 l=48.8
 * Vdsat low under the top of the string.
 XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=10 ad=31.32 as=31.32 pd=113.8 ps=135.4
 XMNFC vfeed vcm_in nfeed vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
-XMNF nfeed vtail vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.25 nf=1 ad=1.2615 as=1.2615 pd=9.28 ps=9.28
+XMNF nfeed vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 
 * dummies, every terminal on its own rail
 * The mirror and cascode rows end in one pfet finger each side, the reference row in one nfet
@@ -73,6 +69,6 @@ XMDN1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 XMDN2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
 XMDN4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
-XMDN5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.25 nf=1 ad=1.2615 as=1.2615 pd=9.28 ps=9.28
-XMDN6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.25 nf=1 ad=1.2615 as=1.2615 pd=9.28 ps=9.28
+XMDN5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XMDN6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 .ends

@@ -66,7 +66,7 @@ generate feed sky130_fd_pr__pfet_01v8 w 10.8 l 0.5 nf 10 guard 0
 generate reference sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0
 generate reference_small sky130_fd_pr__nfet_01v8 w 1 l 1 nf 1 guard 0
 generate pair_replica sky130_fd_pr__nfet_01v8 w 1.333 l 0.15 nf 1 guard 0
-generate tail sky130_fd_pr__nfet_01v8 w 4.35 l 0.25 nf 1 guard 0
+generate tail sky130_fd_pr__nfet_01v8 w 4.3 l 0.25 nf 1 guard 0
 generate sink sky130_fd_pr__nfet_01v8 w 4 l 0.25 nf 17 guard 0
 generate follower sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2 guard 0
 generate offset_res sky130_fd_pr__res_high_po_1p41 w 1.41 l 48.8 guard 0
@@ -77,7 +77,7 @@ generate common_top_res sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.3 guard 0
 # A pfet cell carries 0.18 um of n-well around its diffusion. Strips sit 0.145 um inside the
 # diffusion edge, and gate contacts sit 0.275 um (nfet) or 0.32 um (pfet) past the diffusion ends.
 array set finger_w {mirror20 20 mirror24 24 cascode_bias 8 feed 10.8 reference 4 reference_small 1
-    pair_replica 1.333 tail 4.35 sink 4 follower 8}
+    pair_replica 1.333 tail 4.3 sink 4 follower 8}
 array set fingers {mirror20 1 mirror24 1 cascode_bias 1 feed 10 reference 1 reference_small 1
     pair_replica 1 tail 1 sink 17 follower 2}
 foreach key [array names finger_w] {

@@ -13,7 +13,7 @@ set quad_current [expr {0.569 * $reference_tolerance}]
 set core_current [expr {3 * $tail_current}]
 
 # device sizes
-set pair_finger_w 5
+set pair_finger_w 4
 set pair_l 0.15
 set pair_units 2
 set quad_finger_w 4
@@ -34,10 +34,10 @@ set deq_res_l 4.5
 # floorplan
 # The slices are stacked on the axis x = 0 and every row is symmetric about it, so outp and outn,
 # the pair halves and the quad halves are mirror images.
-set slice_pitch 24.5
-set tail_y 3.85
-set pair_y 11.5
-set quad_y 20.6
+set slice_pitch 24.4
+set tail_y 4.1
+set pair_y 11.6
+set quad_y 20.0
 set tap_y 0.3
 set dummy_space 0.3
 set gap_x 7.0
@@ -395,8 +395,7 @@ foreach side {-1 1} {
 }
 
 # vdd trunks joined above the last quad, rated for the dump current of one side
-# The join stays under tank_y, where the m4 risers of outp and outn begin.
-set cross_y [expr {$last_quad + 3.7}]
+set cross_y [expr {$last_quad + 4.5}]
 set cross_current [expr {3 * $quad_current}]
 set cross_half [expr {[rated_width m4 $cross_current] / 2.0}]
 rect m4 [expr {-$vdd_x}] [expr {$cross_y - $cross_half}] $vdd_x [expr {$cross_y + $cross_half}]

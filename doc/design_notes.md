@@ -1178,6 +1178,18 @@ tran bench, the 30 mismatch samples, the crossed corners or the model and wake b
 other corners on this design, and the README's and the datasheet's tables still give the figures
 of the CI run of bbe577a.
 
+**Attempt 3 undone with the new tank.** The reworked tank (next section) brought the grid's worst
+phase variation to 0.634 deg with the 16 um pairs. With both changes together the ac bench on
+the extracted channel (runs build/m1-ac and build/m1-crossed, the four crossings of
+signoff/crossed.toml) gave 0.713 deg at ff_1v7_cold_rhigh_chigh and 0.674 deg at
+fs_1v7_cold_rhigh_chigh, over the 0.64 deg goal, while the five locked corners stayed at 0.20 to
+0.45 deg. The wider pairs' drain capacitance at node X raises the quads' own splitting lead,
+which is what is left at ff and fs at 1.7 V once the tank no longer amplifies it. The phase
+margin over the whole operating range counts for more than a stretch row, so the pairs went back
+to 16 um and the tails' trim with them. The noise figure at ss_hot is then 10.41 dB on the new
+tank (tank section), and the stretch row stands in signoff/pending with that figure after three
+recorded attempts. The noise split stays in the noise bench.
+
 ## Tank over the passive corners
 
 **The locked corners did not bound the phase variation.** The grid of every crossing of
