@@ -1089,6 +1089,7 @@ run once each on the same commit, on the extracted channel:
 | tran bench at tt | power 8.17 mW, gain range 11.05 dB | 8.17 mW |
 | model bench at tt | agreement 0.013 deg, worst step error of 100 seeds 0.443 dB | 0.007 deg, 0.399 dB |
 | noise bench at ss_hot | noise figure 10.409 dB | 10.37 dB |
+| ac bench at tt with its 30 mismatch samples | worst phase variation 0.406 deg (sample 8), worst step error 0.383 dB (sample 28) | 0.542 deg, 0.378 dB |
 | `signoff run signoff/crossed.toml` | `SIGNOFF PASS`, phase variation 0.634 deg with the 0.64 deg goal | |
 
 The lower gain near resonance lowers the swing at ff_cold, so compression and the quad device

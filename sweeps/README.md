@@ -26,9 +26,10 @@ tools/grid_worst.py reads the run's values.csv and prints the worst crossing of 
 largest range gap from the bench logs, and the crossings with the most phase variation.
 
 The baseline run is `make grid JOBS=3` on commit ca001e4, whose channel is that of f95f6c0
-(build/sweeps/grid, extracted core, DAC and bias, 37.6 minutes of wall time with other work on the
-machine). Every row of the specification holds at every crossing, but 20 of the 80 crossings
-are over the 0.64 deg that signoff/vga.toml holds at the five locked corners.
+(build/sweeps/grid, since replaced by the run below, extracted core, DAC and bias, 37.6 minutes
+of wall time with other work on the machine). Every row of the specification holds at every
+crossing, but 20 of the 80 crossings are over the 0.64 deg that signoff/vga.toml holds at the
+five locked corners.
 
 | Row | Worst | Crossing | Limit |
 |---|---|---|---|
