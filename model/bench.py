@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model import figures as fig  # noqa: E402
 from model import netlist, operating_point  # noqa: E402
 from model.channel import SLICES, differential_response, output_noise  # noqa: E402
-from model.mismatch import Mismatch, String, matching_constants  # noqa: E402
+from model.mismatch import Mismatch, String, matching_constants, span_devices  # noqa: E402
 from model.parameters import Roles, half_circuits  # noqa: E402
 
 FREQUENCY = np.linspace(fig.BAND_HZ[0], fig.BAND_HZ[1], 9)
@@ -117,18 +117,28 @@ def global_models(header):
 
 
 def mismatch_figures(roles, blocks, devices, frequency, seeds, header):
-    """Step error and phase variation of each of a number of fixed seeds."""
+    """Span, gain range, step error and phase variation of each of a number of fixed seeds."""
     constants = matching_constants(global_models(header))
     mismatch = Mismatch(roles, blocks, devices, constants)
     rng = np.random.default_rng(MISMATCH_SEED)
     omega = 2 * np.pi * frequency
-    step_error, phase_var = [], []
+    found = {name: [] for name in ("span_v", "gain_range_db", "step_error_db", "phase_var_deg")}
     for _ in range(seeds):
-        h = mismatch.responses(mismatch.draw(rng), omega)
-        found = figures(h, frequency)
-        step_error.append(found["step_error_db"])
-        phase_var.append(found["phase_var_deg"])
-    return np.array(step_error), np.array(phase_var)
+        seed = mismatch.draw(rng)
+        found["span_v"].append(mismatch.span(seed))
+        for name, number in figures(mismatch.responses(seed, omega), frequency).items():
+            if name in found:
+                found[name].append(number)
+    return {name: np.array(values) for name, values in found.items()}
+
+
+def spread(name, values):
+    """Mean and sigma of a figure over the seeds, as printed lines."""
+    stem, unit = name.rsplit("_", 1)
+    return [
+        (f"mismatch_{stem}_mean_{unit}", float(np.mean(values))),
+        (f"mismatch_{stem}_sigma_{unit}", float(np.std(values, ddof=1))),
+    ]
 
 
 def main():
@@ -151,6 +161,7 @@ def main():
     printed = [device for (devices_of_role, _) in roles.mosfets.values() for device in devices_of_role]
     passives = [device for device in devices if device.model == netlist.MIM
                 or device.model.startswith("sky130_fd_pr__res_high_po")]
+    passives += [device for group in span_devices(devices).values() for device in group]
 
     deck = folder / "model.sp"
     string = String(devices)
@@ -172,13 +183,17 @@ def main():
         fine = np.linspace(fig.BAND_HZ[0], fig.BAND_HZ[1], options.points)
         lines.append(("phase_var_fine_deg", fig.phase_var_deg(model_responses(roles, blocks, fine), fine)))
 
-    step_error, phase_var = mismatch_figures(roles, blocks, devices, frequency, options.seeds, header)
+    seeds = mismatch_figures(roles, blocks, devices, frequency, options.seeds, header)
+    step_error, phase_var = seeds["step_error_db"], seeds["phase_var_deg"]
     lines += [
         ("mismatch_step_error_db", float(np.max(step_error))),
         ("mismatch_step_error_p99_db", float(np.percentile(step_error, 99))),
         ("mismatch_phase_var_deg", float(np.max(phase_var))),
         ("mismatch_phase_var_p99_deg", float(np.percentile(phase_var, 99))),
     ]
+    if options.seeds > 1:
+        for name in ("span_v", "gain_range_db", "step_error_db"):
+            lines += spread(name, seeds[name])
     for name, number in lines:
         if not np.isfinite(number):
             raise fig.FigureError(f"{name} is not finite")

@@ -14,6 +14,7 @@ from model.parameters import half_circuits, quad_gate_difference, summed_record
 
 MATCHING = {
     "vth": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
+    "pfet_vth": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
     "sheet": "sw_mm_sky130_fd_pr__res_high_po",
 }
 
@@ -36,8 +37,20 @@ def threshold_sigma(constant, width, length):
     return constant * scale / np.sqrt(width * length)
 
 
+def pfet_threshold_sigma(constant, width, length):
+    """Threshold sigma of one pfet_01v8 instance. The kit's pfet adds its draw after the geometry
+    factors (delvto in models_fet.spice), so it scales with the area alone."""
+    return constant / np.sqrt(width * length)
+
+
 def device_size(device):
     return netlist.device_width(device), netlist.spice_number(device.params["l"])
+
+
+def device_sigma(constants, device):
+    if device.model == "sky130_fd_pr__pfet_01v8":
+        return pfet_threshold_sigma(constants["pfet_vth"], *device_size(device))
+    return threshold_sigma(constants["vth"], *device_size(device))
 
 
 def replica_fingers(devices, end, instance="xdac"):
@@ -52,6 +65,92 @@ def replica_fingers(devices, end, instance="xdac"):
     if not found:
         raise FigureError(f"no DAC replica at {net}")
     return found
+
+
+def feed_devices(devices, dac="xdac", bias="xbias"):
+    """The devices whose currents reach the replicas, by the nets that they join.
+
+    reference: the bias block's copies of the tail reference under the cascodes into vfeed
+    diode: the bias block's pfet diode on vfeed
+    high, low, sink_feed: the DAC's pfets on vfeed into the top, the bottom and the sink diode
+    sink_diode, sink: the nfet mirror that takes the string current back out of the bottom
+    """
+    def channel(device):
+        return {device.nets[0], device.nets[2]}
+
+    mosfets = [device for device in devices if device.model in netlist.MOSFETS]
+    cascode_sources = {net for device in mosfets if device.path.startswith(f"{bias}.") and device.nets[1] == "vcm_in"
+                       and "vfeed" in channel(device) for net in channel(device) - {"vfeed"}}
+    rules = {
+        "reference": lambda d: d.nets[1] == "vtail" and channel(d) & cascode_sources,
+        "diode": lambda d: d.path.startswith(f"{bias}.") and d.nets[1] == "vfeed" and "vfeed" in channel(d),
+        "high": lambda d: d.nets[1] == "vfeed" and f"{dac}.high" in channel(d),
+        "low": lambda d: d.nets[1] == "vfeed" and f"{dac}.low" in channel(d),
+        "sink_feed": lambda d: d.nets[1] == "vfeed" and f"{dac}.sink" in channel(d),
+        "sink_diode": lambda d: d.nets[1] == f"{dac}.sink" and f"{dac}.sink" in channel(d),
+        "sink": lambda d: d.nets[1] == f"{dac}.sink" and f"{dac}.low" in channel(d),
+    }
+    found = {}
+    for role, rule in rules.items():
+        found[role] = [device for device in mosfets if rule(device)]
+        if not found[role]:
+            raise FigureError(f"no {role} device in the replica feeds")
+    return found
+
+
+def span_devices(devices):
+    """Every MOSFET whose threshold moves the span, by role."""
+    groups = feed_devices(devices)
+    groups["high_replica"] = replica_fingers(devices, "high")
+    groups["low_replica"] = replica_fingers(devices, "low")
+    return groups
+
+
+class Feeds:
+    """Replica currents and the span from the thresholds of the replicas and of their feed chain.
+
+    A device of conductance gm whose threshold moves by d carries gm d less current (an nfet) or
+    more (a pfet, whose kit threshold is negative) at the same terminal voltages. A diode of such
+    devices then moves its gate by (current change + sum of gm d) / sum of (gm + gds), with the
+    signs of its type, and each mirror output follows its diode's gate. The tail reference itself
+    is left out, because it moves the tails and the feeds together.
+    """
+
+    def __init__(self, devices, passives, constants):
+        self.groups = span_devices(devices)
+        self.sigma = {role: np.array([device_sigma(constants, device) for device in group])
+                      for role, group in self.groups.items()}
+        self.gm, self.gds = {}, {}
+        for role, group in self.groups.items():
+            paths = [netlist.mosfet_path(device) for device in group]
+            self.gm[role] = np.array([value(passives, f"@{path}[gm]") for path in paths])
+            self.gds[role] = np.array([value(passives, f"@{path}[gds]") for path in paths])
+
+    def draw(self, rng):
+        return {role: rng.normal(0.0, sigma) for role, sigma in self.sigma.items()}
+
+    def diode_gate(self, role, current, draws, sign):
+        """Gate move of a diode that takes `current` more; sign is +1 for an nfet, -1 for a pfet."""
+        return (current + sign * np.sum(self.gm[role] * draws[role])) / np.sum(self.gm[role] + self.gds[role])
+
+    def output(self, role, gate, draws, sign):
+        return float(np.sum(self.gm[role] * (gate - sign * draws[role])))
+
+    def span_shift(self, draws, string_ohm):
+        """Change of the span that one seed's draws give."""
+        reference = self.output("reference", 0.0, draws, +1)
+        gate = self.diode_gate("diode", reference, draws, -1)
+        high = self.output("high", gate, draws, -1)
+        low = self.output("low", gate, draws, -1)
+        sink_gate = self.diode_gate("sink_diode", self.output("sink_feed", gate, draws, -1), draws, +1)
+        sink = self.output("sink", sink_gate, draws, +1)
+
+        # both replica diodes sit on vx_rep, and the string carries span / string_ohm between them
+        conductance_high = np.sum(self.gm["high_replica"] + self.gds["high_replica"])
+        conductance_low = np.sum(self.gm["low_replica"] + self.gds["low_replica"])
+        open_string = (self.diode_gate("high_replica", high, draws, +1)
+                       - self.diode_gate("low_replica", low - sink, draws, +1))
+        return open_string / (1 + 1 / (string_ohm * conductance_high) + 1 / (string_ohm * conductance_low))
 
 
 class String:
@@ -114,9 +213,9 @@ class Interpolated:
         return {role: dict(zip(names, curve(difference))) for role, (names, curve) in self.records.items()}
 
 
-# A seed moves the thresholds of the quad fingers and DAC replicas and the sheet of each string
-# resistor. We leave out the pairs, tails, feeds and capacitors, because their mismatch scales
-# every setting alike and moves neither the steps nor the phases between settings.
+# A seed moves the thresholds of the quad fingers, the DAC replicas and their feed chain, and the
+# sheet of each string resistor. We leave out the pairs, tails and capacitors, because their
+# mismatch scales every setting alike and moves neither the steps nor the phases between settings.
 
 class Mismatch:
     """Draws seeds and gives the 32 responses of each."""
@@ -145,9 +244,8 @@ class Mismatch:
         if not self.curves:
             raise FigureError("no quad follows the code on the string taps")
 
-        self.replica_sigma = {end: np.array([threshold_sigma(constants["vth"], *device_size(device))
-                                             for device in replica_fingers(devices, end)])
-                              for end in ("high", "low")}
+        self.feeds = Feeds(devices, passives, constants)
+        self.string_ohm = sum(1 / sum(1 / (head + body) for head, body in group) for group in self.resistances)
         self.finger_sigma = {key: np.array([threshold_sigma(constants["vth"], *device_size(device))
                                             for device in roles.mosfets[key][0]])
                              for key in roles.mosfets if key[2] in ("load", "dump")}
@@ -161,16 +259,18 @@ class Mismatch:
 
     def draw(self, rng):
         return {
-            "high": float(np.mean(rng.normal(0.0, self.replica_sigma["high"]))),
-            "low": float(np.mean(rng.normal(0.0, self.replica_sigma["low"]))),
+            "feeds": self.feeds.draw(rng),
             "body": [rng.normal(0.0, sigma) for sigma in self.body_sigma],
             "fingers": {key: float(np.mean(rng.normal(0.0, sigma))) for key, sigma in self.finger_sigma.items()},
         }
 
+    def span(self, seed):
+        return self.high - self.low + self.feeds.span_shift(seed["feeds"], self.string_ohm)
+
     def responses(self, seed, omega):
         """The 32 responses of one seed, indexed like figures.read_ac_folder."""
         ratios = self.string.tap_ratios(self.resistances, seed["body"])
-        span = (self.high + seed["high"]) - (self.low + seed["low"])
+        span = self.span(seed)
         fingers = seed["fingers"]
 
         h = []

@@ -72,13 +72,15 @@ def setting_prints(mosfets, instance="xvga"):
 
 
 def passive_prints(devices, mixer, nodes):
-    """Values that do not move with the setting: MIMs, poly resistors, the string and the mixer load."""
+    """Values that do not move with the setting: MIMs, poly resistors, the string, its feeds and the mixer load."""
     lines = [f"print v(xvga.{node})" for node in nodes]
     for device in devices:
         if device.model == netlist.MIM:
             lines.append(f"print @{netlist.mim_path(device)}[capacitance]")
         elif device.model.startswith("sky130_fd_pr__res_high_po"):
             lines += [f"print @{path}[resistance]" for path in netlist.resistor_paths(device)]
+        elif device.model in netlist.MOSFETS:
+            lines += [f"print @{netlist.mosfet_path(device)}[{value}]" for value in ("gm", "gds", "id")]
     for device in mixer:
         if device.model == netlist.MIM:
             lines.append(f"print @{netlist.mim_path(device, 'xmixer')}[capacitance]")

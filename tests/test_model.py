@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from model import bench, netlist, operating_point  # noqa: E402
 from model.channel import BOLTZMANN, Side, Slice, output_noise  # noqa: E402
 from model.figures import CODES, FigureError  # noqa: E402
-from model.mismatch import Mismatch, String, replica_fingers, threshold_sigma  # noqa: E402
+from model.mismatch import (Feeds, Mismatch, String, feed_devices, pfet_threshold_sigma, replica_fingers,  # noqa: E402
+                            threshold_sigma)
 from model.parameters import Roles, summed_record  # noqa: E402
 
 RECORD_NAMES = ("gm", "gmbs", "gds", "cgg", "cdd", "cdg", "cds", "css", "csd", "csg",
@@ -228,6 +229,92 @@ def test_threshold_sigma_of_a_quad_finger():
     # kit geometry factor 1.5903 at 4 um by 0.15 um
     assert threshold_sigma(3.356e-3, 4.0, 0.15) == pytest.approx(3.356e-3 * 1.5903 / math.sqrt(0.6), rel=1e-3)
     assert threshold_sigma(3.356e-3, 32.0, 0.15) < threshold_sigma(3.356e-3, 4.0, 0.15) / 2
+
+
+# replica feeds
+
+FEEDS = """\
+.subckt bias vdd vss vtail vfeed vcm_in
+XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=10
+XMNFC vfeed vcm_in nfeed vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15
+XMNF nfeed vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25
+XMNT nt vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25
+.ends
+.subckt dac vdd vss vx_rep vfeed
+XMF1 high vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
+XMF2 vdd vfeed low vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30
+XMSP sink vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4
+XMSD sink sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+XMSS low sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+XMH1 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XMH2 high high vx_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XML low low vx_rep vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20
+.ends
+.subckt vga vdd vss
+Xbias vdd vss vtail vfeed vcm_in bias
+Xdac vdd vss vx_rep vfeed dac
+.ends
+"""
+FEED_GM = {"xbias.xmpf": 1e-3, "xbias.xmnf": 0.5e-3, "xbias.xmnfc": 1e-3, "xbias.xmnt": 0.5e-3, "xdac.xmf1": 10e-3, "xdac.xmf2": 2e-3, "xdac.xmsp": 0.5e-3,
+           "xdac.xmsd": 0.25e-3, "xdac.xmss": 0.25e-3, "xdac.xmh1": 2e-3, "xdac.xmh2": 2e-3, "xdac.xml": 4e-3}
+CONSTANTS = {"vth": 3.356e-3, "pfet_vth": 5.856e-3, "sheet": 2.06e-2}
+
+
+def feeds_of(gm=FEED_GM):
+    devices = replicas_of(FEEDS)
+    passives = {}
+    for device in devices:
+        path = netlist.mosfet_path(device)
+        passives[f"@{path}[gm]"] = gm[device.path]
+        passives[f"@{path}[gds]"] = 0.0
+    return Feeds(devices, passives, CONSTANTS)
+
+
+def only(feeds, role, draw):
+    draws = {name: np.zeros(len(group)) for name, group in feeds.groups.items()}
+    draws[role] = np.full(len(feeds.groups[role]), draw)
+    return draws
+
+
+def test_feed_roles_follow_the_nets_in_either_orientation():
+    found = {role: [device.path for device in group] for role, group in feed_devices(replicas_of(FEEDS)).items()}
+    assert found == {"reference": ["xbias.xmnf"], "diode": ["xbias.xmpf"], "high": ["xdac.xmf1"],
+                     "low": ["xdac.xmf2"], "sink_feed": ["xdac.xmsp"], "sink_diode": ["xdac.xmsd"],
+                     "sink": ["xdac.xmss"]}
+
+
+def test_missing_feed_fails():
+    with pytest.raises(FigureError):
+        feed_devices(replicas_of(FEEDS.replace("XMSS low sink", "XMSS vss sink")))
+
+
+def test_replica_threshold_moves_the_span_by_itself_on_an_open_string():
+    feeds = feeds_of()
+    assert feeds.span_shift(only(feeds, "high_replica", 2e-3), 1e12) == pytest.approx(2e-3)
+    assert feeds.span_shift(only(feeds, "low_replica", 2e-3), 1e12) == pytest.approx(-2e-3)
+
+
+def test_string_shares_a_replica_shift():
+    # 1 kohm against 4 mS at each end: the span keeps 1 / (1 + 0.25 + 0.25) of the shift
+    feeds = feeds_of()
+    assert feeds.span_shift(only(feeds, "high_replica", 3e-3), 1e3) == pytest.approx(2e-3)
+
+
+def test_feed_reference_reaches_both_replicas():
+    # 1 mV on the reference nfet takes 0.5 uA from the pfet diode, so its gate falls 0.5 mV and
+    # the feeds give 5 uA less at the top and 1 uA less at the bottom, and the sink takes 0.25 uA less
+    feeds = feeds_of()
+    expected = -5e-6 / 4e-3 - (-1e-6 + 0.25e-6) / 4e-3
+    assert feeds.span_shift(only(feeds, "reference", 1e-3), 1e12) == pytest.approx(expected)
+
+
+def test_a_pfet_feed_gives_more_current_for_a_higher_threshold():
+    feeds = feeds_of()
+    assert feeds.span_shift(only(feeds, "high", 1e-3), 1e12) == pytest.approx(10e-6 / 4e-3)
+
+
+def test_pfet_sigma_scales_with_area_alone():
+    assert pfet_threshold_sigma(5.856e-3, 10.0, 0.5) == pytest.approx(5.856e-3 / math.sqrt(5.0))
 
 
 # operating points

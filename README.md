@@ -121,11 +121,16 @@ pair and quad device, from a .noise run of one finger of each alone at its own o
 and corner, and the thermal noise of the gate bias resistors, the inductor loss, the de-Q
 resistor and the mixer's bias resistors.
 
-Mismatch draws the thresholds of every quad finger and of both DAC replicas, and the sheet of
-every string resistor, with the kit's matching constants. A quad feels them as a change of its
-load-less-dump gate difference, and the model takes its devices' values at the new difference by
-interpolating between the codes. The pairs, tails, feeds and capacitors are left out, because
-their mismatch scales every setting alike.
+Mismatch draws the thresholds of every quad finger, of both DAC replicas and of the devices that
+feed them, and the sheet of every string resistor, with the kit's matching constants. The feed
+chain runs from the bias block's copies of the tail reference through its pfet diode on vfeed to
+the DAC's feeds and the string's sink mirror, and the model solves it as a chain of mirrors from
+each device's gm and gds at the operating point. The replicas then give the span of the seed. A
+quad feels the span and its own fingers as a change of its load-less-dump gate difference, and the
+model takes its devices' values at the new difference by interpolating between the codes. The
+pairs, tails, tail reference and capacitors are left out, because their mismatch scales every
+setting alike. The tail reference moves the span as well, but it moves the tails with it, so the
+steps hold (doc/design_notes.md, "Mismatch spread of the model").
 
 The `model` bench of signoff/vga.toml runs model/bench.py at each corner. One ngspice run gives
 the operating points and the channel's own ac sweep of the 32 settings, and the bench prints the
@@ -140,6 +145,9 @@ model's figures beside the transistors':
 | pair_noise_gamma | pair A's drain noise over 4kT gm, from its finger's .noise run |
 | mismatch_step_error_db, mismatch_phase_var_deg | the worst of 100 fixed model seeds |
 | mismatch_step_error_p99_db, mismatch_phase_var_p99_deg | their 99th percentiles |
+| mismatch_span_mean_v, mismatch_span_sigma_v | mean and sigma of the DAC span over the seeds |
+| mismatch_gain_range_mean_db, mismatch_gain_range_sigma_db | the same of the gain range |
+| mismatch_step_error_mean_db, mismatch_step_error_sigma_db | the same of the step error |
 
 A row of our own, model_step_error_mismatch, holds the worst step error of the 100 seeds at tt at
 the specification's 0.5 dB. `make model-long` runs the same bench with 1,000 seeds and 81
