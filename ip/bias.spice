@@ -51,12 +51,21 @@ XMPOC voff vbpc np5 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=2 ad=13.92 as=13.
 XROFF voff vss vss sky130_fd_pr__res_high_po w=1.41 l=48.8
 
 * DAC feed reference
-* A 50 uA copy of the tail reference, so the DAC replica densities follow the
+* Four 50 uA copies of the tail reference, so the DAC replica densities follow the
 * tails over the corners. The pfet diode is wide and long to keep the feeds'
 * Vdsat low under the top of the string.
-XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=10 ad=31.32 as=31.32 pd=113.8 ps=135.4
-XMNFC vfeed vcm_in nfeed vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
-XMNF nfeed vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+* Four copies rather than one, because the threshold of a single 4.3 um by 0.25 um
+* copy moved the span as much as the high replica does. Each copy is its own
+* instance so that each draws its own mismatch.
+XMPF vfeed vfeed vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=0.5 nf=40 ad=125.28 as=125.28 pd=455.2 ps=476.8
+XMNFC1 vfeed vcm_in nfeed1 vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
+XMNFC2 vfeed vcm_in nfeed2 vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
+XMNFC3 vfeed vcm_in nfeed3 vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
+XMNFC4 vfeed vcm_in nfeed4 vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 nf=1 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
+XMNF1 nfeed1 vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XMNF2 nfeed2 vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XMNF3 nfeed3 vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XMNF4 nfeed4 vtail vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 
 * dummies, every terminal on its own rail
 * The mirror and cascode rows end in one pfet finger each side, the reference row in one nfet

@@ -13,7 +13,7 @@ foreach {link worst} {
     mirror 0.0507
     offset 0.0607
     cascode_bias 0.0121
-    feed 0.0513
+    feed 0.2052
     follower 0.2336
     sink 0.8695
 } {
@@ -62,7 +62,7 @@ snap internal
 generate mirror20 sky130_fd_pr__pfet_01v8 w 20 l 0.25 nf 1 guard 0
 generate mirror24 sky130_fd_pr__pfet_01v8 w 24 l 0.25 nf 1 guard 0
 generate cascode_bias sky130_fd_pr__pfet_01v8 w 8 l 1 nf 1 guard 0
-generate feed sky130_fd_pr__pfet_01v8 w 10.8 l 0.5 nf 10 guard 0
+generate feed sky130_fd_pr__pfet_01v8 w 10.8 l 0.5 nf 40 guard 0
 generate reference sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0
 generate reference_small sky130_fd_pr__nfet_01v8 w 1 l 1 nf 1 guard 0
 generate pair_replica sky130_fd_pr__nfet_01v8 w 1.333 l 0.15 nf 1 guard 0
@@ -78,7 +78,7 @@ generate common_top_res sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.3 guard 0
 # diffusion edge, and gate contacts sit 0.275 um (nfet) or 0.32 um (pfet) past the diffusion ends.
 array set finger_w {mirror20 20 mirror24 24 cascode_bias 8 feed 10.8 reference 4 reference_small 1
     pair_replica 1.333 tail 4.3 sink 4 follower 8}
-array set fingers {mirror20 1 mirror24 1 cascode_bias 1 feed 10 reference 1 reference_small 1
+array set fingers {mirror20 1 mirror24 1 cascode_bias 1 feed 40 reference 1 reference_small 1
     pair_replica 1 tail 1 sink 17 follower 2}
 foreach key [array names finger_w] {
     set well [expr {$key in {mirror20 mirror24 cascode_bias feed} ? 0.18 : 0.0}]
@@ -242,7 +242,7 @@ foreach role {r cm t o} k {1 2 3 4} y {54.0 55.0 56.0 58.0} {
     hstrap m3 $y $x1 $x2
 }
 rect m2 [expr {$trunk(vdd) - 0.2}] [expr {$vdd_strap_y - $vdd_strap_w / 2.0}] \
-    [expr {[strip_x feed $feed_x 10] + 0.2}] [expr {$vdd_strap_y + $vdd_strap_w / 2.0}]
+    [expr {[strip_x feed $feed_x $fingers(feed)] + 0.2}] [expr {$vdd_strap_y + $vdd_strap_w / 2.0}]
 via2 $trunk(vdd) $vdd_strap_y $vdd_trunk_cuts
 foreach net {vbp vcm_hi vtail voff} {
     set x2 [expr {[strip_x mirror20 $last 0] + 0.2}]
@@ -291,7 +291,7 @@ foreach y [list $mirror_pad $feed_bottom_pad] {
     via1 $feed_join $y
 }
 rect m2 [expr {$feed_join - 0.2}] [expr {$feed_bottom_pad - 0.2}] [expr {$feed_join + 0.2}] [expr {$mirror_pad + 0.2}]
-for {set k 0} {$k <= 10} {incr k} {
+for {set k 0} {$k <= $fingers(feed)} {incr k} {
     set x [strip_x feed $feed_x $k]
     via1 $x [expr {$k % 2 ? $vfeed_strap_y : $vdd_strap_y}]
 }
@@ -299,7 +299,7 @@ hstrap m2 $vfeed_strap_y $trunk(vfeed) $feed_join
 via2 $trunk(vfeed) $vfeed_strap_y
 
 # nfet rows
-set n_right [expr {[column_x 4 $reference_pitch] + 1.0}]
+set n_right [expr {max([column_x 4 $reference_pitch], [column_x 7]) + 1.0}]
 foreach y $tap_y {
     tap_strip p $y $tap_left $n_right
     tap_to_trunk vss $y $tap_left
@@ -334,32 +334,36 @@ foreach k {1 2 3} key {reference reference reference_small} net {iref vbp vbpc} 
 }
 
 # pair replicas over the tail replica and the feed reference
-# Column 1 holds XMNCM over a dummy, columns 2 and 3 XMNTC over XMNT and XMNFC over XMNF.
+# Column 1 holds XMNCM over a dummy, column 2 XMNTC over XMNT, and columns 3 to 6 the four
+# copies of XMNFC over XMNF, each stack on its own node.
+set feed_columns {3 4 5 6}
+set last_column [lindex $feed_columns end]
+set end_column [expr {$last_column + 1}]
 set replica_pad [expr {$replica_y + $pad(pair_replica)}]
 set tail_pad [expr {$tail_y - $pad(tail)}]
 set tail_source [expr {$tail_y - 1.0}]
-foreach k {0 1 2 3 4} role {dummy cm tc fc dummy} {
+for {set k 0} {$k <= $end_column} {incr k} {
     set cx [column_x $k]
     place pair_replica replica_$k $cx $replica_y
     if {$k >= 1} {
         place tail tail_$k $cx $tail_y
     }
 }
-# dummies: column 0 reaches down to the tail row's vss strap, column 4 joins its tail dummy
+# dummies: column 0 reaches down to the tail row's vss strap, the end column joins its tail dummy
 dummy_block pair_replica [column_x 0] [expr {$tail_source - 0.2}] [expr {$replica_pad + 0.115}]
 via1 [column_x 0] $tail_source
-foreach k {1 4} {
+foreach k [list 1 $end_column] {
     set bottom [expr {$tail_y - $pad(tail) - 0.115}]
-    set top [expr {$k == 4 ? $replica_pad + 0.115 : $tail_y + $pad(tail) + 0.115}]
+    set top [expr {$k == $end_column ? $replica_pad + 0.115 : $tail_y + $pad(tail) + 0.115}]
     dummy_block tail [column_x $k] $bottom $top
     via1 [column_x $k] $tail_source
 }
-rect m2 [expr {$trunk(vss) - 0.2}] [expr {$tail_source - 0.2}] [expr {[column_x 4] + 0.2}] [expr {$tail_source + 0.2}]
+rect m2 [expr {$trunk(vss) - 0.2}] [expr {$tail_source - 0.2}] [expr {[column_x $end_column] + 0.2}] [expr {$tail_source + 0.2}]
 via2 $trunk(vss) $tail_source
-foreach k {1 2 3} {
+for {set k 1} {$k <= $last_column} {incr k} {
     pad_cover [column_x $k] [expr {$replica_y - $pad(pair_replica)}] -1
 }
-foreach k {2 3} {
+foreach k [concat 2 $feed_columns] {
     set cx [column_x $k]
     pad_cover $cx [expr {$tail_y + $pad(tail)}] 1
     via1 [strip_x tail $cx 0] $tail_source
@@ -368,10 +372,10 @@ foreach k {2 3} {
     via1 [strip_x tail $cx 1] [expr {$tail_y + 1.6}]
 }
 set tail_gap [expr {([column_x 1] + [column_x 2]) / 2.0}]
-gate_bar $tail_gap [column_x 3] $tail_pad
+gate_bar $tail_gap [column_x $last_column] $tail_pad
 to_trunk vtail $tail_gap $tail_pad
 set replica_gap [expr {([column_x 0] + [column_x 1]) / 2.0}]
-gate_bar $replica_gap [column_x 3] $replica_pad
+gate_bar $replica_gap [column_x $last_column] $replica_pad
 to_trunk vcm_in $replica_gap $replica_pad
 set cm_drain [strip_x pair_replica [column_x 1] 0]
 stub $cm_drain [expr {$replica_y + 0.3}] $replica_pad
@@ -382,13 +386,17 @@ stub $cm_source [expr {$replica_y - 0.3}] $level
 set ncm_level $level
 hstrap m2 $level $common_res_x $cm_source
 set level [expr {$level + 0.7}]
-foreach k {2 3} net {vtail vfeed} {
-    set x [strip_x pair_replica [column_x $k] 0]
-    stub $x [expr {$replica_y + 0.3}] $level
-    hstrap m2 $level $trunk($net) $x
-    via2 $trunk($net) $level
-    set level [expr {$level + 0.7}]
+set x [strip_x pair_replica [column_x 2] 0]
+stub $x [expr {$replica_y + 0.3}] $level
+hstrap m2 $level $trunk(vtail) $x
+via2 $trunk(vtail) $level
+set level [expr {$level + 0.7}]
+foreach k $feed_columns {
+    stub [strip_x pair_replica [column_x $k] 0] [expr {$replica_y + 0.3}] $level
 }
+hstrap m2 $level $trunk(vfeed) [strip_x pair_replica [column_x $last_column] 0]
+via2 $trunk(vfeed) $level
+set level [expr {$level + 0.7}]
 
 # vx_rep follower and sink
 set follower_x [expr {$column0 + 1.0}]

@@ -70,7 +70,7 @@ layout/draw.tcl.
 |---|---|---|---|---|---|
 | core | layout/core.tcl | 59.7 um by 132.7 um | 7,922 um2 | 45 | signoff/core.toml, core gain at least 9 dB |
 | dac | layout/dac.tcl, layout/dac_decoder.tcl | 195.6 um by 365.5 um | 71,490 um2 | 418 MOSFETs, 55 resistors, 6 MIMs extracted | signoff/dac.toml, least code step of quad A's gate difference at least 6.5 mV |
-| bias | layout/bias.tcl | 43.9 um by 90.6 um | 3,975 um2 | 64 MOSFETs, 3 resistors extracted | signoff/bias.toml, least tail current 1.03 to 1.18 mA |
+| bias | layout/bias.tcl | 67.6 um by 90.6 um | 6,123 um2 | 100 MOSFETs, 3 resistors extracted | signoff/bias.toml, least tail current 1.03 to 1.18 mA |
 
 The three slices A, B and D of the core are stacked on one vertical axis. Each slice is a tail
 row, a pair row and a quad row, and every row is symmetric about the axis, so the outp and outn
@@ -89,8 +89,9 @@ common-centroid row of 24 fingers between two dummies, the high replica's four a
 12 and 18, under a row of the three feed pfets in one n-well.
 
 The bias holds its pfet mirrors interdigitated in one row (dummy, R, CM, T, O, O, T, CM, R, dummy)
-over their cascodes, the iref reference row, the pair replica over the tail replica with the DAC's
-feed reference beside it, the vx_rep follower and its sink, and the three resistors.
+over their cascodes, the iref reference row, the pair replica over the tail replica with the four
+copies of the DAC's feed reference beside it, the vx_rep follower and its sink, and the three
+resistors. The feed diode stands as one 40-finger row at the right end of the n-well.
 
 Every via array and strap on a DC path of every block is sized by its script from a table at its
 top, which holds the kit's current ratings from its technology LEF (at a junction temperature of

@@ -984,3 +984,93 @@ limit from each of them, so nothing is driven to a defined level while powered d
 The limit on the power-down current is the project's own, 5 uA at every corner: about six times
 the worst corner (0.84 uA at ff_hot), far below the 4.5 mA awake, so that a receiver can leave
 the channel powered down between the slots of a direction-finding tone.
+
+## Mismatch spread of the model
+
+At tt the model's worst step error over its 100 seeds came out below the transistors' worst of 30
+samples in two of three draws, so we compared the two by their spreads rather than by their worst
+cases. The transistor figures are the fixed-seed samples of the CI run of bbe577a (build/signoff/vga,
+extracted channel; the span is the ac bench's span_v of each sample). The model figures come from
+the model bench at tt (`signoff sim signoff/vga.toml model --corner tt --samples 0`), which now
+prints the mean and sigma of the span, the gain range and the step error over its seeds.
+
+| At tt | Run | Span sigma | Gain range sigma | Step error mean | Step error sigma | Worst step error |
+|---|---|---|---|---|---|---|
+| transistors, 30 samples | CI run of bbe577a, extracted | 5.09 mV (2.62%) | 0.213 dB | 0.144 dB | 0.083 dB | 0.378 dB (sample 10) |
+| model, replica thresholds only | f95f6c0 with the spread printed | 3.50 mV (1.81%) | 0.228 dB | 0.121 dB | 0.086 dB | 0.399 dB |
+| model, with the feed chain | f143344, build/model-tt-feeds | 4.18 mV (2.16%) | 0.272 dB | 0.139 dB | 0.095 dB | 0.429 dB |
+
+**What moves the span.** We split the transistors' span by group with operating points of the
+extracted channel at tt, the ac bench's sample deck with its analyses replaced by one `op` (build/
+scratch-span). The kit's nfet_01v8, pfet_01v8 and res_high_po use their `mult` only in their
+mismatch terms, so `mult=1e12` on an instance turns its mismatch off and nothing else. The groups
+add up seed by seed to within 0.25 mV of the whole channel.
+
+| Group | Transistors, 30 seeds | Model, 20,000 draws |
+|---|---|---|
+| whole channel | 5.09 mV | |
+| tail reference and the rest of the bias block | 4.08 mV | left out |
+| high and low replicas | 3.18 mV | 3.40 mV (3.10 high, 1.39 low) |
+| feed reference XMNF, its cascode and the diode XMPF | 2.25 mV (2.75 mV over 70 seeds) | 3.12 mV (3.02 XMNF, 0.77 XMPF) |
+| DAC feeds and the string's sink mirror | 0.43 mV | 0.53 mV |
+| string resistors | 0.01 mV | |
+
+So the model left out the feed chain, mostly the single 4.3 um by 0.25 um copy of the tail
+reference that sets the feed current. Its threshold sigma is 4.3 mV, about 5% of its current,
+and the span moves by about 60 mV per unit of relative feed current. A deck of 200 such devices
+alone gives 5.2% current sigma at 46 uA, which is the kit's delvto term and nothing else (the
+kit's nfet_01v8 and pfet_01v8 carry no mobility or oxide mismatch, those lines are commented out
+in models_fet.spice, and res_high_po adds a head term of 6.3% over the square root of the width,
+0.01 mV on the span). The model now solves the feed chain as mirrors from each device's gm and
+gds, with the pfet sigma from sw_mm_vth0_sky130_fd_pr__pfet_01v8 over the square root of the
+area (the kit adds the pfet's draw after its geometry factors).
+
+The largest group of the transistors is the tail reference, and the model still leaves it out,
+because it moves the tails and the feeds together. Two ac runs with only that group's mismatch, at
+the two seeds that moved the span most (-9.2 and +5.3 mV), gave gain ranges of 11.108 and 11.067 dB
+against 11.088 dB and step errors of 0.112 and 0.090 dB against 0.080 dB. Two runs with the feed
+reference alone moved the span by -5.7 and +3.9 mV and the gain range by -0.254 and +0.178 dB,
+with step errors of 0.192 and 0.011 dB.
+
+The model reads the gain range more sensitive to the span than the transistors. A deck that
+pulls 24 uA out of the top of the string, with no mismatch, narrows the span by 4.40 mV and the
+gain range by 0.222 dB, where the model gives 0.245 dB for the same span (10% more). A span change
+from the feeds also moves the gates' common level, which the model does not see, and there the
+transistors give 0.045 dB per mV against the model's 0.056 dB per mV (24% more). So the model's
+0.272 dB of gain range sigma stands for about 0.22 dB on the transistors, near the fixed draw's
+0.213 dB, whose feed reference draw was also on the small side (2.25 mV against 2.75 mV over 70
+seeds). We keep the model's interpolation as it is and hold its gain range sigma to the
+transistors' with a goal (below).
+
+## Feed reference in four copies
+
+With the feed chain in the model, the two largest parts of the span's sigma were the high replica
+(3.10 mV) and the feed reference (3.02 mV). The high replica sets the span through its density,
+so more area needs more current: a half more area costs 0.54 mW and a larger vx_rep sink. The feed
+reference can grow in copies. We drew XMNF and its cascode XMNFC as four copies, each its own
+instance on its own node, and XMPF as 40 fingers instead of 10, so the DAC's feeds see the same
+vfeed. The feed current goes from 50 to 200 uA.
+
+In the layout the four copies continue the pair-replica and tail rows to the right of XMNT, with
+the end dummies moved out, and each cascode drops straight onto its own tail copy as before. The
+diode stays one row at the right end of the n-well, 40 fingers long, which leaves an empty stretch
+of well under it, so the bias grows from 43.9 by 90.6 um to 67.6 by 90.6 um. `signoff run
+signoff/bias.toml` passes (zero DRC errors, LVS match, least tail current 1.088 mA over the
+corners, as before). The DAC
+is unchanged, so signoff/dac.toml was not run again.
+
+| At tt | Before | After | Run |
+|---|---|---|---|
+| span sigma, model, 20,000 draws | 4.57 mV (2.36%) | 3.75 mV (1.93%) | build/model-tt-feeds, build/model-tt-final |
+| feed reference part of it | 3.02 mV | 1.51 mV | same |
+| span sigma, model, 100 seeds | 4.18 mV | 3.98 mV | same |
+| gain range sigma, model, 100 seeds | 0.272 dB | 0.242 dB | same |
+| step error mean, sigma and worst, model, 100 seeds | 0.139, 0.095, 0.429 dB | 0.142, 0.091, 0.406 dB | same |
+| nominal span and step error, transistors | 0.194067 V, 0.0804 dB | 0.194067 V, 0.0804 dB | CI run of bbe577a, build/ac-tt-final |
+| supply power, tran bench | 8.169 mW | 8.437 mW | CI run of bbe577a, build/tran-tt-final |
+
+All of these are on the extracted core, DAC and bias. The 100 seeds are new draws after the change
+(the seed stream now draws four copies), so they move less than the 20,000 draws do. The high
+replica is now the largest part by far, and the next step would be its area, which needs the
+power and the vx_rep sink above. The taps were not placed again for the change (the nominal span
+did not move).
