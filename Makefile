@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed cold-mismatch model-long clean
+.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed cold-mismatch model-long mismatch-draws clean
 
 # main job: the ac bench at typical
 ac: build
@@ -96,6 +96,17 @@ cold-mismatch: build
 
 model-long: build
 	$(SIGNOFF) sim sweeps/model.toml model_long --corner $(TAP_CORNERS) --samples 0 -j $(JOBS) --out build/sweeps/model-long
+
+# three more draws of the ac bench's 30 mismatch samples at typical, each in its own folder, and
+# their spread by draw and pooled
+DRAWS ?= 1 2 3
+mismatch-draws: build
+	status=0; \
+	for seed in $(DRAWS); do \
+		$(SIGNOFF) sim signoff/vga.toml ac --corner tt --seed $$seed -j $(JOBS) --out build/sweeps/draw-$$seed || status=1; \
+	done; \
+	$(PYTHON) tools/mismatch_draws.py $(addprefix build/sweeps/draw-,$(DRAWS)) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

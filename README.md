@@ -147,11 +147,15 @@ model's figures beside the transistors':
 | mismatch_step_error_db, mismatch_phase_var_deg | the worst of 100 fixed model seeds |
 | mismatch_step_error_p99_db, mismatch_phase_var_p99_deg | their 99th percentiles |
 | mismatch_span_mean_v, mismatch_span_sigma_v | mean and sigma of the DAC span over the seeds |
-| mismatch_gain_range_mean_db, mismatch_gain_range_sigma_db | the same of the gain range |
+| mismatch_gain_range_mean_db, mismatch_gain_range_sigma_db | the same of the gain range (row model_gain_range_sigma) |
 | mismatch_step_error_mean_db, mismatch_step_error_sigma_db | the same of the step error |
 
 A row of our own, model_step_error_mismatch, holds the worst step error of the 100 seeds at tt at
-the specification's 0.5 dB. `make model-long` runs the same bench with 1,000 seeds and 81
+the specification's 0.5 dB. Another, model_gain_range_sigma, carries the sigma of the gain range
+over the seeds, and a goal holds it within 20% of the transistors' 0.198 dB, the sigma of the 90
+samples of `make mismatch-draws` at tt. The model gives 0.242 dB against the goal's 0.238 dB, so
+the goal stands in signoff/pending. The model reads the gain range about 10 to 24% more sensitive
+to the span than the transistors, because it interpolates each quad on its gate difference alone. `make model-long` runs the same bench with 1,000 seeds and 81
 frequency points at the five corners (sweeps/model.toml), outside CI. Its runs are recorded in
 sweeps/README.md. The 100 seeds of the CI run of bbe577a, on the extracted channel, give 0.399 dB
 at tt, 0.356 dB at ss_hot and 0.462 dB at ff_hot, but 0.551 dB at ss_cold and 0.831 dB at

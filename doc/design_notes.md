@@ -1068,9 +1068,27 @@ is unchanged, so signoff/dac.toml was not run again.
 | step error mean, sigma and worst, model, 100 seeds | 0.139, 0.095, 0.429 dB | 0.142, 0.091, 0.406 dB | same |
 | nominal span and step error, transistors | 0.194067 V, 0.0804 dB | 0.194067 V, 0.0804 dB | CI run of bbe577a, build/ac-tt-final |
 | supply power, tran bench | 8.169 mW | 8.437 mW | CI run of bbe577a, build/tran-tt-final |
+| transistors, gain range sigma | 0.213 dB (30 samples) | 0.198 dB (90 samples) | CI run of bbe577a, `make mismatch-draws` |
+| transistors, step error mean, sigma and worst | 0.144, 0.083, 0.378 dB | 0.135, 0.076, 0.331 dB | same |
 
 All of these are on the extracted core, DAC and bias. The 100 seeds are new draws after the change
 (the seed stream now draws four copies), so they move less than the 20,000 draws do. The high
 replica is now the largest part by far, and the next step would be its area, which needs the
 power and the vx_rep sink above. The taps were not placed again for the change (the nominal span
 did not move).
+
+The transistor figures after the change come from the three draws of `make mismatch-draws`
+(sweeps/README.md), 90 samples in all, every one within 0.5 dB. The draws are other seeds than the
+fixed draw before the change, so the two columns compare spreads, not samples.
+
+**Goal on the model's gain range sigma.** The model bench prints the sigma of the gain range over
+its 100 seeds, the row model_gain_range_sigma carries it, and a goal holds it between 0.8 and 1.2
+times the transistors' 0.198 dB (0.158 to 0.238 dB). On the final design the model gives 0.242 dB
+(0.226 dB over its first 200 seeds), so the goal misses by 0.004 dB and stands in signoff/pending.
+The miss is the sensitivity above. In the pure span test the transistors' gain falls by a nearly
+even 0.1 dB more than the model's at every code, which is the gates' common level at work, and
+the range itself moves 10% less. Interpolating the quads on their gate level as well as on their
+difference would need a second operating point sweep of the 32 settings. Split by source over
+200 seeds, the model's gain range sigma is 0.204 dB from the span and 0.102 dB from the quads'
+own fingers.
+

@@ -9,6 +9,7 @@ misses too.
 | `make crossed` | sweeps/crossed.toml | the ac bench, then the tran bench, once at each crossed corner | 21 min at JOBS=8 on the extracted core (2 for ac, 19 for tran) |
 | `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | 12 min at JOBS=2 on the extracted core |
 | `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 5 min at JOBS=2 |
+| `make mismatch-draws` | signoff/vga.toml | the ac bench at tt with 30 mismatch samples, in three more draws (`--seed 1`, 2 and 3), then tools/mismatch_draws.py over them | 65 min at JOBS=2 on the extracted channel |
 
 Both take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
 build/sweeps/NAME/spec/values.csv. A missed row makes the target fail at the end, after every
@@ -138,6 +139,32 @@ Four of the 30 samples at ff_cold were above 0.5 dB of step error. The span is s
 in the samples at tt only (the step_error_mismatch row), and the specification holds it at the
 corners before trim, so neither run's miss fails a row. The first is entered in
 doc/design_notes.md.
+
+## Mismatch draws at typical
+
+The fixed draw of the ac bench holds only 30 samples, so its worst sample moves a lot from one
+draw to the next. `make mismatch-draws` runs three more draws of 30, each in its
+own folder (build/sweeps/draw-1 to draw-3), and tools/mismatch_draws.py reads their values.csv
+files. The gain range of each sample comes from the row gain_range_mismatch, the step error from
+step_error_mismatch. The script prints the sigma of the gain range and the mean, sigma and worst
+sample of the step error for each draw and for all samples pooled, and says whether every sample
+holds 0.5 dB.
+
+The latest run is `make mismatch-draws JOBS=2` on the design of commit 6128926, with the feed
+reference in four copies (extracted core, DAC and bias, 65 minutes of wall time and 121 CPU
+minutes on a machine where the model bench at tt takes about 200 s).
+
+| Draw | Samples | Gain range sigma (dB) | Step error mean (dB) | Step error sigma (dB) | Worst step error (dB) | Worst sample | Span sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| `--seed 1` | 30 | 0.226 | 0.146 | 0.079 | 0.315 | 10009 | 4.35 |
+| `--seed 2` | 30 | 0.164 | 0.126 | 0.063 | 0.265 | 20010 | 4.76 |
+| `--seed 3` | 30 | 0.199 | 0.132 | 0.085 | 0.331 | 30013 | 5.33 |
+| pooled | 90 | 0.198 | 0.135 | 0.076 | 0.331 | 30013 | |
+
+Every one of the 90 samples holds 0.5 dB. The span sigma is the spread of the ac bench's span_v
+over each draw's samples, read from the run logs, and it includes the tail reference, which moves
+the tails with the span and leaves the steps alone (doc/design_notes.md). The pooled gain range
+sigma is the figure that the goal on the model's model_gain_range_sigma row is set from.
 
 ## Long records of the model
 
