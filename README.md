@@ -157,9 +157,9 @@ samples of `make mismatch-draws` at tt. The model gives 0.242 dB against the goa
 the goal stands in signoff/pending. The model reads the gain range about 10 to 24% more sensitive
 to the span than the transistors, because it interpolates each quad on its gate difference alone. `make model-long` runs the same bench with 1,000 seeds and 81
 frequency points at the five corners (sweeps/model.toml), outside CI. Its runs are recorded in
-sweeps/README.md. The 100 seeds of the CI run of bbe577a, on the extracted channel, give 0.399 dB
-at tt, 0.356 dB at ss_hot and 0.462 dB at ff_hot, but 0.551 dB at ss_cold and 0.831 dB at
-ff_cold, so the row stays at tt.
+sweeps/README.md. With the feed chain in the model, on the design of commit 6128926 (model bench at
+the five corners, extracted channel), the 100 seeds give 0.406 dB at tt, 0.371 dB at ss_hot and
+0.444 dB at ff_hot, but 0.614 dB at ss_cold and 0.787 dB at ff_cold, so the row stays at tt.
 
 ## Results
 
@@ -323,9 +323,9 @@ settling.
 | layout/ | the Magic scripts that draw the core, the DAC (with its decoder) and the bias, their shared drawing primitives, and the script that renders the picture |
 | bench/ | ngspice testbenches ac, p1db, noise, tran, power and wake, the core's, DAC's and bias's own benches, the fixture with the mixer load, and bench/post.py |
 | model/ | the figure arithmetic that the post script uses (figures.py), and the behavioural model with its bench (bench.py) |
-| tools/ | the DAC tap tools, the device census and the datasheet script |
+| tools/ | the DAC tap tools, the device census, the datasheet script and the spread of mismatch draws (mismatch_draws.py) |
 | signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core, DAC and bias (core.toml, dac.toml, bias.toml), of two crossed corners (crossed.toml) and of the reference current's tolerance (reference.toml), the locked limits and the open items |
-| sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners, the model's long records) and their recorded results |
+| sweeps/ | configurations that CI does not run (crossed corners, mismatch at the cold corners, the model's long records) and the recorded results of every target outside CI |
 | tests/ | pytest tests with their cases, and the planted faults |
 | doc/ | the datasheet with its plots, design notes, the design review table and the layout picture |
 
@@ -357,6 +357,7 @@ targets:
 | `make crossed` | the ac and tran benches at the six crossed corners, outside CI |
 | `make cold-mismatch` | the ac bench's 30 samples at ss_cold and ff_cold, outside CI |
 | `make model-long` | the model bench with 1,000 seeds and 81 frequency points at the five corners, outside CI |
+| `make mismatch-draws` | three more draws of the ac bench's 30 samples at tt and their spread, outside CI (about an hour at JOBS=2) |
 
 A whole `.ci/run` on a clean clone of commit bbe577a with an empty HOME took 21 minutes 33 seconds
 of wall time and 123.9 CPU-min on 8 cores, with nothing else running. This machine is slower than

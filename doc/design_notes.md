@@ -987,9 +987,9 @@ the channel powered down between the slots of a direction-finding tone.
 
 ## Mismatch spread of the model
 
-At tt the model's worst step error over its 100 seeds came out below the transistors' worst of 30
-samples in two of three draws, so we compared the two by their spreads rather than by their worst
-cases. The transistor figures are the fixed-seed samples of the CI run of bbe577a (build/signoff/vga,
+The worst of 30 samples moves a lot from one draw to the next, so we compared the model's 100
+seeds with the transistors' samples at tt by their spreads rather than by their worst cases. The
+transistor figures are the fixed-seed samples of the CI run of bbe577a (build/signoff/vga,
 extracted channel; the span is the ac bench's span_v of each sample). The model figures come from
 the model bench at tt (`signoff sim signoff/vga.toml model --corner tt --samples 0`), which now
 prints the mean and sigma of the span, the gain range and the step error over its seeds.
@@ -997,14 +997,15 @@ prints the mean and sigma of the span, the gain range and the step error over it
 | At tt | Run | Span sigma | Gain range sigma | Step error mean | Step error sigma | Worst step error |
 |---|---|---|---|---|---|---|
 | transistors, 30 samples | CI run of bbe577a, extracted | 5.09 mV (2.62%) | 0.213 dB | 0.144 dB | 0.083 dB | 0.378 dB (sample 10) |
-| model, replica thresholds only | f95f6c0 with the spread printed | 3.50 mV (1.81%) | 0.228 dB | 0.121 dB | 0.086 dB | 0.399 dB |
+| model, replica thresholds only | a scratch copy of f95f6c0 with the spread printed | 3.50 mV (1.81%) | 0.228 dB | 0.121 dB | 0.086 dB | 0.399 dB |
 | model, with the feed chain | f143344, build/model-tt-feeds | 4.18 mV (2.16%) | 0.272 dB | 0.139 dB | 0.095 dB | 0.429 dB |
 
 **What moves the span.** We split the transistors' span by group with operating points of the
-extracted channel at tt, the ac bench's sample deck with its analyses replaced by one `op` (build/
-scratch-span). The kit's nfet_01v8, pfet_01v8 and res_high_po use their `mult` only in their
+extracted channel at tt, the ac bench's sample deck with its analyses replaced by one `op`
+(build/scratch-span). The kit's nfet_01v8, pfet_01v8 and res_high_po use their `mult` only in their
 mismatch terms, so `mult=1e12` on an instance turns its mismatch off and nothing else. The groups
-add up seed by seed to within 0.25 mV of the whole channel.
+add up seed by seed to within 0.25 mV of the whole channel. The model's column draws the model's
+feed chain alone from the operating points of build/model-tt-feeds.
 
 | Group | Transistors, 30 seeds | Model, 20,000 draws |
 |---|---|---|
@@ -1018,10 +1019,10 @@ add up seed by seed to within 0.25 mV of the whole channel.
 So the model left out the feed chain, mostly the single 4.3 um by 0.25 um copy of the tail
 reference that sets the feed current. Its threshold sigma is 4.3 mV, about 5% of its current,
 and the span moves by about 60 mV per unit of relative feed current. A deck of 200 such devices
-alone gives 5.2% current sigma at 46 uA, which is the kit's delvto term and nothing else (the
-kit's nfet_01v8 and pfet_01v8 carry no mobility or oxide mismatch, those lines are commented out
-in models_fet.spice, and res_high_po adds a head term of 6.3% over the square root of the width,
-0.01 mV on the span). The model now solves the feed chain as mirrors from each device's gm and
+alone gives 5.2% current sigma at 46 uA, which is the kit's delvto term and nothing else. The
+kit's nfet_01v8 and pfet_01v8 carry no mobility or oxide mismatch, because those lines are
+commented out in models_fet.spice, and the head term of res_high_po (6.3% over the square root of
+the width) is part of the string's 0.01 mV. The model now solves the feed chain as mirrors from each device's gm and
 gds, with the pfet sigma from sw_mm_vth0_sky130_fd_pr__pfet_01v8 over the square root of the
 area (the kit adds the pfet's draw after its geometry factors).
 
@@ -1056,8 +1057,9 @@ the end dummies moved out, and each cascode drops straight onto its own tail cop
 diode stays one row at the right end of the n-well, 40 fingers long, which leaves an empty stretch
 of well under it, so the bias grows from 43.9 by 90.6 um to 67.6 by 90.6 um. `signoff run
 signoff/bias.toml` passes (zero DRC errors, LVS match, least tail current 1.088 mA over the
-corners, as before). The DAC
-is unchanged, so signoff/dac.toml was not run again.
+corners, as before). The DAC is unchanged, but its own bench feeds it from ip/bias.spice, and
+`signoff run signoff/dac.toml` passes too (zero DRC errors, LVS match, dac_step 7.49 mV at
+ff_cold against 6.5 mV).
 
 | At tt | Before | After | Run |
 |---|---|---|---|
@@ -1091,4 +1093,20 @@ the range itself moves 10% less. Interpolating the quads on their gate level as 
 difference would need a second operating point sweep of the 32 settings. Split by source over
 200 seeds, the model's gain range sigma is 0.204 dB from the span and 0.102 dB from the quads'
 own fingers.
+
+**The model's seeds at the corners.** The model bench at the five corners gives the worst step
+error of its 100 seeds as below, on the extracted channel, before the change with the feed chain
+already in the model (build/model-tt-feeds and build/model-corners-feeds) and after it
+(build/model-tt-final and build/model-corners-final).
+
+| Corner | Before (dB) | After (dB) | Gain range sigma after (dB) | Span sigma after (mV) |
+|---|---|---|---|---|
+| tt | 0.429 | 0.406 | 0.242 | 3.98 |
+| ss_cold | 0.615 | 0.614 | 0.269 | 4.11 |
+| ss_hot | 0.373 | 0.371 | 0.213 | 4.00 |
+| ff_cold | 0.829 | 0.787 | 0.322 | 3.90 |
+| ff_hot | 0.460 | 0.444 | 0.223 | 3.81 |
+
+The cold corners still miss 0.5 dB, where the nominal step error is largest (0.21 dB at ss_cold and
+0.34 dB at ff_cold in the model), so the row model_step_error_mismatch keeps its corners = ["tt"].
 
