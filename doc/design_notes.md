@@ -1305,3 +1305,129 @@ there rose from 0.080 to 0.120 dB with the new tank. Not run on the new tank: th
 signoff/vga.toml, with p1db, noise, tran and the model at the other corners, the wake bench and
 the planted faults, and the crossed corners, the cold mismatch and the model's long records of
 sweeps/.
+
+## Mismatch spread of the model
+
+The worst of 30 samples moves a lot from one draw to the next, so we compared the model's 100
+seeds with the transistors' samples at tt by their spreads rather than by their worst cases. The
+transistor figures are the fixed-seed samples of the CI run of bbe577a (build/signoff/vga,
+extracted channel; the span is the ac bench's span_v of each sample). The model figures come from
+the model bench at tt (`signoff sim signoff/vga.toml model --corner tt --samples 0`), which now
+prints the mean and sigma of the span, the gain range and the step error over its seeds.
+
+| At tt | Run | Span sigma | Gain range sigma | Step error mean | Step error sigma | Worst step error |
+|---|---|---|---|---|---|---|
+| transistors, 30 samples | CI run of bbe577a, extracted | 5.09 mV (2.62%) | 0.213 dB | 0.144 dB | 0.083 dB | 0.378 dB (sample 10) |
+| model, replica thresholds only | a scratch copy of f95f6c0 with the spread printed | 3.50 mV (1.81%) | 0.228 dB | 0.121 dB | 0.086 dB | 0.399 dB |
+| model, with the feed chain | f143344, build/model-tt-feeds | 4.18 mV (2.16%) | 0.272 dB | 0.139 dB | 0.095 dB | 0.429 dB |
+
+**What moves the span.** We split the transistors' span by group with operating points of the
+extracted channel at tt, the ac bench's sample deck with its analyses replaced by one `op`
+(build/scratch-span). The kit's nfet_01v8, pfet_01v8 and res_high_po use their `mult` only in their
+mismatch terms, so `mult=1e12` on an instance turns its mismatch off and nothing else. The groups
+add up seed by seed to within 0.25 mV of the whole channel. The model's column draws the model's
+feed chain alone from the operating points of build/model-tt-feeds.
+
+| Group | Transistors, 30 seeds | Model, 20,000 draws |
+|---|---|---|
+| whole channel | 5.09 mV | |
+| tail reference and the rest of the bias block | 4.08 mV | left out |
+| high and low replicas | 3.18 mV | 3.40 mV (3.10 high, 1.39 low) |
+| feed reference XMNF, its cascode and the diode XMPF | 2.25 mV (2.75 mV over 70 seeds) | 3.12 mV (3.02 XMNF, 0.77 XMPF) |
+| DAC feeds and the string's sink mirror | 0.43 mV | 0.53 mV |
+| string resistors | 0.01 mV | |
+
+So the model left out the feed chain, mostly the single 4.3 um by 0.25 um copy of the tail
+reference that sets the feed current. Its threshold sigma is 4.3 mV, about 5% of its current,
+and the span moves by about 60 mV per unit of relative feed current. A deck of 200 such devices
+alone gives 5.2% current sigma at 46 uA, which is the kit's delvto term and nothing else. The
+kit's nfet_01v8 and pfet_01v8 carry no mobility or oxide mismatch, because those lines are
+commented out in models_fet.spice, and the head term of res_high_po (6.3% over the square root of
+the width) is part of the string's 0.01 mV. The model now solves the feed chain as mirrors from each device's gm and
+gds, with the pfet sigma from sw_mm_vth0_sky130_fd_pr__pfet_01v8 over the square root of the
+area (the kit adds the pfet's draw after its geometry factors).
+
+The largest group of the transistors is the tail reference, and the model still leaves it out,
+because it moves the tails and the feeds together. Two ac runs with only that group's mismatch, at
+the two seeds that moved the span most (-9.2 and +5.3 mV), gave gain ranges of 11.108 and 11.067 dB
+against 11.088 dB and step errors of 0.112 and 0.090 dB against 0.080 dB. Two runs with the feed
+reference alone moved the span by -5.7 and +3.9 mV and the gain range by -0.254 and +0.178 dB,
+with step errors of 0.192 and 0.011 dB.
+
+The model reads the gain range more sensitive to the span than the transistors. A deck that
+pulls 24 uA out of the top of the string, with no mismatch, narrows the span by 4.40 mV and the
+gain range by 0.222 dB, where the model gives 0.245 dB for the same span (10% more). A span change
+from the feeds also moves the gates' common level, which the model does not see, and there the
+transistors give 0.045 dB per mV against the model's 0.056 dB per mV (24% more). So the model's
+0.272 dB of gain range sigma stands for about 0.22 dB on the transistors, near the fixed draw's
+0.213 dB, whose feed reference draw was also on the small side (2.25 mV against 2.75 mV over 70
+seeds). We keep the model's interpolation as it is and hold its gain range sigma to the
+transistors' with a goal (below).
+
+## Feed reference in four copies
+
+With the feed chain in the model, the two largest parts of the span's sigma were the high replica
+(3.10 mV) and the feed reference (3.02 mV). The high replica sets the span through its density,
+so more area needs more current: a half more area costs 0.54 mW and a larger vx_rep sink. The feed
+reference can grow in copies. We drew XMNF and its cascode XMNFC as four copies, each its own
+instance on its own node, and XMPF as 40 fingers instead of 10, so the DAC's feeds see the same
+vfeed. The feed current goes from 50 to 200 uA.
+
+In the layout the four copies continue the pair-replica and tail rows to the right of XMNT, with
+the end dummies moved out, and each cascode drops straight onto its own tail copy as before. The
+diode stays one row at the right end of the n-well, 40 fingers long, which leaves an empty stretch
+of well under it, so the bias grows from 43.9 by 90.6 um to 67.6 by 90.6 um. `signoff run
+signoff/bias.toml` passes (zero DRC errors, LVS match, least tail current 1.088 mA over the
+corners, as before). The DAC is unchanged, but its own bench feeds it from ip/bias.spice, and
+`signoff run signoff/dac.toml` passes too (zero DRC errors, LVS match, dac_step 7.49 mV at
+ff_cold against 6.5 mV).
+
+| At tt | Before | After | Run |
+|---|---|---|---|
+| span sigma, model, 20,000 draws | 4.57 mV (2.36%) | 3.75 mV (1.93%) | build/model-tt-feeds, build/model-tt-final |
+| feed reference part of it | 3.02 mV | 1.51 mV | same |
+| span sigma, model, 100 seeds | 4.18 mV | 3.98 mV | same |
+| gain range sigma, model, 100 seeds | 0.272 dB | 0.242 dB | same |
+| step error mean, sigma and worst, model, 100 seeds | 0.139, 0.095, 0.429 dB | 0.142, 0.091, 0.406 dB | same |
+| nominal span and step error, transistors | 0.194067 V, 0.0804 dB | 0.194067 V, 0.0804 dB | CI run of bbe577a, build/ac-tt-final |
+| supply power, tran bench | 8.169 mW | 8.437 mW | CI run of bbe577a, build/tran-tt-final |
+| transistors, gain range sigma | 0.213 dB (30 samples) | 0.198 dB (90 samples) | CI run of bbe577a, `make mismatch-draws` |
+| transistors, step error mean, sigma and worst | 0.144, 0.083, 0.378 dB | 0.135, 0.076, 0.331 dB | same |
+
+All of these are on the extracted core, DAC and bias. The 100 seeds are new draws after the change
+(the seed stream now draws four copies), so they move less than the 20,000 draws do. The high
+replica is now the largest part by far, and the next step would be its area, which needs the
+power and the vx_rep sink above. The taps were not placed again for the change (the nominal span
+did not move).
+
+The transistor figures after the change come from the three draws of `make mismatch-draws`
+(sweeps/README.md), 90 samples in all, every one within 0.5 dB. The draws are other seeds than the
+fixed draw before the change, so the two columns compare spreads, not samples.
+
+**Goal on the model's gain range sigma.** The model bench prints the sigma of the gain range over
+its 100 seeds, the row model_gain_range_sigma carries it, and a goal holds it between 0.8 and 1.2
+times the transistors' 0.198 dB (0.158 to 0.238 dB). On the final design the model gives 0.242 dB
+(0.226 dB over its first 200 seeds), so the goal misses by 0.004 dB and stands in signoff/pending.
+The miss is the sensitivity above. In the pure span test the transistors' gain falls by a nearly
+even 0.1 dB more than the model's at every code, which is the gates' common level at work, and
+the range itself moves 10% less. Interpolating the quads on their gate level as well as on their
+difference would need a second operating point sweep of the 32 settings. Split by source over
+200 seeds, the model's gain range sigma is 0.204 dB from the span and 0.102 dB from the quads'
+own fingers.
+
+**The model's seeds at the corners.** The model bench at the five corners gives the worst step
+error of its 100 seeds as below, on the extracted channel, before the change with the feed chain
+already in the model (build/model-tt-feeds and build/model-corners-feeds) and after it
+(build/model-tt-final and build/model-corners-final).
+
+| Corner | Before (dB) | After (dB) | Gain range sigma after (dB) | Span sigma after (mV) |
+|---|---|---|---|---|
+| tt | 0.429 | 0.406 | 0.242 | 3.98 |
+| ss_cold | 0.615 | 0.614 | 0.269 | 4.11 |
+| ss_hot | 0.373 | 0.371 | 0.213 | 4.00 |
+| ff_cold | 0.829 | 0.787 | 0.322 | 3.90 |
+| ff_hot | 0.460 | 0.444 | 0.223 | 3.81 |
+
+The cold corners still miss 0.5 dB, where the nominal step error is largest (0.21 dB at ss_cold and
+0.34 dB at ff_cold in the model), so the row model_step_error_mismatch keeps its corners = ["tt"].
+
