@@ -10,7 +10,6 @@ misses too.
 | `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | 12 min at JOBS=2 on the extracted core |
 | `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 5 min at JOBS=2 |
 | `make grid` | build/sweeps/grid.toml, written by tools/grid.py | the ac bench without mismatch samples at each of the 80 crossings, then the worst crossing of each row | 38 min at JOBS=3 on the extracted core, DAC and bias |
-
 | `make mismatch-draws` | signoff/vga.toml | the ac bench at tt with 30 mismatch samples, in three more draws (`--seed 1`, 2 and 3), then tools/mismatch_draws.py over them | 65 min at JOBS=2 on the extracted channel |
 
 All take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
