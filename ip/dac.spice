@@ -136,53 +136,51 @@ XMXR2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * string, written by tools/dac_taps.py
 * span 0.1940 V at typical, 9.70 kohm
 XRS0 low dump15 vss sky130_fd_pr__res_high_po w=5.7 l=17.1
-XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=5.7 l=11.01
-XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=5.7 l=8.95
-XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=5.61
-XRS4a load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=3.13
-XRS4b load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=3.13
-XRS5a dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=2.33
-XRS5b dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=2.33
-XRS6 load1 load2 vss sky130_fd_pr__res_high_po w=5.7 l=3.01
-XRS7a load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=3.26
-XRS7b load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=3.26
-XRS8 dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.05
-XRS9 load3 load4 vss sky130_fd_pr__res_high_po w=5.7 l=3.67
-XRS10a load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS10b load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS10c load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS10d load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS10e load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS11 dump10 load5 vss sky130_fd_pr__res_high_po w=5.7 l=3.49
-XRS12 load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=1.35
-XRS13 dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=1.82
-XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=2.61
-XRS15a dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=3.23
-XRS15b dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=3.23
-XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=3.03
-XRS17a dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=3.23
-XRS17b dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=3.23
-XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=2.61
-XRS19 dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=1.82
-XRS20 load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=1.35
-XRS21 dump5 load10 vss sky130_fd_pr__res_high_po w=5.7 l=3.49
-XRS22a load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS22b load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS22c load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS22d load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS22e load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.52
-XRS23 dump4 dump3 vss sky130_fd_pr__res_high_po w=5.7 l=3.67
-XRS24 dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.05
-XRS25a load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=3.26
-XRS25b load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=3.26
-XRS26 dump2 dump1 vss sky130_fd_pr__res_high_po w=5.7 l=3.01
-XRS27a dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=2.33
-XRS27b dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=2.33
-XRS28a load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=3.13
-XRS28b load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=3.13
-XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=5.61
-XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=5.7 l=8.95
-XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=5.7 l=11.01
+XRS1 dump15 dump14 vss sky130_fd_pr__res_high_po w=5.7 l=11.33
+XRS2 dump14 dump13 vss sky130_fd_pr__res_high_po w=5.7 l=9.13
+XRS3 dump13 load0 vss sky130_fd_pr__res_high_po w=5.7 l=5.01
+XRS4 load0 dump12 vss sky130_fd_pr__res_high_po w=5.7 l=1.64
+XRS5a dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.86
+XRS5b dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.86
+XRS5c dump12 load1 vss sky130_fd_pr__res_high_po w=5.7 l=1.86
+XRS6 load1 load2 vss sky130_fd_pr__res_high_po w=5.7 l=2.95
+XRS7 load2 dump11 vss sky130_fd_pr__res_high_po w=5.7 l=1.88
+XRS8a dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.48
+XRS8b dump11 load3 vss sky130_fd_pr__res_high_po w=5.7 l=1.48
+XRS9 load3 load4 vss sky130_fd_pr__res_high_po w=5.7 l=3.6
+XRS10a load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.94
+XRS10b load4 dump10 vss sky130_fd_pr__res_high_po w=5.7 l=1.94
+XRS11 dump10 load5 vss sky130_fd_pr__res_high_po w=5.7 l=2.36
+XRS12 load5 dump9 vss sky130_fd_pr__res_high_po w=5.7 l=2.47
+XRS13a dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=2.52
+XRS13b dump9 load6 vss sky130_fd_pr__res_high_po w=5.7 l=2.52
+XRS14 load6 dump8 vss sky130_fd_pr__res_high_po w=5.7 l=3.76
+XRS15a dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
+XRS15b dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
+XRS15c dump8 load7 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
+XRS16 load7 dump7 vss sky130_fd_pr__res_high_po w=5.7 l=4.2
+XRS17a dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
+XRS17b dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
+XRS17c dump7 load8 vss sky130_fd_pr__res_high_po w=5.7 l=1.81
+XRS18 load8 dump6 vss sky130_fd_pr__res_high_po w=5.7 l=3.76
+XRS19a dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=2.52
+XRS19b dump6 load9 vss sky130_fd_pr__res_high_po w=5.7 l=2.52
+XRS20 load9 dump5 vss sky130_fd_pr__res_high_po w=5.7 l=2.47
+XRS21 dump5 load10 vss sky130_fd_pr__res_high_po w=5.7 l=2.36
+XRS22a load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.94
+XRS22b load10 dump4 vss sky130_fd_pr__res_high_po w=5.7 l=1.94
+XRS23 dump4 dump3 vss sky130_fd_pr__res_high_po w=5.7 l=3.6
+XRS24a dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.48
+XRS24b dump3 load11 vss sky130_fd_pr__res_high_po w=5.7 l=1.48
+XRS25 load11 dump2 vss sky130_fd_pr__res_high_po w=5.7 l=1.88
+XRS26 dump2 dump1 vss sky130_fd_pr__res_high_po w=5.7 l=2.95
+XRS27a dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.86
+XRS27b dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.86
+XRS27c dump1 load12 vss sky130_fd_pr__res_high_po w=5.7 l=1.86
+XRS28 load12 dump0 vss sky130_fd_pr__res_high_po w=5.7 l=1.64
+XRS29 dump0 load13 vss sky130_fd_pr__res_high_po w=5.7 l=5.01
+XRS30 load13 load14 vss sky130_fd_pr__res_high_po w=5.7 l=9.13
+XRS31 load14 load15 vss sky130_fd_pr__res_high_po w=5.7 l=11.33
 XRS32 load15 high vss sky130_fd_pr__res_high_po w=5.7 l=17.1
 
 * load bank
