@@ -1415,6 +1415,15 @@ difference would need a second operating point sweep of the 32 settings. Split b
 200 seeds, the model's gain range sigma is 0.204 dB from the span and 0.102 dB from the quads'
 own fingers.
 
+**On the final channel.** With the 18 nH tank, the range hold and the taps placed again (commit
+5cd5bf4), the three draws pool to 0.196 dB of gain range sigma over 90 samples and the model bench
+at tt gives 0.248 dB, so the goal's bounds are 0.157 to 0.235 dB and it misses by 0.013 dB. Split
+over the same 100 seeds, 0.210 dB comes from the span and 0.103 dB from the quads' fingers. Half
+of the seeds put code 0 or code 15 past the gate differences that the 32 operating points sample,
+so we tried extending the quads' records past the end codes along their end slope instead of
+their end cubic: 0.250 dB, so the extrapolation is not the cause (a scratch script over the same
+operating points, not kept). The goal stays in signoff/pending.
+
 **The model's seeds at the corners.** The model bench at the five corners gives the worst step
 error of its 100 seeds as below, on the extracted channel, before the change with the feed chain
 already in the model (build/model-tt-feeds and build/model-corners-feeds) and after it

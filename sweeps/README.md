@@ -223,16 +223,20 @@ step_error_mismatch. The script prints the sigma of the gain range and the mean,
 sample of the step error for each draw and for all samples pooled, and says whether every sample
 holds 0.5 dB.
 
-The latest run is `make mismatch-draws JOBS=2` on the design of commit 6128926, with the feed
-reference in four copies (extracted core, DAC and bias, 65 minutes of wall time and 121 CPU
-minutes on a machine where the model bench at tt takes about 200 s).
+The latest run is `make mismatch-draws JOBS=6` on commit 5cd5bf4, the final channel with the 18 nH
+tank, the range hold, the four-copy feed reference and the taps placed again (extracted core, DAC
+and bias, 41 minutes of wall time beside other runs).
 
-| Draw | Samples | Gain range sigma (dB) | Step error mean (dB) | Step error sigma (dB) | Worst step error (dB) | Worst sample | Span sigma (mV) |
-|---|---|---|---|---|---|---|---|
-| `--seed 1` | 30 | 0.226 | 0.146 | 0.079 | 0.315 | 10009 | 4.35 |
-| `--seed 2` | 30 | 0.164 | 0.126 | 0.063 | 0.265 | 20010 | 4.76 |
-| `--seed 3` | 30 | 0.199 | 0.132 | 0.085 | 0.331 | 30013 | 5.33 |
-| pooled | 90 | 0.198 | 0.135 | 0.076 | 0.331 | 30013 | |
+| Draw | Samples | Gain range sigma (dB) | Step error mean (dB) | Step error sigma (dB) | Worst step error (dB) | Worst sample |
+|---|---|---|---|---|---|---|
+| `--seed 1` | 30 | 0.164 | 0.127 | 0.063 | 0.261 | 10009 |
+| `--seed 2` | 30 | 0.202 | 0.124 | 0.082 | 0.326 | 20002 |
+| `--seed 3` | 30 | 0.220 | 0.135 | 0.092 | 0.334 | 30022 |
+| pooled | 90 | 0.196 | 0.129 | 0.079 | 0.334 | 30022 |
+
+The run before it, `make mismatch-draws JOBS=2` on commit 6128926 (12 nH tank, no range hold,
+65 minutes of wall time and 121 CPU minutes), gave 0.226, 0.164 and 0.199 dB of gain range sigma
+and 0.315, 0.265 and 0.331 dB of worst step error, 0.198 dB and 0.331 dB pooled.
 
 Every one of the 90 samples holds 0.5 dB. The span sigma is the spread of the ac bench's span_v
 over each draw's samples, read from the run logs, and it includes the tail reference, which moves
