@@ -16,7 +16,9 @@ core. The DAC and the bias were then drawn and power-down was added (rows K1 to 
 while they were built). "CI run of 54740fa" and "CI run of bbe577a" are the whole ``.ci/run`` on a
 clean clone of those commits with an empty HOME, with the core, the DAC and the bias extracted.
 The first ended in ``SIGNOFF PASS`` for every configuration and then failed in the device census
-(K5), and the second is green.
+(K5), and the second is green. The neutralised core was then reviewed over the whole operating
+range (rows I1 to I8), and "CI run of e51e204" is the whole ``.ci/run`` on a clean clone of that
+commit with an empty HOME, with the 18 nH tank, the range hold and the four-copy feed reference.
 
 .. list-table::
    :header-rows: 1
@@ -511,6 +513,98 @@ The first ended in ``SIGNOFF PASS`` for every configuration and then failed in t
        (ff_hot), worst quad device voltage powered down 1.9 V. At tt the tightened tolerances
        moved wake-up from 348.14 to 348.50 ns and a tighter set again by 0.04 ns.
 
+   * - I1
+     - The five locked corners did not bound the phase variation. The grid of all 80 crossings
+       (``make grid`` on commit ca001e4) gave 0.901 deg at ff_1v7_hot_rhigh_chigh and
+       fs_1v7_cold_rhigh_chigh, with 20 crossings over the 0.64 deg goal, every one of the worst
+       eight with the MIM capacitors high.
+     - serious
+     - The tank takes its capacitance from the devices and the wiring: 18 nH at Q 8, the kit's
+       smallest MIM (2 um) and de-Q halves of 4.5 um, so the cap corner moves a crossing by at
+       most 0.03 deg. signoff/crossed.toml holds the four worst crossings of the grid (phase
+       variation, maximum gain, step error) with a 0.64 deg goal on the phase variation.
+     - ``make grid``, recorded in sweeps/README.md; signoff/crossed.toml in CI
+     - ``make grid`` on the final channel (commit e51e204): at most 0.635 deg of phase variation
+       over the 80 crossings (ff_1v7_cold_rhigh_chigh), every row of the specification held.
+       CI run of 6bc4df1: crossed.toml ``SIGNOFF PASS`` with the goal met.
+   * - I2
+     - The noise figure's stretch row missed at ss_hot (10.37 dB) and was not on the pending list.
+     - serious
+     - Listed in signoff/pending at once. The noise bench splits the output noise by device and
+       group (input pairs 69% at ss_hot). Three recorded attempts: 7.5% more tail current
+       (10.25 dB), 20 um pairs with the bias replicas widened, and 20 um pairs drawn with the tails
+       trimmed (9.81 dB, every corner under 10 dB). The last one raised the phase variation on the
+       grid's worst crossing to 0.713 deg with the new tank, so the 16 um pairs stay and the row
+       stays pending with its best figure.
+     - noise bench at every corner, share of each group printed; signoff/pending
+     - CI run of 6bc4df1: 10.41 dB at ss_hot, 6.78 to 9.49 dB at the other corners; listed in
+       signoff/pending.
+   * - I3
+     - The model's mismatch spread was narrower than the transistors' (worst of 100 seeds 0.33 dB
+       at tt against 0.45 and 0.56 dB in two draws of 30 samples).
+     - serious
+     - The model left out the replicas' feed chain, mostly the feed reference in the bias (2.3 mV
+       of the transistors' span sigma); the kit gives threshold mismatch only. The model now solves
+       the feed chain from each device's gm and gds, and the feed reference is drawn as four
+       copies of the tail reference with a 40-finger diode, which halves its share. The model
+       bench prints the spread of span, gain range and step error, and a goal holds its gain range
+       sigma within 20% of the transistors' pooled sigma from three draws of 30.
+     - model bench, gain-range sigma with its goal; ``make mismatch-draws``, recorded in
+       sweeps/README.md
+     - Transistors, ``make mismatch-draws`` on commit 5cd5bf4: gain range sigma 0.196 dB and worst
+       step error 0.334 dB over 90 samples, every sample within 0.5 dB. Model bench at tt in the
+       CI run of 6bc4df1: 0.248 dB, over the goal's 0.235 dB and listed in signoff/pending; worst
+       step error of its 100 seeds 0.429 dB.
+   * - I4
+     - CI's first line installed packages into whichever python3 came first, which Debian's own
+       refuses.
+     - minor
+     - .ci/run makes build/venv (installing python3-venv where the venv module is missing),
+       installs scipy, matplotlib and pytest into it and puts it first on PATH for every step.
+     - .ci/run on a clean clone with an empty HOME
+     - CI run of 6bc4df1 on a clean clone with an empty HOME: the venv is built and every Python
+       step runs from it.
+   * - I5
+     - The neutraliser's comment gave the comb of an earlier attempt.
+     - minor
+     - ip/commutator.spice gives the drawn comb: 14 fingers, 1.95 um of overlap, 5.60 fF.
+     - reading
+     - The comment reads as layout/core.tcl draws it.
+   * - I6
+     - CI's time depends on the machine, and a 2-core machine of the slow kind would take over an
+       hour.
+     - serious
+     - .ci/run prints the CPU minutes of each sign-off configuration and of the whole run beside
+       its wall time. The CPU table below is in CPU minutes, scaled to the machine where the model
+       bench at tt takes 70 s. The grid, the mismatch draws and the older sweeps are make targets
+       with recorded results.
+     - the CPU lines of ``.ci/run``
+     - CI run of 6bc4df1: 28 minutes 18 seconds and 164.6 CPU-min on 8 cores, where the model
+       bench at tt takes 238 s of CPU, so about 48 CPU-min scaled to the machine where it takes
+       70 s.
+   * - I7
+     - A range change with a code change passed through a deep null: -40.4 dBV at tt, 10.8 dB under
+       the high range code 0 level it left, and -55 dBV at ff_cold.
+     - minor
+     - Two causes added up: quad B left within a few ns while quad A's lines moved through the
+       string, and quad D's filter capacitors, charged to the hard-off levels, shared their charge
+       with quad A's through the common buses. The DAC now holds a range change for about 35 ns
+       (an RC of four res_high_po pieces and a MIM): quad B stays on the code lines meanwhile, and
+       the quad that enters or leaves is parked with its two lines shorted. The tran bench prints
+       range_dip_db.
+     - tran bench at every corner, range_dip_db
+     - CI run of 6bc4df1: range_dip_db 0.006 to 0.044 dB over the corners (10.8 dB at tt
+       before). A scratch deck of the other direction gave at most 0.95 dB (ss_cold), against
+       34.7 dB at ff_cold before (doc/design_notes.md, Range change).
+   * - I8
+     - The README's results had moved to line 147, behind the design, the layout and the model.
+     - minor
+     - The README opens with what the IP is, its diagram and its results table, which
+       ``make datasheet`` fills from the run it names; the long explanations live in the
+       datasheet and the design notes.
+     - reading
+     - README.md as committed.
+
 Crossed corners
 ---------------
 
@@ -588,16 +682,14 @@ the band) and the phase variation (worst in band). Every row holds at every cros
 CPU time of a CI run
 --------------------
 
-The plan's CPU table was an estimate, and the whole CI runs of 48dcbcd to 765a623 took 26 to 33
-minutes on 8 cores. The CI run of 2daf4f3, with the core drawn and the DAC and the bias
-schematic, took 7 minutes 27 seconds and about 43 CPU-min on another machine, whose cores run the
-model bench at tt in 72 s. The table below is measured on the CI run of bbe577a, with all three
-blocks drawn, which took 21 minutes 33 seconds of wall time and 123.9 CPU-min (user and system
-time of everything it ran, from a ``time`` around it; ``.ci/run`` prints the same sum itself from
-the next commit on) on 8 cores of a machine where the model bench at
-tt takes 131 s with the DAC schematic, with nothing else running. A run's time is taken from its
-folder, from the deck's command file to its last file, with one ngspice thread a run and at most
-eight runs at once, so it is close to the run's CPU time.
+``.ci/run`` prints the CPU minutes (user and system time of everything it ran) of each sign-off
+configuration and of the whole run beside its wall time. The table is the CI run of 6bc4df1 on a
+clean clone with an empty HOME, on 8 cores with nothing else running: 28 minutes 18 seconds of
+wall time and 164.6 CPU-min. On the same machine and day the model bench at tt took 238 s of
+CPU alone, so the run would take about 48 CPU-min on a machine where the model bench at tt
+takes 70 s, under the 70 CPU-min planned there. The figures for the benches of signoff/vga.toml
+are each run's time from its command file to its last file, one ngspice thread a run and at most
+eight runs at once, so they are close to, and a little over, their CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -605,67 +697,59 @@ eight runs at once, so it is close to the run's CPU time.
 
    * - Part
      - Runs
-     - Longest run (s)
-     - CPU-min
-   * - vga: tran, 5 corners
-     - 5
-     - 461
-     - 36.7
+     - CPU-min here
+     - Scaled to the 70 s machine
    * - vga: ac, 5 corners and 30 samples at tt
      - 35
-     - 73
-     - 33.9
+     - about 55
+     - about 16
+   * - vga: tran, 5 corners
+     - 5
+     - about 42
+     - about 12
    * - vga: model, 5 corners
      - 5
-     - 239
-     - 18.3
+     - about 22
+     - about 6.5
    * - vga: p1db, 5 corners
      - 5
-     - 109
-     - 8.1
-   * - vga: wake, 5 corners
-     - 5
-     - 25
-     - 1.6
-   * - vga: noise, 5 corners
-     - 5
+     - about 10
+     - about 3
+   * - vga: wake and noise, 5 corners each
      - 10
-     - 0.7
-   * - vga: two faults, range_step at 5 corners (ac) and the model row at tt
+     - about 3
+     - about 1
+   * - vga: two faults (range_step at 5 corners, the model row at tt)
      - 6
-     - 
-     - about 10 (the check took 217 s of wall time)
+     - about 10
+     - about 3
+   * - vga, whole configuration as printed
+     -
+     - 142.2
+     - 41.9
    * - reference: ac at 6 corners, p1db at 2, power at 2
      - 10
-     - 94
-     - 9.2
-   * - crossed: ac at 2 corners
-     - 2
-     - 49
+     - 11.7
+     - 3.4
+   * - crossed: ac at the grid's 4 worst crossings
+     - 4
+     - 5.0
      - 1.5
-   * - dac: DRC, LVS, extraction, the DAC bench at 5 corners and the LVS fault
-     - 5
-     - 17
-     - about 2.5
-   * - core and bias: DRC, LVS, extraction, their benches at 5 corners and the core's LVS fault
-     - 10
-     - 3
-     - about 1
-   * - build and pytest
-     - 
-     - 
-     - about 1.5
-   * - Total, user and system time of the whole run
-     - 
-     - 
-     - 123.9
+   * - dac, core and bias: DRC, LVS, extraction, their own rows and the two layout faults
+     -
+     - 3.7
+     - 1.1
+   * - venv, build, pytest and the census
+     -
+     - 1.9
+     - 0.6
+   * - Total, as printed
+     -
+     - 164.6
+     - 48.5
 
-The drawn DAC doubled every bench of the channel, because Magic extracts one device a finger and
-the DAC brings 418 MOSFETs where its schematic had about 250 instances. KLU, the solver of every
-deck but the noise bench's since commit 54740fa, took about a quarter of it back (K6). The
-first whole run with the three blocks drawn and the default solver took 36.5 minutes and
-217 CPU-min on the same machine, with other runs beside it.
-
-Before the benches were shortened, one tran run took 386 s and one p1db run 158 to 174 s at one
-corner with two or three runs at once (commit fd244dd), against 128 to 135 s and 37 s after.
-
+The grid (80 ac runs, about 130 CPU-min here), the three mismatch draws (93 ac runs) and the
+older sweeps are make targets outside CI, recorded in sweeps/README.md. Earlier measurements of
+this table: the CI run of bbe577a took 21 minutes 33 seconds and 123.9 CPU-min on this machine
+on a faster day, and the CI run of 2daf4f3, with the DAC and the bias schematic, about 43 CPU-min
+on a machine whose model bench at tt takes 72 s.

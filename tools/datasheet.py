@@ -45,6 +45,8 @@ LABELS = {
     "range_step": "Range step, 2.44 GHz",
     "step_error": "Step error before trim, worse range",
     "step_error_mismatch": "Step error under mismatch",
+    "gain_range_mismatch": "Gain range under mismatch",
+    "model_gain_range_sigma": "Gain range sigma over 100 model mismatch seeds",
     "ip1db": "Input 1 dB compression, available power",
     "power": "Supply power, without the mixer load",
     "function_typical": "Transient gain range, typical",

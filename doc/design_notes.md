@@ -1030,7 +1030,7 @@ Going from high to low range, quads A and B both follow the new code during the 
 first rises about 3 dB above the new level, and falls to it when quad B leaves. Going from low to
 high range, quad B arrives parked at half its current and only then takes the code. The same
 short deck in the other direction (low range code 15 to high range code 0) was run beside it. On
-the extracted channel with the DAC drawn again, at the five corners:
+the extracted channel with the DAC drawn again, still with the 12 nH tank, at the five corners:
 
 | Corner | Dip, high to low (dB) | Settling, high to low (dB) | Overshoot (dB) | Dip, low to high (dB) |
 |---|---|---|---|---|
@@ -1052,7 +1052,9 @@ with -0.32 and -0.40 dB of settling (extracted channel at commit f95f6c0), so th
 gains even more. Its settling at ff_cold is now 0.33 dB, quad B taking the code 0 lines after
 the hold.
 The tran bench at tt on the extracted channel printed range_dip_db = 0.014 dB (-0.024 dB of low
-range settling, 8.17 mW, wake-up 352.6 ns), against 10.8 dB of dip before.
+range settling, 8.17 mW, wake-up 352.6 ns), against 10.8 dB of dip before. On the final channel,
+with the 18 nH tank and the four-copy feed reference, the CI run of 6bc4df1 gives range_dip_db of
+0.006 to 0.044 dB and low range settling of -0.004 to -0.123 dB (ss_cold) over the five corners.
 
 ## Noise figure
 

@@ -9,7 +9,7 @@ misses too.
 | `make crossed` | sweeps/crossed.toml | the ac bench, then the tran bench, once at each crossed corner | 21 min at JOBS=8 on the extracted core (2 for ac, 19 for tran) |
 | `make cold-mismatch` | sweeps/cold_mismatch.toml | the ac bench at ss_cold and ff_cold with 30 fixed-seed mismatch samples each | 12 min at JOBS=2 on the extracted core |
 | `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 5 min at JOBS=2 |
-| `make grid` | build/sweeps/grid.toml, written by tools/grid.py | the ac bench without mismatch samples at each of the 80 crossings, then the worst crossing of each row | 38 min at JOBS=3 on the extracted core, DAC and bias |
+| `make grid` | build/sweeps/grid.toml, written by tools/grid.py | the ac bench without mismatch samples at each of the 80 crossings, then the worst crossing of each row | 38 to 53 min at JOBS=2 or 3 on the extracted core, DAC and bias |
 | `make mismatch-draws` | signoff/vga.toml | the ac bench at tt with 30 mismatch samples, in three more draws (`--seed 1`, 2 and 3), then tools/mismatch_draws.py over them | 65 min at JOBS=2 on the extracted channel |
 
 All take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
@@ -86,6 +86,33 @@ than 0.03 deg. ff_1v7_cold_rhigh_chigh and fs_1v7_cold_rhigh_chigh (phase variat
 ss_1v7_hot_rlow_clow (maximum gain) and ss_1v7_cold_rlow_clow (step error) are the corners of
 signoff/crossed.toml, which CI runs with the ac rows at the specification's limits and a goal of
 0.64 deg on the phase variation.
+
+The latest run is `make grid JOBS=3` on commit e51e204, the final channel with the range hold,
+the four-copy feed reference and the taps placed again on the 18 nH tank (build/sweeps/grid,
+extracted core, DAC and bias, 39 minutes of wall time beside a whole CI run). Every row holds at
+every crossing and the phase variation is at most 0.635 deg, within the 0.64 deg goal.
+
+| Row | Worst | Crossing |
+|---|---|---|
+| Phase variation | 0.635 deg | ff_1v7_cold_rhigh_chigh |
+| Maximum gain | 8.51 dB | ss_1v7_hot_rlow_clow |
+| Gain range | 10.66 dB | ss_1v7_cold_rlow_chigh |
+| Range step | 5.977 dB | ff_1v7_cold_rhigh_clow |
+| Step error | 0.285 dB | ff_1v9_cold_rlow_clow |
+| Range gap | 0.20 deg | ss_1v9_hot_rlow_chigh |
+
+| Crossing | Phase variation (deg) |
+|---|---|
+| ff_1v7_cold_rhigh_chigh | 0.635 |
+| ff_1v7_cold_rhigh_clow | 0.620 |
+| fs_1v7_cold_rhigh_chigh | 0.611 |
+| ff_1v7_hot_rhigh_chigh | 0.588 |
+| fs_1v7_cold_rhigh_clow | 0.587 |
+| ff_1v7_hot_rhigh_clow | 0.562 |
+
+With the taps placed again the worst step error of the grid moved to ff_1v9_cold_rlow_clow, which
+differs from the locked ff_cold corner only in its capacitors and gives the same 0.285 dB, so
+signoff/crossed.toml keeps ss_1v7_cold_rlow_clow (0.279 dB) as its step error crossing.
 
 ## Crossed corners
 
