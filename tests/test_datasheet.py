@@ -315,8 +315,9 @@ def run(tmp_path_factory):
     spec = folder / "spec"
     corners, _ = datasheet.read_config(TABLE / "config.toml")
     for corner in corners:
-        for bench in ("ac", "p1db", "noise"):
+        for bench in ("ac", "p1db"):
             shutil.copytree(CASES / bench, spec / bench / corner)
+        make_cases.write_noise(spec / "noise" / corner)
         make_cases.write_tran(spec / "tran" / corner)
         (spec / "wake" / corner).mkdir(parents=True)
         make_cases.write_wake(spec / "wake" / corner)

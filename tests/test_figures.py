@@ -35,6 +35,13 @@ def figures_of(result):
 
 
 @pytest.fixture(scope="module")
+def noise_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise")
+    make_cases.write_noise(folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
 def tran_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tran")
     make_cases.write_tran(folder)
@@ -484,9 +491,8 @@ def test_post_p1db():
         {"ip1db_dbm": -12.75, "quad_vmax_v": 1.8, "quad_level_dbm": -12.0}, abs=0.03)
 
 
-def test_post_noise_from_signoff_dir(tmp_path):
-    folder = shutil.copytree(CASES / "noise", tmp_path / "noise")
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+def test_post_noise_from_signoff_dir(noise_folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(noise_folder))
     assert figures_of(post("noise", env=env))["nf_db"] == pytest.approx(6.0, abs=1e-4)
 
 
@@ -519,8 +525,8 @@ def garble(path, how):
     ("noise", "noise.dat"), ("noise", "noise_gain.dat"), ("tran", "tran.dat"), ("power", "power.dat"),
 ])
 @pytest.mark.parametrize("how", ["missing", "empty", "number", "columns", "nan"])
-def test_post_fails_on_bad_file(tmp_path, tran_folder, power_folder, bench, name, how):
-    source = {"tran": tran_folder, "power": power_folder}.get(bench, CASES / bench)
+def test_post_fails_on_bad_file(tmp_path, tran_folder, power_folder, noise_folder, bench, name, how):
+    source = {"tran": tran_folder, "power": power_folder, "noise": noise_folder}.get(bench, CASES / bench)
     folder = shutil.copytree(source, tmp_path / bench)
     if how == "missing":
         (folder / name).unlink()

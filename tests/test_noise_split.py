@@ -1,6 +1,5 @@
 """Known-answer tests of the noise bench's split by device and by group."""
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -34,9 +33,13 @@ def ranked_groups(folder):
     return [line.split()[0] for line in groups]
 
 
+# The noise case is written here at test time, not committed, because its split file has the form
+# of ngspice's raw output.
 @pytest.fixture
 def case(tmp_path):
-    return shutil.copytree(CASES / "noise", tmp_path / "noise")
+    folder = tmp_path / "noise"
+    make_cases.write_noise(folder)
+    return folder
 
 
 # known answer
@@ -132,8 +135,8 @@ def test_post_fails_on_bad_split(case, how):
     assert len(result.stderr.strip().splitlines()) == 1
 
 
-def test_raw_must_be_real(tmp_path):
-    path = tmp_path / "complex.raw"
-    path.write_text((CASES / "noise" / "noise_split.raw").read_text().replace("Flags: real", "Flags: complex"))
+def test_raw_must_be_real(case):
+    path = case / "complex.raw"
+    path.write_text((case / "noise_split.raw").read_text().replace("Flags: real", "Flags: complex"))
     with pytest.raises(FigureError):
         noise_split.read_raw(path)

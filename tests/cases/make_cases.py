@@ -388,7 +388,6 @@ def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent
     write_ac(root / "ac")
     write_p1db(root / "p1db")
-    write_noise(root / "noise")
 
 
 if __name__ == "__main__":
