@@ -163,24 +163,24 @@ proc decoder_vdd {y} {
     decoder_to_column $y [expr {$bridge - 0.18}] $vdd_x
 }
 
-# one-hot select row: NOR2 of its lower and upper lines, then the complement
-# nfets a, b, inverter; pfets inverter, b, a. The select is on the first track up and its
-# complement on the device line, both running left to x0.
-proc decoder_select_row {k y x0 lower_x upper_x} {
+# NOR2 of the lines at a_x and b_x, then its complement, in one row
+# nfets a, b, inverter; pfets inverter, b, a. The inputs come from their bus columns on the two
+# tracks down, and the output rises to the first track up, where the caller takes it on. The
+# complement is the shared drain strip of the inverter, at z_x on the device line.
+proc decoder_nor_cells {name y a_x b_x} {
     global decoder_x decoder
     lassign $decoder_x vss_x ptap_x n0 n1 n2 p0 p1 p2 ntap_x vdd_x
-    set t0 $y
     set u1 [expr {$y + $decoder(up1)}]
     set u2 [expr {$y + $decoder(up2)}]
     set d1 [expr {$y + $decoder(down1)}]
     set d2 [expr {$y + $decoder(down2)}]
 
-    decoder_device decoder_n05 decoder_select${k}_na $n0 $y
-    decoder_device decoder_n05 decoder_select${k}_nb $n1 $y
-    decoder_device decoder_n05 decoder_select${k}_ni $n2 $y
-    decoder_device decoder_p1 decoder_select${k}_pi $p0 $y
-    decoder_device decoder_p2 decoder_select${k}_pb $p1 $y
-    decoder_device decoder_p2 decoder_select${k}_pa $p2 $y
+    decoder_device decoder_n05 decoder_${name}_na $n0 $y
+    decoder_device decoder_n05 decoder_${name}_nb $n1 $y
+    decoder_device decoder_n05 decoder_${name}_ni $n2 $y
+    decoder_device decoder_p1 decoder_${name}_pi $p0 $y
+    decoder_device decoder_p2 decoder_${name}_pb $p1 $y
+    decoder_device decoder_p2 decoder_${name}_pa $p2 $y
     decoder_row_taps $y
 
     # strips shared by neighbours
@@ -198,15 +198,9 @@ proc decoder_select_row {k y x0 lower_x upper_x} {
     decoder_gate decoder_n05 $n2 $y 1 $u1
     decoder_gate decoder_p1 $p0 $y 1 $u1
 
-    # select
+    # output up to the first track
     decoder_riser $n0 $n1 $y $u1
     decoder_edge_riser 2 $p2 $y 1 $u1
-    decoder_track $u1 $x0 [expr {$p2 + 0.6}]
-
-    # complement
-    set z_x [expr {($n2 + $p0) / 2.0}]
-    decoder_via1 $z_x $t0
-    decoder_track $t0 $x0 [expr {$z_x + 0.18}]
 
     # vss
     decoder_riser $n1 $n2 $y $u2
@@ -217,72 +211,37 @@ proc decoder_select_row {k y x0 lower_x upper_x} {
     decoder_via2 $vss_x $u2
 
     # vdd
-    decoder_vdd $t0
-
-    # predecoded lines
-    decoder_to_column $d1 [expr {$n0 - 0.18}] $lower_x
-    decoder_to_column $d2 [expr {$n1 - 0.18}] $upper_x
-}
-
-# NOR2 row with its complement, both out to bus columns on the right
-# Laid out as a select row. The output takes the first track up and the complement rises from the
-# shared drain strip to the second track up, whose left part carries vss.
-proc decoder_nor_row {name y a_x b_x out_x out_b_x} {
-    global decoder_x decoder
-    lassign $decoder_x vss_x ptap_x n0 n1 n2 p0 p1 p2 ntap_x vdd_x
-    set t0 $y
-    set u1 [expr {$y + $decoder(up1)}]
-    set u2 [expr {$y + $decoder(up2)}]
-    set d1 [expr {$y + $decoder(down1)}]
-    set d2 [expr {$y + $decoder(down2)}]
-
-    decoder_device decoder_n05 decoder_${name}_na $n0 $y
-    decoder_device decoder_n05 decoder_${name}_nb $n1 $y
-    decoder_device decoder_n05 decoder_${name}_ni $n2 $y
-    decoder_device decoder_p1 decoder_${name}_pi $p0 $y
-    decoder_device decoder_p2 decoder_${name}_pb $p1 $y
-    decoder_device decoder_p2 decoder_${name}_pa $p2 $y
-    decoder_row_taps $y
-
-    decoder_bridge $n0 $n1 $y 0.25
-    decoder_bridge $n1 $n2 $y 0.25
-    decoder_bridge $n2 $p0 $y 0.25
-    decoder_bridge $p0 $p1 $y 0.5
-    decoder_bridge $p1 $p2 $y 1.0
-
-    # gates
-    decoder_gate decoder_n05 $n0 $y -1 $d1
-    decoder_gate decoder_p2 $p2 $y -1 $d1
-    decoder_gate decoder_n05 $n1 $y -1 $d2
-    decoder_gate decoder_p2 $p1 $y -1 $d2
-    decoder_gate decoder_n05 $n2 $y 1 $u1
-    decoder_gate decoder_p1 $p0 $y 1 $u1
-
-    # output
-    decoder_riser $n0 $n1 $y $u1
-    decoder_edge_riser 2 $p2 $y 1 $u1
-    decoder_to_column $u1 [expr {($n0 + $n1) / 2.0 - 0.18}] $out_x
-
-    # complement
-    set z_x [expr {($n2 + $p0) / 2.0}]
-    decoder_rect m1 [expr {$z_x - 0.13}] $y [expr {$z_x + 0.13}] $u2
-    decoder_via1 $z_x $u2
-    decoder_to_column $u2 [expr {$z_x - 0.18}] $out_b_x
-
-    # vss
-    decoder_riser $n1 $n2 $y $u2
-    decoder_edge_riser 0.5 $n0 $y -1 $u2
-    decoder_rect m1 [expr {$ptap_x - 0.13}] $y [expr {$ptap_x + 0.13}] $u2
-    decoder_via1 $ptap_x $u2
-    decoder_track $u2 [expr {$vss_x - 0.2}] [expr {($n1 + $n2) / 2.0 + 0.18}]
-    decoder_via2 $vss_x $u2
-
-    # vdd
-    decoder_vdd $t0
+    decoder_vdd $y
 
     # inputs
     decoder_to_column $d1 [expr {$n0 - 0.18}] $a_x
     decoder_to_column $d2 [expr {$n1 - 0.18}] $b_x
+    return [expr {($n2 + $p0) / 2.0}]
+}
+
+# one-hot select row: the select on the first track up and its complement on the device line,
+# both running left to x0
+proc decoder_select_row {k y x0 lower_x upper_x} {
+    global decoder_x decoder
+    lassign $decoder_x vss_x ptap_x n0 n1 n2 p0 p1 p2
+    set z_x [decoder_nor_cells select$k $y $lower_x $upper_x]
+    decoder_track [expr {$y + $decoder(up1)}] $x0 [expr {$p2 + 0.6}]
+    decoder_via1 $z_x $y
+    decoder_track $y $x0 [expr {$z_x + 0.18}]
+}
+
+# handover row: the output out to a bus column on the first track up, and the complement, which
+# rises to the second track up, whose left part carries vss, out to another
+proc decoder_nor_row {name y a_x b_x out_x out_b_x} {
+    global decoder_x decoder
+    lassign $decoder_x vss_x ptap_x n0 n1
+    set u1 [expr {$y + $decoder(up1)}]
+    set u2 [expr {$y + $decoder(up2)}]
+    set z_x [decoder_nor_cells $name $y $a_x $b_x]
+    decoder_to_column $u1 [expr {($n0 + $n1) / 2.0 - 0.18}] $out_x
+    decoder_rect m1 [expr {$z_x - 0.13}] $y [expr {$z_x + 0.13}] $u2
+    decoder_via1 $z_x $u2
+    decoder_to_column $u2 [expr {$z_x - 0.18}] $out_b_x
 }
 
 # NAND2 predecoder row: nfets b (at vss), a; pfets a, b
