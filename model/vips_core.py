@@ -1,0 +1,158 @@
+"""Figure arithmetic of the interpolator core's design bench."""
+
+from pathlib import Path
+
+import numpy as np
+
+from model import figures as fig
+from model.figures import FigureError
+
+TOP_WEIGHT = 0.9
+MAGNITUDE_STEP_DB = 2.0
+MAGNITUDES = 4
+STATES = 8
+LEVELS = MAGNITUDES * STATES
+STATE_DEG = 11.25
+TABLE_WEIGHTS = tuple(round(0.05 * i, 2) for i in range(20))
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
+def level_weight(level):
+    """Weight of level 8m + j: A_m cos(j 11.25 deg), A_m 2 dB apart from 0.9 down."""
+    if not 0 <= level < LEVELS:
+        raise FigureError(f"no weight level {level}")
+    magnitude, state = divmod(level, STATES)
+    amplitude = TOP_WEIGHT * 10 ** (-MAGNITUDE_STEP_DB * magnitude / 20)
+    return amplitude * np.cos(np.radians(state * STATE_DEG))
+
+
+# split curve
+
+def read_split(path):
+    """Gate differences and DC weights of one split sweep, checked to rise together from zero."""
+    difference, (weight,) = fig.read_vectors(path, 1)
+    if len(difference) < 3:
+        raise FigureError(f"{path}: fewer than three points")
+    if abs(difference[0]) > 1e-9:
+        raise FigureError(f"{path}: sweep does not start at zero")
+    if np.any(np.diff(difference) <= 0) or np.any(np.diff(weight) <= 0):
+        raise FigureError(f"{path}: gate difference and weight do not both rise")
+    return difference, weight
+
+
+def split_difference(difference, weight, targets):
+    """Gate difference for each target weight, interpolated on the split curve."""
+    targets = np.asarray(targets, dtype=float)
+    if np.any(targets < weight[0] - 1e-9) or np.any(targets > weight[-1]):
+        raise FigureError(f"target weight outside the swept {weight[0]:.3f} to {weight[-1]:.3f}")
+    return np.interp(targets, weight, difference)
+
+
+def split_table(curves):
+    """Rows of weight, the difference at each corner, then their mean; curves maps corner to (difference, weight)."""
+    missing = [corner for corner in CORNERS if corner not in curves]
+    if missing:
+        raise FigureError(f"no split curve at {', '.join(missing)}")
+    columns = [split_difference(*curves[corner], TABLE_WEIGHTS) for corner in CORNERS]
+    table = np.column_stack([TABLE_WEIGHTS] + columns + [np.mean(columns, axis=0)])
+    return table
+
+
+def write_split_table(path, table):
+    lines = ["# weight " + " ".join(CORNERS) + " mean"]
+    for row in table:
+        lines.append(f"{row[0]:.2f} " + " ".join(f"{value:.5f}" for value in row[1:]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# small-signal figures
+
+def read_levels(folder):
+    """Responses of the 32 weight levels, shape (levels, frequencies), and their frequencies."""
+    paths = fig.level_files(folder, "ac")
+    if len(paths) != LEVELS:
+        raise FigureError(f"{folder}: {len(paths)} ac_N.dat files, expected {LEVELS}")
+    frequency, h = None, []
+    for path in paths:
+        scale, response = fig.read_ac_response(path)
+        if frequency is None:
+            frequency = scale
+        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
+            raise FigureError(f"{path}: frequencies differ from ac_0.dat")
+        h.append(response)
+    return np.array(h), frequency
+
+
+def gain_phase_deg(h_levels, frequency):
+    """Largest phase spread over the levels at one frequency, and that frequency."""
+    mask = fig.band_mask(frequency)
+    # against level 0, so that no phase wraps between levels
+    relative = np.degrees(np.angle(h_levels[:, mask] / h_levels[0, mask]))
+    spread = np.max(relative, axis=0) - np.min(relative, axis=0)
+    worst = int(np.argmax(spread))
+    return float(spread[worst]), float(frequency[mask][worst])
+
+
+def worst_signed(values):
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def crosstalk(h_alone, h_with, frequency):
+    """Change of gain (dB) and phase (deg) from h_alone to h_with, each the largest over the band."""
+    mask = fig.band_mask(frequency)
+    ratio = h_with[mask] / h_alone[mask]
+    return worst_signed(20 * np.log10(np.abs(ratio))), worst_signed(np.degrees(np.angle(ratio)))
+
+
+def node_admittance(path):
+    """Admittance into node X at 2.44 GHz from the probe run: vx for a 1 A probe."""
+    frequency, (vx, ix) = fig.read_vectors(path, 2, complex_values=True)
+    index = fig.frequency_index(frequency)
+    if vx[index] == 0:
+        raise FigureError(f"{path}: no voltage at node X")
+    return ix[index] / vx[index]
+
+
+def node_x_figures(y_zero, y_top):
+    """Conductance change (%) from w = 0 to the top weight, and the capacitance (fF) at each."""
+    if y_zero.real <= 0 or y_top.real <= 0:
+        raise FigureError("node X conductance is not positive")
+    omega = 2 * np.pi * fig.CENTRE_HZ
+    change = 100 * (y_top.real / y_zero.real - 1)
+    return float(change), float(y_zero.imag / omega * 1e15), float(y_top.imag / omega * 1e15)
+
+
+def bench_figures(folder):
+    folder = Path(folder)
+    h, frequency = read_levels(folder)
+    centre = fig.frequency_index(frequency)
+    phase_spread, phase_frequency = gain_phase_deg(h, frequency)
+
+    scale_alone, alone = fig.read_ac_response(folder / "crosstalk_0.dat")
+    scale_with, with_q = fig.read_ac_response(folder / "crosstalk_1.dat")
+    if len(scale_alone) != len(scale_with) or np.any(np.abs(scale_alone - scale_with) > 1e-6 * scale_alone):
+        raise FigureError(f"{folder}: crosstalk files differ in frequency")
+    crosstalk_db, crosstalk_deg = crosstalk(alone, with_q, scale_alone)
+
+    change, c_zero, c_top = node_x_figures(node_admittance(folder / "node_x_0.dat"),
+                                           node_admittance(folder / "node_x_1.dat"))
+
+    difference, weight = read_split(folder / "split.dat")
+    top_difference = split_difference(difference, weight, [TOP_WEIGHT])[0]
+
+    wide_frequency, wide_h = fig.read_ac_response(folder / "ac_wide.dat")
+    mask = fig.band_mask(frequency)
+    return [
+        ("top_difference_v", float(top_difference)),
+        ("gain_db", float(np.min(fig.gain_db(h[0, mask])))),
+        ("phase_deg", float(np.degrees(np.angle(h[0, centre])))),
+        ("gain_phase_deg", phase_spread),
+        ("gain_phase_ghz", phase_frequency / 1e9),
+        ("crosstalk_db", crosstalk_db),
+        ("crosstalk_deg", crosstalk_deg),
+        ("x_ac_conductance_change_pct", change),
+        ("x_capacitance_ff", c_zero),
+        ("x_capacitance_top_ff", c_top),
+        ("resonance_ghz", fig.resonance_frequency(wide_frequency, wide_h) / 1e9),
+    ]
