@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed grid cold-mismatch model-long mismatch-draws clean
+.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed grid cold-mismatch model-long mismatch-draws vips-core vips-trade clean
 
 # main job: the ac bench at typical
 ac: build
@@ -118,6 +118,23 @@ mismatch-draws: build
 	done; \
 	$(PYTHON) tools/mismatch_draws.py $(addprefix build/sweeps/draw-,$(DRAWS)) || status=1; \
 	exit $$status
+
+# interpolator core on its design bench at the five corners, and the split table the DAC's taps
+# are placed from
+vips-core:
+	$(SIGNOFF) sim sweeps/vips_core.toml vips_core --corner $(TAP_CORNERS) --samples 0 -j $(JOBS) --out build/sweeps/vips-core
+	$(PYTHON) tools/vips_split.py build/sweeps/vips-core > tools/vips_split.txt.new || { rm -f tools/vips_split.txt.new; exit 1; }
+	mv tools/vips_split.txt.new tools/vips_split.txt
+
+# tank trade of the interpolator core: each tank of tools/vips_trade.py at the five corners
+vips-trade:
+	points=$$($(PYTHON) tools/vips_trade.py write build/sweeps/vips-trade) || exit 1; \
+	for point in $$points; do \
+		$(SIGNOFF) sim build/sweeps/vips-trade/$$point/config.toml vips_core --corner $(TAP_CORNERS) --samples 0 -j $(JOBS) \
+			--out build/sweeps/vips-trade/$$point/run > build/sweeps/vips-trade/$$point/sim.log 2>&1 \
+			|| { tail -5 build/sweeps/vips-trade/$$point/sim.log; exit 1; }; \
+	done
+	$(PYTHON) tools/vips_trade.py table build/sweeps/vips-trade
 
 clean:
 	rm -rf build spec

@@ -13,7 +13,7 @@ Vmixer vddmix 0 {vdd}
 Iref vdd iref 50u
 
 * bias, core and tank
-.param henry=12n
+.param henry=18n
 Xbias vdd 0 iref vtail vcm_in vx_rep voff vfeed bias
 Xcore ip in qp qn outp outn 0 vtail vcm_in i_pos i_neg q_pos q_neg vips_core
 Xlp vdd outp inductor henry={henry}
@@ -39,9 +39,13 @@ Rqn sqn qn 50
 * gate line centre
 * A diode replica of the quad device at its w = 0 current, source on vx_rep, as the DAC sets it
 Irep vdd centre 275u
+Xrep centre centre vx_rep 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
+
+* extra current into vx_rep
+* A run with vx_push set stands for a bias whose vx_rep sink is smaller by that much, which lifts
+* node X. Zero leaves the channel's bias block as it is.
 .param vx_push=0
 Ipush vdd vx_rep {vx_push}
-Xrep centre centre vx_rep 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
 
 * gate lines through 1 kohm, with the DAC's filter capacitor at each gate
 * The filter capacitor holds the gates at RF ground as the DAC's own RC filters will.
@@ -58,9 +62,6 @@ Ci_neg i_neg 0 2p
 Cq_pos q_pos 0 2p
 Cq_neg q_neg 0 2p
 
-* probe current into node X of the I path, off except in its own run
-Ix 0 xcore.ixp dc 0 ac 0
-
 .control
 set wr_vecnames=0
 alter @vqp[acmag] = 0
@@ -76,6 +77,10 @@ let top_pos = 0
 let top_neg = 0
 let g_x_0 = 0
 let g_x_1 = 0
+let c_x_0 = 0
+let c_x_1 = 0
+let x_0 = 0
+let x_1 = 0
 let tail_ma = 0
 let difference = vector(121)
 let weight = vector(121)
@@ -99,7 +104,7 @@ alter vq_neg dc = $&level
 
 * split curve of the I quad, 5 mV steps up to w = 0.97
 while const.w < 0.97
-  let d = 0.005 * points
+  let d = 0.005 * const.points
   let level_pos = const.centre + d / 2
   let level_neg = const.centre - d / 2
   alter vi_pos dc = $&level_pos
@@ -183,7 +188,8 @@ alter vq_pos dc = $&level
 alter vq_neg dc = $&level
 
 * node X at the top weight and at zero
-* The source conductance of each quad device is gm + gmbs.
+* The source conductance of a quad device is gm + gmbs. The capacitance of xp counts the two quad
+* sources, the pair drain and the wire load estimate.
 foreach setting 1 0
   let d = const.top * $setting
   let level_pos = const.centre + d / 2
@@ -194,21 +200,20 @@ foreach setting 1 0
   let g_pos = @m.xcore.xi.xmp1.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xi.xmp1.msky130_fd_pr__nfet_01v8[gmbs]
   let g_neg = @m.xcore.xi.xmn1.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xi.xmn1.msky130_fd_pr__nfet_01v8[gmbs]
   let const.g_x_{$setting} = g_pos + g_neg
+  let c_pos = @m.xcore.xi.xmp1.msky130_fd_pr__nfet_01v8[css] + @m.xcore.xi.xmp1.msky130_fd_pr__nfet_01v8[capbs]
+  let c_neg = @m.xcore.xi.xmn1.msky130_fd_pr__nfet_01v8[css] + @m.xcore.xi.xmn1.msky130_fd_pr__nfet_01v8[capbs]
+  let c_pair = @m.xcore.xgm.xmip.msky130_fd_pr__nfet_01v8[cdd] + @m.xcore.xgm.xmip.msky130_fd_pr__nfet_01v8[capbd]
+  let const.c_x_{$setting} = c_pos + c_neg + c_pair + 4e-15
+  let const.x_{$setting} = v(xcore.ixp)
   destroy
-  alter @vip[acmag] = 0
-  alter @vin[acmag] = 0
-  alter @ix[acmag] = 1
-  ac lin 1 2.44g 2.44g
-  let vx = v(xcore.ixp)
-  let ix = vx / vx
-  wrdata node_x_{$setting}.dat vx ix
-  destroy
-  alter @ix[acmag] = 0
-  alter @vip[acmag] = 0.5
-  alter @vin[acmag] = 0.5
 end
 let x_conductance_change_pct = 100 * (const.g_x_1 / const.g_x_0 - 1)
-print x_conductance_change_pct
+let x_conductance_ms = const.g_x_0 * 1000
+let x_capacitance_ff = const.c_x_0 * 1e15
+let x_capacitance_top_ff = const.c_x_1 * 1e15
+let x_v = const.x_0
+let x_top_v = const.x_1
+print x_conductance_change_pct x_conductance_ms x_capacitance_ff x_capacitance_top_ff x_v x_top_v
 
 * saturation margins, I at the top weight with Q at zero, then both at the top
 foreach setting 0 1

@@ -6,7 +6,8 @@
 * ad = as = 0.29*w, pd = nf*(wf+0.58), ps = pd+2*wf.
 
 * straight devices
-* moderate inversion at 0.275 mA, so node X's conductance moves little with the split
+* twice the pair's width, in moderate inversion at 0.275 mA
+* The DAC's replicas copy this device, so a change here moves tools/vips_split.txt and the taps.
 XMP1 outp pos xp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
 XMP2 outn pos xn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
 

@@ -22,7 +22,7 @@ XRQN vcm_in gqn vss sky130_fd_pr__res_high_po w=0.35 l=19
 * the channel's pair device, sized for noise
 XMIP ixp gip tail_i vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
 XMIN ixn gin tail_i vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
-* 22 of the channel's 24 tail fingers, about 1.1 mA
+* the channel's tail, about 1.1 mA
 XMIT tail_i vtail vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=24 ad=27.84 as=27.84 pd=109.9 ps=117.9
 
 * Q pair

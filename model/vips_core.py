@@ -8,22 +8,9 @@ from model import figures as fig
 from model.figures import FigureError
 
 TOP_WEIGHT = 0.9
-MAGNITUDE_STEP_DB = 2.0
-MAGNITUDES = 4
-STATES = 8
-LEVELS = MAGNITUDES * STATES
-STATE_DEG = 11.25
+LEVELS = 32
 TABLE_WEIGHTS = tuple(round(0.05 * i, 2) for i in range(20))
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-
-
-def level_weight(level):
-    """Weight of level 8m + j: A_m cos(j 11.25 deg), A_m 2 dB apart from 0.9 down."""
-    if not 0 <= level < LEVELS:
-        raise FigureError(f"no weight level {level}")
-    magnitude, state = divmod(level, STATES)
-    amplitude = TOP_WEIGHT * 10 ** (-MAGNITUDE_STEP_DB * magnitude / 20)
-    return amplitude * np.cos(np.radians(state * STATE_DEG))
 
 
 # split curve
@@ -58,11 +45,11 @@ def split_table(curves):
     return table
 
 
-def write_split_table(path, table):
+def split_table_text(table):
     lines = ["# weight " + " ".join(CORNERS) + " mean"]
     for row in table:
         lines.append(f"{row[0]:.2f} " + " ".join(f"{value:.5f}" for value in row[1:]))
-    Path(path).write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 # small-signal figures
@@ -105,24 +92,6 @@ def crosstalk(h_alone, h_with, frequency):
     return worst_signed(20 * np.log10(np.abs(ratio))), worst_signed(np.degrees(np.angle(ratio)))
 
 
-def node_admittance(path):
-    """Admittance into node X at 2.44 GHz from the probe run: vx for a 1 A probe."""
-    frequency, (vx, ix) = fig.read_vectors(path, 2, complex_values=True)
-    index = fig.frequency_index(frequency)
-    if vx[index] == 0:
-        raise FigureError(f"{path}: no voltage at node X")
-    return ix[index] / vx[index]
-
-
-def node_x_figures(y_zero, y_top):
-    """Conductance change (%) from w = 0 to the top weight, and the capacitance (fF) at each."""
-    if y_zero.real <= 0 or y_top.real <= 0:
-        raise FigureError("node X conductance is not positive")
-    omega = 2 * np.pi * fig.CENTRE_HZ
-    change = 100 * (y_top.real / y_zero.real - 1)
-    return float(change), float(y_zero.imag / omega * 1e15), float(y_top.imag / omega * 1e15)
-
-
 def bench_figures(folder):
     folder = Path(folder)
     h, frequency = read_levels(folder)
@@ -134,9 +103,6 @@ def bench_figures(folder):
     if len(scale_alone) != len(scale_with) or np.any(np.abs(scale_alone - scale_with) > 1e-6 * scale_alone):
         raise FigureError(f"{folder}: crosstalk files differ in frequency")
     crosstalk_db, crosstalk_deg = crosstalk(alone, with_q, scale_alone)
-
-    change, c_zero, c_top = node_x_figures(node_admittance(folder / "node_x_0.dat"),
-                                           node_admittance(folder / "node_x_1.dat"))
 
     difference, weight = read_split(folder / "split.dat")
     top_difference = split_difference(difference, weight, [TOP_WEIGHT])[0]
@@ -151,8 +117,5 @@ def bench_figures(folder):
         ("gain_phase_ghz", phase_frequency / 1e9),
         ("crosstalk_db", crosstalk_db),
         ("crosstalk_deg", crosstalk_deg),
-        ("x_ac_conductance_change_pct", change),
-        ("x_capacitance_ff", c_zero),
-        ("x_capacitance_top_ff", c_top),
         ("resonance_ghz", fig.resonance_frequency(wide_frequency, wide_h) / 1e9),
     ]

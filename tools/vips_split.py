@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""Split table of the interpolator's polarity quad from a design-bench run at the five corners.
+
+Prints, for each weight 0 to 0.95, the gate difference that gives it at each corner and their
+mean. `make vips-core` writes it to tools/vips_split.txt, which the DAC's taps are placed from.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import vips_core  # noqa: E402
+from model.figures import FigureError  # noqa: E402
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: vips_split.py RUN_FOLDER", file=sys.stderr)
+        return 2
+    runs = Path(argv[1]) / "spec" / "vips_core"
+    try:
+        curves = {corner: vips_core.read_split(runs / corner / "split.dat") for corner in vips_core.CORNERS}
+        print(vips_core.split_table_text(vips_core.split_table(curves)), end="")
+    except FigureError as error:
+        print(f"vips_split.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
