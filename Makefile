@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed grid cold-mismatch model-long mismatch-draws vips-core vips-trade clean
+.PHONY: ac build layout layout-png taps vips-taps test census datasheet sim-% crossed grid cold-mismatch model-long mismatch-draws vips-core vips-trade vips-dac vips-dac-temperature clean
 
 # main job: the ac bench at typical
 ac: build
@@ -15,9 +15,18 @@ SPAN ?= 0.194
 SHARE := tools/dac_share_mean.txt
 TAP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
+# interpolator DAC string: replica span at typical and the split table it was placed on
+VIPS_SPAN ?= 0.2418
+VIPS_SPLIT := tools/vips_split.txt
+
 # generated sources are rebuilt and must equal the committed ones
 build: layout
 	$(PYTHON) tools/dac_taps.py $(SHARE) --span $(SPAN) --check ip/dac.spice
+	$(PYTHON) tools/vips_taps.py $(VIPS_SPLIT) --span $(VIPS_SPAN) --check ip/vips_dac.spice
+
+# place the interpolator DAC's taps again from the split table
+vips-taps:
+	$(PYTHON) tools/vips_taps.py $(VIPS_SPLIT) --span $(VIPS_SPAN) --netlist ip/vips_dac.spice
 
 # place the taps again on the mean gain of the ac runs in RUNS, or of fresh runs at every corner
 # The runs must have been made with the string that ip/dac.spice holds now.
@@ -135,6 +144,14 @@ vips-trade:
 			|| { tail -5 build/sweeps/vips-trade/$$point/sim.log; exit 1; }; \
 	done
 	$(PYTHON) tools/vips_trade.py table build/sweeps/vips-trade
+
+# interpolator DAC on its own bench at the five corners, and its trim over temperature and
+# supply at tt
+vips-dac:
+	$(SIGNOFF) sim sweeps/vips_dac.toml vips_dac --corner $(TAP_CORNERS) --samples 0 -j $(JOBS) --out build/sweeps/vips-dac
+
+vips-dac-temperature:
+	$(SIGNOFF) sim sweeps/vips_dac_temperature.toml vips_dac --corner tt_cold,tt,tt_hot,tt_1v7,tt_1v9 --samples 0 -j $(JOBS) --out build/sweeps/vips-dac-temperature
 
 clean:
 	rm -rf build spec
