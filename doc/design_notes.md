@@ -1442,3 +1442,92 @@ already in the model (build/model-tt-feeds and build/model-corners-feeds) and af
 The cold corners still miss 0.5 dB, where the nominal step error is largest (0.21 dB at ss_cold and
 0.34 dB at ff_cold in the model), so the row model_step_error_mismatch keeps its corners = ["tt"].
 
+
+## Interpolator DAC
+
+The interpolator's weight DAC (ip/vips_dac.spice) hangs a string of 65 taps between two
+diode-connected replicas of the quad device whose sources sit on vx_rep. The high replica carries
+300 uA in two 4 um fingers, and the low one about 100 uA in 32 fingers, which puts the string's
+centre within 1.1 mV of a 32 um device at 275 uA (the w = 0 current) at tt. The span is 241 mV at
+tt and the string carries 40 uA (6.0 kohm). Each of the 32 nonzero levels has a pair of taps at
+the centre plus and minus half of its gate difference, taken from the mean column of
+tools/vips_split.txt, and tools/vips_taps.py writes the segments. Four banks of transmission gates
+pick each path's upper and lower level from the decoder's selects, the sign swaps them onto pos
+and neg, and each line reaches its 1 pF gate capacitor through 31 res_high_po segments of 99 ohm.
+On the neg line the same segments carry the offset trim.
+
+All figures below come from the schematic with `signoff sim` on bench/vips_dac.spice, which loads
+each gate line with 115 fF for two quad gates and their wire.
+
+**A trim tree in series with the neg line settled too slowly.** The first arrangement floated a
+trim string on the neg line and read it out through a five-level tree of transmission gates, in
+series with the filter. The lines sit between 1.1 and 1.4 V, where the nfet is all but off and the
+pfet has about 0.5 V of back bias, so each gate was over a kohm. With 8 um pfets and 2 pF the
+line's time constant was about 20 ns, and with 32 um pfets and 1 pF the neg line still took 64 ns
+to come within 0.5 mV after a step to the top level (working states before commit 22124ed, at tt).
+The tree now carries only the trim current. The current enters at the tap that the code picks and
+leaves at tap 16, so no current flows beyond either and the gate end of the 31-segment string sits
+(code - 16) steps from its switch end, whatever the switches' resistance. The pos line has the
+same string with no current. The settling to 0.5 mV fell to 42 ns at tt.
+
+**The trim step followed its current copies' output conductance.** The step is the trim current
+(about 5 uA from vfeed, so it follows iref) through one segment (it follows the poly sheet). With
+0.5 um pfets, copies of vfeed's own diode, the step moved by -5.1% at -40 C and +4.4% at 85 C at
+tt, against -12% and +11% for a step that scales with the span (`make vips-dac-temperature` on
+22124ed). The copies sit at about 0.48 V of drain-source voltage against 1.0 V on vfeed's diode,
+so their share of the feed moves with their output conductance, by -1.9% and +1.3%. The 1 um
+segments are about half head resistance, whose temperature coefficient opposes the body's, but by
+the difference they still rose by about 3% from -40 to 85 C. Trim pfets 0.9 um long lose share
+with temperature at about that rate, and the step now holds within 1% over temperature at tt. Supply
+still moves it by 1.8% for 0.1 V.
+
+| tt, 1.8 V unless named | Step (mV) | Against 27 C | Codes 0 and 31 (mV) |
+|---|---|---|---|
+| -40 C | 0.5036 | 0.991 | -8.06, +7.55 |
+| 27 C | 0.5081 | 1 | -8.13, +7.62 |
+| 85 C | 0.5054 | 0.995 | -8.09, +7.58 |
+| 1.7 V, 27 C | 0.4985 | 0.981 | -7.98, +7.47 |
+| 1.9 V, 27 C | 0.5168 | 1.017 | -8.27, +7.75 |
+
+These come from `make vips-dac-temperature` on commit 3569e3d. At the process corners the step is
+0.592 mV at ss_cold and 0.591 mV at ss_hot, and 0.417 and 0.422 mV at ff_cold and ff_hot, so a
+code found at 27 C holds over temperature at ss and ff too. The res corner and the pfets' process
+set the step's size at a corner, which the per-part search takes as it finds it. At ff the range is
+only -6.7 to +6.3 mV.
+
+**The span tracks the split curve only within about 4%.** At ff_cold the span is 0.813 of its tt
+value and at ss_hot 1.126, where the split table's gate difference for w = 0.9 needs 0.763 and
+1.165. The taps' worst error against the corner's own column is then +6.6 mV at ff_cold and
+-10.4 mV at ss_hot, and the worst weight error is +0.028 and -0.027. A scratch DC scan of
+single replica fingers at the five corners gave a span ratio between 0.805 and 0.810 at ff_cold
+for every high density from 12 to 37.5 uA/um and every low density from 0.4 to 3 uA/um, so no
+choice of the replica currents closes it. One difference that is left is the drain voltage: the
+quad devices sit at about 1.4 V and the replicas at their gate voltage. This is open.
+
+**The replicas' current does not lower the supply.** All of the DAC's 0.48 mA goes into vx_rep,
+whose sink in the bias block takes a fixed 0.81 to 0.84 mA at tt, and the follower makes up what
+the DAC does not push. Operating points at tt on 3569e3d (scratch decks, not kept) gave 1.278 mA
+for the bias block alone with its 50 uA reference and 1.305 mA with the DAC, so the DAC adds
+27 uA. The halved high replica therefore saves nothing, and with two 1.10 mA tails the bias block
+and DAC bring the interpolator to about 6.3 mW at tt before the decoder. The same runs give
+vx_rep at 0.319 V with the bias block alone and 0.401 V with the DAC. The bench's own 275 uA centre
+reference lifts it to 0.483 V, which moves every level by the same amount.
+
+Five corners, `make vips-dac` on commit 3569e3d:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Span (mV) | 241.4 | 217.0 | 271.9 | 196.3 | 260.0 |
+| Centre less the 275 uA reference (mV) | -1.08 | -0.88 | -1.45 | -2.78 | -1.80 |
+| Worst tap error against the corner's column (mV) | -2.96 | -2.26 | -10.43 | +6.62 | -7.61 |
+| Worst weight error | -0.010 | -0.014 | -0.027 | +0.028 | -0.015 |
+| Trim step (mV) | 0.508 | 0.592 | 0.591 | 0.417 | 0.422 |
+| Trim at codes 0 and 31 (mV) | -8.13, +7.62 | -9.48, +8.87 | -9.47, +8.85 | -6.67, +6.25 | -6.75, +6.33 |
+| Line offset at code 16, neg less pos (mV) | 0.17 | 0.18 | 0.29 | 0.15 | 0.15 |
+| Settling to 0.5 mV, zero to top level (ns) | 42.5 | 49.8 | 47.0 | 41.2 | 35.6 |
+| Settling to 0.5 mV, sign flip at the top (ns) | 45.0 | 52.8 | 50.4 | 40.8 | 37.5 |
+| vdd less the high replica's gate (V) | 0.382 | 0.242 | 0.196 | 0.605 | 0.538 |
+| DAC supply current (uA) | 481 | 446 | 470 | 485 | 512 |
+
+The line offset at code 16 is the trim's push and pull mismatch flowing through the switches and
+the string, a few tenths of a mV that the per-part trim takes up with the quads' own offset.
