@@ -1501,8 +1501,12 @@ value and at ss_hot 1.126, where the split table's gate difference for w = 0.9 n
 -10.4 mV at ss_hot, and the worst weight error is +0.028 and -0.027. A scratch DC scan of
 single replica fingers at the five corners gave a span ratio between 0.805 and 0.810 at ff_cold
 for every high density from 12 to 37.5 uA/um and every low density from 0.4 to 3 uA/um, so no
-choice of the replica currents closes it. One difference that is left is the drain voltage: the
-quad devices sit at about 1.4 V and the replicas at their gate voltage. This is open.
+choice of the replica currents closes it. The cause is the drain voltage. The quad devices sit at
+about 1.4 V and the replicas at their gate voltage, 0.7 to 0.9 V. In a scratch DC run of one 4 um
+finger at a fixed drain-source voltage (tt, ff_cold and ss_hot, not kept), the gate difference
+between the replicas' two densities was 0.790 of its tt value at ff_cold with 1.0 V on the drain
+and 0.820 with 0.7 V, and that between the quad's two densities at w = 0.9 moved alike (0.789 and
+0.816). A replica held at the quad's drain voltage needs a loop around it, so this is open.
 
 **The replicas' current does not lower the supply.** All of the DAC's 0.48 mA goes into vx_rep,
 whose sink in the bias block takes a fixed 0.81 to 0.84 mA at tt, and the follower makes up what
