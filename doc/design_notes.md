@@ -1442,3 +1442,139 @@ already in the model (build/model-tt-feeds and build/model-corners-feeds) and af
 The cold corners still miss 0.5 dB, where the nominal step error is largest (0.21 dB at ss_cold and
 0.34 dB at ff_cold in the model), so the row model_step_error_mismatch keeps its corners = ["tt"].
 
+
+## Interpolator core
+
+The interpolator's core (ip/vips_gm.spice, ip/polarity_quad.spice, ip/vips_tank_cap.spice and
+ip/vips_core.spice) is designed on its own bench, bench/vips_core.spice, which `make vips-core`
+runs at the five corners through sweeps/vips_core.toml. The bench feeds the channel's bias block
+with 50 uA, loads the core with the two tank inductors, the channel's 15 fF top-level wire loads
+and the mixer load, and sets the gate lines about a centre level taken from a diode replica of
+the quad device (275 uA, source on vx_rep). Each gate line has 1 kohm from its source and 2 pF to
+ground, which stands for the DAC's filter capacitor, because a quad gate left on 1 kohm alone is
+not at RF ground. Every figure in this section is from the schematic.
+
+The bench prints the gain-dependent phase as the largest phase spread of the I path over all 32
+nonzero weight levels, which is stricter than the spread over the four levels of one state that
+the interpolator's own figure takes. Its crosstalk is the change with the I weight at 0.9 when the
+Q weight moves from 0 to 0.9, with only the I source driving.
+
+**The tails came out at 1.0 mA with 22 fingers.** The channel's 24-finger tail gives 1.10 mA
+under signoff's ngspice (the 1.2 mA of its first cut was read without `ngbehavior=hsa`), so 22
+fingers gave 1.006 mA at tt. The interpolator's tails now use the channel's 24 fingers, which
+give 1.10 mA at tt and 1.08 to 1.11 mA over the corners.
+
+**The 12 nH tank left 1.5 dB of gain.** The four quad drains on each output, the mixer load and
+the wire load already hold about 110 fF, so a 12 nH tank needed an 81 um2 MIM for 2.74 GHz and
+kept only two thirds of the 18 nH tank's parallel resistance. It gave 1.5 dB at tt. With the channel's 18 nH inductors and a 6 um by 6 um MIM the resonance is 2.72 GHz at tt
+and the gain 3.1 dB (1.1 dB at ss_hot), so the interpolator keeps the inductor's default and needs
+no other inductance. The MIM still leaves about 60 fF in hand for the drawn core's wiring.
+
+**Node X sits too low for the pairs.** Node X follows vx_rep, and vx_rep depends on the current
+that the replicas push into it, because the bias block's follower carries the rest of a sink sized
+for the channel's 0.65 mA of replicas. With 275 uA pushed, vx_rep sits at 0.36 V at tt instead of
+the channel's 0.44 V, node X at 0.39 V, and the pairs are at the edge of triode: their drain-source
+voltage is 13 mV under Vdsat at tt, 16 mV at ss_cold and 57 mV at ss_hot, and a pair device has
+3.6 mS of gm against 1.8 mS of output conductance at tt. The core cannot fix this alone. A bias
+whose vx_rep sink is 375 uA smaller (the bench's vx_push, which adds that current into vx_rep)
+puts vx_rep back near 0.44 V, and then the pairs keep 17 mV (ss_hot) to 91 mV (ff_cold) above
+Vdsat and the gain rises to 3.5 to 5.5 dB over the corners (runs below).
+
+**Crosstalk is set by the quads' output conductance, which the tank cannot trade.** A quad device
+of 0.15 um length has about 0.16 mS of output conductance at 0.275 mA. At w = 0 the two devices
+on each node X carry equal currents, so node X stays at AC ground for an output voltage and each
+drain shows its whole output conductance. At w = 0.9 the strong device's output current has to
+pass node X, which the weak device hardly holds, so it is cascoded away. Each output's conductance
+therefore falls by roughly one device's output conductance as a quad's weight grows, and with the
+loaded tank that is about 1 dB of gain when the Q weight moves. The tank's slope only turns the
+phase part of it (table below). Two cures were tried on scratch copies of the core, neither kept.
+Quad devices of 0.25 um length bring the crosstalk to 0.29 to 0.45 dB, but node X's conductance
+then falls 18 to 20% and its capacitance grows to 90 to 105 fF, so the gain-dependent phase rises
+to 1.1 to 1.5 deg, and the DAC's replicas would have to follow. A shared cascode device
+(64 um by 0.15 um, gate on the outputs' common mode) between both quads and each output brings it
+to 0.17 to 0.32 dB and 0.28 to 0.42 deg, but the gain-dependent phase rises to 1.0 to 1.15 deg,
+because the quads' own conductance change had been cancelling part of the splitting term, and the
+lower quad drains pull node X down 30 mV, so the gain at ss_hot falls to -0.35 dB.
+
+**A failed const assignment in the bench left the gates at 0.9 V.** The ngspice control section
+keeps results across analyses in the constants plot. A `let const.NAME` made after an analysis
+does not create the vector, so the first runs left the gate levels unset. The bench now creates
+every such vector before the first analysis.
+
+### Interpolator core at the corners
+
+`make vips-core` on commit 0e12ad1 (build/sweeps/vips-core, schematic, vx_push at zero). The
+margins are the least drain-source voltage over Vdsat of the quads, the pairs and the tails, with
+the I weight at 0.9 and the Q weight at 0 and at 0.9.
+
+| Corner | Gain (dB) | Gain-dependent phase (deg) | Crosstalk (dB) | Crosstalk (deg) | X conductance change (%) | X capacitance (fF) | Resonance (GHz) | Pair margin (mV) | Tail margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.11 | 0.55 | 1.06 | 1.61 | -14.0 | 71 | 2.72 | -13 | 100 |
+| ss_cold | 3.49 | 0.91 | 1.13 | 0.89 | -15.2 | 79 | 2.61 | -16 | 145 |
+| ss_hot | 1.14 | 0.76 | 0.86 | 1.70 | -13.4 | 80 | 2.75 | -57 | 111 |
+| ff_cold | 5.16 | 0.63 | 1.11 | 1.43 | -12.9 | 61 | 2.70 | 40 | 90 |
+| ff_hot | 2.80 | 1.10 | 0.95 | 2.02 | -11.6 | 61 | 2.85 | 1 | 54 |
+
+The quads keep at least 1.09 V above Vdsat (ss_hot). Node X's conductance is gm plus gmbs of its
+two quad devices from the operating point, 8.4 to 12.2 mS at w = 0. The gain-dependent phase is
+worst at the band's lower edge at every corner but ss_cold, where it is at the upper edge.
+
+### Interpolator tank trade
+
+`make vips-trade` on commit 0e12ad1 (build/sweeps/vips-trade, schematic, 15 tanks at the five
+corners, 7 minutes and 12 CPU-min at JOBS=2). The MIM side sets the resonance and the de-Q length the
+loaded Q. The resonance is at tt, and the other columns are the worst corner.
+
+| MIM side (um) | De-Q length (um) | Resonance (GHz) | Gain-dependent phase (deg) | Crosstalk (dB) | Crosstalk (deg) | Least gain (dB) |
+|---|---|---|---|---|---|---|
+| 5 | 3 | 2.904 | 1.07 | 0.924 | 1.92 | -0.46 |
+| 5 | 4.5 | 2.893 | 1.56 | 1.044 | 2.53 | 0.44 |
+| 5 | 7 | 2.883 | 2.11 | 1.172 | 3.23 | 1.25 |
+| 5.5 | 3 | 2.819 | 0.89 | 0.961 | 1.72 | -0.18 |
+| 5.5 | 4.5 | 2.808 | 1.36 | 1.101 | 2.32 | 0.79 |
+| 5.5 | 7 | 2.798 | 1.92 | 1.257 | 3.03 | 1.67 |
+| 6 | 3 | 2.734 | 0.96 | 0.980 | 1.46 | 0.10 |
+| 6 | 4.5 | 2.723 | 1.10 | 1.133 | 2.02 | 1.14 |
+| 6 | 7 | 2.713 | 1.63 | 1.307 | 2.72 | 2.10 |
+| 6.5 | 3 | 2.650 | 1.61 | 0.974 | 1.12 | 0.36 |
+| 6.5 | 4.5 | 2.639 | 1.74 | 1.130 | 1.62 | 1.46 |
+| 6.5 | 7 | 2.630 | 1.91 | 1.333 | 2.26 | 2.51 |
+| 7 | 3 | 2.567 | 2.28 | 0.958 | -1.78 | 0.57 |
+| 7 | 4.5 | 2.557 | 2.60 | 1.120 | -2.24 | 1.74 |
+| 7 | 7 | 2.548 | 2.99 | 1.319 | -2.83 | 2.86 |
+
+The trade is the one the plan foresaw, in the phase. Lowering the resonance turns the crosstalk's
+phase from +1.9 deg through zero (near 2.6 GHz) to -1.8 deg, while the gain-dependent phase is
+least near 2.73 to 2.82 GHz and is 1.6 to 3 deg on either side of that null. A lower
+de-Q resistance flattens both but costs about 1 dB of gain for each step. The crosstalk in dB
+hardly moves, since it comes from the quads' output conductance. We chose a 6 um MIM with the
+channel's de-Q resistor (2.72 GHz at tt). Of the tanks that keep at least 1 dB of gain at every
+corner it has the least gain-dependent phase, 0.14 deg more than the same MIM with a 3 um de-Q
+resistor, which leaves 0.1 dB at ss_hot. The aims (0.5 deg, 0.1 dB and 0.3 deg, 0 dB) are met only for
+the gain.
+
+**Holding node X's conductance with wider quads.** Quad devices of 48 um (12 fingers) at the same
+current and length, with the replica widened to match and the MIM cut to 4 um to hold the
+resonance, were run at the five corners on a scratch copy of the core (commit 0e12ad1 otherwise).
+They were not kept: the X conductance change improves by about 2.5 points, but node X's
+capacitance grows by a third and their output conductance raises the crosstalk.
+
+| Quad device | X conductance change (%) | X capacitance (fF) | Gain-dependent phase (deg) | Crosstalk (dB) | Crosstalk (deg) | Least gain (dB) |
+|---|---|---|---|---|---|---|
+| 32 um, 6 um MIM (chosen) | -11.6 to -15.2 | 61 to 80 | 0.55 to 1.10 | 0.86 to 1.13 | 0.89 to 2.02 | 1.14 |
+| 48 um, 4 um MIM | -9.3 to -12.9 | 83 to 108 | 0.44 to 1.00 | 0.97 to 1.22 | 1.11 to 1.94 | 1.40 |
+
+At 64 um the drains alone put the resonance at 2.59 GHz with a 3 um MIM, below the tuning range
+of the 18 nH tank, and node X holds 122 fF at tt for a change of -10.1%. The product of node X's
+capacitance and its conductance change, which sets the splitting term, grows with the width in
+moderate inversion, so wider quads do not buy the 5% that the plan asks for.
+
+**The other experiments at the five corners**, each on a scratch copy of the core at commit
+0e12ad1 with the one change and the bench otherwise as committed:
+
+| Change | Gain (dB) | Gain-dependent phase (deg) | Crosstalk (dB) | Crosstalk (deg) | Pair margin (mV) |
+|---|---|---|---|---|---|
+| none (chosen) | 1.14 to 5.16 | 0.55 to 1.10 | 0.86 to 1.13 | 0.89 to 2.02 | -57 to 40 |
+| vx_push = 375 uA | 3.50 to 5.46 | 0.48 to 1.15 | 1.01 to 1.29 | 0.94 to 2.23 | 17 to 91 |
+| quads 32 um by 0.25 um, 6 um MIM | 0.93 to 5.44 | 1.09 to 1.52 | 0.29 to 0.45 | 0.48 to 0.73 | -64 to 22 |
+| shared cascode, 7 um MIM | -0.35 to 5.38 | 0.99 to 1.15 | 0.17 to 0.32 | -0.42 to -0.28 | -81 to 10 |

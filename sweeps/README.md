@@ -11,10 +11,15 @@ misses too.
 | `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 5 min at JOBS=2 |
 | `make grid` | build/sweeps/grid.toml, written by tools/grid.py | the ac bench without mismatch samples at each of the 80 crossings, then the worst crossing of each row | 38 to 53 min at JOBS=2 or 3 on the extracted core, DAC and bias |
 | `make mismatch-draws` | signoff/vga.toml | the ac bench at tt with 30 mismatch samples, in three more draws (`--seed 1`, 2 and 3), then tools/mismatch_draws.py over them | 65 min at JOBS=2 on the extracted channel |
+| `make vips-core` | sweeps/vips_core.toml | the interpolator core's design bench at the five corners, then tools/vips_split.py writes tools/vips_split.txt | 0.5 min at JOBS=2 on the schematic core |
+| `make vips-trade` | build/sweeps/vips-trade/NAME/config.toml, written by tools/vips_trade.py | the same bench with each of 15 tank capacitor blocks at the five corners, then the trade table | 7 min (12 CPU-min) at JOBS=2 on the schematic core |
 
 All take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
 build/sweeps/NAME/spec/values.csv. A missed row makes the target fail at the end, after every
 bench has run.
+
+The two interpolator targets have no rows. They print their figures, and their results are in
+doc/design_notes.md under "Interpolator core".
 
 ## Grid
 
