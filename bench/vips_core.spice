@@ -183,6 +183,17 @@ let vout = v(outp) - v(outn)
 let vin = v(ip) - v(in)
 wrdata crosstalk_1.dat vout vin
 destroy
+
+* Q at 0.9 cos(45 deg), the diagonal state's weight, for the part that differs between states
+let level_pos = const.centre + const.target_difference[4] / 2
+let level_neg = const.centre - const.target_difference[4] / 2
+alter vq_pos dc = $&level_pos
+alter vq_neg dc = $&level_neg
+ac lin 9 2.40g 2.48g
+let vout = v(outp) - v(outn)
+let vin = v(ip) - v(in)
+wrdata crosstalk_2.dat vout vin
+destroy
 let level = const.centre
 alter vq_pos dc = $&level
 alter vq_neg dc = $&level

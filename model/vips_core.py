@@ -92,17 +92,43 @@ def crosstalk(h_alone, h_with, frequency):
     return worst_signed(20 * np.log10(np.abs(ratio))), worst_signed(np.degrees(np.angle(ratio)))
 
 
+def state_crosstalk(h_alone, h_top, h_diagonal, frequency):
+    """Change of the I path from the axis state to the diagonal state at the top magnitude.
+
+    The shared output's admittance is a + b w^2 + c w^4 in each path's weight, so over the states
+    of one magnitude only c moves it. With Q at the top weight A and at A/sqrt(2), that change is
+    twice the log ratio at A/sqrt(2) less the log ratio at A, in dB and deg, the largest over the band.
+    """
+    mask = fig.band_mask(frequency)
+    top = np.log(h_top[mask] / h_alone[mask])
+    diagonal = np.log(h_diagonal[mask] / h_alone[mask])
+    change = 2 * diagonal - top
+    return worst_signed(change.real * 20 / np.log(10)), worst_signed(np.degrees(change.imag))
+
+
+def read_crosstalk(folder):
+    """Frequencies and the I path's response with Q at zero, at the top weight and at the diagonal weight."""
+    frequency, responses = None, []
+    for index in range(3):
+        path = Path(folder) / f"crosstalk_{index}.dat"
+        scale, response = fig.read_ac_response(path)
+        if frequency is None:
+            frequency = scale
+        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
+            raise FigureError(f"{path}: frequencies differ from crosstalk_0.dat")
+        responses.append(response)
+    return frequency, responses
+
+
 def bench_figures(folder):
     folder = Path(folder)
     h, frequency = read_levels(folder)
     centre = fig.frequency_index(frequency)
     phase_spread, phase_frequency = gain_phase_deg(h, frequency)
 
-    scale_alone, alone = fig.read_ac_response(folder / "crosstalk_0.dat")
-    scale_with, with_q = fig.read_ac_response(folder / "crosstalk_1.dat")
-    if len(scale_alone) != len(scale_with) or np.any(np.abs(scale_alone - scale_with) > 1e-6 * scale_alone):
-        raise FigureError(f"{folder}: crosstalk files differ in frequency")
-    crosstalk_db, crosstalk_deg = crosstalk(alone, with_q, scale_alone)
+    crosstalk_frequency, (alone, with_q, diagonal) = read_crosstalk(folder)
+    crosstalk_db, crosstalk_deg = crosstalk(alone, with_q, crosstalk_frequency)
+    state_db, state_deg = state_crosstalk(alone, with_q, diagonal, crosstalk_frequency)
 
     difference, weight = read_split(folder / "split.dat")
     top_difference = split_difference(difference, weight, [TOP_WEIGHT])[0]
@@ -117,5 +143,7 @@ def bench_figures(folder):
         ("gain_phase_ghz", phase_frequency / 1e9),
         ("crosstalk_db", crosstalk_db),
         ("crosstalk_deg", crosstalk_deg),
+        ("state_crosstalk_db", state_db),
+        ("state_crosstalk_deg", state_deg),
         ("resonance_ghz", fig.resonance_frequency(wide_frequency, wide_h) / 1e9),
     ]

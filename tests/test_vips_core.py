@@ -81,6 +81,22 @@ def test_bench_figures_known_answers(tmp_path):
     assert figures["top_difference_v"] == pytest.approx(0.18)
 
 
+def test_state_crosstalk_known_answer(tmp_path):
+    # 2 * 0.03 - 0.05 / 2 = 0.035 dB and 2 * -0.08 + 0.2 / 2 = -0.06 deg at 2.40 GHz, the worst
+    make_vips_cases.write_core_run(tmp_path)
+    figures = figures_of(tmp_path)
+    assert figures["state_crosstalk_db"] == pytest.approx(0.035, abs=1e-6)
+    assert figures["state_crosstalk_deg"] == pytest.approx(-0.06, abs=1e-6)
+
+
+def test_state_crosstalk_of_a_quadratic_admittance_is_zero():
+    frequency = make_vips_cases.BAND
+    alone = np.ones(len(frequency), dtype=complex)
+    top = alone * np.exp(0.02 + 0.01j)
+    diagonal = alone * np.exp(0.01 + 0.005j)
+    assert vips_core.state_crosstalk(alone, top, diagonal, frequency) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
 def test_worst_frequency_in_both_orders(tmp_path):
     for worst in (2.41e9, 2.47e9):
         folder = tmp_path / f"{worst:.0f}"

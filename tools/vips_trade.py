@@ -76,6 +76,8 @@ def point_row(folder, corners):
         "gain_phase_deg": max(figures[corner]["gain_phase_deg"] for corner in corners),
         "crosstalk_db": worst("crosstalk_db"),
         "crosstalk_deg": worst("crosstalk_deg"),
+        "state_crosstalk_db": worst("state_crosstalk_db"),
+        "state_crosstalk_deg": worst("state_crosstalk_deg"),
         "gain_db": min(figures[corner]["gain_db"] for corner in corners),
     }
 
@@ -85,13 +87,14 @@ def table(out, corners):
     lines = [f"Corners: {', '.join(corners)}. Resonance at {corners[0]}, the other columns the worst corner.",
              "",
              "| MIM side (um) | De-Q length (um) | Resonance (GHz) | Gain-dependent phase (deg) "
-             "| Crosstalk (dB) | Crosstalk (deg) | Least gain (dB) |",
-             "|---|---|---|---|---|---|---|"]
+             "| Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Least gain (dB) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for side in MIM_SIDES_UM:
         for length in DEQ_LENGTHS_UM:
             row = point_row(out / point_name(side, length), corners)
             lines.append(f"| {side:g} | {length:g} | {row['resonance_ghz']:.3f} | {row['gain_phase_deg']:.2f} "
-                         f"| {row['crosstalk_db']:.3f} | {row['crosstalk_deg']:.2f} | {row['gain_db']:.2f} |")
+                         f"| {row['crosstalk_db']:.3f} | {row['crosstalk_deg']:.2f} | {row['state_crosstalk_db']:.3f} "
+                         f"| {row['state_crosstalk_deg']:.2f} | {row['gain_db']:.2f} |")
     print("\n".join(lines))
 
 

@@ -10,8 +10,12 @@ WIDE = np.linspace(1.5e9, 4e9, 101)
 
 
 def write_core_run(folder, gain_db=6.0, phase_spread_deg=0.4, worst_hz=2.46e9, crosstalk_db=0.05,
-                   crosstalk_deg=-0.2, resonance_hz=2.70e9, split_slope=5.0):
-    """Level k has phase -100 deg plus phase_spread_deg * k / 31 at worst_hz and half that elsewhere."""
+                   crosstalk_deg=-0.2, diagonal_db=0.03, diagonal_deg=-0.08, resonance_hz=2.70e9, split_slope=5.0):
+    """Level k has phase -100 deg plus phase_spread_deg * k / 31 at worst_hz and half that elsewhere.
+
+    The crosstalk with Q at the top is halved at 2.40 GHz, and with Q at the diagonal weight it is
+    the same across the band.
+    """
     vin = np.ones(len(BAND), dtype=complex)
     for level in range(32):
         shift = np.where(np.isclose(BAND, worst_hz), phase_spread_deg, phase_spread_deg / 2) * level / 31
@@ -23,6 +27,7 @@ def write_core_run(folder, gain_db=6.0, phase_spread_deg=0.4, worst_hz=2.46e9, c
     with_q = alone * phasor(crosstalk_db, crosstalk_deg)
     with_q[0] = alone[0] * phasor(crosstalk_db / 2, crosstalk_deg / 2)
     write_vectors(folder / "crosstalk_1.dat", BAND, [with_q, vin])
+    write_vectors(folder / "crosstalk_2.dat", BAND, [alone * phasor(diagonal_db, diagonal_deg), vin])
 
     peak = 1.0 / (1.0 + 1j * 3.0 * (WIDE / resonance_hz - resonance_hz / WIDE))
     write_vectors(folder / "ac_wide.dat", WIDE, [peak, np.ones(len(WIDE), dtype=complex)])
