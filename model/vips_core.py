@@ -80,6 +80,15 @@ def gain_phase_deg(h_levels, frequency):
     return float(spread[worst]), float(frequency[mask][worst])
 
 
+def state_gain_phase_deg(h_levels, frequency):
+    """Largest phase spread over the four magnitudes of one state j (levels j, 8 + j, 16 + j, 24 + j)."""
+    mask = fig.band_mask(frequency)
+    by_state = h_levels[:, mask].reshape(4, 8, -1)
+    relative = np.degrees(np.angle(by_state / by_state[0]))
+    spread = np.max(relative, axis=0) - np.min(relative, axis=0)
+    return float(np.max(spread))
+
+
 def worst_signed(values):
     values = np.asarray(values, dtype=float)
     return float(values[np.argmax(np.abs(values))])
@@ -141,6 +150,7 @@ def bench_figures(folder):
         ("phase_deg", float(np.degrees(np.angle(h[0, centre])))),
         ("gain_phase_deg", phase_spread),
         ("gain_phase_ghz", phase_frequency / 1e9),
+        ("state_gain_phase_deg", state_gain_phase_deg(h, frequency)),
         ("crosstalk_db", crosstalk_db),
         ("crosstalk_deg", crosstalk_deg),
         ("state_crosstalk_db", state_db),

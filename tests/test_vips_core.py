@@ -112,6 +112,19 @@ def test_crosstalk_keeps_its_sign(tmp_path):
     assert figures["crosstalk_deg"] == pytest.approx(0.7, abs=1e-6)
 
 
+def test_state_gain_phase_takes_the_magnitudes_of_one_state():
+    frequency = make_vips_cases.BAND
+    phase = np.zeros((32, len(frequency)))
+    phase[3] = 0.2           # state 3 at the top magnitude
+    phase[27] = -0.3         # state 3 at the lowest magnitude
+    phase[8 + 5, 4] = 0.4    # state 5 at one frequency
+    h = np.exp(1j * np.radians(phase))
+    assert vips_core.state_gain_phase_deg(h, frequency) == pytest.approx(0.5)
+    phase[8 + 5, 4] = 0.7
+    h = np.exp(1j * np.radians(phase))
+    assert vips_core.state_gain_phase_deg(h, frequency) == pytest.approx(0.7)
+
+
 def test_worst_signed_in_both_orders():
     assert vips_core.worst_signed([0.1, -0.3]) == -0.3
     assert vips_core.worst_signed([-0.1, 0.3]) == 0.3

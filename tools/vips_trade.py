@@ -74,6 +74,7 @@ def point_row(folder, corners):
     return {
         "resonance_ghz": figures[corners[0]]["resonance_ghz"],
         "gain_phase_deg": max(figures[corner]["gain_phase_deg"] for corner in corners),
+        "state_gain_phase_deg": max(figures[corner]["state_gain_phase_deg"] for corner in corners),
         "crosstalk_db": worst("crosstalk_db"),
         "crosstalk_deg": worst("crosstalk_deg"),
         "state_crosstalk_db": worst("state_crosstalk_db"),
@@ -87,8 +88,9 @@ def table(out, corners):
     lines = [f"Corners: {', '.join(corners)}. Resonance at {corners[0]}, the other columns the worst corner.",
              "",
              "| MIM side (um) | De-Q length (um) | Resonance (GHz) | Gain-dependent phase (deg) "
-             "| Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Least gain (dB) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) "
+             "| Least gain (dB) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for side in MIM_SIDES_UM:
         for length in DEQ_LENGTHS_UM:
             row = point_row(out / point_name(side, length), corners)
