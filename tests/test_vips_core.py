@@ -180,3 +180,15 @@ def test_point_row_with_a_missing_corner_fails(tmp_path):
     make_vips_cases.write_core_run(folder)
     with pytest.raises(FigureError):
         vips_trade.point_row(tmp_path, ["tt", "ff_cold"])
+
+
+def test_table_rows_match_the_header(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(vips_trade, "MIM_SIDES_UM", (6.0,))
+    monkeypatch.setattr(vips_trade, "DEQ_LENGTHS_UM", (4.5,))
+    folder = tmp_path / vips_trade.point_name(6.0, 4.5) / "run" / "spec" / "vips_core" / "tt"
+    folder.mkdir(parents=True)
+    make_vips_cases.write_core_run(folder, phase_spread_deg=0.4)
+    vips_trade.table(tmp_path, ["tt"])
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("|")]
+    assert len({line.count("|") for line in rows}) == 1
+    assert "| 6 | 4.5 | 2.700 | 0.40 |" in rows[-1]

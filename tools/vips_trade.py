@@ -95,7 +95,7 @@ def table(out, corners):
         for length in DEQ_LENGTHS_UM:
             row = point_row(out / point_name(side, length), corners)
             lines.append(f"| {side:g} | {length:g} | {row['resonance_ghz']:.3f} | {row['gain_phase_deg']:.2f} "
-                         f"| {row['crosstalk_db']:.3f} | {row['crosstalk_deg']:.2f} | {row['state_crosstalk_db']:.3f} "
+                         f"| {row['state_gain_phase_deg']:.2f} | {row['crosstalk_db']:.3f} | {row['crosstalk_deg']:.2f} | {row['state_crosstalk_db']:.3f} "
                          f"| {row['state_crosstalk_deg']:.2f} | {row['gain_db']:.2f} |")
     print("\n".join(lines))
 
