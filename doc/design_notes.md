@@ -1456,9 +1456,10 @@ not at RF ground. Every figure in this section is from the schematic.
 
 The bench prints the gain from the I pins to the loaded output with the I weight at 0.9, the least
 over the band. It prints the gain-dependent phase as the largest phase spread of the I path over
-all 32 nonzero weight levels, which is stricter than the spread over the four levels of one state
-that the interpolator's own figure takes. Its crosstalk is the change with the I weight at 0.9 when
-the Q weight moves from 0 to 0.9, with only the I source driving.
+all 32 nonzero weight levels, and also as the largest spread over the four magnitudes of one state
+j (levels j, 8 + j, 16 + j and 24 + j), which is the I path's part of the interpolator's own
+figure. Its crosstalk is the change with the I weight at 0.9 when the Q weight moves from 0 to
+0.9, with only the I source driving.
 
 That crosstalk moves the magnitude of the state vector, which no state of the table does. Since
 the shared output's admittance is a + b w^2 + c w^4 in each path's weight, the states of one
@@ -1475,9 +1476,10 @@ give 1.10 mA at tt and 1.08 to 1.11 mA over the corners.
 
 **The 12 nH tank left 1.5 dB of gain.** The four quad drains on each output, the mixer load and
 the wire load already hold about 110 fF, so a 12 nH tank needed an 81 um2 MIM for 2.74 GHz and
-kept only two thirds of the 18 nH tank's parallel resistance. It gave 1.5 dB at tt. With the channel's 18 nH inductors and a 6 um by 6 um MIM the resonance is 2.72 GHz at tt
-and the gain 3.1 dB (1.1 dB at ss_hot), so the interpolator keeps the inductor's default and needs
-no other inductance. The MIM still leaves about 60 fF in hand for the drawn core's wiring.
+kept only two thirds of the 18 nH tank's parallel resistance. It gave 1.5 dB at tt. With the
+channel's 18 nH inductors and a 6 um by 6 um MIM the resonance is 2.72 GHz at tt and the gain
+3.1 dB (1.1 dB at ss_hot), so the interpolator keeps the inductor's default and needs no other
+inductance. The MIM still leaves about 60 fF in hand for the drawn core's wiring.
 
 **Node X sits too low for the pairs.** Node X follows vx_rep, and vx_rep depends on the current
 that the replicas push into it, because the bias block's follower carries the rest of a sink sized
@@ -1512,17 +1514,17 @@ every such vector before the first analysis.
 
 ### Interpolator core at the corners
 
-`make vips-core` on commit 4adb1ee (build/sweeps/vips-core, schematic, vx_push at zero). The
+`make vips-core` on commit 19ed8c9 (build/sweeps/vips-core, schematic, vx_push at zero). The
 margins are the least drain-source voltage over Vdsat of the quads, the pairs and the tails, with
 the I weight at 0.9 and the Q weight at 0 and at 0.9.
 
-| Corner | Gain (dB) | Gain-dependent phase (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | X conductance change (%) | X capacitance (fF) | Resonance (GHz) | Pair margin (mV) | Tail margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.11 | 0.55 | 1.06 | 1.61 | -0.18 | -0.24 | -14.0 | 71 | 2.72 | -13 | 100 |
-| ss_cold | 3.49 | 0.91 | 1.13 | 0.89 | -0.20 | 0.11 | -15.2 | 79 | 2.61 | -16 | 145 |
-| ss_hot | 1.14 | 0.76 | 0.86 | 1.70 | -0.15 | -0.26 | -13.4 | 80 | 2.75 | -57 | 111 |
-| ff_cold | 5.16 | 0.63 | 1.11 | 1.43 | -0.16 | -0.21 | -12.9 | 61 | 2.70 | 40 | 90 |
-| ff_hot | 2.80 | 1.10 | 0.95 | 2.02 | -0.14 | -0.29 | -11.6 | 61 | 2.85 | 1 | 54 |
+| Corner | Gain (dB) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | X conductance change (%) | X capacitance (fF) | Resonance (GHz) | Pair margin (mV) | Tail margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.11 | 0.55 | 0.44 | 1.06 | 1.61 | -0.18 | -0.24 | -14.0 | 71 | 2.72 | -13 | 100 |
+| ss_cold | 3.49 | 0.91 | 0.76 | 1.13 | 0.89 | -0.20 | 0.11 | -15.2 | 79 | 2.61 | -16 | 145 |
+| ss_hot | 1.14 | 0.76 | 0.62 | 0.86 | 1.70 | -0.15 | -0.26 | -13.4 | 80 | 2.75 | -57 | 111 |
+| ff_cold | 5.16 | 0.63 | 0.51 | 1.11 | 1.43 | -0.16 | -0.21 | -12.9 | 61 | 2.70 | 40 | 90 |
+| ff_hot | 2.80 | 1.10 | 0.89 | 0.95 | 2.02 | -0.14 | -0.29 | -11.6 | 61 | 2.85 | 1 | 54 |
 
 The quads keep at least 1.09 V above Vdsat (ss_hot). Node X's conductance is gm plus gmbs of its
 two quad devices from the operating point, 8.4 to 12.2 mS at w = 0. The gain-dependent phase is
@@ -1530,71 +1532,76 @@ worst at the band's lower edge at every corner but ss_cold, where it is at the u
 
 ### Interpolator tank trade
 
-`make vips-trade` on commit 4adb1ee (build/sweeps/vips-trade, schematic, 15 tanks at the five
-corners, 7 minutes and 12 CPU-min at JOBS=2). The MIM side sets the resonance and the de-Q length the
-loaded Q. The resonance is at tt, and the other columns are the worst corner.
+`make vips-trade` on commit 19ed8c9 (build/sweeps/vips-trade, schematic, 15 tanks at the five
+corners, 7 minutes and 12 CPU-min at JOBS=2), its table printed again from the same runs by
+`python3 tools/vips_trade.py table build/sweeps/vips-trade` on commit 8b612b5. The MIM side sets
+the resonance and the de-Q length the loaded Q. The resonance is at tt, and the other columns are
+the worst corner.
 
-| MIM side (um) | De-Q length (um) | Resonance (GHz) | Gain-dependent phase (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Least gain (dB) |
-|---|---|---|---|---|---|---|---|---|
-| 5 | 3 | 2.904 | 1.07 | 0.924 | 1.92 | -0.161 | -0.28 | -0.46 |
-| 5 | 4.5 | 2.893 | 1.56 | 1.044 | 2.53 | -0.186 | -0.40 | 0.44 |
-| 5 | 7 | 2.883 | 2.11 | 1.172 | 3.23 | -0.212 | -0.53 | 1.25 |
-| 5.5 | 3 | 2.819 | 0.89 | 0.961 | 1.72 | -0.168 | -0.24 | -0.18 |
-| 5.5 | 4.5 | 2.808 | 1.36 | 1.101 | 2.32 | -0.197 | -0.34 | 0.79 |
-| 5.5 | 7 | 2.798 | 1.92 | 1.257 | 3.03 | -0.230 | -0.47 | 1.67 |
-| 6 | 3 | 2.734 | 0.96 | 0.980 | 1.46 | -0.171 | -0.20 | 0.10 |
-| 6 | 4.5 | 2.723 | 1.10 | 1.133 | 2.02 | -0.203 | -0.29 | 1.14 |
-| 6 | 7 | 2.713 | 1.63 | 1.307 | 2.72 | -0.240 | -0.42 | 2.10 |
-| 6.5 | 3 | 2.650 | 1.61 | 0.974 | 1.12 | -0.169 | 0.27 | 0.36 |
-| 6.5 | 4.5 | 2.639 | 1.74 | 1.130 | 1.62 | -0.200 | 0.33 | 1.46 |
-| 6.5 | 7 | 2.630 | 1.91 | 1.333 | 2.26 | -0.237 | 0.41 | 2.51 |
-| 7 | 3 | 2.567 | 2.28 | 0.958 | -1.78 | -0.165 | 0.43 | 0.57 |
-| 7 | 4.5 | 2.557 | 2.60 | 1.120 | -2.24 | -0.194 | 0.55 | 1.74 |
-| 7 | 7 | 2.548 | 2.99 | 1.319 | -2.83 | -0.229 | 0.70 | 2.86 |
+| MIM side (um) | De-Q length (um) | Resonance (GHz) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Least gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 5 | 3 | 2.904 | 1.07 | 0.87 | 0.924 | 1.92 | -0.161 | -0.28 | -0.46 |
+| 5 | 4.5 | 2.893 | 1.56 | 1.27 | 1.044 | 2.53 | -0.186 | -0.40 | 0.44 |
+| 5 | 7 | 2.883 | 2.11 | 1.72 | 1.172 | 3.23 | -0.212 | -0.53 | 1.25 |
+| 5.5 | 3 | 2.819 | 0.89 | 0.72 | 0.961 | 1.72 | -0.168 | -0.24 | -0.18 |
+| 5.5 | 4.5 | 2.808 | 1.36 | 1.11 | 1.101 | 2.32 | -0.197 | -0.34 | 0.79 |
+| 5.5 | 7 | 2.798 | 1.92 | 1.56 | 1.257 | 3.03 | -0.230 | -0.47 | 1.67 |
+| 6 | 3 | 2.734 | 0.96 | 0.80 | 0.980 | 1.46 | -0.171 | -0.20 | 0.10 |
+| 6 | 4.5 | 2.723 | 1.10 | 0.89 | 1.133 | 2.02 | -0.203 | -0.29 | 1.14 |
+| 6 | 7 | 2.713 | 1.63 | 1.33 | 1.307 | 2.72 | -0.240 | -0.42 | 2.10 |
+| 6.5 | 3 | 2.650 | 1.61 | 1.33 | 0.974 | 1.12 | -0.169 | 0.27 | 0.36 |
+| 6.5 | 4.5 | 2.639 | 1.74 | 1.45 | 1.130 | 1.62 | -0.200 | 0.33 | 1.46 |
+| 6.5 | 7 | 2.630 | 1.91 | 1.59 | 1.333 | 2.26 | -0.237 | 0.41 | 2.51 |
+| 7 | 3 | 2.567 | 2.28 | 1.88 | 0.958 | -1.78 | -0.165 | 0.43 | 0.57 |
+| 7 | 4.5 | 2.557 | 2.60 | 2.15 | 1.120 | -2.24 | -0.194 | 0.55 | 1.74 |
+| 7 | 7 | 2.548 | 2.99 | 2.48 | 1.319 | -2.83 | -0.229 | 0.70 | 2.86 |
 
 The trade is the one the plan foresaw, in the phase. Lowering the resonance turns the crosstalk's
 phase from +1.9 deg through zero (near 2.6 GHz) to -1.8 deg, while the gain-dependent phase is
 least near 2.73 to 2.82 GHz and is 1.6 to 3 deg on either side of that null. The state crosstalk's
 phase crosses zero higher, near 2.68 GHz, and stays within 0.3 deg from 2.65 to 2.82 GHz with the
-3 um de-Q resistor. A lower de-Q resistance flattens every phase but costs about 1 dB of
-gain for each step. The crosstalk in dB hardly moves, since it comes from the quads' output
-conductance, and the state crosstalk in dB stays at 0.16 to 0.24 dB.
+3 um de-Q resistor. A lower de-Q resistance flattens every phase but costs about 1 dB of gain for
+each step. The crosstalk in dB hardly moves, since it comes from the quads' output conductance,
+and the state crosstalk in dB stays at 0.16 to 0.24 dB.
 
 We chose a 6 um MIM with the channel's de-Q resistor (2.72 GHz at tt). Of the tanks that keep at
 least 1 dB of gain at every corner it has the least gain-dependent phase, 0.14 deg more than the
 same MIM with a 3 um de-Q resistor, which leaves 0.1 dB at ss_hot. Against the aims at every
 corner, the gain (at least 0 dB) and the state crosstalk's phase (0.29 deg against 0.3 deg) are
-met, while the gain-dependent phase (1.10 deg against 0.5 deg), the crosstalk (1.13 dB and
-2.02 deg against 0.1 dB and 0.3 deg) and the state crosstalk's gain (0.20 dB against 0.1 dB) are
-not.
+met, while the gain-dependent phase (1.10 deg over all levels and 0.89 deg over one state's four
+magnitudes, against 0.5 deg), the crosstalk (1.13 dB and 2.02 deg against 0.1 dB and 0.3 deg) and
+the state crosstalk's gain (0.20 dB against 0.1 dB) are not.
 
 **Holding node X's conductance with wider quads.** Quad devices of 48 um (12 fingers) at the same
 current and length, with the replica widened to match and the MIM cut to 4 um to hold the
-resonance, were run at the five corners on a scratch copy of the core (commit 4adb1ee otherwise).
-They were not kept: the X conductance change improves by about 2.5 points, but node X's
-capacitance grows by a third and their output conductance raises the crosstalk.
+resonance, were run at the five corners on a scratch copy of the core (commit 4adb1ee otherwise,
+read as the runs below). They were not kept. The X conductance change improves by about 2.5 points and the gain-dependent
+phase by about 0.1 deg, which a retune of the tank moves as much, while node X's capacitance grows
+by a third, their output conductance raises the crosstalk by 0.08 dB, and the DAC's replicas would
+have to follow the lower current density.
 
-| Quad device | X conductance change (%) | X capacitance (fF) | Gain-dependent phase (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Least gain (dB) |
-|---|---|---|---|---|---|---|---|---|
-| 32 um, 6 um MIM (chosen) | -15.2 to -11.6 | 61 to 80 | 0.55 to 1.10 | 0.86 to 1.13 | 0.89 to 2.02 | -0.20 to -0.14 | -0.29 to 0.11 | 1.14 |
-| 48 um, 4 um MIM | -12.9 to -9.3 | 83 to 108 | 0.44 to 1.00 | 0.97 to 1.22 | 1.11 to 1.94 | -0.20 to -0.13 | -0.25 to -0.12 | 1.40 |
+| Quad device | X conductance change (%) | X capacitance (fF) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Least gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 32 um, 6 um MIM (chosen) | -15.2 to -11.6 | 61 to 80 | 0.55 to 1.10 | 0.44 to 0.89 | 0.86 to 1.13 | 0.89 to 2.02 | -0.20 to -0.14 | -0.29 to 0.11 | 1.14 |
+| 48 um, 4 um MIM | -12.9 to -9.3 | 83 to 108 | 0.44 to 1.00 | 0.35 to 0.81 | 0.97 to 1.22 | 1.11 to 1.94 | -0.20 to -0.13 | -0.25 to -0.12 | 1.40 |
 
 At 64 um the drains alone put the resonance at 2.59 GHz with a 3 um MIM, below the tuning range
 of the 18 nH tank, and node X holds 122 fF at tt for a change of -10.1%. The product of node X's
 capacitance and its conductance change, which sets the splitting term, grows with the width in
-moderate inversion, so wider quads do not buy the 5% that the plan asks for.
+moderate inversion, and even 64 um leaves twice the 5% change that the plan asks for.
 
 **The other experiments at the five corners**, each on a scratch copy of the core at commit
 4adb1ee with the one change and the bench otherwise as committed (a scratch script under build/
 copies ip/ and the bench, makes the change and runs signoff sim at the five corners; it is not
-kept). Each range runs from the least to the greatest value over the corners.
+kept). The gain-dependent phase of one state was read from the same runs by the post script of
+commit 19ed8c9. Each range runs from the least to the greatest value over the corners.
 
-| Change | Gain (dB) | Gain-dependent phase (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Pair margin (mV) |
-|---|---|---|---|---|---|---|---|
-| none (chosen) | 1.14 to 5.16 | 0.55 to 1.10 | 0.86 to 1.13 | 0.89 to 2.02 | -0.20 to -0.14 | -0.29 to 0.11 | -57 to 40 |
-| vx_push = 375 uA | 3.50 to 5.46 | 0.48 to 1.15 | 1.01 to 1.29 | 0.94 to 2.23 | -0.22 to -0.15 | -0.31 to 0.13 | 17 to 91 |
-| quads 32 um by 0.25 um, 6 um MIM | 0.93 to 5.44 | 1.09 to 1.52 | 0.29 to 0.45 | 0.48 to 0.73 | -0.10 to -0.06 | -0.12 to -0.06 | -64 to 22 |
-| shared cascode, 7 um MIM | -0.35 to 5.38 | 0.99 to 1.15 | 0.17 to 0.32 | -0.42 to -0.28 | -0.04 to -0.03 | 0.08 to 0.09 | -81 to 10 |
+| Change | Gain (dB) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Pair margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| none (chosen) | 1.14 to 5.16 | 0.55 to 1.10 | 0.44 to 0.89 | 0.86 to 1.13 | 0.89 to 2.02 | -0.20 to -0.14 | -0.29 to 0.11 | -57 to 40 |
+| vx_push = 375 uA | 3.50 to 5.46 | 0.48 to 1.15 | 0.39 to 0.95 | 1.01 to 1.29 | 0.94 to 2.23 | -0.22 to -0.15 | -0.31 to 0.13 | 17 to 91 |
+| quads 32 um by 0.25 um, 6 um MIM | 0.93 to 5.44 | 1.09 to 1.52 | 0.89 to 1.27 | 0.29 to 0.45 | 0.48 to 0.73 | -0.10 to -0.06 | -0.12 to -0.06 | -64 to 22 |
+| shared cascode, 7 um MIM | -0.35 to 5.38 | 0.99 to 1.15 | 0.80 to 0.94 | 0.17 to 0.32 | -0.42 to -0.28 | -0.04 to -0.03 | 0.08 to 0.09 | -81 to 10 |
 
 The shared cascode is the only change that meets the crosstalk aims between states, but it costs
 the gain at ss_hot and a deeper triode for the pairs, and it adds a fourth device to the stack that
