@@ -1,5 +1,6 @@
 """Known-answer tests of the interpolator core's figures, split table and tank trade."""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -192,3 +193,19 @@ def test_table_rows_match_the_header(tmp_path, capsys, monkeypatch):
     rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("|")]
     assert len({line.count("|") for line in rows}) == 1
     assert "| 6 | 4.5 | 2.700 | 0.40 |" in rows[-1]
+
+
+def test_split_tool_writes_the_table_and_fails_without_a_corner(tmp_path):
+    script = str(ROOT / "tools" / "vips_split.py")
+    for corner, slope in zip(vips_core.CORNERS, (5.0, 6.0, 8.0, 10.0, 5.0)):
+        folder = tmp_path / "spec" / "vips_core" / corner
+        folder.mkdir(parents=True)
+        make_vips_cases.write_core_run(folder, split_slope=slope)
+    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    row = result.stdout.splitlines()[-2].split()
+    assert row[0] == "0.90"
+    assert [float(value) for value in row[1:]] == pytest.approx([0.18, 0.15, 0.1125, 0.09, 0.18, 0.1425])
+    shutil.rmtree(tmp_path / "spec" / "vips_core" / "ff_hot")
+    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Split table of the interpolator's polarity quad from a design-bench run at the five corners.
-
-Prints, for each weight 0 to 0.95, the gate difference that gives it at each corner and their
-mean. `make vips-core` writes it to tools/vips_split.txt, which the DAC's taps are placed from.
-"""
+"""Split table of the polarity quad from a design-bench run at the five corners."""
 
 import sys
 from pathlib import Path

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Tank trade of the interpolator core: one design-bench run of each tank at the five corners.
-
-`write OUT` writes each tank's vips_tank_cap.spice and configuration under OUT and prints their
-names; `table OUT` reads the runs that the Makefile leaves in OUT/NAME/run and prints the table.
-"""
+"""Tank trade of the interpolator core: a configuration for each tank, then the table of their runs."""
 
 import argparse
 import re
