@@ -1594,7 +1594,7 @@ moderate inversion, and even 64 um leaves twice the 5% change that the plan asks
 4adb1ee with the one change and the bench otherwise as committed (a scratch script under build/
 copies ip/ and the bench, makes the change and runs signoff sim at the five corners; it is not
 kept). The gain-dependent phase of one state was read from the same runs by the post script of
-commit 19ed8c9. Each range runs from the least to the greatest value over the corners.
+commit 19ed8c9, which also ran the last row. Each range runs from the least to the greatest value over the corners.
 
 | Change | Gain (dB) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Pair margin (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -1602,7 +1602,12 @@ commit 19ed8c9. Each range runs from the least to the greatest value over the co
 | vx_push = 375 uA | 3.50 to 5.46 | 0.48 to 1.15 | 0.39 to 0.95 | 1.01 to 1.29 | 0.94 to 2.23 | -0.22 to -0.15 | -0.31 to 0.13 | 17 to 91 |
 | quads 32 um by 0.25 um, 6 um MIM | 0.93 to 5.44 | 1.09 to 1.52 | 0.89 to 1.27 | 0.29 to 0.45 | 0.48 to 0.73 | -0.10 to -0.06 | -0.12 to -0.06 | -64 to 22 |
 | shared cascode, 7 um MIM | -0.35 to 5.38 | 0.99 to 1.15 | 0.80 to 0.94 | 0.17 to 0.32 | -0.42 to -0.28 | -0.04 to -0.03 | 0.08 to 0.09 | -81 to 10 |
+| shared cascode and vx_push = 375 uA, 7 um MIM | 2.94 to 6.10 | 1.21 to 1.73 | 0.97 to 1.41 | 0.21 to 0.37 | -0.52 to -0.44 | -0.05 to -0.04 | 0.09 to 0.17 | -15 to 57 |
 
 The shared cascode is the only change that meets the crosstalk aims between states, but it costs
 the gain at ss_hot and a deeper triode for the pairs, and it adds a fourth device to the stack that
-the plan keeps at three. It is worth taking up together with a higher node X.
+the plan keeps at three. With node X raised as well, the gain holds at every corner, but the
+gain-dependent phase grows to 1.2 to 1.7 deg: a pair near triode had been holding node X's
+conductance with its own output conductance, and a saturated pair no longer does (the change
+reaches -18.8% at ss_hot). So the crosstalk and the gain-dependent phase need separate cures, the
+first at the output and the second at node X.
