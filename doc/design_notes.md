@@ -1442,7 +1442,6 @@ already in the model (build/model-tt-feeds and build/model-corners-feeds) and af
 The cold corners still miss 0.5 dB, where the nominal step error is largest (0.21 dB at ss_cold and
 0.34 dB at ff_cold in the model), so the row model_step_error_mismatch keeps its corners = ["tt"].
 
-
 ## Interpolator core
 
 The interpolator's core (ip/vips_gm.spice, ip/polarity_quad.spice, ip/vips_tank_cap.spice and

@@ -13,6 +13,8 @@ misses too.
 | `make mismatch-draws` | signoff/vga.toml | the ac bench at tt with 30 mismatch samples, in three more draws (`--seed 1`, 2 and 3), then tools/mismatch_draws.py over them | 65 min at JOBS=2 on the extracted channel |
 | `make vips-core` | sweeps/vips_core.toml | the interpolator core's design bench at the five corners, then tools/vips_split.py writes tools/vips_split.txt | 0.5 min at JOBS=2 on the schematic core |
 | `make vips-trade` | build/sweeps/vips-trade/NAME/config.toml, written by tools/vips_trade.py | the same bench with each of 15 tank capacitor blocks at the five corners, then the trade table | 7 min (12 CPU-min) at JOBS=2 on the schematic core |
+| `make vips-dac` | sweeps/vips_dac.toml | the interpolator DAC's own bench at the five corners: centre, span, tap error against tools/vips_split.txt, trim and settling | 5.5 min at JOBS=2 on the schematic DAC and bias |
+| `make vips-dac-temperature` | sweeps/vips_dac_temperature.toml | the same bench without its post script at tt, -40 and 85 C and at 1.7 and 1.9 V, for the trim step | 5.5 min at JOBS=2 on the schematic DAC and bias |
 
 All take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
 build/sweeps/NAME/spec/values.csv. A missed row makes the target fail at the end, after every
