@@ -16,7 +16,7 @@ SHARE := tools/dac_share_mean.txt
 TAP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # interpolator DAC string: replica span at typical and the split table it was placed on
-VIPS_SPAN ?= 0.2418
+VIPS_SPAN ?= 0.2426
 VIPS_SPLIT := tools/vips_split.txt
 
 # generated sources are rebuilt and must equal the committed ones

@@ -13,10 +13,10 @@ Iref vdd iref 50u
 Xbias vdd 0 iref vtail vcm_in vx_rep voff vfeed bias
 
 * centre reference, a quad device at the w = 0 current with its source on vx_rep
-* Its 275 uA into vx_rep lifts vx_rep by about 70 mV over the interpolator's own level, as the
-* same reference does in the core's bench. The centre error is read against it all the same.
+* Its current is taken back out of vx_rep, so vx_rep sits where the interpolator puts it.
 Icentre vdd centre_ref 275u
 XMREF centre_ref centre_ref vx_rep 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
+Ireturn vx_rep 0 275u
 
 * DAC
 Xdac vdd_dac 0 vx_rep vfeed vtail
@@ -209,12 +209,13 @@ let centre_error_mv = 1000 * (v(xdac.centre) - v(centre_ref))
 let span_mv = 1000 * (v(xdac.high) - v(xdac.low))
 let headroom_v = level - v(xdac.high)
 let vx_rep_v = v(vx_rep)
+let follower_ua = 1e6 * @m.xbias.xmnxf.msky130_fd_pr__nfet_01v8[id]
 let dac_current_ua = -1e6 * i(vdac)
 let high_replica_ua = 2e6 * @m.xdac.xmh1.msky130_fd_pr__nfet_01v8[id]
 let low_replica_ua = 32e6 * @m.xdac.xml1.msky130_fd_pr__nfet_01v8[id]
 let trim_headroom_v = level - v(xdac.i_trim_feed)
 print centre_v centre_error_mv span_mv headroom_v trim_headroom_v vx_rep_v
-print high_replica_ua low_replica_ua dac_current_ua
+print high_replica_ua low_replica_ua dac_current_ua follower_ua
 
 * tap pairs, read on the string
 wrdata taps.dat v(xdac.upper1) v(xdac.lower1) v(xdac.upper2) v(xdac.lower2) v(xdac.upper3) v(xdac.lower3) v(xdac.upper4) v(xdac.lower4) v(xdac.upper5) v(xdac.lower5) v(xdac.upper6) v(xdac.lower6) v(xdac.upper7) v(xdac.lower7) v(xdac.upper8) v(xdac.lower8) v(xdac.upper9) v(xdac.lower9) v(xdac.upper10) v(xdac.lower10) v(xdac.upper11) v(xdac.lower11) v(xdac.upper12) v(xdac.lower12) v(xdac.upper13) v(xdac.lower13) v(xdac.upper14) v(xdac.lower14) v(xdac.upper15) v(xdac.lower15) v(xdac.upper16) v(xdac.lower16) v(xdac.upper17) v(xdac.lower17) v(xdac.upper18) v(xdac.lower18) v(xdac.upper19) v(xdac.lower19) v(xdac.upper20) v(xdac.lower20) v(xdac.upper21) v(xdac.lower21) v(xdac.upper22) v(xdac.lower22) v(xdac.upper23) v(xdac.lower23) v(xdac.upper24) v(xdac.lower24) v(xdac.upper25) v(xdac.lower25) v(xdac.upper26) v(xdac.lower26) v(xdac.upper27) v(xdac.lower27) v(xdac.upper28) v(xdac.lower28) v(xdac.upper29) v(xdac.lower29) v(xdac.upper30) v(xdac.lower30) v(xdac.upper31) v(xdac.lower31) v(xdac.upper32) v(xdac.lower32)
