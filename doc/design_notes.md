@@ -1616,13 +1616,14 @@ first at the output and the second at node X.
 The interpolator's weight DAC (ip/vips_dac.spice) hangs a string of 65 taps between two
 diode-connected replicas of the quad device whose sources sit on vx_rep. The high replica carries
 300 uA in two 4 um fingers, and the low one about 100 uA in 32 fingers, which puts the string's
-centre within 1.1 mV of a 32 um device at 275 uA (the w = 0 current) at tt. The span is 241 mV at
-tt and the string carries 40 uA (6.0 kohm). Each of the 32 nonzero levels has a pair of taps at
-the centre plus and minus half of its gate difference, taken from the mean column of
+centre within 0.7 mV of a 32 um device at 275 uA (the w = 0 current) at tt. The span is 243 mV at
+tt and the string carries 40 uA (6.1 kohm). A ballast copy of vfeed brings the DAC's push into
+vx_rep to about 0.65 mA, as the channel's replicas push. Each of the 32 nonzero levels has a pair
+of taps at the centre plus and minus half of its gate difference, taken from the mean column of
 tools/vips_split.txt, and tools/vips_taps.py writes the segments. Four banks of transmission gates
-pick each path's upper and lower level from the decoder's selects, the sign swaps them onto pos
-and neg, and each line reaches its 1 pF gate capacitor through 31 res_high_po segments of 99 ohm.
-On the neg line the same segments carry the offset trim.
+pick each path's upper and lower level from the decoder's selects, the sign swaps them onto pos and
+neg, and each line reaches its 1 pF gate capacitor through 31 res_high_po segments of 99 ohm. On
+the neg line the same segments carry the offset trim.
 
 All figures below come from the schematic with `signoff sim` on bench/vips_dac.spice, which loads
 each gate line with 115 fF for two quad gates and their wire.
@@ -1636,7 +1637,8 @@ to come within 0.5 mV after a step to the top level (working states before commi
 The tree now carries only the trim current. The current enters at the tap that the code picks and
 leaves at tap 16, so no current flows beyond either and the gate end of the 31-segment string sits
 (code - 16) steps from its switch end, whatever the switches' resistance. The pos line has the
-same string with no current. The settling to 0.5 mV fell to 42 ns at tt.
+same string with no current. The settling to 0.5 mV fell to 42 ns at tt (make vips-dac on
+22124ed).
 
 **The trim step followed its current copies' output conductance.** The step is the trim current
 (about 5 uA from vfeed, so it follows iref) through one segment (it follows the poly sheet). With
@@ -1651,22 +1653,22 @@ still moves it by 1.8% for 0.1 V.
 
 | tt, 1.8 V unless named | Step (mV) | Against 27 C | Codes 0 and 31 (mV) |
 |---|---|---|---|
-| -40 C | 0.5036 | 0.991 | -8.06, +7.55 |
-| 27 C | 0.5081 | 1 | -8.13, +7.62 |
-| 85 C | 0.5054 | 0.995 | -8.09, +7.58 |
-| 1.7 V, 27 C | 0.4985 | 0.981 | -7.98, +7.47 |
-| 1.9 V, 27 C | 0.5168 | 1.017 | -8.27, +7.75 |
+| -40 C | 0.5047 | 0.991 | -8.08, +7.57 |
+| 27 C | 0.5094 | 1 | -8.15, +7.64 |
+| 85 C | 0.5069 | 0.995 | -8.11, +7.60 |
+| 1.7 V, 27 C | 0.5000 | 0.982 | -8.00, +7.50 |
+| 1.9 V, 27 C | 0.5179 | 1.017 | -8.29, +7.77 |
 
-These come from `make vips-dac-temperature` on commit 3569e3d. At the process corners the step is
-0.592 mV at ss_cold and 0.591 mV at ss_hot, and 0.417 and 0.422 mV at ff_cold and ff_hot, so a
+These come from `make vips-dac-temperature` on commit 0f34ea1. At the process corners the step is
+0.594 mV at ss_cold and 0.593 mV at ss_hot, and 0.417 and 0.423 mV at ff_cold and ff_hot, so a
 code found at 27 C holds over temperature at ss and ff too. The res corner and the pfets' process
 set the step's size at a corner, which the per-part search takes as it finds it. At ff the range is
 only -6.7 to +6.3 mV.
 
 **The span tracks the split curve only within about 4%.** At ff_cold the span is 0.813 of its tt
-value and at ss_hot 1.126, where the split table's gate difference for w = 0.9 needs 0.763 and
-1.165. The taps' worst error against the corner's own column is then +6.6 mV at ff_cold and
--10.4 mV at ss_hot, and the worst weight error is +0.028 and -0.027. A scratch DC scan of
+value and at ss_hot 1.129, where the split table's gate difference for w = 0.9 needs 0.763 and
+1.165. The taps' worst error against the corner's own column is then +6.8 mV at ff_cold and
+-9.7 mV at ss_hot, and the worst weight error is +0.029 and -0.025. A scratch DC scan of
 single replica fingers at the five corners gave a span ratio between 0.805 and 0.810 at ff_cold
 for every high density from 12 to 37.5 uA/um and every low density from 0.4 to 3 uA/um, so no
 choice of the replica currents closes it. The cause is the drain voltage. The quad devices sit at
@@ -1676,30 +1678,35 @@ between the replicas' two densities was 0.790 of its tt value at ff_cold with 1.
 and 0.820 with 0.7 V, and that between the quad's two densities at w = 0.9 moved alike (0.789 and
 0.816). A replica held at the quad's drain voltage needs a loop around it, so this is open.
 
-**The replicas' current does not lower the supply.** All of the DAC's 0.48 mA goes into vx_rep,
-whose sink in the bias block takes a fixed 0.81 to 0.84 mA at tt, and the follower makes up what
-the DAC does not push. Operating points at tt on 3569e3d (scratch decks, not kept) gave 1.278 mA
-for the bias block alone with its 50 uA reference and 1.305 mA with the DAC, so the DAC adds
-27 uA. The halved high replica therefore saves nothing, and with two 1.10 mA tails the bias block
-and DAC bring the interpolator to about 6.3 mW at tt before the decoder. The same runs give
-vx_rep at 0.319 V with the bias block alone and 0.401 V with the DAC. The bench's own 275 uA centre
-reference lifts it to 0.483 V, which moves every level by the same amount.
+**vx_rep fell with the smaller push.** The bias block's vx_rep sink takes a fixed 0.81 to 0.85 mA
+at tt, and its follower makes up whatever the DAC's replicas do not push. The channel's replicas
+push about 0.65 mA, but the first cut of this DAC pushed 0.48 mA, so vx_rep sat at 0.40 V at tt
+instead of 0.44 V (0.32 V with the bias block alone), and node X and the pairs' drains with it.
+The halved high replica also saved nothing: operating points at tt gave 1.278 mA for the bias
+block alone with its 50 uA reference and 1.305 mA with that DAC (scratch decks on 3569e3d, not
+kept). A ballast pfet on vfeed (340 um by 0.5 um) now pushes the rest into vx_rep, which puts it
+at 0.442 V at tt, and the follower keeps 183 to 232 uA over the corners. The supply is 1.316 mA
+with the ballast (the same deck on 0f34ea1), so the DAC adds 38 uA. With two 1.10 mA tails the
+interpolator comes to about 6.3 mW at tt before the decoder, and only a smaller vx_rep sink would
+bring it under 6 mW. The DAC's bench takes its own 275 uA centre reference back out of vx_rep, so
+vx_rep sits there as in the interpolator.
 
-Five corners, `make vips-dac` on commit 3569e3d:
+Five corners, `make vips-dac` on commit 0f34ea1:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Span (mV) | 241.4 | 217.0 | 271.9 | 196.3 | 260.0 |
-| Centre less the 275 uA reference (mV) | -1.08 | -0.88 | -1.45 | -2.78 | -1.80 |
-| Worst tap error against the corner's column (mV) | -2.96 | -2.26 | -10.43 | +6.62 | -7.61 |
-| Worst weight error | -0.010 | -0.014 | -0.027 | +0.028 | -0.015 |
-| Trim step (mV) | 0.508 | 0.592 | 0.591 | 0.417 | 0.422 |
-| Trim at codes 0 and 31 (mV) | -8.13, +7.62 | -9.48, +8.87 | -9.47, +8.85 | -6.67, +6.25 | -6.75, +6.33 |
-| Line offset at code 16, neg less pos (mV) | 0.17 | 0.18 | 0.29 | 0.15 | 0.15 |
-| Settling to 0.5 mV, zero to top level (ns) | 42.5 | 49.8 | 47.0 | 41.2 | 35.6 |
-| Settling to 0.5 mV, sign flip at the top (ns) | 45.0 | 52.8 | 50.4 | 40.8 | 37.5 |
-| vdd less the high replica's gate (V) | 0.382 | 0.242 | 0.196 | 0.605 | 0.538 |
-| DAC supply current (uA) | 481 | 446 | 470 | 485 | 512 |
+| Span (mV) | 242.7 | 218.1 | 273.9 | 197.2 | 261.4 |
+| Centre less the 275 uA reference (mV) | -0.66 | -0.39 | -0.65 | -2.51 | -1.40 |
+| Worst tap error against the corner's column (mV) | -2.64 | -2.08 | -9.66 | +6.81 | -7.19 |
+| Worst weight error | -0.009 | -0.013 | -0.025 | +0.029 | -0.014 |
+| Trim step (mV) | 0.509 | 0.594 | 0.593 | 0.417 | 0.423 |
+| Trim at codes 0 and 31 (mV) | -8.15, +7.64 | -9.50, +8.90 | -9.50, +8.89 | -6.68, +6.26 | -6.77, +6.34 |
+| Line offset at code 16, neg less pos (mV) | 0.16 | 0.17 | 0.24 | 0.15 | 0.14 |
+| Settling to 0.5 mV, zero to top level (ns) | 43.3 | 51.4 | 47.2 | 44.2 | 35.8 |
+| Settling to 0.5 mV, sign flip at the top (ns) | 45.2 | 53.4 | 50.4 | 42.0 | 37.6 |
+| vx_rep (V) | 0.442 | 0.429 | 0.488 | 0.384 | 0.446 |
+| vdd less the high replica's gate (V) | 0.427 | 0.281 | 0.242 | 0.639 | 0.585 |
+| DAC supply current, all into vx_rep (uA) | 646 | 604 | 636 | 652 | 686 |
 
 The line offset at code 16 is the trim's push and pull mismatch flowing through the switches and
 the string, a few tenths of a mV that the per-part trim takes up with the quads' own offset.
