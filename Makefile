@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build layout layout-png taps test census datasheet sim-% crossed grid cold-mismatch model-long mismatch-draws clean
+.PHONY: ac build decoder vips layout layout-png taps test census datasheet sim-% crossed grid cold-mismatch model-long mismatch-draws clean
 
 # main job: the ac bench at typical
 ac: build
@@ -16,8 +16,30 @@ SHARE := tools/dac_share_mean.txt
 TAP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # generated sources are rebuilt and must equal the committed ones
-build: layout
+build: layout decoder
 	$(PYTHON) tools/dac_taps.py $(SHARE) --span $(SPAN) --check ip/dac.spice
+
+# interpolator decoder: Icarus testbench, then Yosys onto the kit's cells and the gate-level SPICE
+KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+decoder:
+	@for tool in iverilog vvp yosys; do \
+		command -v $$tool > /dev/null || { echo "decoder: $$tool is not installed"; exit 1; }; \
+	done
+	mkdir -p build/decoder
+	iverilog -g2012 -o build/decoder/testbench.vvp tests/vips_decoder_tb.sv rtl/vips_decoder.sv
+	vvp -n build/decoder/testbench.vvp | tee build/decoder/testbench.log
+	@grep -q "^failures = 0$$" build/decoder/testbench.log || { echo "decoder: testbench failed"; exit 1; }
+	yosys -q -l build/decoder/yosys.log -c rtl/vips_decoder.tcl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o build/decoder/gates.vvp tests/vips_decoder_tb.sv build/decoder/vips_decoder.v \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/decoder/gates.vvp | tee build/decoder/gates.log
+	@grep -q "^failures = 0$$" build/decoder/gates.log || { echo "decoder: gate-level testbench failed"; exit 1; }
+	$(PYTHON) tools/vips_spice.py build/decoder/raw.spice build/decoder/cells.v $(KIT_CELLS) build/vips_decoder.spice
+
+# interpolator ac bench at typical
+vips: build
+	$(SIGNOFF) sim signoff/vips.toml vips_ac --corner tt --samples 0
 
 # place the taps again on the mean gain of the ac runs in RUNS, or of fresh runs at every corner
 # The runs must have been made with the string that ip/dac.spice holds now.
