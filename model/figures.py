@@ -557,3 +557,221 @@ def powered_down(time, reference, window=POWERDOWN_WINDOW_S):
     if np.count_nonzero(mask) < 2:
         raise FigureError("fewer than two samples while powered down")
     return mask
+
+
+# Vector interpolator
+#
+# A state is (level, phase state k). Level 0 is the top magnitude and each next one is 2 dB lower.
+# The benches drive Q 90 deg behind I, so the output of state k lags I by k * 11.25 deg.
+
+VIPS_PHASES = 32
+VIPS_LEVELS = 4
+VIPS_STEP_DEG = 11.25
+VIPS_SIGN = -1
+VIPS_TRAN_SETTLE_S = 60e-9
+VIPS_TRAN_WINDOW_S = 20e-9
+
+# Drain, gate and source of each polarity quad device
+VIPS_QUAD_NODES = ("outp", "outn", "ixp", "ixn", "qxp", "qxn", "i_pos", "i_neg", "q_pos", "q_neg")
+VIPS_QUAD_DEVICES = {
+    f"{path}_{line}_{side}": (f"out{side if line == 'pos' else other}", f"{path}_{line}", f"{path}x{side}")
+    for path in "iq"
+    for line in ("pos", "neg")
+    for side, other in (("p", "n"), ("n", "p"))
+}
+
+
+def wrap_deg(angle):
+    return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def vips_ideal_deg(phase):
+    return VIPS_SIGN * VIPS_STEP_DEG * np.asarray(phase, dtype=float)
+
+
+def centred_deg(angles, axis=0):
+    """Angles less their mean along `axis`, for angles that may straddle +-180 deg."""
+    angles = np.asarray(angles, dtype=float)
+    circular = np.degrees(np.angle(np.sum(np.exp(1j * np.radians(angles)), axis=axis, keepdims=True)))
+    deviation = wrap_deg(angles - circular)
+    return deviation - np.mean(deviation, axis=axis, keepdims=True)
+
+
+def vips_read_states(folder):
+    """Responses of every state file ac_mM_kKK.dat in the folder: {(level, phase): h}, and the frequencies."""
+    folder = Path(folder)
+    pattern = re.compile(r"ac_m(\d)_k(\d\d)\.dat")
+    frequency, h = None, {}
+    for path in sorted(folder.glob("ac_m*_k*.dat")):
+        match = pattern.fullmatch(path.name)
+        if not match:
+            raise FigureError(f"{path}: not a state file name")
+        level, phase = int(match.group(1)), int(match.group(2))
+        if level >= VIPS_LEVELS or phase >= VIPS_PHASES:
+            raise FigureError(f"{path}: no such state")
+        scale, h[level, phase] = read_ac_response(path)
+        if frequency is None:
+            frequency = scale
+        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
+            raise FigureError(f"{path}: frequencies differ from the other states")
+    if not h:
+        raise FigureError(f"{folder}: no state files")
+    return h, frequency
+
+
+def complete_levels(h):
+    """Levels that hold all 32 phase states."""
+    levels = [level for level in range(VIPS_LEVELS)
+              if all((level, phase) in h for phase in range(VIPS_PHASES))]
+    if not levels:
+        raise FigureError("no level holds all 32 phase states")
+    return levels
+
+
+def level_matrix(h, level):
+    return np.array([h[level, phase] for phase in range(VIPS_PHASES)])
+
+
+def vips_phase_errors_deg(h_phases):
+    """Each state's phase less its ideal, less their mean; h_phases has shape (32, frequencies)."""
+    phases = np.degrees(np.angle(h_phases))
+    ideal = vips_ideal_deg(np.arange(len(h_phases)))[:, None]
+    return centred_deg(phases - ideal)
+
+
+def vips_rms_phase_error_deg(h, frequency):
+    """RMS phase error over the 32 states of a level; the worst level and in-band point."""
+    mask = band_mask(frequency)
+    worst = [np.max(np.sqrt(np.mean(vips_phase_errors_deg(level_matrix(h, level)[:, mask]) ** 2, axis=0)))
+             for level in complete_levels(h)]
+    return float(max(worst))
+
+
+def vips_rms_gain_error_db(h, frequency):
+    """RMS of each state's gain less the mean over the 32 states of a level; the worst level and point."""
+    mask = band_mask(frequency)
+    worst = []
+    for level in complete_levels(h):
+        gains = gain_db(level_matrix(h, level)[:, mask])
+        worst.append(np.max(np.sqrt(np.mean((gains - np.mean(gains, axis=0)) ** 2, axis=0))))
+    return float(max(worst))
+
+
+def vips_gain_phase_deg(h, frequency):
+    """Largest phase difference between the four levels of one phase state; the worst state and point."""
+    mask = band_mask(frequency)
+    phases = [phase for phase in range(VIPS_PHASES) if all((level, phase) in h for level in range(VIPS_LEVELS))]
+    if not phases:
+        raise FigureError("no phase state holds all four levels")
+    worst = 0.0
+    for phase in phases:
+        levels = np.array([h[level, phase][mask] for level in range(VIPS_LEVELS)])
+        relative = np.degrees(np.angle(levels / levels[0]))
+        worst = max(worst, float(np.max(np.max(relative, axis=0) - np.min(relative, axis=0))))
+    return worst
+
+
+def vips_mag_steps_db(h, frequency):
+    """Mean gain at 2.44 GHz of each level less the next, over the phase states that both hold."""
+    centre = frequency_index(frequency)
+    steps = []
+    for level in range(VIPS_LEVELS - 1):
+        phases = [phase for phase in range(VIPS_PHASES) if (level, phase) in h and (level + 1, phase) in h]
+        if not phases:
+            raise FigureError(f"levels {level} and {level + 1} share no phase state")
+        upper = np.mean([gain_db(h[level, phase][centre]) for phase in phases])
+        lower = np.mean([gain_db(h[level + 1, phase][centre]) for phase in phases])
+        steps.append(float(upper - lower))
+    return steps
+
+
+def vips_gain_db(h, frequency, level=0):
+    """Mean gain over the 32 states of a level at each in-band point; the least."""
+    if level not in complete_levels(h):
+        raise FigureError(f"level {level} does not hold all 32 phase states")
+    mask = band_mask(frequency)
+    return float(np.min(np.mean(gain_db(level_matrix(h, level)[:, mask]), axis=0)))
+
+
+def vips_crosstalk(h_before, h_after, frequency):
+    """Change of gain (dB) and phase (deg) of one response, largest in size over the band, as sizes."""
+    mask = band_mask(frequency)
+    ratio = np.asarray(h_after)[mask] / np.asarray(h_before)[mask]
+    return float(np.max(np.abs(gain_db(ratio)))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+
+
+def vips_noise_figure_db(onoise, gains):
+    """onoise in V/sqrt(Hz); gains as vout/vemf of each source, whose own noise all counts as input."""
+    source = 4 * BOLTZMANN * T0_K * SOURCE_OHM * sum(np.abs(gain) ** 2 for gain in gains)
+    if source <= 0:
+        raise FigureError("no gain from any source")
+    return float(10 * np.log10(1 + onoise ** 2 / source))
+
+
+def device_vmax(nodes, devices):
+    """Worst |Vgs|, |Vgd| or |Vds| over the devices, each given as (drain, gate, source) node names."""
+    worst = 0.0
+    for drain, gate, source in devices.values():
+        drain, gate, source = (np.asarray(nodes[name]) for name in (drain, gate, source))
+        worst = max(worst, float(max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)),
+                                     np.max(np.abs(drain - source)))))
+    return worst
+
+
+def vips_quad_vmax_to_compression(power_dbm, ip1db_dbm, level_nodes):
+    """Worst polarity quad device voltage over the levels up to the first at or past compression."""
+    if len(level_nodes) != len(power_dbm):
+        raise FigureError(f"{len(level_nodes)} sets of quad nodes for {len(power_dbm)} input levels")
+    last = compression_level(power_dbm, ip1db_dbm)
+    vmax = max(device_vmax(nodes, VIPS_QUAD_DEVICES) for nodes in level_nodes[:last + 1])
+    return vmax, float(power_dbm[last])
+
+
+def vips_decode_states(vdd, phase_pins, mag_pins):
+    """State index (32 * level + phase) of every sample, pins from bit 0 up."""
+    threshold = np.asarray(vdd) / 2
+    phase = sum((np.asarray(pin) > threshold).astype(int) << bit for bit, pin in enumerate(phase_pins))
+    level = sum((np.asarray(pin) > threshold).astype(int) << bit for bit, pin in enumerate(mag_pins))
+    return VIPS_PHASES * level + phase
+
+
+def vips_tran_states(time, vout, vin, vemf, states, frequency=CENTRE_HZ):
+    """Gain against the I pins and phase against the I source of every settled state.
+
+    Each state is read over the whole tone cycles of its last 20 ns. A state that follows a code
+    edge must have lasted 60 ns before that window; the first starts from its own operating point
+    and waits 10 ns for the tone. Returns [(state, gain_db, phase_deg)].
+    """
+    cycles = int(np.floor(VIPS_TRAN_WINDOW_S * frequency + 1e-6))
+    found = []
+    for first, last in segments(states):
+        wait = TRAN_START_S if first == 0 else VIPS_TRAN_SETTLE_S
+        stop = time[last]
+        if stop - cycles / frequency < time[first] + wait:
+            continue
+        start, _ = cycle_window(time, frequency, cycles, stop)
+        points = cycles * POINTS_PER_CYCLE
+        phasors = []
+        for values in (vout, vin, vemf):
+            grid, samples = resample(time, values, start, stop, points)
+            phasors.append(np.sum(samples * np.exp(-2j * np.pi * frequency * (grid - start))))
+        out, pins, emf = phasors
+        if abs(pins) == 0 or abs(emf) == 0:
+            raise FigureError(f"no I tone in the window of state {int(states[last])}")
+        found.append((int(states[last]), float(gain_db(abs(out / pins))), float(np.degrees(np.angle(out / emf)))))
+    if not found:
+        raise FigureError("no settled state")
+    return found
+
+
+def vips_tran_phase_error_deg(readings):
+    """Largest size of a state's phase less its ideal, less the mean over the states read."""
+    if len(readings) < 2:
+        raise FigureError("fewer than two settled states")
+    phases = np.array([state % VIPS_PHASES for state, _, _ in readings])
+    measured = np.array([phase for _, _, phase in readings])
+    return float(np.max(np.abs(centred_deg(measured - vips_ideal_deg(phases)))))
+
+
+def mean_power_over_run_w(time, isupply, vdd):
+    return window_mean(time, np.asarray(isupply) * np.asarray(vdd), time[0], time[-1])
