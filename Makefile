@@ -88,6 +88,14 @@ census:
 	done
 	@echo "== census of the power bench"
 	@$(PYTHON) tools/census.py build/signoff/reference/spec/power/tt_iref45/run.sp build/signoff/reference/spec/power/tt_iref45/cells.spice
+	@for bench in vips_p1db vips_noise vips_tran; do \
+		echo "== census of the $$bench bench"; \
+		$(PYTHON) tools/census.py --top vips build/signoff/vips/spec/$$bench/tt/run.sp build/signoff/vips/spec/$$bench/tt/cells.spice \
+			build/vips_decoder.spice $(KIT_CELLS) || exit 1; \
+	done
+	@echo "== census of the vips_ac bench, the analog part and both weight instances"
+	@$(PYTHON) tools/census.py --top vips_analog,vips_weight,vips_weight build/signoff/vips/spec/vips_ac/tt/run.sp \
+		build/signoff/vips/spec/vips_ac/tt/cells.spice build/vips_decoder.spice $(KIT_CELLS)
 
 # datasheet plots and tables, and the README's results, from a whole sign-off run, the reference
 # current run and a grid run

@@ -17,8 +17,8 @@ MAG_PINS = 2
 
 def ac(folder):
     h, frequency = fig.vips_read_states(folder)
-    before_frequency, before = fig.read_ac_response(folder / "xtalk_off.dat")
-    after_frequency, after = fig.read_ac_response(folder / "xtalk_on.dat")
+    before_frequency, before = fig.read_ac_response(folder / "xtalk_q8.dat")
+    after_frequency, after = fig.read_ac_response(folder / "xtalk_q0.dat")
     for scale in (before_frequency, after_frequency):
         if len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
             raise fig.FigureError("crosstalk frequencies differ from the states'")

@@ -240,10 +240,10 @@ def test_post_ac_at_a_corner(tmp_path):
 
 def test_post_ac_without_crosstalk_fails(tmp_path):
     cases.write_ac(tmp_path, cases.corner_states())
-    (tmp_path / "xtalk_on.dat").unlink()
+    (tmp_path / "xtalk_q0.dat").unlink()
     result = post("ac", tmp_path)
     assert result.returncode == 1
-    assert "xtalk_on.dat: missing" in result.stderr
+    assert "xtalk_q0.dat: missing" in result.stderr
 
 
 def test_post_ac_with_a_garbled_state_fails(tmp_path):

@@ -72,7 +72,7 @@ module vips_decoder_tb;
 
         $display("checked = %0d", checked);
         $display("failures = %0d", failures);
-        $finish;
+        $finish(0);
     end
 
 endmodule

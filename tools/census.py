@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Device census of the netlists that a bench simulates: which models stand inside the channel."""
+"""Device census of the netlists that a bench simulates: which models stand inside the IP."""
 
+import argparse
 import re
 import sys
 from collections import Counter
@@ -10,6 +11,14 @@ CHANNEL = {"vga", "bias", "core", "gm", "commutator", "tank_cap", "inductor", "d
 REQUIRED = {"vga", "bias", "core", "inductor", "dac"}
 DRAWN = {"bias", "core", "dac"}
 ALLOWED = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
+
+# The interpolator adds the decoder's standard cells, whose pull-ups are pfet_01v8_hvt. Those
+# devices are allowed inside a kit cell and nowhere else.
+VIPS = {"vips", "vips_analog", "vips_core", "vips_gm", "polarity_quad", "vips_tank_cap", "vips_dac",
+        "vips_decoder", "vips_weight", "bias", "inductor"}
+VIPS_REQUIRED = {"bias", "vips_core", "inductor", "vips_dac"}
+CELL_PREFIX = "sky130_fd_sc_hd__"
+CELL_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
 # Extraction names res_high_po by its fixed width, for example sky130_fd_pr__res_high_po_0p35.
 
 
@@ -52,9 +61,9 @@ def element_kind(words, names):
     return nodes[-1].lower() if nodes[-1].lower() in names else nodes[-1]
 
 
-def reached(circuits, top="vga"):
-    """The subcircuits under the top one, itself included."""
-    found, todo = [], [top]
+def reached(circuits, top="vga", blocks=CHANNEL):
+    """The subcircuits under the top ones, themselves included; top is a name or a list."""
+    found, todo = [], [top] if isinstance(top, str) else list(top)
     while todo:
         name = todo.pop(0)
         if name in found:
@@ -64,7 +73,7 @@ def reached(circuits, top="vga"):
             kind = element_kind(words, circuits)
             if kind in circuits:
                 todo.append(kind)
-            elif kind.lower() in CHANNEL:
+            elif kind.lower() in blocks:
                 raise ValueError(f"no .subckt for {kind.lower()}")
     return found
 
@@ -78,16 +87,21 @@ def wire_load(name, words):
     return name in DRAWN and re.fullmatch(r"cw\d+", words[0].lower()) is not None
 
 
-def census(texts):
-    """Counts of each model or element kind in each channel subcircuit, and the lines that break the device rule."""
+def census(texts, top="vga"):
+    """Counts of each model or element kind in each subcircuit of the IP, and the lines that break the device rule.
+
+    top is "vga" for the channel, or one or more of the interpolator's subcircuits.
+    """
+    tops = [top] if isinstance(top, str) else list(top)
+    blocks, required = (CHANNEL, REQUIRED) if tops == ["vga"] else (VIPS, VIPS_REQUIRED | set(tops))
     circuits = {}
     for text in texts:
         circuits.update(subcircuits(text))
-    missing = sorted(REQUIRED - set(circuits))
+    missing = sorted(required - set(circuits))
     if missing:
         raise ValueError(f"no .subckt for {', '.join(missing)}")
     counts, faults = {}, []
-    for name in reached(circuits):
+    for name in reached(circuits, tops, blocks):
         counts[name] = Counter()
         for words in circuits[name]:
             kind = element_kind(words, circuits)
@@ -95,6 +109,8 @@ def census(texts):
             if kind in circuits:
                 continue
             if kind in ALLOWED or re.fullmatch(r"sky130_fd_pr__res_high_po_\d+p\d+", kind):
+                continue
+            if name.startswith(CELL_PREFIX) and kind in CELL_DEVICES:
                 continue
             if name == "inductor" and kind in ("L", "R"):
                 continue
@@ -105,8 +121,12 @@ def census(texts):
 
 
 def flattened(counts, top="vga"):
-    """Element counts of the whole channel, each subcircuit counted once for every instance of it."""
+    """Element counts of the whole IP, each subcircuit counted once for every instance of it."""
     total = Counter()
+    if not isinstance(top, str):
+        for name in top:
+            total.update(flattened(counts, name))
+        return total
     for kind, count in counts[top].items():
         if kind in counts:
             total.update({inner: count * number for inner, number in flattened(counts, kind).items()})
@@ -115,19 +135,31 @@ def flattened(counts, top="vga"):
     return total
 
 
-def main(paths):
-    if not paths:
-        sys.exit("usage: census.py NETLIST...")
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", default="vga", help="vga, or the interpolator's top subcircuits, comma-separated")
+    parser.add_argument("paths", nargs="+", metavar="NETLIST")
+    args = parser.parse_args(argv)
+    tops = args.top.split(",")
+    ip = "channel" if tops == ["vga"] else "interpolator"
+
     try:
-        counts, faults = census([Path(path).read_text() for path in paths])
+        counts, faults = census([Path(path).read_text() for path in args.paths], tops)
     except (OSError, ValueError) as error:
         sys.exit(f"census: {error}")
+    cells = Counter()
     for name, kinds in counts.items():
+        if name.startswith(CELL_PREFIX):
+            cells.update(kinds)
+            continue
         print(f"{name:11s} " + ", ".join(f"{kind} {count}" for kind, count in sorted(kinds.items())))
+    if cells:
+        print(f"{'cells':11s} " + ", ".join(f"{kind} {count}" for kind, count in sorted(cells.items()))
+              + f" (in the {sum(1 for name in counts if name.startswith(CELL_PREFIX))} kinds of cell used)")
     for fault in faults:
-        print(f"not allowed inside the channel: {fault}")
-    total = flattened(counts)
-    print("devices in one channel: " + ", ".join(f"{kind.removeprefix('sky130_fd_pr__')} {count}" for kind, count in sorted(total.items())))
+        print(f"not allowed inside the {ip}: {fault}")
+    total = flattened(counts, tops)
+    print(f"devices in one {ip}: " + ", ".join(f"{kind.removeprefix('sky130_fd_pr__')} {count}" for kind, count in sorted(total.items())))
     sys.exit(1 if faults else 0)
 
 

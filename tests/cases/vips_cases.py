@@ -49,8 +49,8 @@ def write_ac(folder, h, crosstalk_db=0.05, crosstalk_deg=-0.2):
     change = np.ones(len(BAND), dtype=complex)
     change[3] = phasor(crosstalk_db, crosstalk_deg)
     change[1] = phasor(crosstalk_db / 2, crosstalk_deg / 2)
-    write_vectors(folder / "xtalk_off.dat", BAND, [before * vin, vin])
-    write_vectors(folder / "xtalk_on.dat", BAND, [before * change * vin, vin])
+    write_vectors(folder / "xtalk_q8.dat", BAND, [before * vin, vin])
+    write_vectors(folder / "xtalk_q0.dat", BAND, [before * change * vin, vin])
 
 
 # tran: five states, phases read against the I source
