@@ -145,5 +145,27 @@ foreach q 8 0
   wrdata xtalk_q{$q}.dat vout vin
   destroy
 end
+
+* operating point at phase 0 on the top level, Q at zero
+* least saturation margin of the two tails, the four pair devices and the eight quad devices
+let pin = vdd_level
+alter vqphase3 dc = $&pin
+op
+let tail_margin_v = 10
+foreach device xgm.xmit xgm.xmqt
+  let margin = @m.xanalog.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xanalog.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  let tail_margin_v = min(tail_margin_v, margin)
+end
+let pair_margin_v = 10
+foreach device xgm.xmip xgm.xmin xgm.xmqp xgm.xmqn
+  let margin = @m.xanalog.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xanalog.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  let pair_margin_v = min(pair_margin_v, margin)
+end
+let quad_margin_v = 10
+foreach device xi.xmp1 xi.xmp2 xi.xmn1 xi.xmn2 xq.xmp1 xq.xmp2 xq.xmn1 xq.xmn2
+  let margin = @m.xanalog.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xanalog.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  let quad_margin_v = min(quad_margin_v, margin)
+end
+print tail_margin_v pair_margin_v quad_margin_v
 .endc
 .end

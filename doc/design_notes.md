@@ -1442,3 +1442,34 @@ already in the model (build/model-tt-feeds and build/model-corners-feeds) and af
 The cold corners still miss 0.5 dB, where the nominal step error is largest (0.21 dB at ss_cold and
 0.34 dB at ff_cold in the model), so the row model_step_error_mismatch keeps its corners = ["tt"].
 
+
+## Interpolator decoder and benches
+
+**Yosys's write_spice lists a cell's pins in an order of its own.** The first netlist was reordered
+on the assumption that write_spice follows the Liberty's pin order. It does not, and it is not
+alphabetical either: it follows the order in which Yosys first met each pin name, so nor4b_1 comes
+out as A B C Y D_N and o211ai_1 as A1 A2 B1 Y C1, against the kit's A B C D_N and A1 A2 B1 C1
+before the power pins. tools/vips_spice.py therefore takes each cell's order from the Verilog
+blackboxes that the same Yosys run writes (write_verilog -blackboxes), and fails on a cell or a pin
+that it cannot place. `make decoder` also runs the testbench on the gate-level Verilog with the
+kit's cell models, which catches a mapping error but not a port-order error, so the order stays
+the tool's own job.
+
+**$isunknown missed nothing and still failed everything.** In Icarus 13, $isunknown on a
+concatenation of a task's arguments returned true for known outputs, and the testbench reported
+256 failures on a correct table. The testbench now tests the reduction XOR of the outputs against
+1'bx, which is unknown exactly when a bit is X or Z.
+
+**signoff includes a netlist cell only where a deck instantiates it.** With only vips_weight
+listed, the benches that instantiate vips_decoder stopped on an unknown subcircuit, and with only
+vips_decoder listed the ac bench, which instantiates the two vips_weight copies alone, did the
+same. Both are listed in signoff/vips.toml with the one generated netlist, which signoff includes
+once.
+
+**The decoder's gates dominate the ac bench's time.** Its 126 cells put about 760 transistors
+beside the analog part's 40 or so. At tt the kit's device models took 23 s of subcircuit and
+parameter expansion for them, and each state's operating point, which needs gmin stepping because
+of the bias mirrors, took about 1.3 s against 0.07 s with the select lines driven directly. Fewer
+cells from the kit's library make no difference, since the expansion is per device instance. We
+keep the weight instances, because the ac bench then sees the select lines at the levels that the
+cells really drive, and hold the lower levels to three phase states away from typical.
