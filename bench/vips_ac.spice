@@ -61,8 +61,10 @@ Revery_level every_level 0 1meg
 
 .save v(outp) v(outn) v(ip) v(in)
 
-* KLU gives the default solver's results, a quarter faster on the channel
-.options klu
+* KLU gives the default solver's results, a quarter faster on the channel. The operating point
+* never converges by plain Newton here and always ends in gmin stepping, so noopiter starts there,
+* which gives the same solution a third sooner.
+.options klu noopiter
 
 .control
 set wr_vecnames=0

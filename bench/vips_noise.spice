@@ -29,6 +29,9 @@ Vphase4 phase4_drive 0 dc 0
 Vmag0 mag0_drive 0 dc 0
 Vmag1 mag1_drive 0 dc 0
 
+* The operating point always ends in gmin stepping, so noopiter starts there. KLU breaks .noise.
+.options noopiter
+
 .control
 set wr_vecnames=0
 

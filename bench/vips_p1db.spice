@@ -32,7 +32,10 @@ Vmag1 mag1_drive 0 dc 0
 .save v(si_p) v(si_n) v(outp) v(outn) v(xvips.xanalog.xcore.ixp) v(xvips.xanalog.xcore.ixn) v(xvips.xanalog.xcore.qxp)
 + v(xvips.xanalog.xcore.qxn) v(xvips.xanalog.i_pos) v(xvips.xanalog.i_neg) v(xvips.xanalog.q_pos) v(xvips.xanalog.q_neg)
 
-.options klu
+* KLU gives the default solver's results, a quarter faster on the channel. The operating point
+* never converges by plain Newton here and always ends in gmin stepping, so noopiter starts there,
+* which gives the same solution a third sooner.
+.options klu noopiter
 
 .control
 set wr_vecnames=0
@@ -43,7 +46,7 @@ set wr_vecnames=0
 set index = 0
 set first_gain = 0
 set compressed = 0
-foreach power -30 -21 -18 -15 -13 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 2 4
+foreach power -30 -18 -14 -12 -10.5 -9 -7.5 -6 -4.5 -3 -1.5 0 2 4
   let amplitude = sqrt(0.8 * 10^($power / 10)) / 2
   let minus = -amplitude
   alter @vip[sin] = [ 0 $&amplitude 2.44g ]

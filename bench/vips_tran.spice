@@ -34,7 +34,10 @@ Vmag1 mag1_drive 0 dc 0
 .save v(outp) v(outn) v(ip) v(in) v(si_p) v(si_n) i(vsupply) v(vdd)
 + v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(mag0) v(mag1)
 
-.options klu
+* KLU gives the default solver's results, a quarter faster on the channel. The operating point
+* never converges by plain Newton here and always ends in gmin stepping, so noopiter starts there,
+* which gives the same solution a third sooner.
+.options klu noopiter
 
 .control
 set wr_vecnames=0

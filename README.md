@@ -218,3 +218,69 @@ patched copy fails its row.
 The channel has no synthesised logic, because the code decoder and the range hold are
 hand-written static CMOS inside the DAC (finding R12 of doc/design_review.rst). So there is no
 RTL, no OpenROAD flow and no logic fault.
+
+## Vector interpolator
+
+The project's second IP is a vector-interpolator phase shifter for the same receiver. It sums an
+I and a Q copy of the signal with weights x = A cos(theta) and y = A sin(theta), each weight being
+the current split of a polarity quad over its pair, and it reuses the channel's bias block and
+inductor model. The plan is in the architecture's "Vector interpolator" section, and this part
+covers its decoder and its benches.
+
+### Decoder
+
+The state table is rtl/vips_decoder.sv. Phase code k sets theta = k 11.25 deg and the magnitude
+code picks a level A_m, 2 dB a step from the top (mag 0). Module vips_weight folds its phase onto
+the level j of |cos| (0 to 8), gives sign 1 where the cosine is negative, and selects exactly one
+line: sel0 (the string's centre tap) for a zero weight, otherwise sel(1 + 8 mag + j). Module
+vips_decoder holds two of them, the I one on k and the Q one on k - 8 modulo 32, because
+sin(theta) = cos(theta - 90 deg). For example, k = 5 on the top level gives the I path level 5
+(sel6, positive) and the Q path level 3 (sel4, positive), and k = 20 one level down gives I level 4
+(sel13, negative) and Q level 4 (sel13, negative).
+
+| Port | Direction | Description |
+|---|---|---|
+| phase[4:0] | input | phase state k |
+| mag[1:0] | input | magnitude level, 0 is the top |
+| i_sign, q_sign | output | 1 for a negative weight, which swaps the path's pos and neg lines |
+| i_sel[32:0], q_sel[32:0] | output | one-hot tap selection of each path |
+
+`make decoder` runs the testbench tests/vips_decoder_tb.sv in Icarus over all 128 inputs against
+a table that it computes from $cos and $sin, synthesises the RTL with Yosys onto sky130_fd_sc_hd
+(tt_025C_1v80 Liberty, power-gating and probe cells left out) with its two modules kept, runs the
+same testbench on the gate-level Verilog with the kit's cell models, and writes the gate-level
+SPICE into build/vips_decoder.spice. tools/vips_spice.py puts each instance's pins into the order
+of the kit's cell SPICE, ties VGND and VNB to vss and VPB and VPWR to vdd, and names the bus bits
+sel0 to sel32. The netlist is generated and never committed, and `make build` makes it. The
+benches simulate it at transistor level from the kit's cell SPICE, which signoff/vips.toml
+includes for every run, so the interpolator's devices are the channel's four and the cells' own
+(nfet_01v8 and pfet_01v8_hvt), as `make census` shows.
+
+### Benches
+
+Every bench drives I and Q from their own 100 ohm differential sources, Q 90 deg behind I, draws
+50 uA of iref from vdd, drives the code and trim pins through 1 kohm (trims at code 16, the centre)
+and loads the output with the mixer load (bench/vips_fixture.spice).
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| vips_ac | vips_analog with one vips_weight a path, op and ac at 9 points from 2.40 to 2.48 GHz for each state: all 128 at tt, and the top level's 32 and phases 0, 4 and 8 of the other levels at the other corners; then the crosstalk setting | rms_phase_error_deg, rms_gain_error_db, gain_phase_deg, mag_step_min_db, mag_step_max_db, crosstalk_db, crosstalk_deg, gain_db, and the tails', pairs' and quads' saturation margins |
+| vips_p1db | the whole vips at phase 0 on the top level, I tone only, input power stepped until one level past 1.1 dB of compression | ip1db_dbm, quad_vmax_v |
+| vips_noise | the whole vips at phase 0 on the top level, .noise at 2.44 GHz | nf_db against both sources |
+| vips_tran | the whole vips with an I and Q tone pair, phases 0, 5, 13 and 22 on the top level and 27 one level down, stepped on the code pins | tran_phase_error_deg, tran_gain_db and each state's gain, power_mw |
+| decoder | the Icarus testbench | failures |
+
+A state's phase error is its phase from the I pins less its ideal phase, -k 11.25 deg because the
+output of state k lags I by theta, less the mean of the states taken together. The RMS figures
+take the 32 states of each complete level and report the worst level and in-band point. The
+gain-dependent phase is the largest phase difference between the four levels of a phase state,
+and the magnitude step is the mean gain of a level less that of the next, over the phase states
+that both run. The crosstalk is the change of the I response at phase 0 on the top level when the
+Q weight moves from zero (phase 8) to its top (phase 0) with the Q source off. The transient's
+supply power is averaged over the whole run, vdd supply only. The arithmetic is in model/figures.py
+and bench/vips_post.py.
+
+| Target | What it does |
+|---|---|
+| `make decoder` | the decoder's testbench, synthesis and gate-level SPICE (part of `make build`) |
+| `make vips` | the vips_ac bench at typical with its figures |
