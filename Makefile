@@ -38,7 +38,7 @@ decoder:
 	$(PYTHON) tools/vips_spice.py build/decoder/raw.spice build/decoder/cells.v $(KIT_CELLS) build/vips_decoder.spice
 
 # interpolator ac bench at typical
-vips: build
+vips: decoder
 	$(SIGNOFF) sim signoff/vips.toml vips_ac --corner tt --samples 0
 
 # place the taps again on the mean gain of the ac runs in RUNS, or of fresh runs at every corner

@@ -254,7 +254,9 @@ of the kit's cell SPICE, ties VGND and VNB to vss and VPB and VPWR to vdd, and n
 sel0 to sel32. The netlist is generated and never committed, and `make build` makes it. The
 benches simulate it at transistor level from the kit's cell SPICE, which signoff/vips.toml
 includes for every run, so the interpolator's devices are the channel's four and the cells' own
-(nfet_01v8 and pfet_01v8_hvt), as `make census` shows.
+(nfet_01v8 and pfet_01v8_hvt), as `make census` shows. Note that the kit's cell SPICE carries no
+junction areas, so the cells' own drains are simulated without their junction capacitance, which
+only makes the decoder's edges a little fast.
 
 ### Benches
 
