@@ -1,5 +1,6 @@
 """Known-answer tests of the interpolator core's figures, split table and tank trade."""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -81,6 +82,22 @@ def test_bench_figures_known_answers(tmp_path):
     assert figures["top_difference_v"] == pytest.approx(0.18)
 
 
+def test_state_crosstalk_known_answer(tmp_path):
+    # 2 * 0.03 - 0.05 / 2 = 0.035 dB and 2 * -0.08 + 0.2 / 2 = -0.06 deg at 2.40 GHz, the worst
+    make_vips_cases.write_core_run(tmp_path)
+    figures = figures_of(tmp_path)
+    assert figures["state_crosstalk_db"] == pytest.approx(0.035, abs=1e-6)
+    assert figures["state_crosstalk_deg"] == pytest.approx(-0.06, abs=1e-6)
+
+
+def test_state_crosstalk_of_a_quadratic_admittance_is_zero():
+    frequency = make_vips_cases.BAND
+    alone = np.ones(len(frequency), dtype=complex)
+    top = alone * np.exp(0.02 + 0.01j)
+    diagonal = alone * np.exp(0.01 + 0.005j)
+    assert vips_core.state_crosstalk(alone, top, diagonal, frequency) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
 def test_worst_frequency_in_both_orders(tmp_path):
     for worst in (2.41e9, 2.47e9):
         folder = tmp_path / f"{worst:.0f}"
@@ -94,6 +111,19 @@ def test_crosstalk_keeps_its_sign(tmp_path):
     figures = figures_of(tmp_path)
     assert figures["crosstalk_db"] == pytest.approx(-0.3, abs=1e-6)
     assert figures["crosstalk_deg"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_state_gain_phase_takes_the_magnitudes_of_one_state():
+    frequency = make_vips_cases.BAND
+    phase = np.zeros((32, len(frequency)))
+    phase[3] = 0.2           # state 3 at the top magnitude
+    phase[27] = -0.3         # state 3 at the lowest magnitude
+    phase[8 + 5, 4] = 0.4    # state 5 at one frequency
+    h = np.exp(1j * np.radians(phase))
+    assert vips_core.state_gain_phase_deg(h, frequency) == pytest.approx(0.5)
+    phase[8 + 5, 4] = 0.7
+    h = np.exp(1j * np.radians(phase))
+    assert vips_core.state_gain_phase_deg(h, frequency) == pytest.approx(0.7)
 
 
 def test_worst_signed_in_both_orders():
@@ -151,3 +181,31 @@ def test_point_row_with_a_missing_corner_fails(tmp_path):
     make_vips_cases.write_core_run(folder)
     with pytest.raises(FigureError):
         vips_trade.point_row(tmp_path, ["tt", "ff_cold"])
+
+
+def test_table_rows_match_the_header(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(vips_trade, "MIM_SIDES_UM", (6.0,))
+    monkeypatch.setattr(vips_trade, "DEQ_LENGTHS_UM", (4.5,))
+    folder = tmp_path / vips_trade.point_name(6.0, 4.5) / "run" / "spec" / "vips_core" / "tt"
+    folder.mkdir(parents=True)
+    make_vips_cases.write_core_run(folder, phase_spread_deg=0.4)
+    vips_trade.table(tmp_path, ["tt"])
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("|")]
+    assert len({line.count("|") for line in rows}) == 1
+    assert "| 6 | 4.5 | 2.700 | 0.40 |" in rows[-1]
+
+
+def test_split_tool_writes_the_table_and_fails_without_a_corner(tmp_path):
+    script = str(ROOT / "tools" / "vips_split.py")
+    for corner, slope in zip(vips_core.CORNERS, (5.0, 6.0, 8.0, 10.0, 5.0)):
+        folder = tmp_path / "spec" / "vips_core" / corner
+        folder.mkdir(parents=True)
+        make_vips_cases.write_core_run(folder, split_slope=slope)
+    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    row = result.stdout.splitlines()[-2].split()
+    assert row[0] == "0.90"
+    assert [float(value) for value in row[1:]] == pytest.approx([0.18, 0.15, 0.1125, 0.09, 0.18, 0.1425])
+    shutil.rmtree(tmp_path / "spec" / "vips_core" / "ff_hot")
+    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0

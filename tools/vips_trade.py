@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Tank trade of the interpolator core: one design-bench run of each tank at the five corners.
-
-`write OUT` writes each tank's vips_tank_cap.spice and configuration under OUT and prints their
-names; `table OUT` reads the runs that the Makefile leaves in OUT/NAME/run and prints the table.
-"""
+"""Tank trade of the interpolator core: a configuration for each tank, then the table of their runs."""
 
 import argparse
 import re
@@ -74,8 +70,11 @@ def point_row(folder, corners):
     return {
         "resonance_ghz": figures[corners[0]]["resonance_ghz"],
         "gain_phase_deg": max(figures[corner]["gain_phase_deg"] for corner in corners),
+        "state_gain_phase_deg": max(figures[corner]["state_gain_phase_deg"] for corner in corners),
         "crosstalk_db": worst("crosstalk_db"),
         "crosstalk_deg": worst("crosstalk_deg"),
+        "state_crosstalk_db": worst("state_crosstalk_db"),
+        "state_crosstalk_deg": worst("state_crosstalk_deg"),
         "gain_db": min(figures[corner]["gain_db"] for corner in corners),
     }
 
@@ -85,13 +84,15 @@ def table(out, corners):
     lines = [f"Corners: {', '.join(corners)}. Resonance at {corners[0]}, the other columns the worst corner.",
              "",
              "| MIM side (um) | De-Q length (um) | Resonance (GHz) | Gain-dependent phase (deg) "
-             "| Crosstalk (dB) | Crosstalk (deg) | Least gain (dB) |",
-             "|---|---|---|---|---|---|---|"]
+             "| Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) "
+             "| Least gain (dB) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for side in MIM_SIDES_UM:
         for length in DEQ_LENGTHS_UM:
             row = point_row(out / point_name(side, length), corners)
             lines.append(f"| {side:g} | {length:g} | {row['resonance_ghz']:.3f} | {row['gain_phase_deg']:.2f} "
-                         f"| {row['crosstalk_db']:.3f} | {row['crosstalk_deg']:.2f} | {row['gain_db']:.2f} |")
+                         f"| {row['state_gain_phase_deg']:.2f} | {row['crosstalk_db']:.3f} | {row['crosstalk_deg']:.2f} | {row['state_crosstalk_db']:.3f} "
+                         f"| {row['state_crosstalk_deg']:.2f} | {row['gain_db']:.2f} |")
     print("\n".join(lines))
 
 

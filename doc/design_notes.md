@@ -1473,3 +1473,265 @@ of the bias mirrors, took about 1.3 s against 0.07 s with the select lines drive
 cells from the kit's library make no difference, since the expansion is per device instance. We
 keep the weight instances, because the ac bench then sees the select lines at the levels that the
 cells really drive, and hold the lower levels to three phase states away from typical.
+
+## Interpolator core
+
+The interpolator's core (ip/vips_gm.spice, ip/polarity_quad.spice, ip/vips_tank_cap.spice and
+ip/vips_core.spice) is designed on its own bench, bench/vips_core.spice, which `make vips-core`
+runs at the five corners through sweeps/vips_core.toml. The bench feeds the channel's bias block
+with 50 uA, loads the core with the two tank inductors, the channel's 15 fF top-level wire loads
+and the mixer load, and sets the gate lines about a centre level taken from a diode replica of
+the quad device (275 uA, source on vx_rep). Each gate line has 1 kohm from its source and 2 pF to
+ground, which stands for the DAC's filter capacitor, because a quad gate left on 1 kohm alone is
+not at RF ground. Every figure in this section is from the schematic.
+
+The bench prints the gain from the I pins to the loaded output with the I weight at 0.9, the least
+over the band. It prints the gain-dependent phase as the largest phase spread of the I path over
+all 32 nonzero weight levels, and also as the largest spread over the four magnitudes of one state
+j (levels j, 8 + j, 16 + j and 24 + j), which is the I path's part of the interpolator's own
+figure. Its crosstalk is the change with the I weight at 0.9 when the Q weight moves from 0 to
+0.9, with only the I source driving.
+
+That crosstalk moves the magnitude of the state vector, which no state of the table does. Since
+the shared output's admittance is a + b w^2 + c w^4 in each path's weight, the states of one
+magnitude share the quadratic part and differ only by c (x^4 + y^4). The bench therefore also sets
+the Q weight to 0.9 cos(45 deg) and prints the state crosstalk, twice the change at that weight less
+the change at 0.9, which is the change of the shared output from the axis state to the diagonal
+state at the top magnitude. For example, at tt the Q weight moving to 0.9 raises the I path by
+1.06 dB, but the diagonal state sees 0.18 dB less than the axis state from the shared output.
+
+**The tails came out at 1.0 mA with 22 fingers.** The channel's 24-finger tail gives 1.10 mA
+under signoff's ngspice (the 1.2 mA of its first cut was read without `ngbehavior=hsa`), so 22
+fingers gave 1.006 mA at tt. The interpolator's tails now use the channel's 24 fingers, which
+give 1.10 mA at tt and 1.08 to 1.11 mA over the corners.
+
+**The 12 nH tank left 1.5 dB of gain.** The four quad drains on each output, the mixer load and
+the wire load already hold about 110 fF, so a 12 nH tank needed an 81 um2 MIM for 2.74 GHz and
+kept only two thirds of the 18 nH tank's parallel resistance. It gave 1.5 dB at tt. With the
+channel's 18 nH inductors and a 6 um by 6 um MIM the resonance is 2.72 GHz at tt and the gain
+3.1 dB (1.1 dB at ss_hot), so the interpolator keeps the inductor's default and needs no other
+inductance. The MIM still leaves about 60 fF in hand for the drawn core's wiring.
+
+**Node X sits too low for the pairs.** Node X follows vx_rep, and vx_rep depends on the current
+that the replicas push into it, because the bias block's follower carries the rest of a sink sized
+for the channel's 0.65 mA of replicas. With 275 uA pushed, vx_rep sits at 0.36 V at tt instead of
+the channel's 0.44 V, node X at 0.39 V, and the pairs are at the edge of triode: their drain-source
+voltage is 13 mV under Vdsat at tt, 16 mV at ss_cold and 57 mV at ss_hot, and a pair device has
+3.6 mS of gm against 1.8 mS of output conductance at tt. The core cannot fix this alone. A bias
+whose vx_rep sink is 375 uA smaller (the bench's vx_push, which adds that current into vx_rep)
+puts vx_rep back near 0.44 V, and then the pairs keep 17 mV (ss_hot) to 91 mV (ff_cold) above
+Vdsat and the gain rises to 3.5 to 5.5 dB over the corners (runs below).
+
+**Crosstalk is set by the quads' output conductance, which the tank cannot trade.** A quad device
+of 0.15 um length has about 0.16 mS of output conductance at 0.275 mA. At w = 0 the two devices
+on each node X carry equal currents, so node X stays at AC ground for an output voltage and each
+drain shows its whole output conductance. At w = 0.9 the strong device's output current has to
+pass node X, which the weak device hardly holds, so it is cascoded away. Each output's conductance
+therefore falls by roughly one device's output conductance as a quad's weight grows, and with the
+loaded tank that is about 1 dB of gain when the Q weight moves. The tank's slope only turns the
+phase part of it (table below). Two cures were tried on scratch copies of the core, neither kept.
+Quad devices of 0.25 um length bring the crosstalk to 0.29 to 0.45 dB, but node X's conductance
+then falls 18 to 20% and its capacitance grows to 90 to 105 fF, so the gain-dependent phase rises
+to 1.1 to 1.5 deg, and the DAC's replicas would have to follow. A shared cascode device
+(64 um by 0.15 um, gate on the outputs' common mode) between both quads and each output brings it
+to 0.17 to 0.32 dB and 0.28 to 0.42 deg, but the gain-dependent phase rises to 1.0 to 1.15 deg,
+because the quads' own conductance change had been cancelling part of the splitting term, and the
+lower quad drains pull node X down 30 mV, so the gain at ss_hot falls to -0.35 dB.
+
+**A failed const assignment in the bench left the gates at 0.9 V.** The ngspice control section
+keeps results across analyses in the constants plot. A `let const.NAME` made after an analysis
+does not create the vector, so the first runs left the gate levels unset. The bench now creates
+every such vector before the first analysis.
+
+### Interpolator core at the corners
+
+`make vips-core` on commit 19ed8c9 (build/sweeps/vips-core, schematic, vx_push at zero). The
+margins are the least drain-source voltage over Vdsat of the quads, the pairs and the tails, with
+the I weight at 0.9 and the Q weight at 0 and at 0.9.
+
+| Corner | Gain (dB) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | X conductance change (%) | X capacitance (fF) | Resonance (GHz) | Pair margin (mV) | Tail margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.11 | 0.55 | 0.44 | 1.06 | 1.61 | -0.18 | -0.24 | -14.0 | 71 | 2.72 | -13 | 100 |
+| ss_cold | 3.49 | 0.91 | 0.76 | 1.13 | 0.89 | -0.20 | 0.11 | -15.2 | 79 | 2.61 | -16 | 145 |
+| ss_hot | 1.14 | 0.76 | 0.62 | 0.86 | 1.70 | -0.15 | -0.26 | -13.4 | 80 | 2.75 | -57 | 111 |
+| ff_cold | 5.16 | 0.63 | 0.51 | 1.11 | 1.43 | -0.16 | -0.21 | -12.9 | 61 | 2.70 | 40 | 90 |
+| ff_hot | 2.80 | 1.10 | 0.89 | 0.95 | 2.02 | -0.14 | -0.29 | -11.6 | 61 | 2.85 | 1 | 54 |
+
+The quads keep at least 1.09 V above Vdsat (ss_hot). Node X's conductance is gm plus gmbs of its
+two quad devices from the operating point, 8.4 to 12.2 mS at w = 0. The gain-dependent phase is
+worst at the band's lower edge at every corner but ss_cold, where it is at the upper edge.
+
+### Interpolator tank trade
+
+`make vips-trade` on commit 19ed8c9 (build/sweeps/vips-trade, schematic, 15 tanks at the five
+corners, 7 minutes and 12 CPU-min at JOBS=2), its table printed again from the same runs by
+`python3 tools/vips_trade.py table build/sweeps/vips-trade` on commit 8b612b5. The MIM side sets
+the resonance and the de-Q length the loaded Q. The resonance is at tt, and the other columns are
+the worst corner.
+
+| MIM side (um) | De-Q length (um) | Resonance (GHz) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Least gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 5 | 3 | 2.904 | 1.07 | 0.87 | 0.924 | 1.92 | -0.161 | -0.28 | -0.46 |
+| 5 | 4.5 | 2.893 | 1.56 | 1.27 | 1.044 | 2.53 | -0.186 | -0.40 | 0.44 |
+| 5 | 7 | 2.883 | 2.11 | 1.72 | 1.172 | 3.23 | -0.212 | -0.53 | 1.25 |
+| 5.5 | 3 | 2.819 | 0.89 | 0.72 | 0.961 | 1.72 | -0.168 | -0.24 | -0.18 |
+| 5.5 | 4.5 | 2.808 | 1.36 | 1.11 | 1.101 | 2.32 | -0.197 | -0.34 | 0.79 |
+| 5.5 | 7 | 2.798 | 1.92 | 1.56 | 1.257 | 3.03 | -0.230 | -0.47 | 1.67 |
+| 6 | 3 | 2.734 | 0.96 | 0.80 | 0.980 | 1.46 | -0.171 | -0.20 | 0.10 |
+| 6 | 4.5 | 2.723 | 1.10 | 0.89 | 1.133 | 2.02 | -0.203 | -0.29 | 1.14 |
+| 6 | 7 | 2.713 | 1.63 | 1.33 | 1.307 | 2.72 | -0.240 | -0.42 | 2.10 |
+| 6.5 | 3 | 2.650 | 1.61 | 1.33 | 0.974 | 1.12 | -0.169 | 0.27 | 0.36 |
+| 6.5 | 4.5 | 2.639 | 1.74 | 1.45 | 1.130 | 1.62 | -0.200 | 0.33 | 1.46 |
+| 6.5 | 7 | 2.630 | 1.91 | 1.59 | 1.333 | 2.26 | -0.237 | 0.41 | 2.51 |
+| 7 | 3 | 2.567 | 2.28 | 1.88 | 0.958 | -1.78 | -0.165 | 0.43 | 0.57 |
+| 7 | 4.5 | 2.557 | 2.60 | 2.15 | 1.120 | -2.24 | -0.194 | 0.55 | 1.74 |
+| 7 | 7 | 2.548 | 2.99 | 2.48 | 1.319 | -2.83 | -0.229 | 0.70 | 2.86 |
+
+The trade is the one the plan foresaw, in the phase. Lowering the resonance turns the crosstalk's
+phase from +1.9 deg through zero (near 2.6 GHz) to -1.8 deg, while the gain-dependent phase is
+least near 2.73 to 2.82 GHz and is 1.6 to 3 deg on either side of that null. The state crosstalk's
+phase crosses zero higher, near 2.68 GHz, and stays within 0.3 deg from 2.65 to 2.82 GHz with the
+3 um de-Q resistor. A lower de-Q resistance flattens every phase but costs about 1 dB of gain for
+each step. The crosstalk in dB hardly moves, since it comes from the quads' output conductance,
+and the state crosstalk in dB stays at 0.16 to 0.24 dB.
+
+We chose a 6 um MIM with the channel's de-Q resistor (2.72 GHz at tt). Of the tanks that keep at
+least 1 dB of gain at every corner it has the least gain-dependent phase, 0.14 deg more than the
+same MIM with a 3 um de-Q resistor, which leaves 0.1 dB at ss_hot. Against the aims at every
+corner, the gain (at least 0 dB) and the state crosstalk's phase (0.29 deg against 0.3 deg) are
+met, while the gain-dependent phase (1.10 deg over all levels and 0.89 deg over one state's four
+magnitudes, against 0.5 deg), the crosstalk (1.13 dB and 2.02 deg against 0.1 dB and 0.3 deg) and
+the state crosstalk's gain (0.20 dB against 0.1 dB) are not.
+
+**Holding node X's conductance with wider quads.** Quad devices of 48 um (12 fingers) at the same
+current and length, with the replica widened to match and the MIM cut to 4 um to hold the
+resonance, were run at the five corners on a scratch copy of the core (commit 4adb1ee otherwise,
+read as the runs below). They were not kept. The X conductance change improves by about 2.5 points and the gain-dependent
+phase by about 0.1 deg, which a retune of the tank moves as much, while node X's capacitance grows
+by a third, their output conductance raises the crosstalk by 0.08 dB, and the DAC's replicas would
+have to follow the lower current density.
+
+| Quad device | X conductance change (%) | X capacitance (fF) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Least gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 32 um, 6 um MIM (chosen) | -15.2 to -11.6 | 61 to 80 | 0.55 to 1.10 | 0.44 to 0.89 | 0.86 to 1.13 | 0.89 to 2.02 | -0.20 to -0.14 | -0.29 to 0.11 | 1.14 |
+| 48 um, 4 um MIM | -12.9 to -9.3 | 83 to 108 | 0.44 to 1.00 | 0.35 to 0.81 | 0.97 to 1.22 | 1.11 to 1.94 | -0.20 to -0.13 | -0.25 to -0.12 | 1.40 |
+
+At 64 um the drains alone put the resonance at 2.59 GHz with a 3 um MIM, below the tuning range
+of the 18 nH tank, and node X holds 122 fF at tt for a change of -10.1%. The product of node X's
+capacitance and its conductance change, which sets the splitting term, grows with the width in
+moderate inversion, and even 64 um leaves twice the 5% change that the plan asks for.
+
+**The other experiments at the five corners**, each on a scratch copy of the core at commit
+4adb1ee with the one change and the bench otherwise as committed (a scratch script under build/
+copies ip/ and the bench, makes the change and runs signoff sim at the five corners; it is not
+kept). The gain-dependent phase of one state was read from the same runs by the post script of
+commit 19ed8c9, which also ran the last row. Each range runs from the least to the greatest value over the corners.
+
+| Change | Gain (dB) | Gain-dependent phase (deg) | Of one state (deg) | Crosstalk (dB) | Crosstalk (deg) | State crosstalk (dB) | State crosstalk (deg) | Pair margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| none (chosen) | 1.14 to 5.16 | 0.55 to 1.10 | 0.44 to 0.89 | 0.86 to 1.13 | 0.89 to 2.02 | -0.20 to -0.14 | -0.29 to 0.11 | -57 to 40 |
+| vx_push = 375 uA | 3.50 to 5.46 | 0.48 to 1.15 | 0.39 to 0.95 | 1.01 to 1.29 | 0.94 to 2.23 | -0.22 to -0.15 | -0.31 to 0.13 | 17 to 91 |
+| quads 32 um by 0.25 um, 6 um MIM | 0.93 to 5.44 | 1.09 to 1.52 | 0.89 to 1.27 | 0.29 to 0.45 | 0.48 to 0.73 | -0.10 to -0.06 | -0.12 to -0.06 | -64 to 22 |
+| shared cascode, 7 um MIM | -0.35 to 5.38 | 0.99 to 1.15 | 0.80 to 0.94 | 0.17 to 0.32 | -0.42 to -0.28 | -0.04 to -0.03 | 0.08 to 0.09 | -81 to 10 |
+| shared cascode and vx_push = 375 uA, 7 um MIM | 2.94 to 6.10 | 1.21 to 1.73 | 0.97 to 1.41 | 0.21 to 0.37 | -0.52 to -0.44 | -0.05 to -0.04 | 0.09 to 0.17 | -15 to 57 |
+
+The shared cascode is the only change that meets the crosstalk aims between states, but it costs
+the gain at ss_hot and a deeper triode for the pairs, and it adds a fourth device to the stack that
+the plan keeps at three. With node X raised as well, the gain holds at every corner, but the
+gain-dependent phase grows to 1.2 to 1.7 deg: a pair near triode had been holding node X's
+conductance with its own output conductance, and a saturated pair no longer does (the change
+reaches -18.8% at ss_hot). So the crosstalk and the gain-dependent phase need separate cures, the
+first at the output and the second at node X.
+
+## Interpolator DAC
+
+The interpolator's weight DAC (ip/vips_dac.spice) hangs a string of 65 taps between two
+diode-connected replicas of the quad device whose sources sit on vx_rep. The high replica carries
+300 uA in two 4 um fingers, and the low one about 100 uA in 32 fingers, which puts the string's
+centre within 1.1 mV of a 32 um device at 275 uA (the w = 0 current) at tt. The span is 241 mV at
+tt and the string carries 40 uA (6.0 kohm). Each of the 32 nonzero levels has a pair of taps at
+the centre plus and minus half of its gate difference, taken from the mean column of
+tools/vips_split.txt, and tools/vips_taps.py writes the segments. Four banks of transmission gates
+pick each path's upper and lower level from the decoder's selects, the sign swaps them onto pos
+and neg, and each line reaches its 1 pF gate capacitor through 31 res_high_po segments of 99 ohm.
+On the neg line the same segments carry the offset trim.
+
+All figures below come from the schematic with `signoff sim` on bench/vips_dac.spice, which loads
+each gate line with 115 fF for two quad gates and their wire.
+
+**A trim tree in series with the neg line settled too slowly.** The first arrangement floated a
+trim string on the neg line and read it out through a five-level tree of transmission gates, in
+series with the filter. The lines sit between 1.1 and 1.4 V, where the nfet is all but off and the
+pfet has about 0.5 V of back bias, so each gate was over a kohm. With 8 um pfets and 2 pF the
+line's time constant was about 20 ns, and with 32 um pfets and 1 pF the neg line still took 64 ns
+to come within 0.5 mV after a step to the top level (working states before commit 22124ed, at tt).
+The tree now carries only the trim current. The current enters at the tap that the code picks and
+leaves at tap 16, so no current flows beyond either and the gate end of the 31-segment string sits
+(code - 16) steps from its switch end, whatever the switches' resistance. The pos line has the
+same string with no current. The settling to 0.5 mV fell to 42 ns at tt.
+
+**The trim step followed its current copies' output conductance.** The step is the trim current
+(about 5 uA from vfeed, so it follows iref) through one segment (it follows the poly sheet). With
+0.5 um pfets, copies of vfeed's own diode, the step moved by -5.1% at -40 C and +4.4% at 85 C at
+tt, against -12% and +11% for a step that scales with the span (`make vips-dac-temperature` on
+22124ed). The copies sit at about 0.48 V of drain-source voltage against 1.0 V on vfeed's diode,
+so their share of the feed moves with their output conductance, by -1.9% and +1.3%. The 1 um
+segments are about half head resistance, whose temperature coefficient opposes the body's, but by
+the difference they still rose by about 3% from -40 to 85 C. Trim pfets 0.9 um long lose share
+with temperature at about that rate, and the step now holds within 1% over temperature at tt. Supply
+still moves it by 1.8% for 0.1 V.
+
+| tt, 1.8 V unless named | Step (mV) | Against 27 C | Codes 0 and 31 (mV) |
+|---|---|---|---|
+| -40 C | 0.5036 | 0.991 | -8.06, +7.55 |
+| 27 C | 0.5081 | 1 | -8.13, +7.62 |
+| 85 C | 0.5054 | 0.995 | -8.09, +7.58 |
+| 1.7 V, 27 C | 0.4985 | 0.981 | -7.98, +7.47 |
+| 1.9 V, 27 C | 0.5168 | 1.017 | -8.27, +7.75 |
+
+These come from `make vips-dac-temperature` on commit 3569e3d. At the process corners the step is
+0.592 mV at ss_cold and 0.591 mV at ss_hot, and 0.417 and 0.422 mV at ff_cold and ff_hot, so a
+code found at 27 C holds over temperature at ss and ff too. The res corner and the pfets' process
+set the step's size at a corner, which the per-part search takes as it finds it. At ff the range is
+only -6.7 to +6.3 mV.
+
+**The span tracks the split curve only within about 4%.** At ff_cold the span is 0.813 of its tt
+value and at ss_hot 1.126, where the split table's gate difference for w = 0.9 needs 0.763 and
+1.165. The taps' worst error against the corner's own column is then +6.6 mV at ff_cold and
+-10.4 mV at ss_hot, and the worst weight error is +0.028 and -0.027. A scratch DC scan of
+single replica fingers at the five corners gave a span ratio between 0.805 and 0.810 at ff_cold
+for every high density from 12 to 37.5 uA/um and every low density from 0.4 to 3 uA/um, so no
+choice of the replica currents closes it. The cause is the drain voltage. The quad devices sit at
+about 1.4 V and the replicas at their gate voltage, 0.7 to 0.9 V. In a scratch DC run of one 4 um
+finger at a fixed drain-source voltage (tt, ff_cold and ss_hot, not kept), the gate difference
+between the replicas' two densities was 0.790 of its tt value at ff_cold with 1.0 V on the drain
+and 0.820 with 0.7 V, and that between the quad's two densities at w = 0.9 moved alike (0.789 and
+0.816). A replica held at the quad's drain voltage needs a loop around it, so this is open.
+
+**The replicas' current does not lower the supply.** All of the DAC's 0.48 mA goes into vx_rep,
+whose sink in the bias block takes a fixed 0.81 to 0.84 mA at tt, and the follower makes up what
+the DAC does not push. Operating points at tt on 3569e3d (scratch decks, not kept) gave 1.278 mA
+for the bias block alone with its 50 uA reference and 1.305 mA with the DAC, so the DAC adds
+27 uA. The halved high replica therefore saves nothing, and with two 1.10 mA tails the bias block
+and DAC bring the interpolator to about 6.3 mW at tt before the decoder. The same runs give
+vx_rep at 0.319 V with the bias block alone and 0.401 V with the DAC. The bench's own 275 uA centre
+reference lifts it to 0.483 V, which moves every level by the same amount.
+
+Five corners, `make vips-dac` on commit 3569e3d:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Span (mV) | 241.4 | 217.0 | 271.9 | 196.3 | 260.0 |
+| Centre less the 275 uA reference (mV) | -1.08 | -0.88 | -1.45 | -2.78 | -1.80 |
+| Worst tap error against the corner's column (mV) | -2.96 | -2.26 | -10.43 | +6.62 | -7.61 |
+| Worst weight error | -0.010 | -0.014 | -0.027 | +0.028 | -0.015 |
+| Trim step (mV) | 0.508 | 0.592 | 0.591 | 0.417 | 0.422 |
+| Trim at codes 0 and 31 (mV) | -8.13, +7.62 | -9.48, +8.87 | -9.47, +8.85 | -6.67, +6.25 | -6.75, +6.33 |
+| Line offset at code 16, neg less pos (mV) | 0.17 | 0.18 | 0.29 | 0.15 | 0.15 |
+| Settling to 0.5 mV, zero to top level (ns) | 42.5 | 49.8 | 47.0 | 41.2 | 35.6 |
+| Settling to 0.5 mV, sign flip at the top (ns) | 45.0 | 52.8 | 50.4 | 40.8 | 37.5 |
+| vdd less the high replica's gate (V) | 0.382 | 0.242 | 0.196 | 0.605 | 0.538 |
+| DAC supply current (uA) | 481 | 446 | 470 | 485 | 512 |
+
+The line offset at code 16 is the trim's push and pull mismatch flowing through the switches and
+the string, a few tenths of a mV that the per-part trim takes up with the quads' own offset.
