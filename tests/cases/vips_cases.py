@@ -56,7 +56,7 @@ def write_ac(folder, h, crosstalk_db=0.05, crosstalk_deg=-0.2):
 # tran: five states, phases read against the I source
 
 TRAN_STATES = [(0, 0, 0.0), (5, 0, 0.4), (13, 0, -0.2), (22, 0, 0.3), (27, 1, -0.5)]
-TRAN_SEGMENT_S = [40e-9, 90e-9, 90e-9, 90e-9, 90e-9]
+TRAN_SEGMENT_S = [30e-9, 72e-9, 72e-9, 72e-9, 72e-9]
 TRAN_GAIN_DB = 6.0
 TRAN_POWER_W = 5.4e-3
 
