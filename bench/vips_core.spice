@@ -42,9 +42,9 @@ Irep vdd centre 275u
 Xrep centre centre vx_rep 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
 
 * extra current into vx_rep
-* A run with vx_push set stands for a bias whose vx_rep sink is smaller by that much, which lifts
-* node X. Zero leaves the channel's bias block as it is.
-.param vx_push=0
+* The DAC's replicas, string and ballast push about 0.65 mA into vx_rep, of which the bench replica
+* above carries 275 uA.
+.param vx_push=375u
 Ipush vdd vx_rep {vx_push}
 
 * gate lines through 1 kohm, with the DAC's filter capacitor at each gate
@@ -83,6 +83,7 @@ let x_0 = 0
 let x_1 = 0
 let tail_ma = 0
 let difference = vector(121)
+let signal = vector(121)
 let weight = vector(121)
 let target_difference = vector(32)
 let quad_margin = vector(2)
@@ -102,8 +103,11 @@ alter vi_neg dc = $&level
 alter vq_pos dc = $&level
 alter vq_neg dc = $&level
 
-* split curve of the I quad, 5 mV steps up to w = 0.97
-while const.w < 0.97
+* split curve of the I quad, 5 mV steps up to w = 0.985
+* Each point also takes the signal split at node X, by the source conductances of the two devices
+* there, because it parts from the DC current split away from w = 0. The output's own loading moves
+* with the other path's weight as well, so a split read from the gain would count it twice.
+while const.w < 0.985
   let d = 0.005 * const.points
   let level_pos = const.centre + d / 2
   let level_neg = const.centre - d / 2
@@ -116,17 +120,22 @@ while const.w < 0.97
   let const.difference[const.points] = d
   let const.weight[const.points] = w
   let const.w = w
+  let g_pos = @m.xcore.xi.xmp1.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xi.xmp1.msky130_fd_pr__nfet_01v8[gmbs]
+  let g_neg = @m.xcore.xi.xmn1.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xi.xmn1.msky130_fd_pr__nfet_01v8[gmbs]
+  let const.signal[const.points] = (g_pos - g_neg) / (g_pos + g_neg)
   destroy
   let const.points = const.points + 1
   if const.points > 120
-    echo "split curve: w = 0.97 not reached at 0.6 V"
+    echo "split curve: w = 0.985 not reached at 0.6 V"
     quit 1
   end
 end
 setplot new
 let split_difference = const.difference[0,const.points-1]
 let split_weight = const.weight[0,const.points-1]
+let split_signal = const.signal[0,const.points-1]
 wrdata split.dat split_weight
+wrdata split_signal.dat split_signal
 destroy
 
 * gate differences of the 32 weight levels, A_m cos(j 11.25 deg), and of the top weight

@@ -27,6 +27,30 @@ def read_split(path):
     return difference, weight
 
 
+def signal_weight(difference, weight, signal):
+    """Signal split of each gate difference, scaled so that the DC split's top weight keeps its gate difference.
+
+    The taps are placed on these, so that the levels' signal currents, not their DC currents, stand
+    in the ratios of the state table.
+    """
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != np.shape(difference) or not np.all(np.isfinite(signal)):
+        raise FigureError("signal split does not match the split sweep")
+    if np.any(np.diff(signal) <= 0):
+        raise FigureError("signal split does not rise with the gate difference")
+    top = np.interp(split_difference(difference, weight, [TOP_WEIGHT])[0], difference, signal)
+    return TOP_WEIGHT * (signal - signal[0]) / (top - signal[0])
+
+
+def read_signal_split(path, signal_path):
+    """Gate differences and signal weights of one split sweep, from its DC and signal splits."""
+    difference, weight = read_split(path)
+    signal_difference, (signal,) = fig.read_vectors(signal_path, 1)
+    if len(signal_difference) != len(difference) or np.any(np.abs(signal_difference - difference) > 1e-9):
+        raise FigureError(f"{signal_path}: gate differences differ from {path}")
+    return difference, signal_weight(difference, weight, signal)
+
+
 def split_difference(difference, weight, targets):
     """Gate difference for each target weight, interpolated on the split curve."""
     targets = np.asarray(targets, dtype=float)

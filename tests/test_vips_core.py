@@ -45,6 +45,26 @@ def test_bad_split_file_fails(name):
         vips_core.read_split(SPLIT / name)
 
 
+def test_signal_weight_keeps_the_top_and_follows_the_split():
+    difference = np.linspace(0.0, 0.3, 31)
+    weight = 5.0 * difference
+    gain = 4.0 * difference ** 2 + 0.01
+    ac = vips_core.signal_weight(difference, weight, gain)
+    # the DC top weight 0.9 sits at 0.18 V, where the gain above the zero point is 0.1296
+    assert np.interp(0.18, difference, ac) == pytest.approx(0.9)
+    assert np.interp(0.09, difference, ac) == pytest.approx(0.9 * 0.0324 / 0.1296)
+    assert ac[0] == 0
+
+
+def test_signal_weight_fails_on_a_falling_or_short_split():
+    difference = np.linspace(0.0, 0.3, 31)
+    weight = 5.0 * difference
+    with pytest.raises(FigureError):
+        vips_core.signal_weight(difference, weight, 1.0 - difference)
+    with pytest.raises(FigureError):
+        vips_core.signal_weight(difference, weight, difference[:-1])
+
+
 def test_split_table_mean_and_columns():
     slopes = dict(zip(vips_core.CORNERS, (5.0, 4.0, 8.0, 10.0, 2.0)))
     curves = {}
@@ -209,3 +229,16 @@ def test_split_tool_writes_the_table_and_fails_without_a_corner(tmp_path):
     shutil.rmtree(tmp_path / "spec" / "vips_core" / "ff_hot")
     result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_split_tool_places_weights_on_the_signal_split(tmp_path):
+    for corner in vips_core.CORNERS:
+        folder = tmp_path / "spec" / "vips_core" / corner
+        folder.mkdir(parents=True)
+        make_vips_cases.write_core_run(folder, split_slope=5.0, signal_power=2)
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "vips_split.py"), str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()[1:]}
+    # a signal split that grows as the square of the difference puts half the top weight at 0.18 / sqrt(2)
+    assert [float(value) for value in rows["0.45"]] == pytest.approx([0.18 / np.sqrt(2)] * 6, abs=2e-3)

@@ -17,7 +17,8 @@ def main(argv):
         return 2
     runs = Path(argv[1]) / "spec" / "vips_core"
     try:
-        curves = {corner: vips_core.read_split(runs / corner / "split.dat") for corner in vips_core.CORNERS}
+        curves = {corner: vips_core.read_signal_split(runs / corner / "split.dat", runs / corner / "split_signal.dat")
+                  for corner in vips_core.CORNERS}
         print(vips_core.split_table_text(vips_core.split_table(curves)), end="")
     except FigureError as error:
         print(f"vips_split.py: {error}", file=sys.stderr)

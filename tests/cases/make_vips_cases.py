@@ -10,7 +10,8 @@ WIDE = np.linspace(1.5e9, 4e9, 101)
 
 
 def write_core_run(folder, gain_db=6.0, phase_spread_deg=0.4, worst_hz=2.46e9, crosstalk_db=0.05,
-                   crosstalk_deg=-0.2, diagonal_db=0.03, diagonal_deg=-0.08, resonance_hz=2.70e9, split_slope=5.0):
+                   crosstalk_deg=-0.2, diagonal_db=0.03, diagonal_deg=-0.08, resonance_hz=2.70e9, split_slope=5.0,
+                   signal_power=1):
     """Level k has phase -100 deg plus phase_spread_deg * k / 31 at worst_hz and half that elsewhere.
 
     The crosstalk with Q at the top is halved at 2.40 GHz, and with Q at the diagonal weight it is
@@ -34,3 +35,4 @@ def write_core_run(folder, gain_db=6.0, phase_spread_deg=0.4, worst_hz=2.46e9, c
 
     difference = np.linspace(0.0, 0.2, 21)
     write_vectors(folder / "split.dat", difference, [split_slope * difference])
+    write_vectors(folder / "split_signal.dat", difference, [difference ** signal_power])
