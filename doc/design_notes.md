@@ -1474,6 +1474,21 @@ cells from the kit's library make no difference, since the expansion is per devi
 keep the weight instances, because the ac bench then sees the select lines at the levels that the
 cells really drive, and hold the lower levels to three phase states away from typical.
 
+**The first whole-interpolator runs miss most of the plan's aims.** The benches of commit 1f9aad5
+(`signoff sim signoff/vips.toml BENCH --corner CORNER --samples 0`, schematic, with the first cuts
+of the core and the DAC) put the RMS phase error at 2.69 deg at tt and 1.66 to 3.24 deg at the
+other corners, against 0.5 deg. The error is worst on the top level (2.69, 1.55, 0.94 and 0.60 deg
+from the top level down at tt) and repeats every 8 phase states, about +3.8 deg at k = 2 and -3.9
+deg at k = 6, while the states at 45 deg sit 1.65 dB under the axis states. The states between the
+axes therefore lean towards the nearer axis, which is what a realised weight that grows faster
+than |cos| would give, so the small weights come out too small beside the large ones. The top
+level also sits 3.18 dB above the next one where 2 dB is planned (2.62 and 2.35 dB for the next
+steps), and the I response rises 1.12 dB and turns 1.68 deg when the Q weight moves from zero to
+its top, against 0.1 dB and 0.3 deg. The tran bench agrees with the ac bench (3.22 deg of largest
+phase error over its five states at tt). These belong to the core's and the DAC's placement of the
+weights, so the rows stand in signoff/pending with their figures until the taps are placed on the
+whole interpolator's measured weights.
+
 ## Interpolator core
 
 The interpolator's core (ip/vips_gm.spice, ip/polarity_quad.spice, ip/vips_tank_cap.spice and
