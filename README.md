@@ -286,3 +286,39 @@ and bench/vips_post.py.
 |---|---|
 | `make decoder` | the decoder's testbench, synthesis and gate-level SPICE (part of `make build`) |
 | `make vips` | the vips_ac bench at typical with its figures |
+
+### First results
+
+The table comes from the benches of commit 1f9aad5, each run by `signoff sim signoff/vips.toml
+BENCH --corner CORNER --samples 0`, on the schematic of the first cuts of the core and the DAC
+with the decoder's gate-level netlist. The limits are the plan's aims, which are rows of the
+project's own in signoff/vips.toml, and every row that misses stands in signoff/pending.
+
+| Figure | Unit | Aim | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| RMS phase error, worst level | deg | at most 0.5 | 2.69 | 3.24 | 3.08 | 1.66 | 1.89 |
+| RMS gain error, worst level | dB | at most 0.25 | 0.58 | 0.73 | 0.71 | 0.30 | 0.39 |
+| Gain-dependent phase, worst state | deg | at most 0.5 | 3.59 | 0.98 | 0.68 | 0.71 | 0.96 |
+| Crosstalk, gain | dB | at most 0.1 | 1.12 | 1.20 | 0.89 | 1.21 | 0.98 |
+| Crosstalk, phase | deg | at most 0.3 | 1.68 | 0.91 | 1.72 | 1.57 | 2.07 |
+| Magnitude step, least | dB | at least 1.8 | 2.35 | 2.44 | 2.39 | 2.33 | 2.30 |
+| Magnitude step, largest | dB | at most 2.2 | 3.18 | 3.61 | 3.48 | 2.90 | 2.98 |
+| Gain, top level, least in band | dB | at least 0 | 3.16 | 3.52 | 1.37 | 5.25 | 2.58 |
+| Input 1 dB compression | dBm | at least -15 | -11.51 | -11.28 | -8.72 | -12.97 | -11.42 |
+| Worst quad device voltage up to compression | V | under 1.95 | 1.54 | 1.47 | 1.44 | 1.68 | 1.61 |
+| Noise figure, top level | dB | at most 14 at tt, 16.5 | 16.55 | 15.96 | 19.46 | 13.86 | 16.87 |
+| Transient phase error, five states | deg | at most 3 at tt | 3.22 | | | | |
+| Supply power | mW | at most 6 at tt | 6.32 | | | | |
+
+Away from tt the ac bench runs the top level and phases 0, 4 and 8 of the lower levels, so the
+gain-dependent phase there covers three phase states where tt covers all 32. The decoder's
+testbench reports no failure over its 128 inputs. The CPU time of each bench on this machine is
+in the table below, in seconds of one core as /usr/bin/time gave it for each `signoff sim` call.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vips_ac | 695 | 192 | 205 | 264 | 212 |
+| vips_p1db | 164 | 183 | 242 | 169 | 187 |
+| vips_noise | 33 | 43 | 33 | 70 | 35 |
+| vips_tran | 963 | | | | |
+| decoder | 2 | | | | |
