@@ -307,12 +307,16 @@ project's own in signoff/vips.toml, and every row that misses stands in signoff/
 | Input 1 dB compression | dBm | at least -15 | -11.51 | -11.28 | -8.72 | -12.97 | -11.42 |
 | Worst quad device voltage up to compression | V | under 1.95 | 1.54 | 1.47 | 1.44 | 1.68 | 1.61 |
 | Noise figure, top level | dB | at most 14 at tt, 16.5 | 16.55 | 15.96 | 19.46 | 13.86 | 16.87 |
-| Transient phase error, five states | deg | at most 3 at tt | 3.22 | | | | |
-| Supply power | mW | at most 6 at tt | 6.32 | | | | |
+| Transient phase error, five states | deg | at most 3 at tt | 3.22 | 4.16 | 3.58 | 2.05 | 2.01 |
+| Transient gain, top level states | dB | | 3.31 | 3.58 | 1.57 | 5.40 | 2.78 |
+| Supply power | mW | at most 6 at tt | 6.32 | 5.94 | 6.01 | 6.61 | 6.71 |
 
 Away from tt the ac bench runs the top level and phases 0, 4 and 8 of the lower levels, so the
 gain-dependent phase there covers three phase states where tt covers all 32. The decoder's
-testbench reports no failure over its 128 inputs. The CPU time of each bench on this machine is
+testbench reports no failure over its 128 inputs. The transient bench's phases agree with the ac
+bench's at the same states within 0.05 deg at tt, with the decoder's gates switching. Its rows
+sit at tt, so `signoff run` runs it there alone, and the other corners were run once for the
+record. The CPU time of each bench on this machine is
 in the table below, in seconds of one core as /usr/bin/time gave it for each `signoff sim` call.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -320,5 +324,5 @@ in the table below, in seconds of one core as /usr/bin/time gave it for each `si
 | vips_ac | 695 | 192 | 205 | 264 | 212 |
 | vips_p1db | 164 | 183 | 242 | 169 | 187 |
 | vips_noise | 33 | 43 | 33 | 70 | 35 |
-| vips_tran | 963 | | | | |
+| vips_tran | 963 | 815 | 813 | 891 | 847 |
 | decoder | 2 | | | | |
