@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ac build decoder vips layout layout-png taps vips-taps test census datasheet sim-% crossed grid cold-mismatch model-long mismatch-draws vips-core vips-trade vips-dac vips-dac-temperature clean
+.PHONY: ac build decoder vips layout layout-png taps vips-taps test census datasheet sim-% crossed grid cold-mismatch model-long mismatch-draws vips-core vips-trade vips-dac vips-dac-temperature vips-trim clean
 
 # main job: the ac bench at typical
 ac: build
@@ -177,6 +177,11 @@ vips-trade:
 
 # interpolator DAC on its own bench at the five corners, and its trim over temperature and
 # supply at tt
+# offset trims searched at 27 C on five mismatch samples at typical, then read at -40 and 85 C and
+# at 1.7 and 1.9 V with the same codes
+vips-trim: build
+	$(SIGNOFF) sim sweeps/vips_trim.toml vips_trim --corner tt -j $(JOBS) --out build/sweeps/vips-trim
+
 vips-dac:
 	$(SIGNOFF) sim sweeps/vips_dac.toml vips_dac --corner $(TAP_CORNERS) --samples 0 -j $(JOBS) --out build/sweeps/vips-dac
 

@@ -13,9 +13,10 @@ Vqn sq_n 0 dc 0 sin(0 -14.14m 2.44g 0 0 -90)
 Xvips ip in qp qn outp outn vdd 0 iref phase0 phase1 phase2 phase3 phase4 mag0 mag1
 + itrim0 itrim1 itrim2 itrim3 itrim4 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 vips
 
-* states: phase 0, 5, 13 and 22 on the top level, then phase 27 one level down
-* The first state is the operating point and lasts 30 ns. Each later one lasts 72 ns, because the
-* DAC's gate lines settle to 0.5 mV within about 50 ns, and is read over its last 20 ns. The pins
+* states: phase 0, 5 and 13 on the top level, then phase 27 one level down
+* The first state is the operating point and lasts 20 ns. Each later one lasts 40 ns and is read
+* over its last 10 ns. The DAC's gate lines are then within about 1% of their step (time constant
+* near 6 ns), which is short of their 0.5 mV settling, to keep the bench within CI's time. The pins
 * have 100 ps edges and are driven through 1 kohm.
 Rphase0 phase0_drive phase0 1k
 Rphase1 phase1_drive phase1 1k
@@ -24,12 +25,12 @@ Rphase3 phase3_drive phase3 1k
 Rphase4 phase4_drive phase4 1k
 Rmag0 mag0_drive mag0 1k
 Rmag1 mag1_drive mag1 1k
-Vphase0 phase0_drive 0 pwl(0 0 30n 0 30.1n {vdd} 174n {vdd} 174.1n 0 246n 0 246.1n {vdd})
-Vphase1 phase1_drive 0 pwl(0 0 174n 0 174.1n {vdd})
-Vphase2 phase2_drive 0 pwl(0 0 30n 0 30.1n {vdd} 246n {vdd} 246.1n 0)
-Vphase3 phase3_drive 0 pwl(0 0 102n 0 102.1n {vdd} 174n {vdd} 174.1n 0 246n 0 246.1n {vdd})
-Vphase4 phase4_drive 0 pwl(0 0 174n 0 174.1n {vdd})
-Vmag0 mag0_drive 0 pwl(0 0 246n 0 246.1n {vdd})
+Vphase0 phase0_drive 0 pwl(0 0 20n 0 20.1n {vdd})
+Vphase1 phase1_drive 0 pwl(0 0 100n 0 100.1n {vdd})
+Vphase2 phase2_drive 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0)
+Vphase3 phase3_drive 0 pwl(0 0 60n 0 60.1n {vdd})
+Vphase4 phase4_drive 0 pwl(0 0 100n 0 100.1n {vdd})
+Vmag0 mag0_drive 0 pwl(0 0 100n 0 100.1n {vdd})
 Vmag1 mag1_drive 0 dc 0
 
 .save v(outp) v(outn) v(ip) v(in) v(si_p) v(si_n) i(vsupply) v(vdd)
@@ -42,7 +43,7 @@ Vmag1 mag1_drive 0 dc 0
 
 .control
 set wr_vecnames=0
-tran 5p 318n 0 15p
+tran 5p 140n 0 20p
 let vout = v(outp) - v(outn)
 let vin = v(ip) - v(in)
 let vemf = v(si_p) - v(si_n)

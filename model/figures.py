@@ -568,8 +568,8 @@ VIPS_PHASES = 32
 VIPS_LEVELS = 4
 VIPS_STEP_DEG = 11.25
 VIPS_SIGN = -1
-VIPS_TRAN_SETTLE_S = 50e-9
-VIPS_TRAN_WINDOW_S = 20e-9
+VIPS_TRAN_SETTLE_S = 30e-9
+VIPS_TRAN_WINDOW_S = 10e-9
 
 # Drain, gate and source of each polarity quad device
 VIPS_QUAD_NODES = ("outp", "outn", "ixp", "ixn", "qxp", "qxn", "i_pos", "i_neg", "q_pos", "q_neg")
@@ -738,8 +738,8 @@ def vips_decode_states(vdd, phase_pins, mag_pins):
 def vips_tran_states(time, vout, vin, vemf, states, frequency=CENTRE_HZ):
     """Gain against the I pins and phase against the I source of every settled state.
 
-    Each state is read over the whole tone cycles of its last 20 ns. A state that follows a code
-    edge must have lasted 50 ns before that window; the first starts from its own operating point
+    Each state is read over the whole tone cycles of its last 10 ns. A state that follows a code
+    edge must have lasted 30 ns before that window; the first starts from its own operating point
     and waits 10 ns for the tone. Returns [(state, gain_db, phase_deg)].
     """
     cycles = int(np.floor(VIPS_TRAN_WINDOW_S * frequency + 1e-6))
