@@ -19,6 +19,9 @@ The first ended in ``SIGNOFF PASS`` for every configuration and then failed in t
 (K5), and the second is green. The neutralised core was then reviewed over the whole operating
 range (rows I1 to I8), and "CI run of e51e204" is the whole ``.ci/run`` on a clean clone of that
 commit with an empty HOME, with the 18 nH tank, the range hold and the four-copy feed reference.
+The plan of the vector interpolator was reviewed before its first cut (rows J1 to J6), and "CI
+run of CIHASH" is the whole ``.ci/run`` on a clean clone of that commit with an empty HOME, which
+runs signoff/vips.toml on the interpolator's schematic first cut.
 
 .. list-table::
    :header-rows: 1
@@ -604,6 +607,67 @@ commit with an empty HOME, with the 18 nH tank, the range hold and the four-copy
        datasheet and the design notes.
      - reading
      - README.md as committed.
+
+   * - J1
+     - The noise figure aim of the plan could not be met: one pair carries the signal where the
+       channel has two on the same source, so F - 1 is at least twice the channel's (11.3 dB at
+       tt, 13.2 dB at ss_hot from the channel's extracted figures), before the Q quad's own noise
+       at w = 0.
+     - serious
+     - The aim is 14 dB at tt and 16.5 dB at every corner. The pair is the channel's 16 um pair.
+     - vips_noise at every corner
+     - CI run of CIHASH: 16.14 dB at tt, 15.38 (ss_cold), 18.55 (ss_hot), 13.76 (ff_cold) and
+       16.68 dB (ff_hot). Both noise rows stand in signoff/pending; the noise is not yet split by
+       device.
+   * - J2
+     - A shared tank cannot cancel one path's splitting term without moving the other path as
+       much: the quad devices sit in moderate inversion, and node X's conductance falls with the
+       weight.
+     - serious
+     - The tank's slope was swept against both figures (``make vips-trade``) and the point with
+       the least gain-dependent phase that keeps 1 dB of gain at every corner was kept (6 um MIM,
+       the channel's de-Q resistor, 2.72 GHz at tt). Wider quads (48 um) held node X's
+       conductance 2.5 points closer for a third more node capacitance and were not kept.
+     - vips_ac at every corner; ``make vips-core`` and ``make vips-trade``, recorded in
+       doc/design_notes.md
+     - CI run of CIHASH: gain-dependent phase 0.81 to 1.31 deg and crosstalk 0.94 to 1.25 dB and
+       0.92 to 2.14 deg over the corners; node X's conductance falls 12 to 15% from w = 0 to 0.9
+       (``make vips-core``). The crosstalk in dB does not come from the tank: each quad device's
+       output conductance reaches the opposite output through node X by a share that depends on
+       the path's weight. All four rows stand in signoff/pending.
+   * - J3
+     - A trim whose step follows the span does not hold over temperature.
+     - serious
+     - The trim current is a mirror of the reference through a 0.9 um long pfet on vfeed, and it
+       runs through res_high_po, so the step follows iref and the sheet. The codes are found once
+       at 27 C and read again at -40 and 85 C and at 1.7 and 1.9 V (``make vips-trim``).
+     - ``make vips-dac-temperature``; ``make vips-trim``, recorded in sweeps/README.md
+     - Trim step at tt 0.505, 0.509 and 0.507 mV at -40, 27 and 85 C, and 0.500 and 0.518 mV at
+       1.7 and 1.9 V (``make vips-dac-temperature``). The search on five samples: TRIMRESULT
+   * - J4
+     - The interpolator's benches would overrun CI's CPU budget.
+     - serious
+     - CI runs all 128 states and the crosstalk setting at tt, and at the other corners the top
+       level's 32 states, the crosstalk setting and phases 0, 4 and 8 of the lower levels. The
+       transient bench reads four states in 140 ns. The samples, the trim search and the sweeps
+       are make targets.
+     - the CPU lines of ``.ci/run``
+     - CI run of CIHASH: CPUVIPS
+   * - J5
+     - The supply power would miss 6 mW.
+     - serious
+     - The high replica has two fingers at 300 uA.
+     - vips_tran power at tt
+     - CI run of CIHASH: 6.36 mW at tt, in signoff/pending. The channel's bias block sinks a fixed
+       0.83 mA from vx_rep, so the DAC's push into it does not change the supply current, and the
+       smaller replica saves nothing. The DAC pushes 0.65 mA (a ballast copy of vfeed included)
+       so that vx_rep and node X sit where the pairs stay saturated.
+   * - J6
+     - The level count was off by one.
+     - minor
+     - 32 nonzero levels and zero: the decoder's sel1 to sel32 and sel0, and 65 taps on the string.
+     - reading; the decoder's testbench over all 128 inputs
+     - rtl/vips_decoder.sv and ip/vips_dac.spice as committed; the testbench reports no failure.
 
 Crossed corners
 ---------------

@@ -5,7 +5,9 @@ angle-of-arrival receiver. It amplifies 2.40 to 2.48 GHz with a gain set by a ra
 4-bit code in 0.75 dB steps, and it keeps its phase still while the gain moves, because the
 receiver finds bearing from phase differences between antennas. Every block is hand-written
 SPICE on the SKY130 kit, built from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with a
-lumped 18 nH inductor model of Q 8 outside the core, and every block is drawn.
+lumped 18 nH inductor model of Q 8 outside the core, and every block is drawn. The project's
+second IP, a vector-interpolator phase shifter for the same receiver, has its own part at the end
+of this page, as a first cut on the schematic.
 
 The phase behaviour comes from Gm and load optimisation, as in *Reduction of Phase and Gain
 Control Dependencies Within a 20 GHz Beamforming Receiver IC* (Sections III.B to III.D). Each
@@ -159,12 +161,13 @@ its gain range sigma is 0.248 dB against 0.196 dB over 90 transistor samples
 
 | Path | Contents |
 |---|---|
-| ip/ | one block a file: bias, gm, commutator, tank_cap, core, inductor, dac and the top, vga |
+| ip/ | one block a file: bias, gm, commutator, tank_cap, core, inductor, dac and the top, vga; the interpolator's vips_gm, polarity_quad, vips_tank_cap, vips_core, vips_dac, vips_analog and its top, vips |
+| rtl/ | the interpolator's decoder in SystemVerilog and its Yosys script |
 | layout/ | the Magic scripts that draw the core, the DAC (with its decoder) and the bias, their shared drawing primitives, and the script that renders the picture |
 | bench/ | ngspice testbenches ac, p1db, noise, tran, power and wake, the core's, DAC's and bias's own benches, the fixture with the mixer load, and bench/post.py |
 | model/ | the figure arithmetic that the post script uses, the noise split, and the behavioural model with its bench |
 | tools/ | the DAC tap tools, the grid and mismatch-draw tools, the device census and the datasheet script |
-| signoff/ | the sign-off configurations of the channel (vga.toml), of the drawn core, DAC and bias, of the grid's worst crossings (crossed.toml) and of the reference current's tolerance (reference.toml), the locked limits and the open items |
+| signoff/ | the sign-off configurations of the interpolator (vips.toml), of the channel (vga.toml), of the drawn core, DAC and bias, of the grid's worst crossings (crossed.toml) and of the reference current's tolerance (reference.toml), the locked limits and the open items |
 | sweeps/ | configurations and records of the sweeps that CI does not run |
 | tests/ | pytest tests with their cases, and the planted faults |
 | doc/ | the datasheet with its plots, design notes, the design review table and the layout picture |
@@ -221,11 +224,56 @@ RTL, no OpenROAD flow and no logic fault.
 
 ## Vector interpolator
 
-The project's second IP is a vector-interpolator phase shifter for the same receiver. It sums an
-I and a Q copy of the signal with weights x = A cos(theta) and y = A sin(theta), each weight being
-the current split of a polarity quad over its pair, and it reuses the channel's bias block and
-inductor model. The plan is in the architecture's "Vector interpolator" section, and this part
-covers its decoder and its benches.
+The project's second IP is a vector-interpolator phase shifter for the same receiver, band,
+supply, reference and mixer load. It sets a phase by summing an I and a Q copy of the signal with
+signed weights x = A cos(theta) and y = A sin(theta), where theta = k 11.25 deg for a 5-bit phase
+code k and A is one of four magnitude levels 2 dB apart. Each weight is the current split of a
+polarity quad, a Gilbert cascode quad over its input pair, so a path's weight moves by its gate
+difference alone and its sign by swapping the two gate lines. The same balancing as in the
+channel is the aim: each path's own phase should hold still as its weight moves, and the two
+paths share one output tank. The interpolator is a first cut on the schematic. Nothing of it is
+drawn yet, and the parts that come later stand in signoff/pending.
+
+```
+                 vdd ────────┬───────────────────┬────────
+                          inductor            inductor          18 nH, Q 8, the channel's model
+                             │                   │
+ ip, in ──┤├── I pair ── I polarity quad ──┬── outp ─ outn ── vips_tank_cap ── mixer load (testbench)
+ qp, qn ──┤├── Q pair ── Q polarity quad ──┘
+                          ▲ i_pos i_neg        ▲ q_pos q_neg
+ phase0..4, mag0..1 ── vips_decoder (sky130_fd_sc_hd cells) ── i_sign, i_sel0..32, q_sign, q_sel0..32
+                       vips_dac: replicas and string, four tap banks, sign swaps, offset trims, RC filters
+ itrim0..4, qtrim0..4 ─┘
+ iref ── bias (the channel's block) ── vtail, vcm_in, vx_rep, vfeed
+```
+
+The DAC's string hangs between two diode-connected replicas of the quad device, whose sources sit
+on the bias block's quad node replica, so its span follows the split curve over process and
+temperature. Every nonzero weight level has a pair of taps symmetric about the string's centre,
+and zero is the centre tap on both lines. The taps are placed on the signal split at node X that
+the core's design bench measures, averaged over the five corners (tools/vips_split.txt, written
+by `make vips-core`, and `make vips-taps`), because the signal divides by the two devices' source
+conductances, which part from their DC current split away from w = 0. Each path's offset trim
+moves its neg line by about 0.5 mV a step through a short trim string fed from the reference and
+the poly sheet, so the step holds over temperature.
+
+### Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| ip, in | input | I signal, AC coupled inside, from a 100 ohm differential source |
+| qp, qn | input | Q signal, 90 deg behind I, likewise |
+| outp, outn | output | RF output at vdd DC, to the mixer transconductor |
+| iref | input | 50 uA reference current into the pin |
+| phase0 to phase4 | input | phase state k, theta = k 11.25 deg, CMOS levels |
+| mag0, mag1 | input | magnitude level, 0 is the top, 2 dB a level |
+| itrim0 to itrim4 | input | I path's offset trim, offset binary, 16 is no offset, about 0.5 mV a step |
+| qtrim0 to qtrim4 | input | Q path's offset trim, likewise |
+
+### Results
+
+RESULTS_TABLE
 
 ### Decoder
 
@@ -269,7 +317,7 @@ and loads the output with the mixer load (bench/vips_fixture.spice).
 | vips_ac | vips_analog with one vips_weight a path, op and ac at 9 points from 2.40 to 2.48 GHz for each state: all 128 at tt, and the top level's 32 and phases 0, 4 and 8 of the other levels at the other corners; then the crosstalk setting | rms_phase_error_deg, rms_gain_error_db, gain_phase_deg, mag_step_min_db, mag_step_max_db, crosstalk_db, crosstalk_deg, gain_db, and the tails', pairs' and quads' saturation margins |
 | vips_p1db | the whole vips at phase 0 on the top level, I tone only, input power stepped until one level past 1.1 dB of compression | ip1db_dbm, quad_vmax_v |
 | vips_noise | the whole vips at phase 0 on the top level, .noise at 2.44 GHz | nf_db against both sources |
-| vips_tran | the whole vips with an I and Q tone pair, phases 0, 5, 13 and 22 on the top level and 27 one level down, stepped on the code pins | tran_phase_error_deg, tran_gain_db and each state's gain, power_mw |
+| vips_tran | the whole vips with an I and Q tone pair, phases 0, 5 and 13 on the top level and 27 one level down, stepped on the code pins, 40 ns a state | tran_phase_error_deg, tran_gain_db and each state's gain, power_mw |
 | decoder | the Icarus testbench | failures |
 
 A state's phase error is its phase from the I pins less its ideal phase, -k 11.25 deg because the
@@ -286,43 +334,43 @@ and bench/vips_post.py.
 |---|---|
 | `make decoder` | the decoder's testbench, synthesis and gate-level SPICE (part of `make build`) |
 | `make vips` | the vips_ac bench at typical with its figures |
+| `make vips-core` | the core's design bench at the five corners, and the split table that the taps are placed on |
+| `make vips-taps` | the DAC's string written again from tools/vips_split.txt |
+| `make vips-trade` | the tank trade between gain-dependent phase and crosstalk |
+| `make vips-dac`, `make vips-dac-temperature` | the DAC's own bench at the five corners, and its trim step over temperature and supply |
+| `make vips-trim` | the offset trims searched on five mismatch samples at 27 C and read again at -40 and 85 C and at 1.7 and 1.9 V |
 
-### First results
+### Benches
 
-The table comes from the benches of commit 1f9aad5, each run by `signoff sim signoff/vips.toml
-BENCH --corner CORNER --samples 0`, on the schematic of the first cuts of the core and the DAC
-with the decoder's gate-level netlist. The limits are the plan's aims, which are rows of the
-project's own in signoff/vips.toml, and every row that misses stands in signoff/pending.
+Every bench drives I and Q from their own 100 ohm differential sources, Q 90 deg behind I, draws
+50 uA of iref from vdd, drives the code and trim pins through 1 kohm (trims at code 16, the centre)
+and loads the output with the mixer load (bench/vips_fixture.spice).
 
-| Figure | Unit | Aim | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| RMS phase error, worst level | deg | at most 0.5 | 2.69 | 3.24 | 3.08 | 1.66 | 1.89 |
-| RMS gain error, worst level | dB | at most 0.25 | 0.58 | 0.73 | 0.71 | 0.30 | 0.39 |
-| Gain-dependent phase, worst state | deg | at most 0.5 | 3.59 | 0.98 | 0.68 | 0.71 | 0.96 |
-| Crosstalk, gain | dB | at most 0.1 | 1.12 | 1.20 | 0.89 | 1.21 | 0.98 |
-| Crosstalk, phase | deg | at most 0.3 | 1.68 | 0.91 | 1.72 | 1.57 | 2.07 |
-| Magnitude step, least | dB | at least 1.8 | 2.35 | 2.44 | 2.39 | 2.33 | 2.30 |
-| Magnitude step, largest | dB | at most 2.2 | 3.18 | 3.61 | 3.48 | 2.90 | 2.98 |
-| Gain, top level, least in band | dB | at least 0 | 3.16 | 3.52 | 1.37 | 5.25 | 2.58 |
-| Input 1 dB compression | dBm | at least -15 | -11.51 | -11.28 | -8.72 | -12.97 | -11.42 |
-| Worst quad device voltage up to compression | V | under 1.95 | 1.54 | 1.47 | 1.44 | 1.68 | 1.61 |
-| Noise figure, top level | dB | at most 14 at tt, 16.5 | 16.55 | 15.96 | 19.46 | 13.86 | 16.87 |
-| Transient phase error, five states | deg | at most 3 at tt | 3.22 | 4.16 | 3.58 | 2.05 | 2.01 |
-| Transient gain, top level states | dB | | 3.31 | 3.58 | 1.57 | 5.40 | 2.78 |
-| Supply power | mW | at most 6 at tt | 6.32 | 5.94 | 6.01 | 6.61 | 6.71 |
+| Bench | What it runs | Figures |
+|---|---|---|
+| vips_ac | vips_analog with one vips_weight a path, op and ac at 9 points from 2.40 to 2.48 GHz for each state: all 128 at tt, and the top level's 32 and phases 0, 4 and 8 of the other levels at the other corners; then the crosstalk setting | rms_phase_error_deg, rms_gain_error_db, gain_phase_deg, mag_step_min_db, mag_step_max_db, crosstalk_db, crosstalk_deg, gain_db, and the tails', pairs' and quads' saturation margins |
+| vips_p1db | the whole vips at phase 0 on the top level, I tone only, input power stepped until one level past 1.1 dB of compression | ip1db_dbm, quad_vmax_v |
+| vips_noise | the whole vips at phase 0 on the top level, .noise at 2.44 GHz | nf_db against both sources |
+| vips_tran | the whole vips with an I and Q tone pair, phases 0, 5 and 13 on the top level and 27 one level down, stepped on the code pins, 40 ns a state | tran_phase_error_deg, tran_gain_db and each state's gain, power_mw |
+| decoder | the Icarus testbench | failures |
 
-Away from tt the ac bench runs the top level and phases 0, 4 and 8 of the lower levels, so the
-gain-dependent phase there covers three phase states where tt covers all 32. The decoder's
-testbench reports no failure over its 128 inputs. The transient bench's phases agree with the ac
-bench's at the same states within 0.05 deg at tt, with the decoder's gates switching. Its rows
-sit at tt, so `signoff run` runs it there alone, and the other corners were run once for the
-record. The CPU time of each bench on this machine is
-in the table below, in seconds of one core as /usr/bin/time gave it for each `signoff sim` call.
+A state's phase error is its phase from the I pins less its ideal phase, -k 11.25 deg because the
+output of state k lags I by theta, less the mean of the states taken together. The RMS figures
+take the 32 states of each complete level and report the worst level and in-band point. The
+gain-dependent phase is the largest phase difference between the four levels of a phase state,
+and the magnitude step is the mean gain of a level less that of the next, over the phase states
+that both run. The crosstalk is the change of the I response at phase 0 on the top level when the
+Q weight moves from zero (phase 8) to its top (phase 0) with the Q source off. The transient's
+supply power is averaged over the whole run, vdd supply only. The arithmetic is in model/figures.py
+and bench/vips_post.py.
 
-| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| vips_ac | 695 | 192 | 205 | 264 | 212 |
-| vips_p1db | 164 | 183 | 242 | 169 | 187 |
-| vips_noise | 33 | 43 | 33 | 70 | 35 |
-| vips_tran | 963 | 815 | 813 | 891 | 847 |
-| decoder | 2 | | | | |
+| Target | What it does |
+|---|---|
+| `make decoder` | the decoder's testbench, synthesis and gate-level SPICE (part of `make build`) |
+| `make vips` | the vips_ac bench at typical with its figures |
+| `make vips-core` | the core's design bench at the five corners, and the split table that the taps are placed on |
+| `make vips-taps` | the DAC's string written again from tools/vips_split.txt |
+| `make vips-trade` | the tank trade between gain-dependent phase and crosstalk |
+| `make vips-dac`, `make vips-dac-temperature` | the DAC's own bench at the five corners, and its trim step over temperature and supply |
+| `make vips-trim` | the offset trims searched on five mismatch samples at 27 C and read again at -40 and 85 C and at 1.7 and 1.9 V |
+

@@ -1757,3 +1757,41 @@ Five corners, `make vips-dac` on commit 0f34ea1:
 
 The line offset at code 16 is the trim's push and pull mismatch flowing through the switches and
 the string, a few tenths of a mV that the per-part trim takes up with the quads' own offset.
+
+## Interpolator taps
+
+**Taps placed on the DC current split gave the wrong weights.** With the first string, placed on
+the quads' DC current split from the core's bench, the whole interpolator's RMS phase error was
+2.44 deg at tt (`signoff sim signoff/vips.toml vips_ac --corner tt --samples 0` on the merge of the
+three first cuts), the magnitude steps 2.34 to 3.11 dB and the states at 45 deg lay under the axis
+states. The signal at node X divides by the two devices' source conductances, gm + gmbs, and in
+moderate inversion that split rises more slowly with the gate difference than the DC current
+split does: weight 0.5 needs 80 mV of gate difference, not 68 mV. The DC split had also been taken
+with vx_rep about 80 mV low, because the core's bench pushed only its replica's 275 uA into vx_rep
+where the DAC pushes 0.65 mA, so the bench now pushes the difference (vx_push = 375 uA).
+
+**The gain of one path with the other at zero counts the output's loading twice.** The second
+placement read each weight from the I path's gain at 2.44 GHz with the Q quad at w = 0. The RMS
+phase error fell to 1.02 deg at tt and the magnitude steps to 2.06 to 2.16 dB, but the states at
+45 deg now lay 0.52 dB above the axis states. Each quad loads the outputs differentially by an
+amount that falls as its own weight grows, and in the table's states the other path carries the
+rest of the magnitude, so the load differs from the one under which the gain was read.
+
+**Kept: the signal split at node X.** The third placement reads (g_pos - g_neg)/(g_pos + g_neg) of
+the two devices at node X from each operating point of the split sweep (gm + gmbs), scaled so that
+the top weight keeps the DC split's 0.9 gate difference, and averages it over the five corners
+(tools/vips_split.txt, `make vips-core` then `make vips-taps`). The RMS phase error is 0.63 deg at
+tt and the RMS gain error 0.09 dB, and the 45 deg states lie 0.27 dB under the axis states. What
+is left at tt is a twist of about 0.9 deg that repeats every 8 states on the top level and shrinks
+down the levels (0.63, 0.38, 0.25 and 0.20 deg RMS), which follows the crosstalk between the paths.
+The next step is to place the taps on weights fitted to the whole interpolator's ac states, as the
+channel's taps are placed on its ac runs.
+
+**The transient bench was too long for CI.** Its first form read five states over 318 ns at a
+15 ps step and took 963 s of CPU at tt, 815 to 891 s at the other corners. It now reads four states
+(phases 0, 5 and 13 on the top level and 27 one level down) over 140 ns at a 20 ps step, each
+state read over its last 10 ns, 30 ns after its edge, where the gate lines are within about 1% of
+their step. The function row reads 0.72 deg at tt, where the ac bench gives 0.63 deg RMS for the
+same design. With it, the whole `signoff run signoff/vips.toml` took 8 minutes 53 seconds on 8
+cores and 59.5 CPU-min, where the model bench at tt takes 238 s of CPU, so about 17.5 CPU-min
+scaled to the machine where it takes 70 s.
