@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of one interpolator bench run, printed as `name = value`."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -38,30 +37,7 @@ def ac(folder):
 
 
 def p1db(folder):
-    power_dbm, gains_db = [], []
-    for path in fig.level_files(folder, "p1db"):
-        time, (emf, out) = fig.read_vectors(path, 2)
-        fig.check_time(time, path)
-        emf_amplitude = fig.tone_amplitude(time, emf, fig.CENTRE_HZ, fig.P1DB_CYCLES)
-        out_amplitude = fig.tone_amplitude(time, out, fig.CENTRE_HZ, fig.P1DB_CYCLES)
-        if emf_amplitude == 0:
-            raise fig.FigureError(f"{path}: no source tone")
-        power_dbm.append(fig.available_power_dbm(emf_amplitude))
-        gains_db.append(fig.gain_db(out_amplitude / emf_amplitude))
-    ip1db = fig.compression_point_dbm(power_dbm, gains_db)
-
-    level_nodes = []
-    for path in fig.level_files(folder, "quad"):
-        time, nodes = fig.read_vectors(path, len(fig.VIPS_QUAD_NODES))
-        fig.check_time(time, path)
-        level_nodes.append(dict(zip(fig.VIPS_QUAD_NODES, nodes)))
-    quad_vmax, quad_level = fig.vips_quad_vmax_to_compression(power_dbm, ip1db, level_nodes)
-
-    return [
-        ("ip1db_dbm", ip1db),
-        ("quad_vmax_v", quad_vmax),
-        ("quad_level_dbm", quad_level),
-    ]
+    return fig.compression_figures(folder, fig.VIPS_QUAD_NODES, fig.vips_quad_vmax_to_compression)
 
 
 def noise(folder):
@@ -103,27 +79,7 @@ BENCHES = {"ac": ac, "p1db": p1db, "noise": noise, "tran": tran}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: vips_post.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    bench = argv[1]
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-
-    try:
-        if not folder:
-            raise fig.FigureError("no folder given and SIGNOFF_DIR is not set")
-        with np.errstate(all="ignore"):
-            figures = BENCHES[bench](Path(folder))
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise fig.FigureError(f"{name} is not finite")
-    except fig.FigureError as error:
-        print(f"vips_post.py {bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return fig.post_main(argv, BENCHES, "vips_post.py")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Figure arithmetic of the VGA channel, shared by the bench post script and the model."""
 
+import os
 import re
+import sys
 from collections import namedtuple
 from pathlib import Path
 
@@ -727,6 +729,37 @@ def vips_quad_vmax_to_compression(power_dbm, ip1db_dbm, level_nodes):
     return vmax, float(power_dbm[last])
 
 
+
+def compression_figures(folder, quad_nodes, quad_vmax_to_compression):
+    """ip1db, the worst quad device voltage up to it and the level of that voltage, from a p1db run.
+
+    Each input level wrote p1db_N.dat (source emf and output) and quad_N.dat (the quad nodes).
+    """
+    power_dbm, gains_db = [], []
+    for path in level_files(folder, "p1db"):
+        time, (emf, out) = read_vectors(path, 2)
+        check_time(time, path)
+        emf_amplitude = tone_amplitude(time, emf, CENTRE_HZ, P1DB_CYCLES)
+        out_amplitude = tone_amplitude(time, out, CENTRE_HZ, P1DB_CYCLES)
+        if emf_amplitude == 0:
+            raise FigureError(f"{path}: no source tone")
+        power_dbm.append(available_power_dbm(emf_amplitude))
+        gains_db.append(gain_db(out_amplitude / emf_amplitude))
+    ip1db = compression_point_dbm(power_dbm, gains_db)
+
+    level_nodes = []
+    for path in level_files(folder, "quad"):
+        time, nodes = read_vectors(path, len(quad_nodes))
+        check_time(time, path)
+        level_nodes.append(dict(zip(quad_nodes, nodes)))
+    quad_vmax, quad_level = quad_vmax_to_compression(power_dbm, ip1db, level_nodes)
+
+    return [
+        ("ip1db_dbm", ip1db),
+        ("quad_vmax_v", quad_vmax),
+        ("quad_level_dbm", quad_level),
+    ]
+
 def vips_decode_states(vdd, phase_pins, mag_pins):
     """State index (32 * level + phase) of every sample, pins from bit 0 up."""
     threshold = np.asarray(vdd) / 2
@@ -775,3 +808,34 @@ def vips_tran_phase_error_deg(readings):
 
 def mean_power_over_run_w(time, isupply, vdd):
     return window_mean(time, np.asarray(isupply) * np.asarray(vdd), time[0], time[-1])
+
+
+# post scripts
+
+def post_main(argv, benches, program):
+    """Command line of a bench's post script: BENCH [FOLDER], the figures printed as `name = value`.
+
+    The folder defaults to SIGNOFF_DIR. Returns the exit status: 2 for a wrong call, 1 for a figure
+    that cannot be read or is not finite.
+    """
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: {program} {{{'|'.join(benches)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+
+    try:
+        if not folder:
+            raise FigureError("no folder given and SIGNOFF_DIR is not set")
+        with np.errstate(all="ignore"):
+            figures = benches[bench](Path(folder))
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise FigureError(f"{name} is not finite")
+    except FigureError as error:
+        print(f"{program} {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0

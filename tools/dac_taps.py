@@ -82,9 +82,16 @@ def string_lines(differences, span, current, width, min_length):
     nodes.sort(key=lambda node: node[1])
     total = span / current
     lines = [f"* span {span:.4f} V at typical, {total / 1e3:.2f} kohm"]
+    # coincident taps keep a 0.1% segment between them
+    lines += segment_lines(nodes, total, width, min_length, least_share=1e-3)
+    return lines, total
+
+
+def segment_lines(nodes, total, width, min_length, least_share):
+    """Resistors between neighbouring (node, share of the string) taps, sorted by share."""
+    lines = []
     for index, ((lower, start), (upper, stop)) in enumerate(zip(nodes, nodes[1:])):
-        # coincident taps keep a 0.1% segment between them
-        ohms = max(stop - start, 1e-3) * total
+        ohms = max(stop - start, least_share) * total
 
         # short segments become parallel copies, because the head resistance sets a floor
         parallel = 1
@@ -94,7 +101,7 @@ def string_lines(differences, span, current, width, min_length):
         for copy in range(parallel):
             name = f"XRS{index}" + (chr(ord("a") + copy) if parallel > 1 else "")
             lines.append(f"{name} {lower} {upper} vss sky130_fd_pr__res_high_po w={width} l={length}")
-    return lines, total
+    return lines
 
 
 def string_place(path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from dac_taps import length_for  # noqa: E402
+from dac_taps import segment_lines  # noqa: E402
 
 COLUMNS = ["weight", "tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "mean"]
 WEIGHTS = np.round(np.arange(0.0, 0.951, 0.05), 2)
@@ -86,18 +86,7 @@ def string_lines(half, span, current, width, min_length):
     nodes.sort(key=lambda node: node[1])
     total = span / current
     lines = [f"* span {span:.4f} V at typical, {total / 1e3:.3f} kohm"]
-    for index, ((lower, start), (upper, stop)) in enumerate(zip(nodes, nodes[1:])):
-        ohms = max(stop - start, 1e-4) * total
-
-        # short segments become parallel copies, because the head resistance sets a floor
-        parallel = 1
-        while length_for(width, ohms * parallel) < min_length:
-            parallel += 1
-        length = round(length_for(width, ohms * parallel), 2)
-        for copy in range(parallel):
-            name = f"XRS{index}" + (chr(ord("a") + copy) if parallel > 1 else "")
-            lines.append(f"{name} {lower} {upper} vss sky130_fd_pr__res_high_po w={width} l={length}")
-    return lines
+    return lines + segment_lines(nodes, total, width, min_length, least_share=1e-4)
 
 
 def string_place(text, path):
