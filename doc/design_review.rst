@@ -20,7 +20,7 @@ The first ended in ``SIGNOFF PASS`` for every configuration and then failed in t
 range (rows I1 to I8), and "CI run of e51e204" is the whole ``.ci/run`` on a clean clone of that
 commit with an empty HOME, with the 18 nH tank, the range hold and the four-copy feed reference.
 The plan of the vector interpolator was reviewed before its first cut (rows J1 to J6), and "CI
-run of CIHASH" is the whole ``.ci/run`` on a clean clone of that commit with an empty HOME, which
+run of 01cb762" is the whole ``.ci/run`` on a clean clone of that commit with an empty HOME, which
 runs signoff/vips.toml on the interpolator's schematic first cut.
 
 .. list-table::
@@ -616,7 +616,7 @@ runs signoff/vips.toml on the interpolator's schematic first cut.
      - serious
      - The aim is 14 dB at tt and 16.5 dB at every corner. The pair is the channel's 16 um pair.
      - vips_noise at every corner
-     - CI run of CIHASH: 16.14 dB at tt, 15.38 (ss_cold), 18.55 (ss_hot), 13.76 (ff_cold) and
+     - CI run of 01cb762: 16.14 dB at tt, 15.38 (ss_cold), 18.55 (ss_hot), 13.76 (ff_cold) and
        16.68 dB (ff_hot). Both noise rows stand in signoff/pending; the noise is not yet split by
        device.
    * - J2
@@ -630,7 +630,7 @@ runs signoff/vips.toml on the interpolator's schematic first cut.
        conductance 2.5 points closer for a third more node capacitance and were not kept.
      - vips_ac at every corner; ``make vips-core`` and ``make vips-trade``, recorded in
        doc/design_notes.md
-     - CI run of CIHASH: gain-dependent phase 0.81 to 1.31 deg and crosstalk 0.94 to 1.25 dB and
+     - CI run of 01cb762: gain-dependent phase 0.81 to 1.31 deg and crosstalk 0.94 to 1.25 dB and
        0.92 to 2.14 deg over the corners; node X's conductance falls 12 to 15% from w = 0 to 0.9
        (``make vips-core``). The crosstalk in dB does not come from the tank: each quad device's
        output conductance reaches the opposite output through node X by a share that depends on
@@ -643,7 +643,9 @@ runs signoff/vips.toml on the interpolator's schematic first cut.
        at 27 C and read again at -40 and 85 C and at 1.7 and 1.9 V (``make vips-trim``).
      - ``make vips-dac-temperature``; ``make vips-trim``, recorded in sweeps/README.md
      - Trim step at tt 0.505, 0.509 and 0.507 mV at -40, 27 and 85 C, and 0.500 and 0.518 mV at
-       1.7 and 1.9 V (``make vips-dac-temperature``). The search on five samples: TRIMRESULT
+       1.7 and 1.9 V (``make vips-dac-temperature``). The search on five mismatch samples (``make vips-trim``, sweeps/README.md): the
+       lowest level's axis phase from the residual weight is 2.14 to 3.71 deg before the search
+       and 0.16 to 0.35 deg after it, worst over -40 to 85 C and 1.7 to 1.9 V.
    * - J4
      - The interpolator's benches would overrun CI's CPU budget.
      - serious
@@ -652,13 +654,15 @@ runs signoff/vips.toml on the interpolator's schematic first cut.
        transient bench reads four states in 140 ns. The samples, the trim search and the sweeps
        are make targets.
      - the CPU lines of ``.ci/run``
-     - CI run of CIHASH: CPUVIPS
+     - CI run of 01cb762: signoff/vips.toml took 76.8 CPU-min of the run's 260.3, about 19.5
+       CPU-min scaled to the machine where the model bench at tt takes 70 s (the CPU table
+       below), and the whole run about 66 CPU-min scaled.
    * - J5
      - The supply power would miss 6 mW.
      - serious
      - The high replica has two fingers at 300 uA.
      - vips_tran power at tt
-     - CI run of CIHASH: 6.36 mW at tt, in signoff/pending. The channel's bias block sinks a fixed
+     - CI run of 01cb762: 6.36 mW at tt, in signoff/pending. The channel's bias block sinks a fixed
        0.83 mA from vx_rep, so the DAC's push into it does not change the supply current, and the
        smaller replica saves nothing. The DAC pushes 0.65 mA (a ballast copy of vfeed included)
        so that vx_rep and node X sit where the pairs stay saturated.
@@ -747,13 +751,13 @@ CPU time of a CI run
 --------------------
 
 ``.ci/run`` prints the CPU minutes (user and system time of everything it ran) of each sign-off
-configuration and of the whole run beside its wall time. The table is the CI run of 6bc4df1 on a
-clean clone with an empty HOME, on 8 cores with nothing else running: 28 minutes 18 seconds of
-wall time and 164.6 CPU-min. On the same machine and day the model bench at tt took 238 s of
-CPU alone, so the run would take about 48 CPU-min on a machine where the model bench at tt
-takes 70 s, under the 70 CPU-min planned there. The figures for the benches of signoff/vga.toml
-are each run's time from its command file to its last file, one ngspice thread a run and at most
-eight runs at once, so they are close to, and a little over, their CPU time.
+configuration and of the whole run beside its wall time. The table is the CI run of 01cb762 on a
+clean clone with an empty HOME, on 8 cores: 45 minutes 31 seconds of wall time and 260.3 CPU-min,
+the first 9 minutes beside a two-process trim search. On the same machine, right after it, the
+model bench at tt took 275 s of CPU alone, so the run would take about 66 CPU-min on a machine
+where the model bench at tt takes 70 s, under the 70 CPU-min planned there. The interpolator's
+benches are each run's time from its command file to its last file, one ngspice thread a run,
+scaled to the 76.8 CPU-min that ``.ci/run`` printed for the configuration.
 
 .. list-table::
    :header-rows: 1
@@ -763,57 +767,54 @@ eight runs at once, so they are close to, and a little over, their CPU time.
      - Runs
      - CPU-min here
      - Scaled to the 70 s machine
-   * - vga: ac, 5 corners and 30 samples at tt
-     - 35
-     - about 55
-     - about 16
-   * - vga: tran, 5 corners
+   * - vga, whole configuration with its two faults
+     - 66
+     - 159.7
+     - 40.6
+   * - vips: vips_ac, 128 states and the crosstalk setting at tt, 42 settings at each other corner
      - 5
-     - about 42
-     - about 12
-   * - vga: model, 5 corners
+     - about 28
+     - about 7
+   * - vips: vips_tran, 140 ns at 5 corners
      - 5
-     - about 22
-     - about 6.5
-   * - vga: p1db, 5 corners
+     - about 29
+     - about 7.5
+   * - vips: vips_p1db, 5 corners
      - 5
-     - about 10
-     - about 3
-   * - vga: wake and noise, 5 corners each
-     - 10
-     - about 3
-     - about 1
-   * - vga: two faults (range_step at 5 corners, the model row at tt)
+     - about 16.5
+     - about 4
+   * - vips: vips_noise, 5 corners, and the decoder's testbench
      - 6
-     - about 10
-     - about 3
-   * - vga, whole configuration as printed
-     -
-     - 142.2
-     - 41.9
+     - about 3.5
+     - about 1
+   * - vips, whole configuration as printed
+     - 21
+     - 76.8
+     - 19.5
    * - reference: ac at 6 corners, p1db at 2, power at 2
      - 10
-     - 11.7
-     - 3.4
+     - 13.1
+     - 3.3
    * - crossed: ac at the grid's 4 worst crossings
      - 4
-     - 5.0
-     - 1.5
+     - 4.4
+     - 1.1
    * - dac, core and bias: DRC, LVS, extraction, their own rows and the two layout faults
      -
-     - 3.7
-     - 1.1
-   * - venv, build, pytest and the census
+     - 3.4
+     - 0.9
+   * - venv, build (decoder included), pytest and the census
      -
-     - 1.9
-     - 0.6
+     - 2.9
+     - 0.7
    * - Total, as printed
      -
-     - 164.6
-     - 48.5
+     - 260.3
+     - 66.1
 
-The grid (80 ac runs, about 130 CPU-min here), the three mismatch draws (93 ac runs) and the
-older sweeps are make targets outside CI, recorded in sweeps/README.md. Earlier measurements of
-this table: the CI run of bbe577a took 21 minutes 33 seconds and 123.9 CPU-min on this machine
-on a faster day, and the CI run of 2daf4f3, with the DAC and the bias schematic, about 43 CPU-min
-on a machine whose model bench at tt takes 72 s.
+The CI run of 6bc4df1, before the interpolator, took 28 minutes 18 seconds and 164.6 CPU-min on
+the same machine on a day when its model bench at tt took 238 s, about 48 CPU-min scaled; its vga
+configuration took 142.2 CPU-min there (ac with samples about 55, tran about 42, model about 22,
+p1db about 10, wake and noise about 3, the two faults about 10). The grid (80 ac runs, about 130
+CPU-min), the three mismatch draws (93 ac runs), the interpolator's trim search (about 42 CPU-min)
+and the older sweeps are make targets outside CI, recorded in sweeps/README.md.

@@ -273,7 +273,39 @@ the poly sheet, so the step holds over temperature.
 
 ### Results
 
-RESULTS_TABLE
+The table comes from the whole `.ci/run` on a clean clone of commit 01cb762 with an empty HOME,
+which runs `signoff run signoff/vips.toml`. Every analog figure is from the schematic with the
+decoder's gate-level netlist at transistor level, and the limits are the plan's aims, held as rows
+of the project's own. Away from tt the ac bench runs the top level's 32 states and phases 0, 4 and
+8 of the lower levels, so the RMS figures there are the top level's and the gain-dependent phase
+covers three phase states. The power row is held at tt, and the other corners print it.
+
+| Figure | Unit | Aim | View | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| Transient phase error, four states (function) | deg | at most 3 at tt | schematic | 0.72 |  |  |  |  |
+| Transient phase error at every corner | deg | at most 3 | schematic | 0.72 | 1.68 | 1.05 | 0.42 | 0.33 |
+| RMS phase error, worst level | deg | at most 0.5 | schematic | 0.63 | 1.25 | 1.03 | 0.38 | 0.26 |
+| RMS gain error, worst level | dB | at most 0.25 | schematic | 0.09 | 0.21 | 0.19 | 0.12 | 0.04 |
+| Gain-dependent phase, worst state | deg | at most 0.5 | schematic | 1.31 | 0.95 | 0.81 | 0.84 | 1.17 |
+| Crosstalk, gain | dB | at most 0.1 | schematic | 1.17 | 1.25 | 0.94 | 1.25 | 1.02 |
+| Crosstalk, phase | deg | at most 0.3 | schematic | 1.73 | 0.92 | 1.79 | 1.60 | 2.14 |
+| Magnitude step, least | dB | at least 1.8 | schematic | 2.20 | 2.28 | 2.22 | 2.15 | 2.12 |
+| Magnitude step, largest | dB | at most 2.2 | schematic | 2.53 | 2.80 | 2.66 | 2.28 | 2.31 |
+| Gain, top level, least in band | dB | at least 0 | schematic | 4.28 | 4.88 | 3.10 | 5.89 | 3.35 |
+| Input 1 dB compression | dBm | at least -15 | schematic | -11.66 | -11.85 | -10.17 | -12.93 | -11.25 |
+| Quad device voltage up to compression | V | under 1.95 | schematic | 1.51 | 1.45 | 1.39 | 1.66 | 1.58 |
+| Noise figure, top level | dB | at most 14 at tt, 16.5 | schematic | 16.14 | 15.38 | 18.55 | 13.76 | 16.68 |
+| Supply power | mW | at most 6 at tt | schematic | 6.36 | 5.98 | 6.05 | 6.65 | 6.77 |
+| Decoder testbench failures, 128 inputs |  | 0 | RTL | 0 |  |  |  |  |
+
+The function rows, the RMS gain error, the least magnitude step, the gain, the compression and the
+quad voltages are met. The others stand in signoff/pending with their reasons. The largest is the
+crosstalk: each quad device's output conductance reaches the opposite output through node X by a
+share that depends on its own path's weight, so the I response rises about 1.2 dB when the Q weight
+moves from zero to its top, and what is left of the RMS phase error (a twist that repeats every 8
+states on the top level) follows it. The offset trims, searched on five mismatch samples with
+`make vips-trim`, bring the lowest level's axis phase from 2.1 to 3.7 deg down to 0.16 to 0.35 deg
+and hold it from -40 to 85 C and from 1.7 to 1.9 V (sweeps/README.md).
 
 ### Decoder
 

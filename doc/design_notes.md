@@ -1793,5 +1793,6 @@ channel's taps are placed on its ac runs.
 state read over its last 10 ns, 30 ns after its edge, where the gate lines are within about 1% of
 their step. The function row reads 0.72 deg at tt, where the ac bench gives 0.63 deg RMS for the
 same design. With it, the whole `signoff run signoff/vips.toml` took 8 minutes 53 seconds on 8
-cores and 59.5 CPU-min, where the model bench at tt takes 238 s of CPU, so about 17.5 CPU-min
-scaled to the machine where it takes 70 s.
+cores and 59.5 CPU-min in a run of its own, and 76.8 CPU-min within the CI run of 01cb762, where
+the model bench at tt took 275 s of CPU, so about 19.5 CPU-min scaled to the machine where it
+takes 70 s (doc/design_review.rst, CPU time of a CI run).

@@ -11,17 +11,19 @@ misses too.
 | `make model-long` | sweeps/model.toml | the model bench with 1,000 mismatch seeds and 81 frequency points, once at each locked corner | 5 min at JOBS=2 |
 | `make grid` | build/sweeps/grid.toml, written by tools/grid.py | the ac bench without mismatch samples at each of the 80 crossings, then the worst crossing of each row | 38 to 53 min at JOBS=2 or 3 on the extracted core, DAC and bias |
 | `make mismatch-draws` | signoff/vga.toml | the ac bench at tt with 30 mismatch samples, in three more draws (`--seed 1`, 2 and 3), then tools/mismatch_draws.py over them | 65 min at JOBS=2 on the extracted channel |
-| `make vips-core` | sweeps/vips_core.toml | the interpolator core's design bench at the five corners, then tools/vips_split.py writes tools/vips_split.txt | 0.5 min at JOBS=2 on the schematic core |
+| `make vips-core` | sweeps/vips_core.toml | the interpolator core's design bench at the five corners, then tools/vips_split.py writes tools/vips_split.txt from the signal split at node X | 0.7 min at JOBS=2 on the schematic core |
 | `make vips-trade` | build/sweeps/vips-trade/NAME/config.toml, written by tools/vips_trade.py | the same bench with each of 15 tank capacitor blocks at the five corners, then the trade table | 7 min (12 CPU-min) at JOBS=2 on the schematic core |
 | `make vips-dac` | sweeps/vips_dac.toml | the interpolator DAC's own bench at the five corners: centre, span, tap error against tools/vips_split.txt, trim and settling | 5.5 min at JOBS=2 on the schematic DAC and bias |
 | `make vips-dac-temperature` | sweeps/vips_dac_temperature.toml | the same bench without its post script at tt, -40 and 85 C and at 1.7 and 1.9 V, for the trim step | 5.5 min at JOBS=2 on the schematic DAC and bias |
+| `make vips-trim` | sweeps/vips_trim.toml | tools/vips_trim.py on five fixed-seed mismatch samples at tt: both offset trims searched at 27 C, then read at -40 and 85 C and at 1.7 and 1.9 V | 25 min (42 CPU-min) at JOBS=2 on the schematic interpolator |
 
 All take `JOBS=N` for the number of ngspice processes (2 by default) and leave their figures in
 build/sweeps/NAME/spec/values.csv. A missed row makes the target fail at the end, after every
 bench has run.
 
-The two interpolator targets have no rows. They print their figures, and their results are in
-doc/design_notes.md under "Interpolator core".
+The interpolator's core and DAC targets have no rows. They print their figures, and their results
+are in doc/design_notes.md under "Interpolator core" and "Interpolator DAC". The trim search has two
+stretch rows and is recorded below.
 
 ## Grid
 
@@ -276,6 +278,35 @@ Every one of the 90 samples holds 0.5 dB. The span sigma is the spread of the ac
 over each draw's samples, read from the run logs, and it includes the tail reference, which moves
 the tails with the span and leaves the steps alone (doc/design_notes.md). The pooled gain range
 sigma is the figure that the goal on the model's model_gain_range_sigma row is set from.
+
+## Interpolator offset trims
+
+tools/vips_trim.py is a command bench. For each path it puts the other path at its top and itself
+at zero (phase 8 for I, phase 0 for Q), drives that path's own source alone, and reads the output
+at 2.44 GHz at every one of the 32 trim codes, with the other trim at its centre. The residual
+weight is the real part of that response over the path's response at its top, times 0.9. The code
+with the smallest residual is kept, and the same sample is read again with both codes at -40 and
+85 C and at 1.7 and 1.9 V (ngspice's temperature option and the supply sources, so the sample
+keeps its mismatch). The axis phase is the phase error that the larger residual puts on an axis
+state of the lowest level (weight 0.45).
+
+The run is `make vips-trim` on the design of commit 99eb141 (schematic interpolator with the decoder's gate-level
+netlist, 25 minutes at JOBS=2 beside other runs, 41.8 CPU-min). Residuals are in units of weight.
+
+| Sample | I code | Q code | Residual before | Axis phase before (deg) | After, 27 C | -40 C | 85 C | 1.7 V | 1.9 V | Axis phase after, worst (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 11 | 20 | 0.0168 | 2.14 | 0.0008 | 0.0019 | 0.0009 | 0.0011 | 0.0006 | 0.24 |
+| 2 | 16 | 22 | 0.0200 | 2.54 | 0.0014 | 0.0008 | 0.0018 | 0.0017 | 0.0011 | 0.23 |
+| 3 | 7 | 15 | 0.0292 | 3.71 | 0.0006 | 0.0004 | 0.0013 | 0.0012 | 0.0001 | 0.16 |
+| 4 | 8 | 18 | 0.0276 | 3.51 | 0.0015 | 0.0015 | 0.0018 | 0.0020 | 0.0013 | 0.26 |
+| 5 | 10 | 19 | 0.0188 | 2.38 | 0.0010 | 0.0027 | 0.0004 | 0.0010 | 0.0009 | 0.35 |
+
+One trim step moves a residual by 0.0029 to 0.0032 of weight, so a residual of half a step
+(0.0015) is what the search can reach, and the trimmed residuals over temperature and supply stay
+within about one step of it. Before the search every sample misses the 1 deg stretch row on the
+axis states of the lowest level (2.1 to 3.7 deg), and after it every sample holds it at every
+temperature and supply (0.16 to 0.35 deg). The RMS phase error of the samples before and after the
+search, and the 30 samples of the plan, are not run yet (signoff/pending, vips_mismatch_samples).
 
 ## Long records of the model
 
