@@ -33,7 +33,7 @@ def ac(folder):
 
 
 def p1db(folder):
-    return fig.compression_figures(folder, fig.QUAD_NODES, fig.quad_vmax_to_compression)
+    return fig.compression_figures(folder, fig.QUAD_NODES, fig.QUAD_DEVICES)
 
 
 def noise(folder):

@@ -13,11 +13,10 @@ Vmixer vddmix 0 {vdd}
 Iref vdd iref 50u
 
 * bias, core and tank
-.param henry=18n
 Xbias vdd 0 iref vtail vcm_in vx_rep voff vfeed bias
 Xcore ip in qp qn outp outn 0 vtail vcm_in i_pos i_neg q_pos q_neg vips_core
-Xlp vdd outp inductor henry={henry}
-Xln vdd outn inductor henry={henry}
+Xlp vdd outp inductor
+Xln vdd outn inductor
 
 * top-level wire loads, as in the channel
 Cwire_outp outp 0 15f

@@ -19,7 +19,7 @@ XMREF centre_ref centre_ref vx_rep 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad
 Ireturn vx_rep 0 275u
 
 * DAC
-Xdac vdd_dac 0 vx_rep vfeed vtail
+Xdac vdd_dac 0 vx_rep vfeed
 + i_sign i_sel0 i_sel1 i_sel2 i_sel3 i_sel4 i_sel5 i_sel6 i_sel7 i_sel8 i_sel9 i_sel10 i_sel11 i_sel12 i_sel13 i_sel14 i_sel15 i_sel16
 + i_sel17 i_sel18 i_sel19 i_sel20 i_sel21 i_sel22 i_sel23 i_sel24 i_sel25 i_sel26 i_sel27 i_sel28 i_sel29 i_sel30 i_sel31 i_sel32
 + q_sign q_sel0 q_sel1 q_sel2 q_sel3 q_sel4 q_sel5 q_sel6 q_sel7 q_sel8 q_sel9 q_sel10 q_sel11 q_sel12 q_sel13 q_sel14 q_sel15 q_sel16

@@ -16,11 +16,7 @@ MAG_PINS = 2
 
 def ac(folder):
     h, frequency = fig.vips_read_states(folder)
-    before_frequency, before = fig.read_ac_response(folder / "xtalk_q8.dat")
-    after_frequency, after = fig.read_ac_response(folder / "xtalk_q0.dat")
-    for scale in (before_frequency, after_frequency):
-        if len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
-            raise fig.FigureError("crosstalk frequencies differ from the states'")
+    _, (before, after) = fig.read_ac_responses([folder / "xtalk_q8.dat", folder / "xtalk_q0.dat"], frequency)
     crosstalk_db, crosstalk_deg = fig.vips_crosstalk(before, after, frequency)
     steps = fig.vips_mag_steps_db(h, frequency)
 
@@ -37,7 +33,7 @@ def ac(folder):
 
 
 def p1db(folder):
-    return fig.compression_figures(folder, fig.VIPS_QUAD_NODES, fig.vips_quad_vmax_to_compression)
+    return fig.compression_figures(folder, fig.VIPS_QUAD_NODES, fig.VIPS_QUAD_DEVICES)
 
 
 def noise(folder):

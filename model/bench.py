@@ -194,10 +194,7 @@ def main():
     if options.seeds > 1:
         for name in ("span_v", "gain_range_db", "step_error_db"):
             lines += spread(name, seeds[name])
-    for name, number in lines:
-        if not np.isfinite(number):
-            raise fig.FigureError(f"{name} is not finite")
-        print(f"{name} = {number:.6g}")
+    fig.print_figures(lines)
 
 
 if __name__ == "__main__":

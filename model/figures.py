@@ -126,19 +126,27 @@ def read_ac_response(path):
     return frequency, vout / vin
 
 
+def read_ac_responses(paths, frequency=None):
+    """Frequencies and vout/vin of each ac file, all on the grid given or else on the first file's."""
+    first = "the grid given"
+    h = []
+    for path in paths:
+        scale, response = read_ac_response(path)
+        if frequency is None:
+            frequency, first = scale, Path(path).name
+        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
+            raise FigureError(f"{path}: frequencies differ from {first}")
+        h.append(response)
+    if not h:
+        raise FigureError("no ac files")
+    return frequency, h
+
+
 def read_ac_folder(folder):
     """Responses of the 32 settings, indexed by setting_index, on one frequency grid."""
     folder = Path(folder)
-    frequency, h = None, []
-    for range_hi, name in ((0, "lo"), (1, "hi")):
-        for code in range(CODES):
-            path = folder / f"ac_{name}_{code:02d}.dat"
-            scale, response = read_ac_response(path)
-            if frequency is None:
-                frequency = scale
-            elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
-                raise FigureError(f"{path}: frequencies differ from ac_lo_00.dat")
-            h.append(response)
+    paths = [folder / f"ac_{name}_{code:02d}.dat" for name in ("lo", "hi") for code in range(CODES)]
+    frequency, h = read_ac_responses(paths)
     return np.array(h), frequency
 
 
@@ -276,18 +284,19 @@ def compression_point_dbm(power_dbm, gains_db, drop_db=1.0):
     return float(power_dbm[i - 1] + fraction * (power_dbm[i] - power_dbm[i - 1]))
 
 
-def quad_device_vmax(nodes):
-    """Worst |Vgs|, |Vgd| or |Vds| of each quad device; nodes maps node names to waveforms."""
+def quad_device_vmax(nodes, devices=QUAD_DEVICES):
+    """Worst |Vgs|, |Vgd| or |Vds| of each quad device; nodes maps node names to waveforms, and
+    devices maps each device to its drain, gate and source nodes."""
     worst = {}
-    for device, terminals in QUAD_DEVICES.items():
+    for device, terminals in devices.items():
         drain, gate, source = (np.asarray(nodes[name]) for name in terminals)
         worst[device] = float(max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)),
                                   np.max(np.abs(drain - source))))
     return worst
 
 
-def quad_vmax_v(nodes):
-    return max(quad_device_vmax(nodes).values())
+def quad_vmax_v(nodes, devices=QUAD_DEVICES):
+    return max(quad_device_vmax(nodes, devices).values())
 
 
 def compression_level(power_dbm, ip1db_dbm):
@@ -299,7 +308,7 @@ def compression_level(power_dbm, ip1db_dbm):
     return int(above[0])
 
 
-def quad_vmax_to_compression(power_dbm, ip1db_dbm, level_nodes):
+def quad_vmax_to_compression(power_dbm, ip1db_dbm, level_nodes, devices=QUAD_DEVICES):
     """Worst quad device voltage over the levels up to the first one at or past compression.
 
     level_nodes holds one node map per input level, in the order of power_dbm. Returns the
@@ -308,7 +317,7 @@ def quad_vmax_to_compression(power_dbm, ip1db_dbm, level_nodes):
     if len(level_nodes) != len(power_dbm):
         raise FigureError(f"{len(level_nodes)} sets of quad nodes for {len(power_dbm)} input levels")
     last = compression_level(power_dbm, ip1db_dbm)
-    vmax = max(quad_vmax_v(nodes) for nodes in level_nodes[:last + 1])
+    vmax = max(quad_vmax_v(nodes, devices) for nodes in level_nodes[:last + 1])
     return vmax, float(power_dbm[last])
 
 
@@ -603,22 +612,19 @@ def vips_read_states(folder):
     """Responses of every state file ac_mM_kKK.dat in the folder: {(level, phase): h}, and the frequencies."""
     folder = Path(folder)
     pattern = re.compile(r"ac_m(\d)_k(\d\d)\.dat")
-    frequency, h = None, {}
-    for path in sorted(folder.glob("ac_m*_k*.dat")):
+    paths, states = sorted(folder.glob("ac_m*_k*.dat")), []
+    for path in paths:
         match = pattern.fullmatch(path.name)
         if not match:
             raise FigureError(f"{path}: not a state file name")
         level, phase = int(match.group(1)), int(match.group(2))
         if level >= VIPS_LEVELS or phase >= VIPS_PHASES:
             raise FigureError(f"{path}: no such state")
-        scale, h[level, phase] = read_ac_response(path)
-        if frequency is None:
-            frequency = scale
-        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
-            raise FigureError(f"{path}: frequencies differ from the other states")
-    if not h:
+        states.append((level, phase))
+    if not paths:
         raise FigureError(f"{folder}: no state files")
-    return h, frequency
+    frequency, responses = read_ac_responses(paths)
+    return dict(zip(states, responses)), frequency
 
 
 def complete_levels(h):
@@ -710,27 +716,7 @@ def vips_noise_figure_db(onoise, gains):
     return float(10 * np.log10(1 + onoise ** 2 / source))
 
 
-def device_vmax(nodes, devices):
-    """Worst |Vgs|, |Vgd| or |Vds| over the devices, each given as (drain, gate, source) node names."""
-    worst = 0.0
-    for drain, gate, source in devices.values():
-        drain, gate, source = (np.asarray(nodes[name]) for name in (drain, gate, source))
-        worst = max(worst, float(max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)),
-                                     np.max(np.abs(drain - source)))))
-    return worst
-
-
-def vips_quad_vmax_to_compression(power_dbm, ip1db_dbm, level_nodes):
-    """Worst polarity quad device voltage over the levels up to the first at or past compression."""
-    if len(level_nodes) != len(power_dbm):
-        raise FigureError(f"{len(level_nodes)} sets of quad nodes for {len(power_dbm)} input levels")
-    last = compression_level(power_dbm, ip1db_dbm)
-    vmax = max(device_vmax(nodes, VIPS_QUAD_DEVICES) for nodes in level_nodes[:last + 1])
-    return vmax, float(power_dbm[last])
-
-
-
-def compression_figures(folder, quad_nodes, quad_vmax_to_compression):
+def compression_figures(folder, quad_nodes, quad_devices):
     """ip1db, the worst quad device voltage up to it and the level of that voltage, from a p1db run.
 
     Each input level wrote p1db_N.dat (source emf and output) and quad_N.dat (the quad nodes).
@@ -752,7 +738,7 @@ def compression_figures(folder, quad_nodes, quad_vmax_to_compression):
         time, nodes = read_vectors(path, len(quad_nodes))
         check_time(time, path)
         level_nodes.append(dict(zip(quad_nodes, nodes)))
-    quad_vmax, quad_level = quad_vmax_to_compression(power_dbm, ip1db, level_nodes)
+    quad_vmax, quad_level = quad_vmax_to_compression(power_dbm, ip1db, level_nodes, quad_devices)
 
     return [
         ("ip1db_dbm", ip1db),
@@ -829,13 +815,17 @@ def post_main(argv, benches, program):
             raise FigureError("no folder given and SIGNOFF_DIR is not set")
         with np.errstate(all="ignore"):
             figures = benches[bench](Path(folder))
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise FigureError(f"{name} is not finite")
+        print_figures(figures)
     except FigureError as error:
         print(f"{program} {bench}: {error}", file=sys.stderr)
         return 1
+    return 0
 
+
+def print_figures(figures):
+    """Each (name, value) as `name = value`, once every value is known to be finite."""
+    for name, value in figures:
+        if not np.isfinite(value):
+            raise FigureError(f"{name} is not finite")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    return 0

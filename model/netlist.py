@@ -1,7 +1,5 @@
 """Flat view of the channel's netlist: the kit devices and wire capacitors under the vga cell."""
 
-import ast
-import operator
 import re
 from collections import namedtuple
 from pathlib import Path
@@ -25,15 +23,6 @@ class NetlistError(ValueError):
     pass
 
 
-class Subcircuit(tuple):
-    """(ports, body lines), with the parameter defaults of its .subckt line as .params."""
-
-    def __new__(cls, ports, body, params=None):
-        subcircuit = super().__new__(cls, (ports, body))
-        subcircuit.params = dict(params or {})
-        return subcircuit
-
-
 def spice_number(text):
     match = NUMBER.match(text.strip())
     if not match:
@@ -42,47 +31,6 @@ def spice_number(text):
     if match.group(2):
         value *= SUFFIX[match.group(2).lower()]
     return value
-
-
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
-             ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
-NUMBER_IN_EXPRESSION = re.compile(r"(?<![a-z_])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?![a-z_0-9])")
-
-
-def evaluate(text, scope):
-    """Value of a parameter: a number, or a {} expression of + - * / over numbers and names in scope."""
-    text = text.strip()
-    if not text.startswith("{"):
-        return spice_number(text)
-    if not text.endswith("}"):
-        raise NetlistError(f"unclosed expression: {text!r}")
-
-    def number(match):
-        value = float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
-        return repr(value)
-
-    source = NUMBER_IN_EXPRESSION.sub(number, text[1:-1].lower())
-    try:
-        tree = ast.parse(source, mode="eval")
-    except SyntaxError:
-        raise NetlistError(f"unreadable expression: {text!r}") from None
-
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, float):
-            return node.value
-        if isinstance(node, ast.Name):
-            if node.id not in scope:
-                raise NetlistError(f"unknown parameter {node.id} in {text!r}")
-            return scope[node.id]
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.operand))
-        raise NetlistError(f"unsupported expression: {text!r}")
-
-    return walk(tree)
 
 
 def logical_lines(text):
@@ -110,8 +58,7 @@ def read_subcircuits(*texts):
             if fields[0] == ".subckt":
                 name = fields[1]
                 ports = [field for field in fields[2:] if "=" not in field]
-                params = dict(field.split("=", 1) for field in fields[2:] if "=" in field)
-                current = Subcircuit(ports, [], params)
+                current = (ports, [])
                 subcircuits[name] = current
             elif fields[0] == ".ends":
                 current = None
@@ -144,11 +91,8 @@ def flatten(subcircuits, top):
         raise NetlistError(f"no subcircuit {top}")
     devices, elements = [], []
 
-    def walk(name, path, net_map, given):
+    def walk(name, path, net_map):
         ports, body = subcircuits[name]
-        scope = {}
-        for key, text in getattr(subcircuits[name], "params", {}).items():
-            scope[key] = given[key] if key in given else evaluate(text, scope)
 
         def net(local):
             if local in ("0", "gnd"):
@@ -166,8 +110,7 @@ def flatten(subcircuits, top):
                     child_ports = subcircuits[model][0]
                     if len(child_ports) != len(nets):
                         raise NetlistError(f"{full}: {len(nets)} nets for {len(child_ports)} ports of {model}")
-                    values = {key: evaluate(text, scope) for key, text in params.items()}
-                    walk(model, full, dict(zip(child_ports, (net(n) for n in nets))), values)
+                    walk(model, full, dict(zip(child_ports, (net(n) for n in nets))))
                 else:
                     raise NetlistError(f"{full}: unknown subcircuit {model}")
             elif kind in "crl":
@@ -176,10 +119,10 @@ def flatten(subcircuits, top):
                     raise NetlistError(f"short element line: {line!r}")
                 full = f"{path}.{fields[0]}" if path else fields[0]
                 value = fields[3]
-                if "=" in value:
+                if value.startswith("{") or "=" in value:
                     value = None
                 else:
-                    value = evaluate(value, scope)
+                    value = spice_number(value)
                 elements.append(Element(full, kind, (net(fields[1]), net(fields[2])), value))
             elif kind in "vie":
                 continue
@@ -188,7 +131,7 @@ def flatten(subcircuits, top):
             else:
                 raise NetlistError(f"element {line.split()[0]} is not read by the model")
 
-    walk(top, "", {port: port for port in subcircuits[top][0]}, {})
+    walk(top, "", {port: port for port in subcircuits[top][0]})
     return devices, elements
 
 

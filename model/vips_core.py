@@ -83,14 +83,7 @@ def read_levels(folder):
     paths = fig.level_files(folder, "ac")
     if len(paths) != LEVELS:
         raise FigureError(f"{folder}: {len(paths)} ac_N.dat files, expected {LEVELS}")
-    frequency, h = None, []
-    for path in paths:
-        scale, response = fig.read_ac_response(path)
-        if frequency is None:
-            frequency = scale
-        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
-            raise FigureError(f"{path}: frequencies differ from ac_0.dat")
-        h.append(response)
+    frequency, h = fig.read_ac_responses(paths)
     return np.array(h), frequency
 
 
@@ -141,16 +134,7 @@ def state_crosstalk(h_alone, h_top, h_diagonal, frequency):
 
 def read_crosstalk(folder):
     """Frequencies and the I path's response with Q at zero, at the top weight and at the diagonal weight."""
-    frequency, responses = None, []
-    for index in range(3):
-        path = Path(folder) / f"crosstalk_{index}.dat"
-        scale, response = fig.read_ac_response(path)
-        if frequency is None:
-            frequency = scale
-        elif len(scale) != len(frequency) or np.any(np.abs(scale - frequency) > 1e-6 * frequency):
-            raise FigureError(f"{path}: frequencies differ from crosstalk_0.dat")
-        responses.append(response)
-    return frequency, responses
+    return fig.read_ac_responses([Path(folder) / f"crosstalk_{index}.dat" for index in range(3)])
 
 
 def bench_figures(folder):

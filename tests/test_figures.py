@@ -562,3 +562,35 @@ def test_post_fails_without_compression(tmp_path):
 def test_post_fails_without_folder():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     assert post("ac", env=env).returncode != 0
+
+
+def test_ac_responses_share_one_grid(tmp_path):
+    vin = np.ones(len(BAND), dtype=complex)
+    make_cases.write_vectors(tmp_path / "a.dat", BAND, [2.0 * vin, vin])
+    make_cases.write_vectors(tmp_path / "b.dat", BAND, [-0.5j * vin, vin])
+    frequency, (a, b) = fig.read_ac_responses([tmp_path / "a.dat", tmp_path / "b.dat"])
+    assert frequency == pytest.approx(BAND)
+    assert a == pytest.approx(2.0 * vin)
+    assert b == pytest.approx(-0.5j * vin)
+    _, (again,) = fig.read_ac_responses([tmp_path / "b.dat"], BAND)
+    assert again == pytest.approx(-0.5j * vin)
+
+
+def test_ac_responses_on_another_grid_fail(tmp_path):
+    vin = np.ones(len(BAND), dtype=complex)
+    make_cases.write_vectors(tmp_path / "a.dat", BAND, [vin, vin])
+    make_cases.write_vectors(tmp_path / "b.dat", BAND * 1.01, [vin, vin])
+    with pytest.raises(fig.FigureError):
+        fig.read_ac_responses([tmp_path / "a.dat", tmp_path / "b.dat"])
+    with pytest.raises(fig.FigureError):
+        fig.read_ac_responses([tmp_path / "a.dat"], BAND[:-1])
+    with pytest.raises(fig.FigureError):
+        fig.read_ac_responses([])
+
+
+def test_print_figures_refuses_a_value_that_is_not_finite(capsys):
+    fig.print_figures([("gain_db", 3.25), ("phase_deg", -1.5)])
+    assert capsys.readouterr().out == "gain_db = 3.25\nphase_deg = -1.5\n"
+    with pytest.raises(fig.FigureError):
+        fig.print_figures([("gain_db", 3.25), ("phase_deg", float("nan"))])
+    assert capsys.readouterr().out == ""

@@ -161,12 +161,12 @@ def test_missing_level_fails(tmp_path):
 def test_post_script_prints_figures_and_fails_on_a_bad_run(tmp_path):
     make_vips_cases.write_core_run(tmp_path)
     script = str(ROOT / "bench" / "vips_core_post.py")
-    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, script, "core", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["gain_db"]) == pytest.approx(6.0, abs=1e-4)
     (tmp_path / "crosstalk_1.dat").write_text("garbled\n")
-    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, script, "core", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
 
 

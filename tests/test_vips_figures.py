@@ -177,17 +177,17 @@ def quad_nodes(outp=1.8, xp=0.5, i_neg=1.0, q_pos=1.0):
 
 def test_quad_devices_by_their_terminals():
     # i_neg_n is outp over ixn with gate i_neg: drain to source 2.1 - 0.5
-    assert fig.device_vmax(quad_nodes(outp=2.1), fig.VIPS_QUAD_DEVICES) == pytest.approx(1.6)
+    assert fig.quad_vmax_v(quad_nodes(outp=2.1), fig.VIPS_QUAD_DEVICES) == pytest.approx(1.6)
     # i_pos_p and i_neg_p share ixp: a low xp puts outp (on i_pos_p) 1.8 - 0.05 across it
-    assert fig.device_vmax(quad_nodes(xp=0.05), fig.VIPS_QUAD_DEVICES) == pytest.approx(1.75)
+    assert fig.quad_vmax_v(quad_nodes(xp=0.05), fig.VIPS_QUAD_DEVICES) == pytest.approx(1.75)
     # gate to drain of q_pos_p: 1.9 - 0.0
-    assert fig.device_vmax(quad_nodes(q_pos=0.0), fig.VIPS_QUAD_DEVICES) == pytest.approx(1.9)
+    assert fig.quad_vmax_v(quad_nodes(q_pos=0.0), fig.VIPS_QUAD_DEVICES) == pytest.approx(1.9)
 
 
 @pytest.mark.parametrize("order", [(1.5, 1.7), (1.7, 1.5)])
 def test_quad_vmax_up_to_compression_in_both_orders(order):
     levels = [quad_nodes(outp=1.8 + order[0] - 1.3), quad_nodes(outp=1.8 + order[1] - 1.3), quad_nodes(outp=3.0)]
-    vmax, level = fig.vips_quad_vmax_to_compression([-20.0, -12.0, -8.0], -13.0, levels)
+    vmax, level = fig.quad_vmax_to_compression([-20.0, -12.0, -8.0], -13.0, levels, fig.VIPS_QUAD_DEVICES)
     assert vmax == pytest.approx(1.7)
     assert level == -12.0
 

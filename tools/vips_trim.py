@@ -215,10 +215,7 @@ def main():
     lines.append(("residual_after_worst", max(after)))
     lines.append(("axis_phase_after_deg", axis_phase_deg(max(after))))
 
-    for name, number in lines:
-        if not np.isfinite(number):
-            raise fig.FigureError(f"{name} is not finite")
-        print(f"{name} = {number:.6g}")
+    fig.print_figures(lines)
 
 
 if __name__ == "__main__":

@@ -30,8 +30,8 @@ XM2 outn neg xp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15
 .subckt vips_tank_cap outp outn vss
 XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 .ends
-.subckt inductor vdd out henry=18n
-L1 vdd mid {henry}
+.subckt inductor vdd out
+L1 vdd mid 18n
 R1 mid out 34.5
 .ends
 .subckt vips_dac vdd vss i_sign i_sel0 i_pos i_neg

@@ -1524,8 +1524,7 @@ give 1.10 mA at tt and 1.08 to 1.11 mA over the corners.
 the wire load already hold about 110 fF, so a 12 nH tank needed an 81 um2 MIM for 2.74 GHz and
 kept only two thirds of the 18 nH tank's parallel resistance. It gave 1.5 dB at tt. With the
 channel's 18 nH inductors and a 6 um by 6 um MIM the resonance is 2.72 GHz at tt and the gain
-3.1 dB (1.1 dB at ss_hot), so the interpolator keeps the inductor's default and needs no other
-inductance. The MIM still leaves about 60 fF in hand for the drawn core's wiring.
+3.1 dB (1.1 dB at ss_hot), so the interpolator uses the channel's inductor block as it is. The MIM still leaves about 60 fF in hand for the drawn core's wiring.
 
 **Node X sits too low for the pairs.** Node X follows vx_rep, and vx_rep depends on the current
 that the replicas push into it, because the bias block's follower carries the rest of a sink sized
