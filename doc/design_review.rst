@@ -672,6 +672,12 @@ runs signoff/vips.toml on the interpolator's schematic first cut.
      - 32 nonzero levels and zero: the decoder's sel1 to sel32 and sel0, and 65 taps on the string.
      - reading; the decoder's testbench over all 128 inputs
      - rtl/vips_decoder.sv and ip/vips_dac.spice as committed; the testbench reports no failure.
+   * - S1
+     - ip/bias.spice claimed a range change settles within about 30 ns, voff's time constant alone.
+     - minor
+     - Claim withdrawn; the datasheet gives the settling.
+     - tran bench, code_settle_db
+     - CI run of 6bc4df1: 0.104 dB at ff_cold, 100 ns after a code edge.
 
 Crossed corners
 ---------------

@@ -45,7 +45,7 @@ XMNXF vdd vcm_hi vx_rep vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=
 XMNXS vx_rep vtail vss vss sky130_fd_pr__nfet_01v8 w=68 l=0.25 nf=17 ad=20.88 as=20.88 pd=81.86 ps=81.86
 
 * hard-off level
-* 60 uA into 11.5 kohm, so a range change settles within about 30 ns
+* 60 uA into 11.5 kohm
 XMPO np5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
 XMPOC voff vbpc np5 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
 XROFF voff vss vss sky130_fd_pr__res_high_po w=1.41 l=48.8

@@ -41,6 +41,9 @@ leaving quad go hard off and the entering one take the code lines. The shorted l
 the middle of the string, so the entering quad draws almost no charge from the buses that quad A
 shares, and the gain moves between its two settled levels without falling under the lower one.
 Going down it first rises about 3 dB above the new level for the length of the hold.
+The gain settles well after the hold: in the tran bench on the extracted core, DAC and bias (CI
+run of 6bc4df1), it is still 0.104 dB from its level 100 ns after a code edge at ff_cold
+(code_settle_db).
 
 ## Key parameters
 
