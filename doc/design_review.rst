@@ -675,9 +675,9 @@ runs signoff/vips.toml on the interpolator's schematic first cut.
    * - S1
      - ip/bias.spice claimed a range change settles within about 30 ns, voff's time constant alone.
      - minor
-     - Claim withdrawn; the datasheet gives the settling.
+     - Claim withdrawn; the datasheet's range-change paragraph gives the settling.
      - tran bench, code_settle_db
-     - CI run of 6bc4df1: 0.104 dB at ff_cold, 100 ns after a code edge.
+     - CI run of 6bc4df1; figure in the datasheet.
 
 Crossed corners
 ---------------
